@@ -1,0 +1,60 @@
+# tisym library build
+CELLS    := pufdly_buf_wn
+TEMPLATE := hd272
+BUILD    := build
+PYTHON   ?= $(CURDIR)/.venv/bin/python
+TISYM    := $(PYTHON) -m tisym.cli
+export PATH := $(dir $(PYTHON)):$(PATH)
+export OMP_NUM_THREADS := 1
+
+TIMED = @start=$$(date +%s); $(1); status=$$?; \
+	echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all library cells views test signoff check pending benchmark kit-edges clean
+
+all: library
+
+library: cells
+
+cells: $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
+
+$(BUILD)/%/place.json: cells/%.cdl tech/$(TEMPLATE).toml tech/$(TEMPLATE)_kit.toml
+	$(TISYM) place $< --template $(TEMPLATE) --solver ortools --build $(BUILD)
+
+$(BUILD)/%/route.json: cells/%.cdl $(BUILD)/%/place.json
+	$(TISYM) route $< --solver z3 --build $(BUILD)
+
+$(BUILD)/gds/%.gds: cells/%.cdl $(BUILD)/%/route.json
+	$(TISYM) emit $< --views build --build $(BUILD)
+
+# copy signed-off views over the committed ones
+views: cells
+	cp $(foreach c,$(CELLS),$(BUILD)/mag/$(c).mag) mag/
+	cp $(foreach c,$(CELLS),$(BUILD)/lef/$(c).lef) lef/
+
+kit-edges:
+	$(PYTHON) tech/read_kit_edges.py
+
+test:
+	$(call TIMED,$(PYTHON) -m pytest -q tests,pytest)
+
+signoff: cells
+	$(call TIMED,signoff run signoff/tisym.toml,signoff)
+
+pending:
+	@echo "pending (signoff/pending):"
+	@cat signoff/pending
+
+check:
+	@status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory cells || status=1; fi; \
+	if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory signoff || status=1; fi; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+benchmark:
+	$(PYTHON) tools/benchmark.py --out doc/benchmark.rst cells/pufdly_buf_wn.cdl tests/cases/tsnand2_fold.cdl tests/cases/tsinv_1.cdl
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,227 @@
+Design review
+=============
+
+The design review of the tisym architecture found fourteen ways in which the
+plan would fail (R1 to R14). Each was answered by a change to the design. The
+table gives every failing case with its severity, the fix, the state of the
+code at the end of the first implementation issue and the test or run that
+covers it. A finding whose part is not built yet stays on the sign-off pending
+list until the part is built and covered.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the design
+     - State
+     - Covered by
+   * - R1
+     - An exact mirror rule makes every edge on the axis its own image, so a
+       cross-coupled pair (the arbiter's latch nodes, the crossbar's cross
+       gates) can never cross the axis and the route is unsat. Leaving the
+       latch nodes undeclared lets a small capacitance imbalance move the
+       arbiter's switching point beyond ±1 ps.
+     - high
+     - Exact mirror outside a crossing window of two columns on the axis.
+       Inside it a pair may cross, with equal wire length on each layer and
+       an equal via count. The latch nodes are declared as a pair.
+     - Not built yet, on the pending list.
+     - Not covered yet. Planned as a route test of pufsw_x2_1 and
+       pufarb_sr_wn with all pairs declared, and the 2 % symmetry rows.
+   * - R2
+     - Mirror routing on the block router's met1 tracks
+       (x = 0.17 + 0.34 m). They meet the li1 columns only every 17 sites
+       and have no mirror image in most widths, so cells get almost no mcon
+       sites and mirrored nets cannot use met1.
+     - high
+     - Vertical li1 and met1 on the li1 columns (x = 0.23 + 0.46 k),
+       horizontal on y = 0.17 + 0.34 j. met1 stays off the pin columns.
+     - Built.
+     - ``tests/test_route.py`` checks the grid's mirror symmetry for widths
+       of 3 to 20 sites. Pin access in the block is not covered yet.
+   * - R3
+     - The crossbar's C inverter drawn as one finger on the axis. Its source
+       and drain face each other across the axis, so the self-mirrored
+       output has no legal image.
+     - high
+     - A self-mirrored device is two mirrored fingers that share the output
+       diffusion on the axis. A lone finger on the axis is forbidden, so the
+       device is at least 2 x 0.42 um wide in the schematic.
+     - The placer refuses a lone finger on the axis. Mirrored placement is
+       not built yet and stays on the pending list.
+     - ``tests/test_place.py`` for the refusal. Placement of pufsw_x2_1 is
+       not covered yet.
+   * - R4
+     - The plan first gave the arbiter Q = QB = 1 at S = R = 0 and an
+       S-rise-to-Q-fall arc, while the cell with its output inverters idles
+       at Q = QB = 0. Sign-off's logic and arc checks would fail.
+     - high
+     - Idle Q = QB = 0. S first gives Q = 1 and R first gives QB = 1. The
+       race arcs are S rise to Q rise (R low) and R rise to QB rise (S low),
+       and the Liberty, the Verilog model and the bias bench use these
+       senses.
+     - Not built yet, on the pending list.
+     - Not covered yet. Planned as a simulation of S first and R first on
+       the extracted arbiter against the Liberty function, and sign-off
+       logic.
+   * - R5
+     - A symmetry bench that sums the extraction under ``build/`` instead of
+       ``$SIGNOFF_NETLIST``. A fault copy is then judged on the clean
+       extraction and arbiter_arm_wider is never caught. Two missing net
+       names would give 0 against 0 and pass.
+     - high
+     - Benches read only ``$SIGNOFF_NETLIST`` and ``$SIGNOFF_HEADER``. A
+       declared net with no capacitor fails the bench.
+     - Not built yet, on the pending list.
+     - Not covered yet. Planned as the arbiter_arm_wider fault caught by its
+       spec row, and a test with a missing net.
+   * - R6
+     - z3 can run past its rlimit, and with no wall-clock bound CI hangs
+       without a report. Unpinned solvers can break ties differently on
+       another machine, so the rebuilt check fails on unchanged sources.
+     - medium
+     - Exact version pins in ``pyproject.toml``. Versions and limits are
+       recorded in ``place.json`` and ``route.json``. A watchdog of ten
+       times the longest solve only turns a hang into an error and never
+       picks a result.
+     - Built.
+     - ``tests/test_route.py`` gives a tiny rlimit and expects a clear
+       error. Sign-off's rebuilt check compares the committed views with
+       rebuilt ones in CI.
+   * - R7
+     - ``make corners`` followed by ``make views`` commits an ff Liberty that
+       CI never rebuilds, so the rebuilt check fails or the file goes stale.
+       ff in the main configuration makes every cell fail at ff.
+     - medium
+     - ff is a variant of the same configuration (``-D corners=ff``) that
+       adds the corner, its Liberty and its rebuilt pair. A corner's views
+       are copied only once that corner is signed off.
+     - Not built yet, on the pending list.
+     - Not covered yet. Planned as a ``make corners`` run at each review.
+   * - R8
+     - The Pintra test read out on one behavioural instance. Its challenges
+       share one set of stage delays, so the readouts are not independent
+       trials and the closed form is missed far more often than four
+       standard errors allow.
+     - medium
+     - At least 100 instances with fresh stage delays, the count stated,
+       and the limit of four binomial standard errors kept.
+     - Not built yet, on the pending list.
+     - Not covered yet. Planned as a pytest on the statistics code.
+   * - R9
+     - pufmux2_1 mirrored with A0:A1 while S stays fixed. The A0 gate is
+       driven by SB where its image is driven by S, so no symmetric order
+       exists.
+     - medium
+     - The mux is not mirrored inside. Both mux instances of a MUX PUF
+       stage take the same input for a challenge, and each line's load is
+       one A0 plus one A1. The mux has no symmetry row in the locked limits.
+     - Not built yet, on the pending list.
+     - Not covered yet. Planned as the block's skew report for the MUX PUF
+       rows.
+   * - R10
+     - ORFS placement removes buffers that are only PLACED, so the delay
+       buffers and drivers of a row can disappear from the block.
+     - medium
+     - Row cells are placed FIRM and marked dont_touch before the flow's
+       placement stage.
+     - Not built yet, on the pending list.
+     - Not covered yet. Planned as a check that the routed block holds
+       every instance of the generated Verilog.
+   * - R11
+     - z3 routing of the crossbar (35 sites, 10 nets) over the whole grid
+       with exact distances gives no answer within the build's share of the
+       CI budget.
+     - high
+     - Each net's variables are confined to its terminals' bounding box
+       widened by two columns, and a net that cannot route there gets a
+       wider box on a second solve. A mirrored cell is solved as one half
+       plus the crossing window. Feasibility comes first, then wire length
+       under the same rlimit, and the best route at the limit is reported
+       as not proven minimal.
+     - The router confines each net to its bounding box widened by two
+       columns, and a second solve widens it. The crossbar is not built
+       yet.
+     - The benchmark page of this manual gives place and route seconds and
+       solver counts for each cell. The crossbar's measurement is not
+       covered yet.
+   * - R12
+     - Characterisation as one ngspice process per table point. Loading the
+       kit's models dominates, so the tables of all cells take about two
+       hours on two cores, and ngspice starts extra OpenMP threads.
+     - high
+     - One process per cell and corner loops over every point with
+       ``alter`` and ``tran``. Stop time and maximum step follow from slew
+       and load, and ngspice runs with ``OMP_NUM_THREADS=1``.
+     - Not built yet, on the pending list.
+     - Not covered yet. Planned as char's time in CI's log and sign-off's
+       arc check.
+   * - R13
+     - The Δt20 % sweep over two arbiters, two corners and two edge rates
+       with a 1 ps noise step takes about two hours on two cores, or gets
+       too few seeds per point to tell Δt20 % from twice its value.
+     - high
+     - A 5 ps noise step, runs that end once the decision resolves
+       (2.5 ns), a probit fit over 5 points and 34 seeds, one ngspice
+       process per configuration, and Δt20 % at tt only.
+     - Not built yet, on the pending list.
+     - Not covered yet. Planned as a bench test against a probit of known
+       σ, and the sweep's time in CI's log.
+   * - R14
+     - A Wn choice capped at twice the width of the ``_1`` cell allows at
+       most two fingers (Wn up to 1.26 um), so the 2.52 and 3.36 um points
+       can never win.
+     - medium
+     - The smallest Wn that reaches 90 % of the best figure of merit is
+       chosen, and its width is reported beside it.
+     - Not built yet, on the pending list.
+     - Not covered yet. Planned as the Wn study table from ``make study``.
+
+Second review
+-------------
+
+Two further cases came from a later reading of the plan. Nothing was simulated
+for them, and both concern parts that are not built yet, so each is stated as
+a rule for the part when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 35 15
+
+   * - Case
+     - Failing case
+     - Rule for the design
+     - State
+   * - 1
+     - In the Wn study bench, each ``trnoise`` source is fixed at the
+       density 4kTγgm of the switching threshold and stays on while its
+       transistor is off. In the buffer's second inverter with the output
+       rising, the noise of the off nfet is therefore counted. gmn/gmp
+       grows with Wn (about 1.7 at 0.42 um to 4.9 at 3.36 um), so the
+       modelled noise power is overstated by a factor that grows with Wn.
+       σN gains a false factor of about 1.5 across the sweep, and wide Wn
+       points are wrongly rejected. A ``.noise`` comparison at the
+       switching threshold cannot show this, because both channels conduct
+       at that bias.
+     - Each channel's unit ``trnoise`` source is scaled by the channel's
+       instantaneous noise density as a function of its terminal voltages.
+       A ``.noise`` comparison is added with the output held high and the
+       nfet off.
+     - Not built yet, on the pending list.
+   * - 2
+     - The arbiter's statetable and Verilog model go from S = R = 0
+       (Q = QB = 0) straight to H H, which holds, so both outputs stay 0
+       when S and R rise at the same time. This happens in simulations of
+       the MUX PUF rows 4 and 5, whose two lines have equal specify delays.
+       The real latch resolves to one side, and which side cannot be
+       predicted.
+     - A statetable entry takes H H from Q = QB = 0 to unknown (X), and
+       the Verilog model drives both outputs to X when S and R rise
+       together. A test covers that case.
+     - Not built yet, on the pending list.

@@ -1,0 +1,2 @@
+q8#x!! lorem ipsum 0x1f
+%%% ~~ .-. =

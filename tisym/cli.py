@@ -1,0 +1,101 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from tisym import TisymError, rules as rule_table
+from tisym.netlist import read_cdl
+
+
+def _cell(args):
+    return read_cdl(args.netlist, mirror=args.mirror)
+
+
+def cmd_place(args):
+    from tisym.place import write_place
+
+    if args.solver != "ortools":
+        raise TisymError(f"place: unknown solver {args.solver} (ortools only)")
+    cell = _cell(args)
+    rules = rule_table.load(args.template)
+    path = write_place(cell, rules, args.build)
+    result = json.loads(path.read_text())
+    solver = result["solver"]
+    print(f"{cell.name}: placed in {result['width_sites']} sites, {result['objective']['breaks']} breaks, "
+          f"{solver['status'].lower()}{'' if solver['proven_optimal'] else ' (not proven optimal)'} -> {path}")
+
+
+def cmd_route(args):
+    from tisym.route import write_route
+
+    if args.solver != "z3":
+        raise TisymError(f"route: unknown solver {args.solver} (z3 only)")
+    cell = _cell(args)
+    place = Path(args.build) / cell.name / "place.json"
+    template = json.loads(place.read_text())["template"] if place.is_file() else "hd272"
+    rules = rule_table.load(template)
+    path = write_route(cell, rules, args.build)
+    result = json.loads(path.read_text())
+    last = result["solver"]["attempts"][-1]
+    print(f"{cell.name}: routed, {last['wire_length_um']} um of wire, {last['mcons']} mcons, "
+          f"rlimit {last['rlimit_used']} of {result['solver']['rlimit']}"
+          f"{'' if result['solver']['proven_minimal'] else ' (not proven minimal)'} -> {path}")
+
+
+def cmd_emit(args):
+    from tisym.emit import emit
+
+    cell = _cell(args)
+    place = Path(args.build) / cell.name / "place.json"
+    template = json.loads(place.read_text())["template"] if place.is_file() else "hd272"
+    rules = rule_table.load(template)
+    out = emit(cell, rules, args.build, views=args.views)
+    print(f"{cell.name}: " + ", ".join(str(p) for p in out.values()))
+
+
+def cmd_char(args):
+    print("tisym char: characterisation is not built yet", file=sys.stderr)
+    return 2
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tisym")
+    sub = parser.add_subparsers(dest="command", required=True)
+
+    def common(p):
+        p.add_argument("netlist", type=Path)
+        p.add_argument("--build", default="build", type=Path, help="build folder (default build)")
+        p.add_argument("--mirror", help="mirror pairs A:B,C:D for a netlist without *.MIRROR")
+
+    p = sub.add_parser("place", help="fold and place the devices")
+    common(p)
+    p.add_argument("--template", default="hd272")
+    p.add_argument("--solver", default="ortools")
+    p.set_defaults(func=cmd_place)
+
+    p = sub.add_parser("route", help="route the nets on the track grid")
+    common(p)
+    p.add_argument("--solver", default="z3")
+    p.set_defaults(func=cmd_route)
+
+    p = sub.add_parser("emit", help="write .mag, LEF and GDS")
+    common(p)
+    p.add_argument("--views", choices=("commit", "build"), default="commit",
+                   help="commit: mag/ and lef/; build: build/mag/ and build/lef/")
+    p.set_defaults(func=cmd_emit)
+
+    p = sub.add_parser("char", help="characterise (not built yet)")
+    p.add_argument("netlist", type=Path)
+    p.add_argument("--corners", default="tt,ss")
+    p.set_defaults(func=cmd_char)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.func(args) or 0
+    except TisymError as err:
+        print(f"tisym {args.command}: {err}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,82 @@
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from tisym import TisymError
+
+TECH = Path(__file__).resolve().parent.parent / "tech"
+
+
+class RuleError(TisymError):
+    pass
+
+
+@dataclass(frozen=True)
+class Rules:
+    template: dict
+    tracks: dict
+    rails: dict
+    devices: dict
+    rules: dict
+    solvers: dict
+    kit: dict
+    path: Path
+
+    def rule(self, name: str) -> float:
+        try:
+            return self.rules[name]
+        except KeyError:
+            raise RuleError(f"rule table {self.path.name} has no rule {name}") from None
+
+    def nm(self, value: float) -> int:
+        """A length in um as integer nanometres, refused off the manufacturing grid."""
+        nm = round(value * 1000)
+        grid = round(self.template["grid"] * 1000)
+        if abs(nm - value * 1000) > 1e-6 or nm % grid:
+            raise RuleError(f"{value} um is off the {grid} nm grid")
+        return nm
+
+    @property
+    def height(self) -> float:
+        return self.template["height"]
+
+    @property
+    def site_width(self) -> float:
+        return self.template["site_width"]
+
+    def column_x(self, k: int) -> float:
+        return round(self.tracks["x0"] + self.tracks["pitch_x"] * k, 6)
+
+    def row_y(self, j: int) -> float:
+        return round(self.tracks["y0"] + self.tracks["pitch_y"] * j, 6)
+
+    def gate_x(self, g: int) -> float:
+        return round(self.site_width * g, 6)
+
+
+def load(template: str = "hd272", tech_dir: Path | None = None) -> Rules:
+    tech_dir = Path(tech_dir) if tech_dir else TECH
+    path = tech_dir / f"{template}.toml"
+    if not path.is_file():
+        raise RuleError(f"no rule table for template {template} ({path})")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise RuleError(f"{path}: {err}") from None
+    kit_path = tech_dir / data["template"]["kit_edges"]
+    if not kit_path.is_file():
+        raise RuleError(f"{kit_path} is missing; run tech/read_kit_edges.py")
+    try:
+        kit = tomllib.loads(kit_path.read_text())
+    except tomllib.TOMLDecodeError as err:
+        raise RuleError(f"{kit_path}: {err}") from None
+    return Rules(
+        template=data["template"],
+        tracks=data["tracks"],
+        rails=data["rails"],
+        devices=data["devices"],
+        rules=data["rules"],
+        solvers=data["solvers"],
+        kit=kit,
+        path=path,
+    )
