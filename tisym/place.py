@@ -104,12 +104,13 @@ def _fingers(cell, rules) -> list[Finger]:
     return fingers
 
 
-def _greedy(fingers: list[Finger]) -> dict[int, tuple[int, str]]:
-    """A first placement as finger -> (gate position, left net).
+def _greedy(fingers: list[Finger]) -> tuple[dict[int, tuple[int, str]], list[int]]:
+    """A first placement as finger -> (gate position, left net), and the contacts.
 
     Fingers of one gate net are stacked into slots of an n and a p finger, and the
-    slots are chained left to right, each time taking the slot that shares diffusion
-    in the most rows.
+    slots are chained left to right, each time taking the slot that breaks the fewest
+    rows. Every run of a gate net takes its contact on its first position, so a new
+    run starts two positions or more after the last contact.
     """
     gate_nets = []
     for finger in fingers:
@@ -122,55 +123,63 @@ def _greedy(fingers: list[Finger]) -> dict[int, tuple[int, str]]:
         for depth in range(max(len(stack) for stack in stacks.values())):
             slots.append({row: stack[depth] for row, stack in stacks.items() if depth < len(stack)})
 
+    unplaced = {row: {} for row in ROWS}
+    for finger in fingers:
+        for net in (finger.drain, finger.source):
+            unplaced[finger.row][net] = unplaced[finger.row].get(net, 0) + 1
+
     last = {row: None for row in ROWS}
     right = {row: None for row in ROWS}
     placed = {}
+    contacts = []
     position = FIRST_GATE - 1
-    previous_gate = None
-    remaining = list(range(len(slots)))
-    while remaining:
+    run_net = None
 
-        # score each slot at the next position
-        def score(slot_index):
-            slot = slots[slot_index]
-            value = 0
-            for row, finger_index in slot.items():
-                finger = fingers[finger_index]
-                if last[row] == position and right[row] in (finger.drain, finger.source):
-                    value += 1
-                elif last[row] is not None and last[row] > position - 2:
-                    value -= 1
-            gate = fingers[next(iter(slot.values()))].gate
-            return (-value, gate != previous_gate, slot_index)
-
-        chosen = min(remaining, key=score)
-        remaining.remove(chosen)
-        slot = slots[chosen]
-
-        # first legal position
+    def fit(slot):
+        gate = fingers[next(iter(slot.values()))].gate
         target = position + 1
         while True:
+            breaks = 0
             legal = True
             for row, finger_index in slot.items():
                 finger = fingers[finger_index]
-                if last[row] is None or last[row] <= target - 3:
+                if last[row] is None:
                     continue
                 if last[row] == target - 1 and right[row] in (finger.drain, finger.source):
                     continue
+                breaks += 1
+                legal = legal and last[row] <= target - 3
+            extends = run_net == gate and target == position + 1
+            if not extends and contacts and target < contacts[-1] + 2:
                 legal = False
             if legal:
-                break
+                return breaks, not extends, target
             target += 1
+
+    remaining = list(range(len(slots)))
+    while remaining:
+        chosen = min(remaining, key=lambda index: (fit(slots[index]), index))
+        remaining.remove(chosen)
+        slot = slots[chosen]
+        _, new_run, target = fit(slot)
 
         for row, finger_index in slot.items():
             finger = fingers[finger_index]
-            flip = last[row] == target - 1 and right[row] != finger.source
+            for net in (finger.drain, finger.source):
+                unplaced[row][net] -= 1
+            if last[row] == target - 1:
+                flip = right[row] != finger.source
+            else:
+                # leave the net with more unplaced terminals open to the right
+                flip = unplaced[row][finger.source] > unplaced[row][finger.drain]
             left_net, right[row] = finger.terminals(flip)
             placed[finger_index] = (target, left_net)
             last[row] = target
+        if new_run:
+            contacts.append(target)
         position = target
-        previous_gate = fingers[next(iter(slot.values()))].gate
-    return placed
+        run_net = fingers[next(iter(slot.values()))].gate
+    return placed, contacts
 
 
 def _twins(fingers: list[Finger]) -> list[list[int]]:
@@ -224,7 +233,8 @@ class _Model:
                 [self.unflipped[i, g] for g in positions] + [self.flipped[i, g] for g in positions]
             )
             where = model.NewIntVar(self.first, self.last, f"g_{i}")
-            model.Add(where == sum(g * (self.unflipped[i, g] + self.flipped[i, g]) for g in positions))
+            model.Add(where == sum(g * (self.unflipped[i, g] + self.flipped[i, g])
+                                   for g in positions))
             self.position.append(where)
 
         for group in _twins(fingers):
@@ -250,10 +260,9 @@ class _Model:
         for where in self.position:
             model.Add(self.width >= where)
 
-        # Cuts that leave at least one optimum in place: the layout starts at the first
-        # gate, three empty gates in both rows shrink to two, a row spans its fingers
-        # and two gates per break, and a row's diffusion graph needs as many strips
-        # as its Euler trails.
+        # These cuts keep at least one optimum. The layout starts on the first gate, three
+        # gates empty in both rows close up to two, a row spans its fingers plus two gates
+        # per break, and a row needs as many strips as its diffusion graph has Euler trails.
         model.AddBoolOr([self.occupied[row, self.first] for row in ROWS])
         tail = {}
         for g in reversed(positions):
@@ -277,7 +286,8 @@ class _Model:
     def _diffusion(self, row):
         model = self.model
         members = self.members[row]
-        nets = sorted({net for i in members for net in (self.fingers[i].drain, self.fingers[i].source)})
+        nets = sorted({net for i in members
+                       for net in (self.fingers[i].drain, self.fingers[i].source)})
 
         def right(g, net):
             return sum(
@@ -375,9 +385,12 @@ class _Model:
             starts += row_starts
         self.breaks = sum(starts) - self.rows_used
 
-    def hint(self, placed: dict[int, tuple[int, str]]):
+    def hint(self, placed: dict[int, tuple[int, str]], contacts: list[int]):
         model = self.model
         model.ClearHints()
+        gate_at = {placed[i][0]: finger.gate for i, finger in enumerate(self.fingers)}
+        for (g, net), contact in sorted(self.contact.items()):
+            model.AddHint(contact, g in contacts and gate_at[g] == net)
         for i, finger in enumerate(self.fingers):
             g_hint, left_net = placed[i]
             flip = left_net != finger.source
@@ -396,54 +409,77 @@ def _canonical(fingers, placed):
     """Hands the positions of twin fingers out in index order, as the model requires."""
     placed = dict(placed)
     for group in _twins(fingers):
-        spots = sorted(placed[i] for i in group)
-        for i, (g, left_net) in zip(group, spots):
-            finger = fingers[i]
-            if left_net not in (finger.drain, finger.source):
-                left_net = finger.source
-            placed[i] = (g, left_net)
+        for i, spot in zip(group, sorted(placed[i] for i in group)):
+            placed[i] = spot
     return placed
 
 
-def _solve(cell, model, limit, seed, objective, label):
+def _settings(rules) -> tuple[float, int]:
+    settings = rules.solvers.get("place", {})
+    try:
+        limit = float(settings["max_deterministic_time"])
+        seed = int(settings["seed"])
+    except (KeyError, TypeError, ValueError):
+        raise PlaceError(
+            f"rule table {rules.path.name} needs solvers.place seed and max_deterministic_time"
+        ) from None
+    if not limit > 0:
+        raise PlaceError(
+            f"rule table {rules.path.name}: max_deterministic_time {limit:g} is not positive"
+        )
+    return limit, seed
+
+
+def _solve(model, objective, limit, seed):
     model.model.Minimize(objective)
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = seed
     solver.parameters.max_deterministic_time = limit
-    status = solver.Solve(model.model)
+    return solver, solver.Solve(model.model)
+
+
+def _failure(cell, label, solver, status, limit) -> PlaceError:
     if status == cp_model.INFEASIBLE:
-        raise PlaceError(
+        return PlaceError(
             f"{cell.name}: place: the model is infeasible while minimising {label} "
             f"(max_deterministic_time {limit:g})"
         )
-    if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-        raise PlaceError(
-            f"{cell.name}: place: no solution while minimising {label} within "
-            f"max_deterministic_time {limit:g} (status {solver.StatusName(status)})"
-        )
-    return solver, status == cp_model.OPTIMAL
+    return PlaceError(
+        f"{cell.name}: place: no solution while minimising {label} within "
+        f"max_deterministic_time {limit:g} (status {solver.StatusName(status)})"
+    )
 
 
 def place(cell, rules) -> dict:
+    limit, seed = _settings(rules)
     fingers = _fingers(cell, rules)
-    settings = rules.solvers["place"]
-    limit = float(settings["max_deterministic_time"])
-    seed = int(settings["seed"])
+    found = (cp_model.OPTIMAL, cp_model.FEASIBLE)
 
     model = _Model(fingers)
-    model.hint(_canonical(fingers, _greedy(fingers)))
+    placed, contacts = _greedy(fingers)
+    model.hint(_canonical(fingers, placed), contacts)
 
-    # fewest breaks first, then the least width with the breaks held
-    first, first_optimal = _solve(cell, model, limit, seed, model.breaks, "diffusion breaks")
-    breaks = round(first.Value(model.breaks))
-    model.model.Add(model.breaks <= breaks)
+    # fewest breaks first
+    first, first_status = _solve(model, model.breaks, limit, seed)
+    if first_status not in found:
+        raise _failure(cell, "diffusion breaks", first, first_status, limit)
+
+    # then the least width with the breaks held
+    model.model.Add(model.breaks <= round(first.Value(model.breaks)))
     model.hint_solution(first)
-    second, second_optimal = _solve(cell, model, limit, seed, model.width, "width")
-    solvers = (first, second)
-    proven = first_optimal and second_optimal
+    second, second_status = _solve(model, model.width, limit, seed)
+    if second_status in found:
+        final = second
+    elif second_status == cp_model.UNKNOWN:
+        # the limit came before any width step, and the first solution still holds
+        final = first
+    else:
+        raise _failure(cell, "width", second, second_status, limit)
 
-    return _result(cell, rules, model, second, {
+    solvers = (first, second)
+    proven = first_status == cp_model.OPTIMAL and second_status == cp_model.OPTIMAL
+    return _result(cell, rules, model, final, {
         "name": "ortools",
         "version": ortools.__version__,
         "seed": seed,

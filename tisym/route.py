@@ -1,6 +1,5 @@
 import json
 import threading
-import time
 from pathlib import Path
 
 import z3
@@ -85,6 +84,7 @@ def _covers(outer, inner):
 class Model:
     def __init__(self, problem: Problem, margin: int):
         self.p = problem
+        self.ctx = z3.Context()
         self.node = {}   # (net, layer, (c, j)) -> Bool
         self.edge = {}   # (net, layer, a, b) -> Bool
         self.via = {}    # (net, (c, j)) -> Bool
@@ -105,21 +105,21 @@ class Model:
         p = self.p
         add = self.constraints.append
         for net in p.nets:
-            self.guard[net] = z3.Bool(f"route_{net}")
+            self.guard[net] = z3.Bool(f"route_{net}", self.ctx)
             nodes = list(self._nodes(net))
             nodeset = set(nodes)
             for v in nodes:
                 for layer in (LI, M1):
-                    self.node[(net, layer, v)] = z3.Bool(f"n_{net}_{layer}_{v[0]}_{v[1]}")
-                self.via[(net, v)] = z3.Bool(f"v_{net}_{v[0]}_{v[1]}")
-                self.dist[(net, LI, v)] = z3.Int(f"d_{net}_li_{v[0]}_{v[1]}")
-                self.dist[(net, M1, v)] = z3.Int(f"d_{net}_m1_{v[0]}_{v[1]}")
+                    self.node[(net, layer, v)] = z3.Bool(f"n_{net}_{layer}_{v[0]}_{v[1]}", self.ctx)
+                self.via[(net, v)] = z3.Bool(f"v_{net}_{v[0]}_{v[1]}", self.ctx)
+                self.dist[(net, LI, v)] = z3.Int(f"d_{net}_li_{v[0]}_{v[1]}", self.ctx)
+                self.dist[(net, M1, v)] = z3.Int(f"d_{net}_m1_{v[0]}_{v[1]}", self.ctx)
             for (c, j) in nodes:
                 for nb in ((c + 1, j), (c, j + 1)):
                     if nb in nodeset:
                         for layer in (LI, M1):
                             self.edge[(net, layer, (c, j), nb)] = z3.Bool(
-                                f"e_{net}_{layer}_{c}_{j}_{nb[0]}_{nb[1]}")
+                                f"e_{net}_{layer}_{c}_{j}_{nb[0]}_{nb[1]}", self.ctx)
 
         # blockages and reserved nodes
         for (net, layer, v), var in self.node.items():
@@ -159,7 +159,7 @@ class Model:
         for (net, layer, v), var in self.node.items():
             if layer == LI and v in p.terminals[net]:
                 continue
-            add(z3.Implies(var, z3.Or(*incident.get((net, layer, v), [z3.BoolVal(False)]))))
+            add(z3.Implies(var, z3.Or(*incident.get((net, layer, v), [z3.BoolVal(False, self.ctx)]))))
 
         # terminals and fixed pieces
         for net in p.nets:
@@ -170,20 +170,28 @@ class Model:
                 add(z3.Implies(g, self.edge[(net, LI, a, b)]))
 
         # pins: one li1 node per port, with no met1 in its column
+        pin_column = {}
+        met1_in = {}
+        for (net, layer, v), var in self.node.items():
+            if layer == M1:
+                met1_in.setdefault(v[0], []).append(var)
         for port in p.ports:
             choices = []
             for v in self._nodes(port):
                 if v[0] in p.pin_columns():
-                    var = z3.Bool(f"pin_{port}_{v[0]}_{v[1]}")
+                    var = z3.Bool(f"pin_{port}_{v[0]}_{v[1]}", self.ctx)
                     self.pin[(port, v)] = var
                     choices.append(var)
                     add(z3.Implies(var, self.node[(port, LI, v)]))
-                    for (net, layer, u), nv in self.node.items():
-                        if layer == M1 and u[0] == v[0]:
-                            add(z3.Implies(var, z3.Not(nv)))
+                    if v[0] not in pin_column:
+                        pin_column[v[0]] = z3.Bool(f"pincol_{v[0]}", self.ctx)
+                    add(z3.Implies(var, pin_column[v[0]]))
             if not choices:
                 raise RouteError(f"{p.cell.name}: no pin column for {port}")
             add(z3.Implies(self.guard[port], z3.PbEq([(c, 1) for c in choices], 1)))
+        for column, var in pin_column.items():
+            for m1 in met1_in.get(column, []):
+                add(z3.Implies(var, z3.Not(m1)))
 
         # connectivity: each net is a tree, every used node hangs from a parent closer to the root,
         # and every used edge or via is some node's parent link; met1 rings break m1.7
@@ -208,7 +216,7 @@ class Model:
                     continue
                 choices = []
                 for used, other in links.get(key, []):
-                    choice = z3.Bool(f"p_{used}_{key[1]}_{key[2][0]}_{key[2][1]}")
+                    choice = z3.Bool(f"p_{used}_{key[1]}_{key[2][0]}_{key[2][1]}", self.ctx)
                     add(z3.Implies(choice, z3.And(used, var, self.dist[other] < d)))
                     parent_of.setdefault(str(used), []).append(choice)
                     choices.append(choice)
@@ -217,7 +225,17 @@ class Model:
                 else:
                     add(z3.Not(var))
         for used in list(self.edge.values()) + list(self.via.values()):
-            add(z3.Implies(used, z3.Or(*parent_of.get(str(used), [z3.BoolVal(False)]))))
+            add(z3.Implies(used, z3.Or(*parent_of.get(str(used), [z3.BoolVal(False, self.ctx)]))))
+
+        # no stubs: a wire ends only on a terminal or on the pin
+        for key, var in self.node.items():
+            net, layer, v = key
+            if layer == LI and v in p.terminals[net]:
+                continue
+            degree = [(used, 1) for used, _ in links.get(key, [])]
+            end = self.pin.get((net, v)) if layer == LI else None
+            grown = z3.PbGe(degree, 2) if len(degree) >= 2 else z3.BoolVal(False, self.ctx)
+            add(z3.Implies(var, z3.Or(grown, end) if end is not None else grown))
 
     def length_terms(self):
         terms = []
@@ -254,7 +272,7 @@ class Watchdog:
 
 def _solve(model: Model, settings: dict, cellname: str):
     seed, rlimit = settings["seed"], settings["rlimit"]
-    solver = z3.Solver()
+    solver = z3.Solver(ctx=model.ctx)
     solver.set("random_seed", seed)
     solver.set("rlimit", rlimit)
     solver.add(model.constraints)
@@ -320,7 +338,6 @@ def route(cell, place, rules) -> dict:
     settings = rules.solvers["route"]
     problem = Problem(cell, place, rules)
     margin = settings["box_margin"]
-    started = time.perf_counter()
     attempts = []
     for box_margin in (margin, problem.width):
         model = Model(problem, box_margin)
@@ -365,7 +382,6 @@ def route(cell, place, rules) -> dict:
             "attempts": attempts,
             "proven_minimal": attempts[-1]["proven_minimal"],
         },
-        "seconds": round(time.perf_counter() - started, 2),
         **out,
     }
 

@@ -21,6 +21,9 @@ def emit(cell, rules, build_dir, views: str = "commit", root: Path | None = None
         if not path.is_file():
             raise EmitError(f"{cell.name}: no {step} result at {path}; run tisym {step} first")
         paths[step] = json.loads(path.read_text())
+    for step, result in paths.items():
+        if result.get("cell") != cell.name:
+            raise EmitError(f"{cell.name}: {step}.json does not belong to this cell ({result.get('cell')})")
     if paths["route"]["width_sites"] != paths["place"]["width_sites"]:
         raise EmitError(f"{cell.name}: route.json does not belong to place.json (width differs)")
 

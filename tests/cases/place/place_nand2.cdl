@@ -1,0 +1,7 @@
+.SUBCKT place_nand2 A B Y VGND VNB VPB VPWR
+*.PININFO A:I B:I Y:O VGND:G VNB:G VPB:P VPWR:P
+MN0 Y A n1 VNB sky130_fd_pr__nfet_01v8 W=1.0u L=0.15u
+MN1 n1 B VGND VNB sky130_fd_pr__nfet_01v8 W=1.0u L=0.15u
+MP0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+MP1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=0.42u L=0.15u
+.ENDS

@@ -1,0 +1,442 @@
+import copy
+import dataclasses
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import tisym.place
+from tisym import rules as rule_table
+from tisym.netlist import Cell, Device, read_cdl
+from tisym.place import PlaceError, fold, place, write_place
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "place"
+NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return rule_table.load("hd272")
+
+
+def with_limit(rules, limit):
+    solvers = dict(rules.solvers)
+    solvers["place"] = dict(solvers["place"], max_deterministic_time=limit)
+    return dataclasses.replace(rules, solvers=solvers)
+
+
+def nfet(name, drain, gate, source, w, l=0.15):
+    return Device(name, "nfet", NFET, drain, gate, source, "VNB", w, l, 0)
+
+
+def pfet(name, drain, gate, source, w, l=0.15):
+    return Device(name, "pfet", PFET, drain, gate, source, "VPB", w, l, 0)
+
+
+def inverter(wn, wp=0.42):
+    devices = [nfet("MN0", "Y", "A", "VGND", wn), pfet("MP0", "Y", "A", "VPWR", wp)]
+    return Cell("inv", ["A", "Y", "VGND", "VNB", "VPB", "VPWR"], {}, devices)
+
+
+def check_placement(result, cell, rules):
+    """Re-derives every placement rule from the written result."""
+    devices = {d.name: d for d in cell.devices}
+    fingers = result["fingers"]
+    width = result["width_sites"]
+    limits = rules.devices
+    grid = round(rules.template["grid"] * 1000)
+    row_max = {"n": limits["n_max"], "p": limits["p_max"]}
+
+    # fingers against their devices
+    assert fingers == sorted(fingers, key=lambda f: (f["row"], f["gate_position"]))
+    per_device = {}
+    for finger in fingers:
+        device = devices[finger["device"]]
+        assert finger["row"] == {"nfet": "n", "pfet": "p"}[device.kind]
+        assert finger["gate"] == device.gate
+        expected = (device.source, device.drain)
+        if finger["flip"]:
+            expected = expected[::-1]
+        assert (finger["left"], finger["right"]) == expected, f"terminals of {finger}"
+        nm = round(finger["w"] * 1000, 6)
+        assert nm == int(nm) and int(nm) % grid == 0, f"{finger['w']} um off the grid"
+        assert limits["w_min"] - 1e-9 <= finger["w"] <= row_max[finger["row"]] + 1e-9, \
+            f"{finger['w']} um outside the {finger['row']} row"
+        assert finger["l"] == limits["l"]
+        assert 2 <= finger["gate_position"] <= width - 2
+        per_device.setdefault(device.name, []).append(finger)
+    assert sorted(per_device) == sorted(devices)
+    for name, group in per_device.items():
+        assert sorted(f["finger"] for f in group) == list(range(len(group)))
+        assert len({f["w"] for f in group}) == 1
+        assert abs(sum(f["w"] for f in group) - devices[name].w) < 1e-6
+    assert width == max(f["gate_position"] for f in fingers) + 2
+
+    # rows: shared columns, spacing and breaks
+    at = {}
+    for finger in fingers:
+        key = (finger["row"], finger["gate_position"])
+        assert key not in at, f"two fingers at {key}"
+        at[key] = finger
+    breaks = 0
+    for row in ("n", "p"):
+        used = sorted(g for r, g in at if r == row)
+        for a, b in zip(used, used[1:]):
+            if b == a + 1:
+                assert at[row, a]["right"] == at[row, b]["left"], f"{row} column {a}"
+            else:
+                assert b - a >= 3, f"{row} row: fingers at {a} and {b}"
+                breaks += 1
+    assert result["objective"] == {"breaks": breaks, "width_sites": width}
+
+    # gates: one poly line per position
+    gate_net = {}
+    for (row, g), finger in at.items():
+        assert gate_net.setdefault(g, finger["gate"]) == finger["gate"], f"poly line at gate {g}"
+    gates = result["gates"]
+    assert [gate["position"] for gate in gates] == sorted(gate_net)
+    for gate in gates:
+        g = gate["position"]
+        assert gate["net"] == gate_net[g]
+        assert gate["rows"] == [row for row in ("n", "p") if (row, g) in at]
+
+    # gates: one contact per run, none on neighbouring gates
+    contacts = [gate["position"] for gate in gates if gate["contact"]]
+    assert all(b - a >= 2 for a, b in zip(contacts, contacts[1:])), \
+        f"contacts on neighbouring gates {contacts}"
+    runs = []
+    for gate in gates:
+        g, net = gate["position"], gate["net"]
+        if runs and runs[-1][0] == net and runs[-1][1][-1] == g - 1:
+            runs[-1][1].append(g)
+        else:
+            runs.append((net, [g]))
+    for net, members in runs:
+        assert sum(g in contacts for g in members) == 1, f"gate run {net} at {members}"
+
+    # diffusion columns
+    gate_nets = {d.gate for d in cell.devices}
+    terminals = {}
+    for finger in fingers:
+        for net in (finger["left"], finger["right"]):
+            terminals[net] = terminals.get(net, 0) + 1
+    for row in ("n", "p"):
+        expected = {}
+        for (r, g), finger in at.items():
+            if r == row:
+                expected.setdefault(g - 1, []).append(finger["left"])
+                expected.setdefault(g, []).append(finger["right"])
+        columns = result["columns"][row]
+        assert [c["column"] for c in columns] == sorted(expected)
+        for column in columns:
+            nets = expected[column["column"]]
+            assert 1 <= column["column"] <= width - 2
+            assert column["net"] == nets[0] and len(set(nets)) == 1
+            internal = (
+                column["net"] not in cell.ports
+                and column["net"] not in gate_nets
+                and terminals[column["net"]] == 2
+                and len(nets) == 2
+            )
+            assert column["contact"] == (not internal), f"contact of column {column}"
+
+
+def fingers_of(result, device):
+    return [f for f in result["fingers"] if f["device"] == device]
+
+
+# small cells
+
+def test_inverter(rules):
+    cell = read_cdl(CASES / "place_inv.cdl")
+    result = place(cell, rules)
+    check_placement(result, cell, rules)
+    assert result["width_sites"] == 4
+    assert result["objective"] == {"breaks": 0, "width_sites": 4}
+    assert result["solver"]["proven_optimal"] is True
+    assert result["solver"]["status"] == "OPTIMAL"
+    assert [g["contact"] for g in result["gates"]] == [True]
+
+
+def test_buffer(rules):
+    cell = read_cdl(CASES / "place_buf.cdl")
+    result = place(cell, rules)
+    check_placement(result, cell, rules)
+    assert result["objective"]["breaks"] == 0
+    for name in ("MN0", "MN1"):
+        assert [f["w"] for f in fingers_of(result, name)] == [0.63, 0.63]
+    assert [f["w"] for f in fingers_of(result, "MP0")] == [0.42]
+    assert result["solver"]["proven_optimal"] is True
+
+
+def test_nand2(rules):
+    cell = read_cdl(CASES / "place_nand2.cdl")
+    result = place(cell, rules)
+    check_placement(result, cell, rules)
+    assert result["objective"]["breaks"] == 0
+    for name in ("MN0", "MN1"):
+        assert [f["w"] for f in fingers_of(result, name)] == [0.5, 0.5]
+    assert result["solver"]["proven_optimal"] is True
+
+
+def test_series_node_without_contact(rules):
+    devices = [
+        nfet("MN0", "Y", "A", "n1", 0.42),
+        nfet("MN1", "n1", "A", "VGND", 0.42),
+        pfet("MP0", "Y", "A", "VPWR", 0.84),
+    ]
+    cell = Cell("stack", ["A", "Y", "VGND", "VNB", "VPB", "VPWR"], {}, devices)
+    result = place(cell, rules)
+    check_placement(result, cell, rules)
+    n1 = [c for c in result["columns"]["n"] if c["net"] == "n1"]
+    assert n1 == [{"column": n1[0]["column"], "net": "n1", "contact": False}]
+
+
+def test_checker_catches_faults(rules):
+    cell = read_cdl(CASES / "place_buf.cdl")
+    good = place(cell, rules)
+    check_placement(good, cell, rules)
+
+    def swap_terminals(result):
+        finger = result["fingers"][0]
+        finger["left"], finger["right"] = finger["right"], finger["left"]
+
+    def lone_empty_gate(result):
+        row = [f for f in result["fingers"] if f["row"] == "n"]
+        row[-1]["gate_position"] += 1
+        result["width_sites"] += 1
+
+    def all_contacts(result):
+        for gate in result["gates"]:
+            gate["contact"] = True
+
+    def no_contacts(result):
+        for gate in result["gates"]:
+            gate["contact"] = False
+
+    def wider_finger(result):
+        result["fingers"][0]["w"] = rules.devices["n_max"] + 0.005
+
+    def lost_column_contact(result):
+        result["columns"]["n"][0]["contact"] = False
+
+    faults = [
+        (swap_terminals, "terminals of"),
+        (lone_empty_gate, "n row: fingers at"),
+        (all_contacts, "contacts on neighbouring gates"),
+        (no_contacts, "gate run"),
+        (wider_finger, "outside the n row"),
+        (lost_column_contact, "contact of column"),
+    ]
+    for change, message in faults:
+        result = copy.deepcopy(good)
+        change(result)
+        with pytest.raises(AssertionError, match=message):
+            check_placement(result, cell, rules)
+
+    # a p finger whose poly line meets an n finger of another gate net
+    regated = copy.deepcopy(cell)
+    result = copy.deepcopy(good)
+    shared = {g["position"] for g in good["gates"] if g["rows"] == ["n", "p"]}
+    finger = next(f for f in result["fingers"] if f["row"] == "p" and f["gate_position"] in shared)
+    next(d for d in regated.devices if d.name == finger["device"]).gate = "B"
+    finger["gate"] = "B"
+    with pytest.raises(AssertionError, match="poly line at gate"):
+        check_placement(result, regated, rules)
+
+
+# folding
+
+def test_fold_least_count(rules):
+    assert fold(nfet("M", "d", "g", "s", 1.26), rules) == (2, 0.63)
+    assert fold(nfet("M", "d", "g", "s", 1.305), rules) == (3, 0.435)
+    assert fold(nfet("M", "d", "g", "s", 3.36), rules) == (6, 0.56)
+    assert fold(nfet("M", "d", "g", "s", 0.84), rules, paired=True) == (2, 0.42)
+    assert fold(pfet("M", "d", "g", "s", 0.84), rules, paired=True) == (2, 0.42)
+    with pytest.raises(PlaceError, match="lone finger on the axis"):
+        fold(nfet("M", "d", "g", "s", 1.5), rules, paired=True)
+
+
+def test_fold_in_both_orders(rules):
+    wide = nfet("MN1", "Y", "A", "VGND", 1.26)
+    odd = nfet("MN2", "Y", "A", "VGND", 1.305)
+    tail = [pfet("MP0", "Y", "A", "VPWR", 0.42)]
+    ports = ["A", "Y", "VGND", "VNB", "VPB", "VPWR"]
+    for devices in ([wide, odd], [odd, wide]):
+        result = place(Cell("order", ports, {}, devices + tail), rules)
+        assert [f["w"] for f in fingers_of(result, "MN1")] == [0.63] * 2
+        assert [f["w"] for f in fingers_of(result, "MN2")] == [0.435] * 3
+
+
+def test_infeasible_fold(rules, tmp_path):
+    cell = read_cdl(CASES / "place_fold.cdl")
+    with pytest.raises(PlaceError, match="infeasible fold") as error:
+        write_place(cell, rules, tmp_path)
+    assert str(error.value) == (
+        f"place_fold: infeasible fold: device MN1 W=0.66 um, "
+        f"n row height {rules.devices['n_max']:g} um"
+    )
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_fold_at_row_limit(rules):
+    at_limit = rules.devices["n_max"]
+    cell = inverter(at_limit)
+    result = place(cell, rules)
+    check_placement(result, cell, rules)
+    assert [f["w"] for f in fingers_of(result, "MN0")] == [at_limit]
+
+    with pytest.raises(PlaceError, match="infeasible fold: device MN0 W=0.655 um"):
+        place(inverter(round(at_limit + 0.005, 6)), rules)
+
+
+def test_fold_at_p_row_limit(rules):
+    at_limit = rules.devices["p_max"]
+    cell = inverter(0.42, wp=at_limit)
+    result = place(cell, rules)
+    check_placement(result, cell, rules)
+    assert [f["w"] for f in fingers_of(result, "MP0")] == [at_limit]
+
+
+def test_fold_off_grid(rules):
+    with pytest.raises(PlaceError, match="infeasible fold: device MN0 W=0.4235 um"):
+        place(inverter(0.4235), rules)
+
+
+def test_wrong_length(rules):
+    cell = inverter(0.42)
+    cell.devices[0].l = 0.18
+    with pytest.raises(PlaceError, match="MN0 L=0.18 um"):
+        place(cell, rules)
+
+
+def test_no_devices(rules):
+    with pytest.raises(PlaceError, match="no devices"):
+        place(Cell("empty", [], {}, []), rules)
+
+
+def test_unknown_kind(rules):
+    cell = inverter(0.42)
+    cell.devices[0].kind = "res"
+    with pytest.raises(PlaceError, match="neither nfet nor pfet"):
+        place(cell, rules)
+
+
+# mirror
+
+def test_lone_finger_on_axis(rules):
+    cell = read_cdl(CASES / "place_axis.cdl")
+    assert cell.mirror
+    with pytest.raises(PlaceError, match="lone finger on the axis.*MNC"):
+        place(cell, rules)
+
+
+def test_paired_fingers_on_axis(rules):
+    cell = read_cdl(CASES / "place_axis.cdl")
+    for device in cell.devices:
+        if device.name in ("MNC", "MPC"):
+            device.w = 0.84
+    result = place(cell, rules)
+    check_placement(result, cell, rules)
+    assert result["mirror"] == [["A0", "A1"], ["Y0", "Y1"]]
+    assert [f["w"] for f in fingers_of(result, "MNC")] == [0.42, 0.42]
+    assert [f["w"] for f in fingers_of(result, "MPC")] == [0.42, 0.42]
+
+
+def test_axis_check_needs_pairs(rules):
+    cell = read_cdl(CASES / "place_axis.cdl")
+    cell.mirror = []
+    check_placement(place(cell, rules), cell, rules)
+
+
+# solver
+
+def test_deterministic(rules, tmp_path):
+    cell = read_cdl(CASES / "place_nand2.cdl")
+    first = write_place(cell, rules, tmp_path / "first")
+    second = write_place(cell, rules, tmp_path / "second")
+    assert first == tmp_path / "first" / "place_nand2" / "place.json"
+    assert first.read_bytes() == second.read_bytes()
+    assert first.read_text().endswith("}\n")
+
+    # another hash seed changes the order of sets and dicts built from them
+    script = (
+        "import sys; from tisym import rules; from tisym.netlist import read_cdl; "
+        "from tisym.place import write_place; "
+        "write_place(read_cdl(sys.argv[1]), rules.load('hd272'), sys.argv[2])"
+    )
+    environment = dict(os.environ, PYTHONHASHSEED="12345", PYTHONPATH=str(ROOT))
+    subprocess.run(
+        [sys.executable, "-c", script, str(CASES / "place_nand2.cdl"), str(tmp_path / "third")],
+        check=True, env=environment,
+    )
+    assert (tmp_path / "third" / "place_nand2" / "place.json").read_bytes() == first.read_bytes()
+
+
+def test_record(rules):
+    cell = read_cdl(CASES / "place_buf.cdl")
+    result = place(cell, rules)
+    solver = result["solver"]
+    assert solver["name"] == "ortools"
+    assert solver["seed"] == rules.solvers["place"]["seed"]
+    assert solver["workers"] == 1
+    assert solver["max_deterministic_time"] == rules.solvers["place"]["max_deterministic_time"]
+    assert len(solver["deterministic_time"]) == len(solver["branches"]) == 2
+    assert result["template"] == "hd272"
+    assert json.loads(json.dumps(result)) == result
+
+
+def test_tiny_limit(rules, tmp_path):
+    cell = read_cdl(CASES / "place_buf.cdl")
+    try:
+        result = place(cell, with_limit(rules, 1e-9))
+    except PlaceError as error:
+        message = str(error)
+        assert message.startswith("place_buf: place: ")
+        assert "max_deterministic_time 1e-09" in message
+        with pytest.raises(PlaceError):
+            write_place(cell, with_limit(rules, 1e-9), tmp_path)
+        assert list(tmp_path.iterdir()) == []
+    else:
+        assert result["solver"]["proven_optimal"] is False
+        assert result["solver"]["status"] == "FEASIBLE"
+        check_placement(result, cell, rules)
+
+
+def test_missing_limit(rules):
+    solvers = dict(rules.solvers)
+    solvers["place"] = {"seed": 1}
+    with pytest.raises(PlaceError, match="max_deterministic_time"):
+        place(inverter(0.42), dataclasses.replace(rules, solvers=solvers))
+    with pytest.raises(PlaceError, match="not positive"):
+        place(inverter(0.42), with_limit(rules, 0))
+
+
+def test_limit_before_optimum(rules):
+    cell = read_cdl(CASES / "place_nand2.cdl")
+    result = place(cell, with_limit(rules, 0.04))
+    check_placement(result, cell, rules)
+    assert result["solver"]["status"] == "FEASIBLE"
+    assert result["solver"]["proven_optimal"] is False
+
+
+def test_width_step_without_solution(rules, monkeypatch):
+    # the width step stopped before its first solution keeps the first step's placement
+    solve = tisym.place._solve
+    calls = []
+
+    def second_starved(model, objective, limit, seed):
+        calls.append(limit)
+        return solve(model, objective, 1e-9 if len(calls) == 2 else limit, seed)
+
+    monkeypatch.setattr(tisym.place, "_solve", second_starved)
+    cell = read_cdl(CASES / "place_nand2.cdl")
+    result = place(cell, rules)
+    check_placement(result, cell, rules)
+    assert len(calls) == 2
+    assert result["solver"]["proven_optimal"] is False
+    assert result["objective"]["breaks"] == 0
