@@ -10,9 +10,13 @@ export OMP_NUM_THREADS := 1
 TIMED = @start=$$(date +%s); $(1); status=$$?; \
 	echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all library cells views test signoff check pending benchmark kit-edges clean
+.PHONY: all setup library cells views test signoff check pending benchmark kit-edges clean
 
 all: library
+
+setup:
+	python3 -m venv .venv
+	PIP_CACHE_DIR=$(CURDIR)/$(BUILD)/pip-cache .venv/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
 library: cells
 

@@ -1,0 +1,97 @@
+# tisym
+
+tisym turns a transistor netlist into a SKY130 standard cell that abuts sky130_fd_sc_hd in 2.72 um rows. A cell starts as a CDL subcircuit in `cells/`, which is also the schematic for LVS. `tisym place` folds and orders the devices with CP-SAT, `tisym route` connects them on an in-cell track grid with z3, and `tisym emit` draws the cell in Magic's sky130A types and writes the .mag, the LEF abstract and, through Magic, the GDS. The first library holds the cells of an arbiter PUF. The sign-off command `signoff` judges the built views.
+
+## Layout template hd272
+
+Every number below comes from the rule table `tech/hd272.toml`, where each spacing carries the kit's rule name. The well and implant edges are read from the kit's hd GDS by `tech/read_kit_edges.py` into `tech/hd272_kit.toml`.
+
+| Item | Value |
+|---|---|
+| Height, site | 2.72 um, unithd (0.46 um) |
+| Rails | met1 0.48 um and li1 0.17 um, centred on y = 0 (VGND) and y = 2.72 (VPWR), with an mcon on every column |
+| Track grid | columns x = 0.23 + 0.46 k, rows y = 0.17 + 0.34 j (j = 0 to 7), li1 and met1, an mcon at any crossing |
+| Devices | nfet_01v8 in the lower row, pfet_01v8_hvt in the upper row, L = 0.15 um, fingers of 0.42 um or more |
+| Row heights | n fingers up to 0.65 um from y = 0.235, p fingers up to 0.975 um down from y = 2.485 |
+| Gates | poly at x = 0.46 g, between two diffusion columns |
+| Poly contacts | on row 3 (y = 1.19), under a li1 segment from column g - 1 to column g |
+| Wells and implants | nwell y 1.305 to 2.91 beyond both sides by 0.19 um, and full-width nsdm, psdm, hvtp and npc stripes written as `MASKHINTS_*` properties |
+
+Diffusion contacts sit on the li1 columns, so a contacted diffusion column carries a li1 strip over rows 1 and 2 (n) or rows 5 and 6 (p), and a supply column's strip runs into its rail. The p row stops at 0.975 um rather than the kit's 1.0 um, because the poly contacts on row 3 must keep 0.235 um from the psdm edge beyond the pdiff (licon.9 with psdm.5a). Row 0 and row 7 belong to the rails.
+
+The outermost column of a cell can hold no diffusion, since a contact there would leave the diffusion 0.085 um from the cell side, and difftap.3 needs 0.135 um on each side of an abutment. Every cell therefore has one empty site at each side. Two poly contacts of different nets can't sit on adjacent gates, because their li1 segments would share a track node, and a contact row above or below row 3 would break poly.2 between the pads.
+
+### place
+
+A device of width W becomes nf equal fingers, nf the least count whose finger fits its row, is 0.42 um or more and lies on the 5 nm grid. A width that no count fits stops with `infeasible fold`, the device, W and the row height. The CP-SAT model orders the fingers of both rows over the gate positions, flips them so that neighbours share diffusion, lets an n and a p finger share a poly line only when they share a gate net, and chooses one poly contact for each run of joined gates. It minimises diffusion breaks first and then the width, as two solves. OR-Tools runs with one worker, seed 1 and a deterministic time limit, and a greedy Euler-path ordering is passed as a hint. With mirror pairs, a device whose nets all map onto themselves must fold into an even number of fingers, and otherwise stops with `lone finger on the axis`. Mirrored placement itself comes with the arbiter.
+
+### route
+
+Each signal net is a tree of li1 and met1 edges and mcons on the track grid, rooted at one of its contacts. The model gives every used node a parent nearer the root, so no net has islands or rings (a met1 ring breaks m1.7), and a wire ends only on a contact or on the pin. Every port gets a li1 pin on a column 0.17 um or more from the sides, and no met1 runs in that column, so the block router can drop a via onto it. mcons on vertically adjacent nodes are forbidden (ct.2). Each net's variables cover its terminals' columns widened by two; a net that can't route there gets the whole cell on a second solve. The first feasible route is improved in wire length and then in mcon count under one z3 rlimit, and a route found at the limit is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. An unsat model stops with the nets of z3's unsat core.
+
+### emit
+
+The emitter draws the devices as `scnmos` and `scpmoshvt` with their diffusion, contacts and poly, adds the routes and rails, and labels the ports in the netlist's order (signals on li1, VPB on nwell, VNB on pwell, VGND and VPWR on met1 with `abutment`). The .mag has `FIXED_BBOX` and a timestamp of 0, so a rebuild is byte-identical. The LEF reads the same geometry: a PIN for every port with all li1 and met1 of its net, the rails as supply pins, and OBS over the rest. `tisym/emit/write_gds.tcl` has Magic write `build/gds/X.gds` from the .mag.
+
+### Simulation
+
+ngspice takes several seconds (6 to 9 s on an 8-core machine) to load the kit's models in each process, so every bench and characterisation runs all points of one cell and corner in one ngspice session, looping with `alter` and `tran`, with `OMP_NUM_THREADS=1`.
+
+## Cells
+
+| Cell | Function | Devices | Width | Nearest kit cell |
+|---|---|---|---|---|
+| pufdly_buf_wn | delay buffer, X = A through two equal inverters | Wn = 1.26 um (two 0.63 um fingers each), Wp = 0.42 um | 7 sites, 3.22 um | sky130_fd_sc_hd__buf_1, 3 sites, 1.38 um |
+
+The buffer is 4 sites wider than buf_1. Each inverter's 1.26 um nfet folds into two fingers in the 0.65 um n row, so the cell has four gates where buf_1 has two (2 sites), and the empty outermost columns add one site at each side (2 sites). Wn = 1.26 um stands until the Wn study sets it. The other cells of the library are on the pending list.
+
+## Set-up
+
+The machine needs Magic, Netgen, ngspice, KLayout, GNU make and the sign-off command `signoff` on PATH, and `PDK_ROOT` pointing at a tree holding sky130A. OR-Tools 9.15.6755, z3-solver 5.5.0.0 and klayout 0.30.12 are installed from PyPI into `.venv` at exactly these versions, because solver counts and tie-breaks are reproducible only within one build.
+
+Build the library into `build/`:
+
+    make setup library
+
+Run the tests, rebuild every cell from source, sign off and print the pending list (this is what `.ci/run` calls):
+
+    make setup check
+
+`signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending` with its reason. `make check` fails when sign-off fails.
+
+## Command line
+
+| Command | Reads | Writes |
+|---|---|---|
+| `tisym place cells/X.cdl --template hd272 --solver ortools` | netlist, rule table | `build/X/place.json` |
+| `tisym route cells/X.cdl --solver z3 [--mirror A:B,...]` | netlist, placement | `build/X/route.json` |
+| `tisym emit cells/X.cdl [--views build]` | netlist, placement, route | `mag/X.mag`, `lef/X.lef` (with `--views build`: `build/mag/`, `build/lef/`), `build/gds/X.gds` |
+| `tisym char cells/X.cdl --corners tt,ss` | | not built yet, exits with status 2 |
+
+Every command takes `--build DIR` (default `build`). A netlist names its ports in the order A..., outputs, VGND VNB VPB VPWR, with a `*.PININFO` line and, for a mirrored cell, a `*.MIRROR` line. The reader also takes the kit's own CDL (bare device names, `m`, `mult`, `+` continuation lines). A missing file, an unknown device, a size with no unit, a floating net or a port that touches no device stops it with the line number, and nothing is written.
+
+## Make targets
+
+| Target | Does |
+|---|---|
+| `setup` | makes `.venv` and installs the pinned packages |
+| `library` | place, route and emit of every cell, with the views in `build/` |
+| `views` | copies `build/mag` and `build/lef` over the committed `mag/` and `lef/` once they are signed off |
+| `test` | pytest |
+| `signoff` | `signoff run signoff/tisym.toml` |
+| `check` | test, library, signoff, and the pending list |
+| `benchmark` | writes `doc/benchmark.rst`, the place and route seconds and solver counts of each netlist |
+| `kit-edges` | rewrites `tech/hd272_kit.toml` from the kit's GDS |
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `tisym/` | `netlist.py`, `rules.py`, `place.py`, `route.py`, `emit/`, `cli.py` |
+| `tech/` | the rule table and the kit-edge reader |
+| `cells/` | CDL schematics and Verilog models |
+| `mag/`, `lef/` | committed views, equal to the rebuilt ones |
+| `signoff/` | `tisym.toml`, the locked `tisym.limits.toml`, `pending` |
+| `tests/` | pytest, `cases/` (inputs written here), `fixtures/`, `faults/` |
+| `tools/` | the benchmark and the kit sweep |
+| `doc/` | `design_review.rst`, `benchmark.rst` |
