@@ -4,11 +4,14 @@ TEMPLATE := hd272
 BUILD    := build
 PYTHON   ?= $(CURDIR)/.venv/bin/python
 TISYM    := $(PYTHON) -m tisym.cli
+SOURCES  := $(wildcard tisym/*.py tisym/emit/*.py tisym/emit/*.tcl)
 export PATH := $(dir $(PYTHON)):$(PATH)
 export OMP_NUM_THREADS := 1
 
 TIMED = @start=$$(date +%s); $(1); status=$$?; \
 	echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
+
+.SECONDARY:
 
 .PHONY: all setup library cells views test signoff check pending benchmark kit-edges clean
 
@@ -22,17 +25,18 @@ library: cells
 
 cells: $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
 
-$(BUILD)/%/place.json: cells/%.cdl tech/$(TEMPLATE).toml tech/$(TEMPLATE)_kit.toml
+$(BUILD)/%/place.json: cells/%.cdl tech/$(TEMPLATE).toml tech/$(TEMPLATE)_kit.toml $(SOURCES)
 	$(TISYM) place $< --template $(TEMPLATE) --solver ortools --build $(BUILD)
 
-$(BUILD)/%/route.json: cells/%.cdl $(BUILD)/%/place.json
+$(BUILD)/%/route.json: cells/%.cdl $(BUILD)/%/place.json $(SOURCES)
 	$(TISYM) route $< --solver z3 --build $(BUILD)
 
-$(BUILD)/gds/%.gds: cells/%.cdl $(BUILD)/%/route.json
+$(BUILD)/gds/%.gds: cells/%.cdl $(BUILD)/%/route.json $(SOURCES)
 	$(TISYM) emit $< --views build --build $(BUILD)
 
-# copy signed-off views over the committed ones
+# copy the built views over the committed ones once their drawn checks pass
 views: cells
+	signoff run signoff/tisym.toml --only drc,abutment,lvs,pex,lef,original
 	cp $(foreach c,$(CELLS),$(BUILD)/mag/$(c).mag) mag/
 	cp $(foreach c,$(CELLS),$(BUILD)/lef/$(c).lef) lef/
 

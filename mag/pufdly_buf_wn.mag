@@ -63,27 +63,28 @@ rect 169 21 199 47
 rect 261 21 291 47
 rect 353 21 383 47
 rect 445 21 475 47
-rect 169 173 199 223
-rect 261 173 291 205
-rect 353 173 383 223
-rect 445 173 475 205
-rect 249 205 303 221
-rect 433 205 487 221
-rect 249 221 259 255
-rect 293 221 303 271
-rect 433 221 443 255
-rect 477 221 487 271
-rect 169 223 249 253
-rect 353 223 433 253
-rect 353 253 383 413
-rect 249 255 293 271
-rect 433 255 477 271
-rect 261 271 291 413
+rect 169 173 199 205
+rect 261 173 291 413
+rect 353 173 383 205
+rect 445 173 475 253
+rect 157 205 201 221
+rect 201 205 211 223
+rect 341 205 385 221
+rect 385 205 395 223
+rect 157 221 167 255
+rect 341 221 351 255
+rect 201 223 261 253
+rect 385 223 445 253
+rect 201 253 211 271
+rect 385 253 395 271
+rect 157 255 201 271
+rect 341 255 385 271
+rect 353 271 383 413
 rect 261 497 291 523
 rect 353 497 383 523
 << polycont >>
-rect 259 221 293 255
-rect 443 221 477 255
+rect 167 221 201 255
+rect 351 221 385 255
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -98,14 +99,12 @@ rect 305 17 339 187
 rect 489 17 523 187
 rect 213 51 247 153
 rect 397 51 431 153
-rect 213 221 339 255
-rect 397 221 431 289
-rect 431 221 523 255
-rect 247 289 431 323
+rect 121 221 247 255
+rect 339 221 431 255
+rect 431 289 523 323
 rect 213 323 247 493
+rect 397 323 431 493
 rect 305 357 339 527
-rect 397 391 431 493
-rect 431 425 523 459
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -124,8 +123,9 @@ rect 489 -17 523 17
 rect 581 -17 615 17
 rect 213 153 247 187
 rect 397 153 431 187
+rect 305 221 339 255
 rect 213 289 247 323
-rect 397 357 431 391
+rect 397 289 431 323
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -137,15 +137,18 @@ rect 581 527 615 561
 rect 0 -48 644 48
 rect 201 147 259 193
 rect 385 147 443 193
-rect 216 193 244 283
-rect 400 193 428 351
+rect 216 193 244 224
+rect 400 193 428 283
+rect 293 215 351 261
+rect 216 224 293 252
+rect 216 252 244 283
 rect 201 283 259 329
-rect 385 351 443 397
+rect 385 283 443 329
 rect 0 496 644 592
 << labels >>
-flabel locali s 305 221 339 255 0 FreeSans 340 0 0 0 A
+flabel locali s 121 221 155 255 0 FreeSans 340 0 0 0 A
 port 1 nsew signal input
-flabel locali s 489 425 523 459 0 FreeSans 340 0 0 0 X
+flabel locali s 489 289 523 323 0 FreeSans 340 0 0 0 X
 port 2 nsew signal output
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment
