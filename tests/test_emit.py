@@ -122,9 +122,17 @@ def test_mag_carries_bbox_hints_and_port_order(nand2):
     _, labels, props = read_mag(nand2["mag"])
     text = nand2["mag"].read_text()
     assert "timestamp 0\n" in text
+    width = int(props["FIXED_BBOX"].split()[2])
     for hint in ("NSDM", "PSDM", "HVTP", "NPC"):
-        x1, _, x2, _ = (int(v) for v in props[f"MASKHINTS_{hint}"].split())
-        assert x1 == 0 and x2 == int(props["FIXED_BBOX"].split()[2])
+        values = [int(v) for v in props[f"MASKHINTS_{hint}"].split()]
+        x1, _, x2, _ = values[:4]
+        assert x1 == 0 and x2 == width
+
+    # npc beyond the kit's band stays half of npc.2 inside the sides
+    inset = 135 // UNIT
+    npc = [int(v) for v in props["MASKHINTS_NPC"].split()]
+    for i in range(4, len(npc), 4):
+        assert npc[i] >= inset and npc[i + 2] <= width - inset
     ports = re.findall(r"flabel \w+ s [-\d ]+ FreeSans \d+ 0 0 0 (\w+)\nport (\d+)", text)
     assert [p for p, _ in ports] == ["A", "B", "Y", "VGND", "VNB", "VPB", "VPWR"]
     assert [int(n) for _, n in ports] == list(range(1, 8))

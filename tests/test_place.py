@@ -12,6 +12,7 @@ import tisym.place
 from tisym import rules as rule_table
 from tisym.netlist import Cell, Device, read_cdl
 from tisym.place import PlaceError, fold, place, write_place
+from tisym.template import Grid
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "place"
@@ -67,14 +68,14 @@ def check_placement(result, cell, rules):
         assert limits["w_min"] - 1e-9 <= finger["w"] <= row_max[finger["row"]] + 1e-9, \
             f"{finger['w']} um outside the {finger['row']} row"
         assert finger["l"] == limits["l"]
-        assert 2 <= finger["gate_position"] <= width - 2
+        assert 1 <= finger["gate_position"] <= width - 1
         per_device.setdefault(device.name, []).append(finger)
     assert sorted(per_device) == sorted(devices)
     for name, group in per_device.items():
         assert sorted(f["finger"] for f in group) == list(range(len(group)))
         assert len({f["w"] for f in group}) == 1
         assert abs(sum(f["w"] for f in group) - devices[name].w) < 1e-6
-    assert width == max(f["gate_position"] for f in fingers) + 2
+    assert width == Grid(rules).cell_width(max(f["gate_position"] for f in fingers))
 
     # rows: shared columns, spacing and breaks
     at = {}
@@ -88,10 +89,16 @@ def check_placement(result, cell, rules):
         for a, b in zip(used, used[1:]):
             if b == a + 1:
                 assert at[row, a]["right"] == at[row, b]["left"], f"{row} column {a}"
+                assert at[row, a]["w"] == at[row, b]["w"], f"{row} column {a} joins unequal widths"
             else:
                 assert b - a >= 3, f"{row} row: fingers at {a} and {b}"
                 breaks += 1
     assert result["objective"] == {"breaks": breaks, "width_sites": width}
+
+    # outermost columns pulled in only where the width allows both
+    used = {column["column"] for row in ("n", "p") for column in result["columns"][row]}
+    if 0 in used and width - 1 in used:
+        assert Grid(rules).fits_both_edges(width)
 
     # gates: one poly line per position
     gate_net = {}
@@ -134,7 +141,7 @@ def check_placement(result, cell, rules):
         assert [c["column"] for c in columns] == sorted(expected)
         for column in columns:
             nets = expected[column["column"]]
-            assert 1 <= column["column"] <= width - 2
+            assert 0 <= column["column"] <= width - 1
             assert column["net"] == nets[0] and len(set(nets)) == 1
             internal = (
                 column["net"] not in cell.ports
@@ -155,8 +162,8 @@ def test_inverter(rules):
     cell = read_cdl(CASES / "place_inv.cdl")
     result = place(cell, rules)
     check_placement(result, cell, rules)
-    assert result["width_sites"] == 4
-    assert result["objective"] == {"breaks": 0, "width_sites": 4}
+    assert result["width_sites"] == 3
+    assert result["objective"] == {"breaks": 0, "width_sites": 3}
     assert result["solver"]["proven_optimal"] is True
     assert result["solver"]["status"] == "OPTIMAL"
     assert [g["contact"] for g in result["gates"]] == [True]
@@ -170,6 +177,7 @@ def test_buffer(rules):
     for name in ("MN0", "MN1"):
         assert [f["w"] for f in fingers_of(result, name)] == [0.63, 0.63]
     assert [f["w"] for f in fingers_of(result, "MP0")] == [0.42]
+    assert result["width_sites"] == 5
     assert result["solver"]["proven_optimal"] is True
 
 
@@ -181,6 +189,22 @@ def test_nand2(rules):
     for name in ("MN0", "MN1"):
         assert [f["w"] for f in fingers_of(result, name)] == [0.5, 0.5]
     assert result["solver"]["proven_optimal"] is True
+
+
+def test_unequal_widths_do_not_share_a_column(rules):
+    devices = [
+        nfet("MN0", "Y", "A", "VGND", 0.42),
+        nfet("MN1", "Z", "B", "VGND", 0.65),
+        pfet("MP0", "Y", "A", "VPWR", 0.42),
+        pfet("MP1", "Z", "B", "VPWR", 0.42),
+    ]
+    cell = Cell("pair", ["A", "B", "Y", "Z", "VGND", "VNB", "VPB", "VPWR"], {}, devices)
+    for order in (devices, devices[::-1]):
+        result = place(dataclasses.replace(cell, devices=list(order)), rules)
+        check_placement(result, cell, rules)
+        n = sorted(f["gate_position"] for f in result["fingers"] if f["row"] == "n")
+        assert n[1] - n[0] >= 3
+        assert result["objective"]["breaks"] >= 1
 
 
 def test_series_node_without_contact(rules):

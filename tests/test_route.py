@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 import z3
 
-from tisym import rules as rule_table
-from tisym.emit.shapes import Grid
+from tisym import TisymError, rules as rule_table
+from tisym.template import Grid, widened
 from tisym.netlist import read_cdl
 from tisym.place import place
 from tisym.route import Model, Problem, RouteError, _solve, route
@@ -93,7 +93,8 @@ def reach(adjacency, start):
 
 def test_nand2_route_properties(rules, nand2):
     cell, placed, routed = nand2
-    problem = Problem(cell, placed, rules)
+    assert routed["width_sites"] == placed["width_sites"] + routed["spare_sites"]
+    problem = Problem(cell, widened(placed, routed["spare_sites"]), rules)
     owner = {}
     for net, r in routed["nets"].items():
         nodes = {("li1", tuple(v)) for v in r["li1_nodes"]}
@@ -106,11 +107,17 @@ def test_nand2_route_properties(rules, nand2):
         for node in nodes:
             assert owner.setdefault(node, net) == net, node
 
-        # every terminal reached from one root
+        # every contact strip and one pad of each contacted gate reached from one root
         adjacency = connected(r, problem.fixed_edges.get(net, ()))
-        terminals = sorted(problem.terminals[net])
-        seen = reach(adjacency, ("li1", terminals[0]))
-        assert {("li1", t) for t in terminals} <= seen, net
+        terminals = sorted(problem.terminals.get(net, ()))
+        pads = []
+        for gate, choices in problem.options.get(net, []):
+            row = routed["contacts"][str(gate)]
+            assert row in [choice[0] for choice in choices]
+            pads += [a for choice_row, a, b in choices if choice_row == row]
+        start = ("li1", (terminals + pads)[0])
+        seen = reach(adjacency, start)
+        assert {("li1", t) for t in terminals + pads} <= seen, net
 
         # no met1 ring, no stacked mcons in one column
         assert len(r["met1"]) < len({tuple(v) for e in r["met1"] for v in e}) or not r["met1"]
@@ -122,7 +129,7 @@ def test_nand2_route_properties(rules, nand2):
                     for e in net["met1"] for v in e}
     for port in cell.signal_ports:
         c, j = routed["pins"][port]
-        assert 1 <= c <= placed["width_sites"] - 2
+        assert 1 <= c <= routed["width_sites"] - 2
         assert c not in met1_columns
         assert ("li1", (c, j)) in {k for k, v in owner.items() if v == port}
 
@@ -161,8 +168,8 @@ def test_watchdog_turns_a_hang_into_an_error(rules):
 
 
 def test_unsat_names_the_nets(rules, nand2):
-    cell, placed, _ = nand2
-    problem = Problem(cell, placed, rules)
+    cell, placed, routed = nand2
+    problem = Problem(cell, widened(placed, routed["spare_sites"]), rules)
     model = Model(problem, 2)
     victim = "Y"
     terminal = min(problem.terminals[victim])
@@ -179,7 +186,7 @@ def test_two_routes_are_identical(quick, nand2):
     assert json.dumps(first, sort_keys=True) == json.dumps(second, sort_keys=True)
 
 
-def test_route_refuses_clashing_terminals(rules, nand2):
+def test_route_refuses_contacts_on_neighbouring_gates(rules, nand2):
     cell, placed, _ = nand2
     broken = json.loads(json.dumps(placed))
     first = broken["gates"][0]
@@ -187,5 +194,15 @@ def test_route_refuses_clashing_terminals(rules, nand2):
     broken["gates"] = [g for g in broken["gates"] if g["position"] != first["position"] + 1]
     broken["gates"].append({"position": first["position"] + 1, "net": other, "rows": ["n"], "contact": True})
     first["contact"] = True
-    with pytest.raises(RouteError, match="both hold li1 node"):
+    with pytest.raises(RouteError, match="on adjacent gates"):
+        Problem(cell, broken, rules)
+
+
+def test_route_refuses_two_nets_on_one_column(rules, nand2):
+    cell, placed, _ = nand2
+    broken = json.loads(json.dumps(placed))
+    column = next(c for c in broken["columns"]["n"] if c["contact"])
+    other = next(n for n in ("A", "B", "Y") if n != column["net"])
+    broken["columns"]["n"].append(dict(column, net=other))
+    with pytest.raises(TisymError, match="two diffusion nets"):
         Problem(cell, broken, rules)

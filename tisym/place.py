@@ -6,11 +6,12 @@ import ortools
 from ortools.sat.python import cp_model
 
 from tisym import TisymError
+from tisym.template import Grid
 
 ROWS = ("n", "p")
 ROW_OF_KIND = {"nfet": "n", "pfet": "p"}
 ROW_LIMIT = {"n": "n_max", "p": "p_max"}
-FIRST_GATE = 2
+FIRST_GATE = 1
 
 # lengths are compared in picometres, so that 0.1 + 0.2 style float noise never decides a fold
 PICO = 1_000_000
@@ -303,6 +304,14 @@ class _Model:
                 for i in members
             )
 
+        widths = sorted({self.fingers[i].w for i in members})
+        if len(widths) < 2:
+            widths = []
+
+        def at_width(g, width):
+            return sum(self.unflipped[i, g] + self.flipped[i, g] for i in members
+                       if self.fingers[i].w == width)
+
         for g in self.positions:
             if g + 1 > self.last:
                 continue
@@ -311,6 +320,10 @@ class _Model:
             for net in nets:
                 model.Add(right(g, net) <= left(g + 1, net) + 1 - self.occupied[row, g + 1])
                 model.Add(left(g + 1, net) <= right(g, net) + 1 - self.occupied[row, g])
+
+            # abutted fingers share one diffusion height
+            for width in widths:
+                model.Add(at_width(g, width) + self.occupied[row, g + 1] - at_width(g + 1, width) <= 1)
 
             # one empty gate leaves two diffusion columns too close
             if g + 2 <= self.last:
@@ -513,7 +526,7 @@ def _result(cell, rules, model, solver, solver_record) -> dict:
             "flip": flip,
         })
     rows.sort(key=lambda r: (r["row"], r["gate_position"]))
-    width = max(r["gate_position"] for r in rows) + 2
+    width = Grid(rules).cell_width(max(r["gate_position"] for r in rows))
 
     # gates and their contacts
     occupied = {}

@@ -5,7 +5,8 @@ from pathlib import Path
 import z3
 
 from tisym import TisymError
-from tisym.emit.shapes import Grid, diffusion
+from tisym.emit.shapes import diffusion
+from tisym.template import Grid, widened
 from tisym.netlist import SUPPLIES
 
 LI, M1 = "li1", "met1"
@@ -45,22 +46,25 @@ class Problem:
             for a, b in zip(covered, covered[1:]):
                 if a[0] == b[0] and b[1] == a[1] + 1:
                     self.fixed_edges.setdefault(net, set()).add((a, b))
-        row = self.grid.gate_row
-        for gate in place["gates"]:
-            if not gate["contact"]:
-                continue
-            g, net = gate["position"], gate["net"]
-            a, b = (g - 1, row), (g, row)
-            for node in (a, b):
-                self._reserve(node, net)
-            self.terminals.setdefault(net, set()).update((a, b))
-            self.fixed_edges.setdefault(net, set()).add((a, b))
+        # poly contacts: the router picks the row of each
+        self.options = {}        # net -> [(gate, [(row, a, b), ...]), ...]
+        rows = self.grid.contact_rows(place)
+        contacted = sorted((g["position"], g["net"]) for g in place["gates"] if g["contact"])
+        for (g1, n1), (g2, n2) in zip(contacted, contacted[1:]):
+            if g2 == g1 + 1 and n1 != n2:
+                raise RouteError(f"{cell.name}: poly contacts of {n1} and {n2} on adjacent gates {g1} and {g2}")
+        for g, net in contacted:
+            choices = [(row, (g - 1, row), (g, row)) for row in rows]
+            self.options.setdefault(net, []).append((g, choices))
 
         self.ports = [p for p in cell.signal_ports]
+        self.nets = sorted(set(self.terminals) | set(self.options))
         for port in self.ports:
-            if port not in self.terminals:
+            if port not in self.nets:
                 raise RouteError(f"{cell.name}: port {port} reaches no diffusion contact or gate")
-        self.nets = sorted(self.terminals)
+
+    def option_nodes(self, net):
+        return {v for _, choices in self.options.get(net, []) for _, a, b in choices for v in (a, b)}
 
     def _reserve(self, node, net):
         other = self.reserved.get(node)
@@ -69,7 +73,7 @@ class Problem:
         self.reserved[node] = net
 
     def box(self, net, margin):
-        cols = [c for c, _ in self.terminals[net]]
+        cols = [c for c, _ in self.terminals.get(net, set()) | self.option_nodes(net)]
         return max(0, min(cols) - margin), min(self.width - 1, max(cols) + margin)
 
     def pin_columns(self):
@@ -157,17 +161,31 @@ class Model:
             incident.setdefault((net, layer, a), []).append(var)
             incident.setdefault((net, layer, b), []).append(var)
         for (net, layer, v), var in self.node.items():
-            if layer == LI and v in p.terminals[net]:
+            if layer == LI and v in p.terminals.get(net, ()):
                 continue
             add(z3.Implies(var, z3.Or(*incident.get((net, layer, v), [z3.BoolVal(False, self.ctx)]))))
 
         # terminals and fixed pieces
         for net in p.nets:
             g = self.guard[net]
-            for v in p.terminals[net]:
+            for v in p.terminals.get(net, ()):
                 add(z3.Implies(g, self.node[(net, LI, v)]))
             for a, b in p.fixed_edges.get(net, ()):
                 add(z3.Implies(g, self.edge[(net, LI, a, b)]))
+
+        # poly contacts: exactly one row of each contacted gate carries its li1 pad
+        self.pads = {}       # (net, gate, row) -> Bool
+        pad_of_node = {}     # (net, node) -> pad edges through it
+        for net, groups in p.options.items():
+            for gate, choices in groups:
+                edges = []
+                for row, a, b in choices:
+                    edge = self.edge[(net, LI, a, b)]
+                    self.pads[(net, gate, row)] = edge
+                    edges.append(edge)
+                    for v in (a, b):
+                        pad_of_node.setdefault((net, v), []).append(edge)
+                add(z3.Implies(self.guard[net], z3.PbEq([(e, 1) for e in edges], 1)))
 
         # pins: one li1 node per port, with no met1 in its column
         pin_column = {}
@@ -204,38 +222,48 @@ class Model:
             links.setdefault((net, M1, v), []).append((var, (net, LI, v)))
         parent_of = {}
         for net in p.nets:
-            root = (net, LI, min(p.terminals[net]))
+            # the root is a contact strip, or else one node of a poly contact pad
+            if p.terminals.get(net):
+                roots = {(net, LI, min(p.terminals[net])): self.guard[net]}
+            else:
+                roots = {(net, LI, v): z3.Bool(f"root_{net}_{v[0]}_{v[1]}", self.ctx)
+                         for v in sorted(p.option_nodes(net))}
+                add(z3.Implies(self.guard[net], z3.PbEq([(r, 1) for r in roots.values()], 1)))
             limit = 2 * len(list(self._nodes(net)))
             for key, var in self.node.items():
                 if key[0] != net:
                     continue
                 d = self.dist[key]
                 add(z3.And(d >= 0, d <= limit))
-                if key == root:
-                    add(d == 0)
-                    continue
+                is_root = roots.get(key, z3.BoolVal(False, self.ctx))
+                if key in roots:
+                    add(z3.Implies(is_root, z3.And(var, d == 0)))
                 choices = []
                 for used, other in links.get(key, []):
                     choice = z3.Bool(f"p_{used}_{key[1]}_{key[2][0]}_{key[2][1]}", self.ctx)
-                    add(z3.Implies(choice, z3.And(used, var, self.dist[other] < d)))
+                    add(z3.Implies(choice, z3.And(used, var, z3.Not(is_root), self.dist[other] < d)))
                     parent_of.setdefault(str(used), []).append(choice)
                     choices.append(choice)
                 if choices:
-                    add(z3.Implies(var, z3.PbEq([(c, 1) for c in choices], 1)))
+                    add(z3.Implies(z3.And(var, z3.Not(is_root)), z3.PbEq([(c, 1) for c in choices], 1)))
                 else:
-                    add(z3.Not(var))
+                    add(z3.Implies(var, is_root))
         for used in list(self.edge.values()) + list(self.via.values()):
             add(z3.Implies(used, z3.Or(*parent_of.get(str(used), [z3.BoolVal(False, self.ctx)]))))
 
-        # no stubs: a wire ends only on a terminal or on the pin
+        # no stubs: a wire ends only on a terminal, a poly contact pad or the pin
         for key, var in self.node.items():
             net, layer, v = key
-            if layer == LI and v in p.terminals[net]:
+            if layer == LI and v in p.terminals.get(net, ()):
                 continue
             degree = [(used, 1) for used, _ in links.get(key, [])]
-            end = self.pin.get((net, v)) if layer == LI else None
+            ends = []
+            if layer == LI:
+                if (net, v) in self.pin:
+                    ends.append(self.pin[(net, v)])
+                ends += pad_of_node.get((net, v), [])
             grown = z3.PbGe(degree, 2) if len(degree) >= 2 else z3.BoolVal(False, self.ctx)
-            add(z3.Implies(var, z3.Or(grown, end) if end is not None else grown))
+            add(z3.Implies(var, z3.Or(grown, *ends)))
 
     def length_terms(self):
         terms = []
@@ -280,9 +308,9 @@ def _solve(model: Model, settings: dict, cellname: str):
     used = 0
     stats = {"checks": 0}
 
-    def check(*extra):
+    def check(*extra, budget=None):
         nonlocal used
-        remaining = rlimit - used
+        remaining = rlimit - used if budget is None else min(budget, rlimit - used)
         if remaining <= 0:
             return z3.unknown
         solver.set("rlimit", remaining)
@@ -295,7 +323,7 @@ def _solve(model: Model, settings: dict, cellname: str):
         stats["checks"] += 1
         return result
 
-    result = check()
+    result = check(budget=settings["feasible_rlimit"])
     if result == z3.unsat:
         core = sorted(str(c).removeprefix("route_") for c in solver.unsat_core())
         return None, {"status": "unsat", "conflict": core}
@@ -335,22 +363,29 @@ def _rlimit_count(solver):
 
 
 def route(cell, place, rules) -> dict:
+    """Route the placement, widening the cell by a spare site at a time while no route exists."""
     settings = rules.solvers["route"]
-    problem = Problem(cell, place, rules)
     margin = settings["box_margin"]
     attempts = []
-    for box_margin in (margin, problem.width):
-        model = Model(problem, box_margin)
-        best, stats = _solve(model, settings, cell.name)
-        attempts.append({"margin": box_margin, **stats})
+    best = None
+    for spare in range(settings["spare_sites"] + 1):
+        problem = Problem(cell, widened(place, spare), rules)
+        for box_margin in (margin, problem.width):
+            model = Model(problem, box_margin)
+            best, stats = _solve(model, settings, cell.name)
+            attempts.append({"spare_sites": spare, "margin": box_margin, **stats})
+            if best is not None or stats["status"] == "limit":
+                break
         if best is not None:
             break
-        if stats["status"] == "limit":
-            raise RouteError(f"{cell.name}: route: z3 reached rlimit {settings['rlimit']} "
-                             f"without a route (margin {box_margin} columns)")
     if best is None:
-        nets = ", ".join(attempts[-1].get("conflict") or problem.nets)
-        raise RouteError(f"{cell.name}: route: unsat; nets in conflict: {nets}")
+        last = attempts[-1]
+        if last["status"] == "limit":
+            raise RouteError(f"{cell.name}: route: z3 reached rlimit {settings['rlimit']} without a route "
+                             f"({last['spare_sites']} spare sites, margin {last['margin']} columns)")
+        nets = ", ".join(last.get("conflict") or problem.nets)
+        raise RouteError(f"{cell.name}: route: unsat with up to {settings['spare_sites']} spare sites; "
+                         f"nets in conflict: {nets}")
 
     out = {"nets": {}, "pins": {}}
     for net in problem.nets:
@@ -367,6 +402,10 @@ def route(cell, place, rules) -> dict:
         for key in entry:
             entry[key].sort()
         out["nets"][net] = entry
+    out["contacts"] = {}
+    for (net, gate, row), var in model.pads.items():
+        if z3.is_true(best.eval(var, model_completion=True)):
+            out["contacts"][str(gate)] = row
     for (port, v), var in model.pin.items():
         if z3.is_true(best.eval(var, model_completion=True)):
             out["pins"][port] = list(v)
@@ -374,6 +413,7 @@ def route(cell, place, rules) -> dict:
         "cell": cell.name,
         "template": place["template"],
         "width_sites": problem.width,
+        "spare_sites": problem.width - place["width_sites"],
         "solver": {
             "name": "z3",
             "version": z3.get_version_string(),

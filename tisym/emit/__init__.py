@@ -7,6 +7,7 @@ from pathlib import Path
 from tisym.emit.lef import write_lef
 from tisym.emit.mag import write_mag
 from tisym.emit.shapes import EmitError, build
+from tisym.template import widened
 
 HERE = Path(__file__).resolve().parent
 
@@ -24,10 +25,11 @@ def emit(cell, rules, build_dir, views: str = "commit", root: Path | None = None
     for step, result in paths.items():
         if result.get("cell") != cell.name:
             raise EmitError(f"{cell.name}: {step}.json does not belong to this cell ({result.get('cell')})")
-    if paths["route"]["width_sites"] != paths["place"]["width_sites"]:
+    spare = paths["route"].get("spare_sites", 0)
+    if paths["route"]["width_sites"] != paths["place"]["width_sites"] + spare:
         raise EmitError(f"{cell.name}: route.json does not belong to place.json (width differs)")
 
-    layout = build(cell, paths["place"], paths["route"], rules)
+    layout = build(cell, widened(paths["place"], spare), paths["route"], rules)
     mag_text = write_mag(layout, cell, rules)
     lef_text = write_lef(layout, cell)
     base = build_dir if views == "build" else root

@@ -86,6 +86,7 @@ def write_mag(lay: Layout, cell, rules) -> str:
     lines.append("string LEFsite unithd")
     lines.append("string LEFsymmetry X Y")
     for name in sorted(lay.hints):
-        lines.append(f"string MASKHINTS_{name} {_box(lay.hints[name])}")
+        boxes = lay.hints[name] if isinstance(lay.hints[name], list) else [lay.hints[name]]
+        lines.append(f"string MASKHINTS_{name} " + " ".join(_box(b) for b in boxes))
     lines.append("<< end >>")
     return "\n".join(lines) + "\n"

@@ -4,6 +4,7 @@ import klayout.db as db
 
 from tisym import TisymError
 from tisym.netlist import Cell
+from tisym.template import Grid
 
 
 class EmitError(TisymError):
@@ -20,7 +21,7 @@ class Layout:
     layers: dict[str, db.Region] = field(default_factory=dict)
     nets: dict[str, dict[str, db.Region]] = field(default_factory=dict)
     labels: list[tuple[str, str, db.Box]] = field(default_factory=list)
-    hints: dict[str, db.Box] = field(default_factory=dict)
+    hints: dict[str, db.Box | list[db.Box]] = field(default_factory=dict)
 
     def add(self, layer: str, box: db.Box, net: str | None = None):
         self.layers.setdefault(layer, db.Region()).insert(box)
@@ -31,124 +32,14 @@ class Layout:
         return self.layers.get(layer, db.Region()).merged()
 
 
-class Grid:
-    """Track and device positions of the template, in nanometres."""
-
-    def __init__(self, rules):
-        self.rules = rules
-        nm = rules.nm
-        t = rules.tracks
-        self.x0, self.px = nm(t["x0"]), nm(t["pitch_x"])
-        self.y0, self.py = nm(t["y0"]), nm(t["pitch_y"])
-        self.rows = t["rows"]
-        self.rail_rows = tuple(t["rail_rows"])
-        self.gate_row = t["gate_row"]
-        self.site = nm(rules.site_width)
-        self.height = nm(rules.height)
-        r = {k: nm(v) for k, v in rules.rules.items() if k not in ("li.6", "m1.6")}
-        self.r = r
-        self.licon = r["licon.1"]
-        self.half_li = nm(rules.rule("li.1")) // 2
-        self.half_m1 = r["m1.1"] // 2
-        self.half_gate = nm(rules.devices["l"]) // 2
-        d = rules.devices
-        self.n_bottom, self.p_top = nm(d["n_bottom"]), nm(d["p_top"])
-
-    def x(self, c: int) -> int:
-        return self.x0 + self.px * c
-
-    def y(self, j: int) -> int:
-        return self.y0 + self.py * j
-
-    def gx(self, g: int) -> int:
-        return self.site * g
-
-    def node(self, c: int, j: int) -> db.Box:
-        h = self.half_li
-        return db.Box(self.x(c) - h, self.y(j) - h, self.x(c) + h, self.y(j) + h)
-
-    def li_edge(self, a, b) -> db.Box:
-        return self.node(*a) + self.node(*b)
-
-    def m1_edge(self, a, b) -> db.Box:
-        h = self.half_m1
-        (c1, j1), (c2, j2) = a, b
-        return db.Box(min(self.x(c1), self.x(c2)) - h, min(self.y(j1), self.y(j2)) - h,
-                      max(self.x(c1), self.x(c2)) + h, max(self.y(j1), self.y(j2)) + h)
-
-    def mcon_pad(self, c: int, j: int) -> db.Box:
-        """met1 over an mcon: the wide enclosure across the columns, the narrow one along them."""
-        hx = self.licon // 2 + self.r["m1.5"]
-        hy = self.licon // 2 + self.r["m1.4"]
-        return db.Box(self.x(c) - hx, self.y(j) - hy, self.x(c) + hx, self.y(j) + hy)
-
-    # diffusion contacts
-    def licon_rows(self, row: str, low: int, high: int) -> list[tuple[int, int]]:
-        """Licon y spans inside a diffusion from low to high, packed from the rail side."""
-        size, pitch = self.licon, self.licon + self.r["licon.2"]
-        inner = self.r["licon.5a"]
-        spans = []
-        if row == "n":
-            y = self.rail_clear_low() + self.r["li.5"]
-            while y + size <= high - inner:
-                if y >= low + inner:
-                    spans.append((y, y + size))
-                y += pitch
-        else:
-            y = self.rail_clear_high() - self.r["li.5"] - size
-            while y >= low + inner:
-                if y + size <= high - inner:
-                    spans.append((y, y + size))
-                y -= pitch
-            spans.reverse()
-        return spans
-
-    def rail_clear_low(self) -> int:
-        """Lowest li1 edge of a signal that keeps li.3 from the ground rail's li1."""
-        return self.half_li + self.r["li.3"]
-
-    def rail_clear_high(self) -> int:
-        return self.height - self.half_li - self.r["li.3"]
-
-    def band(self) -> tuple[int, int]:
-        """Poly contact licon span on the gate row."""
-        yc = self.y(self.gate_row)
-        return yc - self.licon // 2, yc + self.licon // 2
-
-    def strip_span(self, row: str, licons: list[tuple[int, int]], supply: bool) -> tuple[int, int]:
-        """li1 strip over a contact column, covering whole track nodes of its row."""
-        enc = self.r["li.5"]
-        lo = min(a for a, _ in licons) - enc
-        hi = max(b for _, b in licons) + enc
-        if row == "n":
-            nodes = [j for j in range(self.rows) if self.y(j) < self.y(self.gate_row) and j not in self.rail_rows]
-            lo = min(lo, self.rail_clear_low())
-            hi = max(hi, max(self.y(j) for j in nodes) + self.half_li)
-            if supply:
-                lo = -self.half_li
-        else:
-            nodes = [j for j in range(self.rows) if self.y(j) > self.y(self.gate_row) + self.py and j not in self.rail_rows]
-            lo = min(lo, min(self.y(j) for j in nodes) - self.half_li)
-            hi = max(hi, self.rail_clear_high())
-            if supply:
-                hi = self.height + self.half_li
-        return lo, hi
-
-    def nodes_near(self, box: db.Box, width: int) -> list[tuple[int, int]]:
-        """Track nodes that another net may not take beside a li1 shape (li.3)."""
-        space = self.r["li.3"]
-        out = []
-        for c in range(width):
-            for j in range(self.rows):
-                n = self.node(c, j)
-                dx = max(0, max(n.left, box.left) - min(n.right, box.right))
-                dy = max(0, max(n.bottom, box.bottom) - min(n.top, box.top))
-                if dx < space and dy < space:
-                    out.append((c, j))
-        return out
-
-
 SUPPLY_NETS = {"n": "VGND", "p": "VPWR"}
+
+
+def device_positions(place: dict, grid: Grid):
+    """Contact and gate x of a placement, with its used outermost columns pulled in."""
+    width = place["width_sites"]
+    used = {col["column"] for row in ("n", "p") for col in place["columns"][row]}
+    return grid.positions(width, 0 in used, width - 1 in used)
 
 
 def diffusion(place: dict, grid: Grid):
@@ -160,37 +51,46 @@ def diffusion(place: dict, grid: Grid):
     shapes = []
     strips = {}
     rules = grid.rules
+    col_x, gate_x = device_positions(place, grid)
+    half = grid.licon // 2
+    end = half + grid.r["licon.5c"]
     for row in ("n", "p"):
         fingers = {f["gate_position"]: f for f in place["fingers"] if f["row"] == row}
         for g, f in fingers.items():
-            w = rules.nm(f["w"])
-            low, high = _span(row, w, grid)
-            x = grid.gx(g)
+            low, high = _span(row, rules.nm(f["w"]), grid)
+            x = gate_x[g]
             shapes.append((f"{row}gate", db.Box(x - grid.half_gate, low, x + grid.half_gate, high), None))
+        seen = set()
         for col in place["columns"][row]:
             c, net = col["column"], col["net"]
+            if c in seen:
+                raise EmitError(f"{place['cell']}: {row} column {c} holds two diffusion nets")
+            seen.add(c)
             left, right = fingers.get(c), fingers.get(c + 1)
             if left is None and right is None:
                 raise EmitError(f"{place['cell']}: {row} column {c} has diffusion but no finger")
             if left and right and left["w"] != right["w"]:
                 raise EmitError(f"{place['cell']}: {row} column {c} joins fingers of unequal width "
                                 f"({left['w']} and {right['w']} um)")
-            w = rules.nm((left or right)["w"])
-            low, high = _span(row, w, grid)
-            end = grid.licon // 2 + grid.r["licon.5c"]
-            x1 = grid.gx(c) + grid.half_gate if left else grid.x(c) - end
-            x2 = grid.gx(c + 1) - grid.half_gate if right else grid.x(c) + end
+            low, high = _span(row, rules.nm((left or right)["w"]), grid)
+            x = col_x[c]
+            x1 = gate_x[c] + grid.half_gate if left else x - end
+            x2 = gate_x[c + 1] - grid.half_gate if right else x + end
             shapes.append((f"{row}diff", db.Box(x1, low, x2, high), net))
             if not col["contact"]:
                 continue
-            licons = grid.licon_rows(row, low, high)
+
+            # where both sides enclose the licon by less than licon.5c, its ends must
+            licon_x1, licon_x2 = x - half, x + half
+            narrow = min(licon_x1 - x1, x2 - licon_x2) < grid.r["licon.5c"]
+            licons = grid.licon_rows(row, low, high, grid.r["licon.5c"] if narrow else None)
             if not licons:
-                raise EmitError(f"{place['cell']}: no licon fits {row} column {c} ({w} nm)")
-            h = grid.licon // 2
+                raise EmitError(f"{place['cell']}: no licon fits {row} column {c}")
             for a, b in licons:
-                shapes.append((f"{row}diffc", db.Box(grid.x(c) - h, a, grid.x(c) + h, b), net))
+                shapes.append((f"{row}diffc", db.Box(licon_x1, a, licon_x2, b), net))
             lo, hi = grid.strip_span(row, licons, net == SUPPLY_NETS[row])
-            box = db.Box(grid.x(c) - grid.half_li, lo, grid.x(c) + grid.half_li, hi)
+            box = db.Box(min(grid.x(c) - grid.half_li, licon_x1), lo,
+                         max(grid.x(c) + grid.half_li, licon_x2), hi)
             shapes.append(("li1", box, net))
             strips[(row, c)] = (net, box)
     return shapes, strips
@@ -202,34 +102,54 @@ def _span(row: str, w: int, grid: Grid) -> tuple[int, int]:
     return grid.p_top - w, grid.p_top
 
 
-def poly(place: dict, grid: Grid, contacts: set[int]):
-    """Gate lines, the thin bars that join a run, and the contacted pads."""
+def poly(place: dict, grid: Grid, contacts: dict[int, int]):
+    """Gate lines, the thin bars that join a run, and the contacted pads (contacts: gate -> row)."""
     shapes = []
-    rules = grid.rules
+    _, gate_x = device_positions(place, grid)
     endcap = grid.r["poly.8"]
-    lo_band, hi_band = grid.band()
     yc = grid.y(grid.gate_row)
     hg = grid.half_gate
     gates = {g["position"]: g for g in place["gates"]}
+
+    # runs of joined gates and the row of each run's contact
+    run_row = {}
+    run = []
+    for g in sorted(gates):
+        if run and (g != run[-1] + 1 or gates[g]["net"] != gates[run[-1]]["net"]):
+            run = []
+        run.append(g)
+        rows_here = [contacts[k] for k in run if k in contacts]
+        for k in run:
+            run_row[k] = rows_here[0] if rows_here else grid.gate_row
+    for g in sorted(gates, reverse=True):
+        if g + 1 in gates and gates[g + 1]["net"] == gates[g]["net"]:
+            run_row[g] = run_row[g + 1]
+
     for g, gate in gates.items():
         rows = {f["row"]: f for f in place["fingers"] if f["gate_position"] == g}
-        bottom = yc - hg
-        top = yc + hg
+        bottom = min(yc, grid.y(run_row[g])) - hg
+        top = max(yc, grid.y(run_row[g])) + hg
+        if g in contacts:
+            top = max(top, grid.y(contacts[g]) + hg)
         if "n" in rows:
             bottom = grid.n_bottom - endcap
         if "p" in rows:
             top = grid.p_top + endcap
-        x = grid.gx(g)
+        x = gate_x[g]
         shapes.append(("poly", db.Box(x - hg, bottom, x + hg, top), gate["net"]))
         nxt = gates.get(g + 1)
         if nxt and nxt["net"] == gate["net"]:
-            shapes.append(("poly", db.Box(x - hg, yc - hg, grid.gx(g + 1) + hg, yc + hg), gate["net"]))
+            # the bar runs on its run's contact row, which keeps poly.2 to the pad
+            bar = grid.y(run_row.get(g, grid.gate_row))
+            shapes.append(("poly", db.Box(x - hg, bar - hg, gate_x[g + 1] + hg, bar + hg), gate["net"]))
         if g in contacts:
+            row = contacts[g]
+            lo_band, hi_band = grid.band(row)
             h = grid.licon // 2
             ex, ey = grid.r["licon.8"], grid.r["licon.8a"]
             shapes.append(("polycont", db.Box(x - h, lo_band, x + h, hi_band), gate["net"]))
             shapes.append(("poly", db.Box(x - h - ex, lo_band - ey, x + h + ex, hi_band + ey), gate["net"]))
-            shapes.append(("li1", grid.li_edge((g - 1, grid.gate_row), (g, grid.gate_row)), gate["net"]))
+            shapes.append(("li1", grid.li_edge((g - 1, row), (g, row)), gate["net"]))
     return shapes
 
 
@@ -249,7 +169,11 @@ def build(cell: Cell, place: dict, route: dict, rules) -> Layout:
 
     # devices
     shapes, _ = diffusion(place, grid)
-    contacts = {g["position"] for g in place["gates"] if g["contact"]}
+    contacts = {int(g): row for g, row in route["contacts"].items()}
+    wanted = {g["position"] for g in place["gates"] if g["contact"]}
+    if set(contacts) != wanted:
+        raise EmitError(f"{cell.name}: the route's poly contacts {sorted(contacts)} are not the "
+                        f"placement's {sorted(wanted)}")
     shapes += poly(place, grid, contacts)
     for layer, box, net in shapes:
         lay.add(layer, box, net)
@@ -280,9 +204,16 @@ def build(cell: Cell, place: dict, route: dict, rules) -> Layout:
     lay.hints["PSDM"] = db.Box(0, psdm[0], width, psdm[1])
     hvtp = [rules.nm(v) for v in kit["hvtp_y"]]
     lay.hints["HVTP"] = db.Box(0, hvtp[0], width, hvtp[1])
-    lo, hi = grid.band()
+    # npc: the kit's band across the cell, and what the contacts need beyond it kept
+    # half of npc.2 inside the sides
+    rows = sorted(set(contacts.values())) or [grid.gate_row]
     enc = grid.r["licon.15"]
-    lay.hints["NPC"] = db.Box(0, lo - enc, width, hi + enc)
+    band = [rules.nm(v) for v in kit["npc_y_kit"]]
+    need = (grid.band(rows[0])[0] - enc, grid.band(rows[-1])[1] + enc)
+    inset = grid.r["npc.2"] // 2
+    lay.hints["NPC"] = [db.Box(0, band[0], width, band[1])]
+    if need[0] < band[0] or need[1] > band[1]:
+        lay.hints["NPC"].append(db.Box(inset, min(need[0], band[0]), width - inset, max(need[1], band[1])))
 
     # labels
     h = grid.licon // 2
