@@ -2,6 +2,7 @@
 CELLS    := pufdly_buf_wn
 TEMPLATE := hd272
 BUILD    := build
+JOBS     ?= 2
 PYTHON   ?= $(CURDIR)/.venv/bin/python
 TISYM    := $(PYTHON) -m tisym.cli
 SOURCES  := $(wildcard tisym/*.py tisym/emit/*.py tisym/emit/*.tcl)
@@ -26,13 +27,13 @@ library: cells
 cells: $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
 
 $(BUILD)/%/place.json: cells/%.cdl tech/$(TEMPLATE).toml tech/$(TEMPLATE)_kit.toml $(SOURCES)
-	$(TISYM) place $< --template $(TEMPLATE) --solver ortools --build $(BUILD)
+	$(call TIMED,$(TISYM) place $< --template $(TEMPLATE) --solver ortools --build $(BUILD),place $*)
 
 $(BUILD)/%/route.json: cells/%.cdl $(BUILD)/%/place.json $(SOURCES)
-	$(TISYM) route $< --solver z3 --build $(BUILD)
+	$(call TIMED,$(TISYM) route $< --solver z3 --build $(BUILD),route $*)
 
 $(BUILD)/gds/%.gds: cells/%.cdl $(BUILD)/%/route.json $(SOURCES)
-	$(TISYM) emit $< --views build --build $(BUILD)
+	$(call TIMED,$(TISYM) emit $< --views build --build $(BUILD),emit $*)
 
 # copy the built views over the committed ones once their drawn checks pass
 views: cells
@@ -56,7 +57,7 @@ pending:
 check:
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
-	if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory cells || status=1; fi; \
+	if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory -j$(JOBS) cells || status=1; fi; \
 	if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory signoff || status=1; fi; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -225,3 +225,148 @@ a rule for the part when it is built.
        the Verilog model drives both outputs to X when S and R rise
        together. A test covers that case.
      - Not built yet, on the pending list.
+
+Changes while building
+----------------------
+
+The first build changed the plan in six places. Each change was then reviewed by
+a reviewer who had no part in it, with the plan, the code and sign-off's drawn
+checks on probe cells. The reviewer's findings and what was done with them are
+in the second table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - What changed
+     - Reason
+   * - 1
+     - A used outermost diffusion column has its contact moved 0.05 um
+       inwards, and the next gate, contact and gate follow by 0.035, 0.02
+       and 0.005 um. A cell of 5 sites or more can do this on both sides.
+     - A contact on the outermost li1 column leaves its diffusion 0.085 um
+       from the side, where difftap.3 needs 0.135 um. Without the move every
+       cell lost a site at each side (the buffer took 7 sites, now 5).
+   * - 2
+     - The router picks row 3 or row 4 for each poly contact. Row 4 serves
+       only while every p finger is 0.635 um or less.
+     - With one contact row the gate pads took most of row 3, and nets that
+       join the n and p rows had to use met1, which the pins' columns
+       forbid.
+   * - 3
+     - The p row holds fingers of up to 0.975 um instead of 1.0 um.
+     - A row-3 poly contact must keep 0.235 um from the pdiff (licon.9 with
+       psdm.5a), which sign-off's Magic rules found on the first probe.
+   * - 4
+     - npc is the kit's band across the cell, plus what the contacts need
+       beyond it, kept npc.2 inside the sides. psdm starts licon.9 above the
+       highest contact row in use.
+     - Both must meet the kit cells' implants at an abutment.
+   * - 5
+     - A placement with no route is routed again with 1, 2 and 3 spare
+       sites, split between the sides. A feasibility check that reaches its
+       count limit moves on to the next width, and only when every width
+       fails is it an error.
+     - The pulled-in placements of the buffer and the folded NAND2 test
+       netlist have no route at their placed width.
+   * - 6
+     - Each net is a tree with no stubs, and mcons never sit on vertically
+       adjacent nodes.
+     - A met1 ring failed m1.7 in the first sign-off run, and ct.2 forbids
+       the adjacent mcons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - A row-4 poly contact lay inside the full-width psdm stripe, and a
+       row-3 contact sat 0.08 um from it (licon.9 asks 0.11 um). Neither
+       Magic's rules nor the KLayout deck checks licon.9, so sign-off passed
+       it.
+     - high
+     - psdm starts licon.9 above the highest contact row in use, and emit
+       stops when a poly contact comes within licon.9 of psdm.
+     - The emitter's own check on every cell it draws.
+   * - C2
+     - The npc beyond the kit's band stopped 0.135 um inside the sides,
+       while buf_1, clkbuf_1, decap_3 and dfstp_1 draw npc to their sides
+       above the band. npc.2 failed against them, and the default abutment
+       sample missed it.
+     - high
+     - The extra npc stays npc.2 (0.27 um) inside the sides, and those four
+       kit cells join inv_1, nand2_1 and dfxtp_1 in the abutment sample.
+     - Sign-off's abutment check with ``library.abuts``; a test of the inset
+       in ``tests/test_emit.py``.
+   * - C3
+     - A 12-device MUX stage and an unmirrored crossbar found no route at
+       any width within the counts, and larger counts did not help. The
+       router's encoding is the bottleneck.
+     - high
+     - Not fixed. Both cells come in later issues, and the encoding must be
+       measured and changed first.
+     - Not covered yet, on the pending list.
+   * - C4
+     - The error named the rlimit of the whole solve when every check had
+       stopped at the feasibility limit, and only the last width's outcome
+       was kept.
+     - medium
+     - The message lists every width's outcome with the limit reached or
+       the nets of the unsat core.
+     - ``tests/test_route.py``.
+   * - C5
+     - Spare sites split 0 and 1, or 1 and 2, move a mirrored placement
+       half a site off its axis.
+     - medium
+     - Not fixed. Mirrored cells must take spare sites in pairs, split
+       evenly, which comes with mirrored placement.
+     - Not covered yet, on the pending list.
+   * - C6
+     - The pins of two ports on adjacent rows of one column, where the block
+       router's mcons on both would break ct.2.
+     - medium
+     - Pins of different ports in one column keep a row between them.
+     - ``tests/test_route.py``.
+   * - C7
+     - A cell's route can take up to seven feasibility checks and the
+       optimisation, 2 to 3.5 minutes, so eight cells may pass the build's
+       8-minute share.
+     - medium
+     - The cells are built two at a time in ``make check``, and each
+       cell's time is in CI's log. One count budget across all widths is
+       not built yet.
+     - CI's log and the benchmark page.
+   * - C8
+     - A feasibility check that reached its limit on the narrow search box
+       skipped the whole-cell box, while the README said the whole cell was
+       tried second.
+     - low
+     - The README says what the code does: only a proof of no route on the
+       narrow box leads to the whole-cell box.
+     - Reading.
+   * - C9
+     - Mirror pairs were read and then ignored by place and route.
+     - low
+     - place stops with an error when pairs are given, until mirrored
+       placement is built.
+     - ``tests/test_place.py``.
+   * - C10
+     - Poly contacts of different nets on adjacent gates stay forbidden, so
+       minimum-size cells such as a buffer or a tie cell take 5 sites where
+       the kit's take 3.
+     - low
+     - Not fixed. Offsetting the two pads by 0.01 um each would meet poly.2,
+       but a gate with contacted neighbours on both sides can't move away
+       from both.
+     - Not covered yet, on the pending list.
+   * - C11
+     - The rule table said spare sites go on the right.
+     - low
+     - The comment says they are split between the sides.
+     - Reading.

@@ -136,7 +136,7 @@ rect 0 496 460 592
 << labels >>
 flabel locali s 213 221 247 255 0 FreeSans 340 0 0 0 A
 port 1 nsew signal input
-flabel locali s 305 425 339 459 0 FreeSans 340 0 0 0 X
+flabel locali s 305 85 339 119 0 FreeSans 340 0 0 0 X
 port 2 nsew signal output
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment
@@ -152,7 +152,7 @@ string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 250 460 544
-string MASKHINTS_NPC 0 195 460 269 27 195 433 343
+string MASKHINTS_NPC 0 195 460 269 54 195 406 343
 string MASKHINTS_NSDM 0 -38 460 203
-string MASKHINTS_PSDM 0 271 460 582
+string MASKHINTS_PSDM 0 345 460 582
 << end >>

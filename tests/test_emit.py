@@ -128,8 +128,8 @@ def test_mag_carries_bbox_hints_and_port_order(nand2):
         x1, _, x2, _ = values[:4]
         assert x1 == 0 and x2 == width
 
-    # npc beyond the kit's band stays half of npc.2 inside the sides
-    inset = 135 // UNIT
+    # npc beyond the kit's band stays npc.2 inside the sides
+    inset = 270 // UNIT
     npc = [int(v) for v in props["MASKHINTS_NPC"].split()]
     for i in range(4, len(npc), 4):
         assert npc[i] >= inset and npc[i + 2] <= width - inset

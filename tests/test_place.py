@@ -364,11 +364,13 @@ def test_paired_fingers_on_axis(rules):
     for device in cell.devices:
         if device.name in ("MNC", "MPC"):
             device.w = 0.84
-    result = place(cell, rules)
-    check_placement(result, cell, rules)
-    assert result["mirror"] == [["A0", "A1"], ["Y0", "Y1"]]
-    assert [f["w"] for f in fingers_of(result, "MNC")] == [0.42, 0.42]
-    assert [f["w"] for f in fingers_of(result, "MPC")] == [0.42, 0.42]
+    fingers = tisym.place._fingers(cell, rules)
+    assert [f.w for f in fingers if f.device == "MNC"] == [0.42, 0.42]
+    assert [f.w for f in fingers if f.device == "MPC"] == [0.42, 0.42]
+
+    # mirrored placement is not built, so pairs stop place rather than being ignored
+    with pytest.raises(PlaceError, match="mirrored placement is not built yet"):
+        place(cell, rules)
 
 
 def test_axis_check_needs_pairs(rules):

@@ -156,15 +156,46 @@ def test_buffer_route_records_its_solver(quick):
 def test_tiny_rlimit_is_a_clear_error(rules):
     cell = read_cdl(CELLS / "pufdly_buf_wn.cdl")
     placed = place(cell, rules)
-    with pytest.raises(RouteError, match=r"pufdly_buf_wn: route: z3 reached rlimit 10 "):
+    with pytest.raises(RouteError, match=r"pufdly_buf_wn: route: no route") as error:
         route(cell, placed, with_route_settings(rules, rlimit=10))
+    message = str(error.value)
+    for spare in range(rules.solvers["route"]["spare_sites"] + 1):
+        assert f"{spare} spare, margin 2: rlimit 10 reached" in message
 
 
-def test_watchdog_turns_a_hang_into_an_error(rules):
+def test_limit_message_names_the_feasibility_count(rules):
     cell = read_cdl(CELLS / "pufdly_buf_wn.cdl")
     placed = place(cell, rules)
-    with pytest.raises(RouteError, match="stopped by the watchdog"):
-        route(cell, placed, with_route_settings(rules, watchdog_seconds=0.0001))
+    with pytest.raises(RouteError) as error:
+        route(cell, placed, with_route_settings(rules, feasible_rlimit=1000, spare_sites=1))
+    message = str(error.value)
+    assert "0 spare, margin 2: rlimit 1000 reached" in message
+    assert "1 spare, margin 2: rlimit 1000 reached" in message
+    assert str(rules.solvers["route"]["rlimit"]) not in message
+
+
+def test_pins_of_two_ports_keep_a_row_apart(rules):
+    cell = read_cdl(CASES / "tsinv_1.cdl")
+    placed = place(cell, rules)
+    model = Model(Problem(cell, placed, rules), 2)
+    solver = z3.Solver(ctx=model.ctx)
+    solver.set("rlimit", 20_000_000)
+    solver.add(model.constraints)
+    guards = list(model.guard.values())
+
+    def possible(*pins):
+        return solver.check(*guards, *pins) == z3.sat
+
+    # a column where A and Y can each take adjacent rows alone, but not together
+    found = False
+    for (port, (c, j)), a in sorted(model.pin.items(), key=lambda item: (item[0][1], item[0][0])):
+        if port != "A" or ("Y", (c, j + 1)) not in model.pin:
+            continue
+        y = model.pin[("Y", (c, j + 1))]
+        if possible(a) and possible(y):
+            assert not possible(a, y), (c, j)
+            found = True
+    assert found
 
 
 def test_unsat_names_the_nets(rules, nand2):

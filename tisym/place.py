@@ -468,6 +468,10 @@ def place(cell, rules) -> dict:
     limit, seed = _settings(rules)
     fingers = _fingers(cell, rules)
     found = (cp_model.OPTIMAL, cp_model.FEASIBLE)
+    if cell.mirror:
+        pairs = " ".join(f"{a}:{b}" for a, b in cell.mirror)
+        raise PlaceError(f"{cell.name}: place: mirror pairs {pairs} are given, "
+                         "and mirrored placement is not built yet")
 
     model = _Model(fingers)
     placed, contacts = _greedy(fingers)

@@ -211,6 +211,13 @@ class Model:
             for m1 in met1_in.get(column, []):
                 add(z3.Implies(var, z3.Not(m1)))
 
+        # pins of two ports in one column keep a row between them, so that the block
+        # router's mcons on both keep ct.2
+        for (port, (c, j)), var in self.pin.items():
+            for other in p.ports:
+                if other != port and (other, (c, j + 1)) in self.pin:
+                    add(z3.Not(z3.And(var, self.pin[(other, (c, j + 1))])))
+
         # connectivity: each net is a tree, every used node hangs from a parent closer to the root,
         # and every used edge or via is some node's parent link; met1 rings break m1.7
         links = {}
@@ -379,13 +386,15 @@ def route(cell, place, rules) -> dict:
         if best is not None:
             break
     if best is None:
-        last = attempts[-1]
-        if last["status"] == "limit":
-            raise RouteError(f"{cell.name}: route: z3 reached rlimit {settings['rlimit']} without a route "
-                             f"({last['spare_sites']} spare sites, margin {last['margin']} columns)")
-        nets = ", ".join(last.get("conflict") or problem.nets)
-        raise RouteError(f"{cell.name}: route: unsat with up to {settings['spare_sites']} spare sites; "
-                         f"nets in conflict: {nets}")
+        outcomes = []
+        for attempt in attempts:
+            where = f"{attempt['spare_sites']} spare, margin {attempt['margin']}"
+            if attempt["status"] == "limit":
+                outcomes.append(f"{where}: rlimit {min(settings['feasible_rlimit'], settings['rlimit'])} reached")
+            else:
+                outcomes.append(f"{where}: unsat, nets {', '.join(attempt.get('conflict') or problem.nets)}")
+        raise RouteError(f"{cell.name}: route: no route with up to {settings['spare_sites']} spare sites ("
+                         + "; ".join(outcomes) + ")")
 
     out = {"nets": {}, "pins": {}}
     for net in problem.nets:

@@ -121,7 +121,7 @@ class Grid:
         """
         rows = [self.gate_row]
         upper = self.gate_row + 1
-        floor = self.band(upper)[1] + self.r["licon.9"]
+        floor = self.band(upper)[1] + self.r["licon.9"] + self.r["psdm.5a"]
         if all(self.p_top - self.rules.nm(f["w"]) >= floor for f in place["fingers"] if f["row"] == "p"):
             rows.append(upper)
         return rows

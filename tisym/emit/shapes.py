@@ -200,20 +200,32 @@ def build(cell: Cell, place: dict, route: dict, rules) -> Layout:
     nsdm = [rules.nm(v) for v in kit["nsdm_y"]]
     lay.add("pwell", db.Box(0, -lw, width, nsdm[1]))
     lay.hints["NSDM"] = db.Box(0, nsdm[0], width, nsdm[1])
+    # psdm keeps licon.9 from the highest poly contact row in use
     psdm = [rules.nm(v) for v in kit["psdm_y"]]
-    lay.hints["PSDM"] = db.Box(0, psdm[0], width, psdm[1])
+    rows = sorted(set(contacts.values())) or [grid.gate_row]
+    psdm_bottom = max(psdm[0], grid.band(rows[-1])[1] + grid.r["licon.9"])
+    lay.hints["PSDM"] = db.Box(0, psdm_bottom, width, psdm[1])
     hvtp = [rules.nm(v) for v in kit["hvtp_y"]]
     lay.hints["HVTP"] = db.Box(0, hvtp[0], width, hvtp[1])
     # npc: the kit's band across the cell, and what the contacts need beyond it kept
-    # half of npc.2 inside the sides
-    rows = sorted(set(contacts.values())) or [grid.gate_row]
+    # npc.2 inside the sides, since kit cells draw npc to their sides above the band
     enc = grid.r["licon.15"]
     band = [rules.nm(v) for v in kit["npc_y_kit"]]
     need = (grid.band(rows[0])[0] - enc, grid.band(rows[-1])[1] + enc)
-    inset = grid.r["npc.2"] // 2
+    inset = grid.r["npc.2"]
     lay.hints["NPC"] = [db.Box(0, band[0], width, band[1])]
     if need[0] < band[0] or need[1] > band[1]:
         lay.hints["NPC"].append(db.Box(inset, min(need[0], band[0]), width - inset, max(need[1], band[1])))
+
+    # implant stripes against the poly contacts they serve
+    pc = lay.region("polycont")
+    npc = db.Region()
+    for box in lay.hints["NPC"]:
+        npc.insert(box)
+    if not (pc.sized(enc) - npc).is_empty():
+        raise EmitError(f"{cell.name}: npc does not enclose every poly contact by licon.15")
+    if not pc.sized(grid.r["licon.9"] - 1).interacting(db.Region(lay.hints["PSDM"])).is_empty():
+        raise EmitError(f"{cell.name}: psdm comes within licon.9 of a poly contact")
 
     # labels
     h = grid.licon // 2

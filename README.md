@@ -14,20 +14,24 @@ Every number below comes from the rule table `tech/hd272.toml`, where each spaci
 | Devices | nfet_01v8 in the lower row, pfet_01v8_hvt in the upper row, L = 0.15 um, fingers of 0.42 um or more |
 | Row heights | n fingers up to 0.65 um from y = 0.235, p fingers up to 0.975 um down from y = 2.485 |
 | Gates | poly at x = 0.46 g, between two diffusion columns |
-| Poly contacts | on row 3 (y = 1.19), under a li1 segment from column g - 1 to column g |
-| Wells and implants | nwell y 1.305 to 2.91 beyond both sides by 0.19 um, and full-width nsdm, psdm, hvtp and npc stripes written as `MASKHINTS_*` properties |
+| Poly contacts | on row 3 (y = 1.19) or, where every p finger is 0.635 um or less, on row 4 (y = 1.53), under a li1 segment from column g - 1 to column g |
+| Wells and implants | nwell y 1.305 to 2.91 beyond both sides by 0.19 um, full-width nsdm, psdm and hvtp stripes and the kit's npc band, written as `MASKHINTS_*` properties; psdm starts 0.11 um (licon.9) above the highest poly contact row in use |
 
 Diffusion contacts sit on the li1 columns, so a contacted diffusion column carries a li1 strip over rows 1 and 2 (n) or rows 5 and 6 (p), and a supply column's strip runs into its rail. The p row stops at 0.975 um rather than the kit's 1.0 um, because the poly contacts on row 3 must keep 0.235 um from the psdm edge beyond the pdiff (licon.9 with psdm.5a). Row 0 and row 7 belong to the rails.
 
-The outermost column of a cell can hold no diffusion, since a contact there would leave the diffusion 0.085 um from the cell side, and difftap.3 needs 0.135 um on each side of an abutment. Every cell therefore has one empty site at each side. Two poly contacts of different nets can't sit on adjacent gates, because their li1 segments would share a track node, and a contact row above or below row 3 would break poly.2 between the pads.
+A contact on the outermost column would leave its diffusion 0.085 um from the cell side, where difftap.3 needs 0.135 um on each side of an abutment. When the outermost column holds diffusion, that contact is therefore moved 0.05 um inwards, and the next gate, contact and gate follow by what licon.11 asks (0.035, 0.02 and 0.005 um). A cell of 5 sites or more can pull in both sides, a narrower one only the left. The li1 strip of a moved contact widens to cover both the contact and its track node. A moved contact has less than 0.06 um of diffusion at its sides, so its ends keep 0.06 um (licon.5c).
+
+Two poly contacts of different nets can't sit on adjacent gates, because their li1 segments would share a track node on one row, and a pad on row 3 beside a pad on row 4 breaks poly.2. The npc layer is the kit's band (y 0.975 to 1.345) across the whole cell, with the part that the contacts need beyond it kept 0.27 um (npc.2) inside the sides, because several kit cells (buf_1, clkbuf_1, decap_3, dfstp_1) draw npc to their sides above the band. Sign-off's abutment check takes these four kit cells with inv_1, nand2_1 and dfxtp_1. Sign-off does not check licon.9, so the emitter refuses a cell whose psdm comes within 0.11 um of a poly contact, and one whose npc does not enclose a poly contact by 0.1 um.
 
 ### place
 
-A device of width W becomes nf equal fingers, nf the least count whose finger fits its row, is 0.42 um or more and lies on the 5 nm grid. A width that no count fits stops with `infeasible fold`, the device, W and the row height. The CP-SAT model orders the fingers of both rows over the gate positions, flips them so that neighbours share diffusion, lets an n and a p finger share a poly line only when they share a gate net, and chooses one poly contact for each run of joined gates. It minimises diffusion breaks first and then the width, as two solves. OR-Tools runs with one worker, seed 1 and a deterministic time limit, and a greedy Euler-path ordering is passed as a hint. With mirror pairs, a device whose nets all map onto themselves must fold into an even number of fingers, and otherwise stops with `lone finger on the axis`. Mirrored placement itself comes with the arbiter.
+A device of width W becomes nf equal fingers, nf the least count whose finger fits its row, is 0.42 um or more and lies on the 5 nm grid. A width that no count fits stops with `infeasible fold`, the device, W and the row height. The CP-SAT model orders the fingers of both rows over the gate positions, flips them so that neighbours share diffusion of one net and one height, lets an n and a p finger share a poly line only when they share a gate net, and chooses one poly contact for each run of joined gates. It minimises diffusion breaks first and then the width, as two solves. OR-Tools runs with one worker, seed 1 and a deterministic time limit, and a greedy Euler-path ordering is passed as a hint. With mirror pairs, a device whose nets all map onto themselves must fold into an even number of fingers, and otherwise stops with `lone finger on the axis`. Mirrored placement itself comes with the arbiter.
 
 ### route
 
-Each signal net is a tree of li1 and met1 edges and mcons on the track grid, rooted at one of its contacts. The model gives every used node a parent nearer the root, so no net has islands or rings (a met1 ring breaks m1.7), and a wire ends only on a contact or on the pin. Every port gets a li1 pin on a column 0.17 um or more from the sides, and no met1 runs in that column, so the block router can drop a via onto it. mcons on vertically adjacent nodes are forbidden (ct.2). Each net's variables cover its terminals' columns widened by two; a net that can't route there gets the whole cell on a second solve. The first feasible route is improved in wire length and then in mcon count under one z3 rlimit, and a route found at the limit is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. An unsat model stops with the nets of z3's unsat core.
+Each signal net is a tree of li1 and met1 edges and mcons on the track grid, rooted at one of its contacts. The model gives every used node a parent nearer the root, so no net has islands or rings (a met1 ring breaks m1.7), and a wire ends only on a contact, a poly contact pad or the pin. The router also picks the row of each poly contact. Every port gets a li1 pin on a column 0.17 um or more from the sides, and no met1 runs in that column, so the block router can drop a via onto it. mcons on vertically adjacent nodes are forbidden (ct.2). Each net's variables cover its terminals' columns widened by two. When z3 proves that no route exists in those boxes, the whole cell is tried before the next width. Pins of two ports in one column keep a row between them, so that the block router's mcons on both keep ct.2.
+
+The first, feasibility, check of a solve may use up to 15 million of z3's rlimit. A placement with no route in that budget, or with a proof that none exists, is tried again with one more empty site, up to three, split between the sides with the odd one on the right. `route.json` records every attempt and the spare sites, and emit draws the cell at the routed width. The first feasible route is then improved in wire length and in mcon count under an rlimit of 40 million for the whole solve, and a route found at the limit is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. When no width gives a route, the command stops with the nets of z3's unsat core, or with the limit that was reached.
 
 ### emit
 
@@ -41,9 +45,9 @@ ngspice takes several seconds (6 to 9 s on an 8-core machine) to load the kit's 
 
 | Cell | Function | Devices | Width | Nearest kit cell |
 |---|---|---|---|---|
-| pufdly_buf_wn | delay buffer, X = A through two equal inverters | Wn = 1.26 um (two 0.63 um fingers each), Wp = 0.42 um | 7 sites, 3.22 um | sky130_fd_sc_hd__buf_1, 3 sites, 1.38 um |
+| pufdly_buf_wn | delay buffer, X = A through two equal inverters | Wn = 1.26 um (two 0.63 um fingers each), Wp = 0.42 um | 5 sites, 2.30 um | sky130_fd_sc_hd__buf_1, 3 sites, 1.38 um |
 
-The buffer is 4 sites wider than buf_1. Each inverter's 1.26 um nfet folds into two fingers in the 0.65 um n row, so the cell has four gates where buf_1 has two (2 sites), and the empty outermost columns add one site at each side (2 sites). Wn = 1.26 um stands until the Wn study sets it. The other cells of the library are on the pending list.
+The buffer is 2 sites wider than buf_1. Each inverter's 1.26 um nfet folds into two fingers in the 0.65 um n row, so the cell has four gates where buf_1 has two. Wn = 1.26 um stands until the Wn study sets it. The other cells of the library are on the pending list.
 
 ## Set-up
 
