@@ -33,19 +33,21 @@ def measure(netlist: Path, rules):
     routed = route(cell, placed, rules)
     route_s = time.process_time() - start
     solver = placed["solver"]
-    last = routed["solver"]["attempts"][-1]
+    attempts = routed["solver"]["attempts"]
+    last = attempts[-1]
     return {
         "cell": cell.name,
         "devices": len(cell.devices),
         "fingers": len(placed["fingers"]),
         "sites": placed["width_sites"],
+        "spare": routed["spare_sites"],
+        "attempts": len(attempts),
         "place_s": place_s,
         "place_dtime": sum(solver["deterministic_time"]),
         "place_branches": sum(solver["branches"]),
         "place_optimal": solver["proven_optimal"],
         "route_s": route_s,
-        "rlimit": last["rlimit_used"],
-        "checks": last["checks"],
+        "rlimit": sum(a.get("rlimit_used") or 0 for a in attempts),
         "wire_um": last["wire_length_um"],
         "mcons": last["mcons"],
         "route_minimal": routed["solver"]["proven_minimal"],
@@ -53,14 +55,14 @@ def measure(netlist: Path, rules):
 
 
 def table(rows):
-    head = ["Cell", "Devices", "Fingers", "Sites", "Place (s)", "CP-SAT det. time", "Branches",
-            "Route (s)", "z3 rlimit used", "Checks", "Wire (um)", "mcons"]
+    head = ["Cell", "Devices", "Fingers", "Placed sites", "Spare sites", "Place (s)", "CP-SAT det. time",
+            "Branches", "Route (s)", "Solves", "z3 rlimit used", "Wire (um)", "mcons"]
     body = []
     for r in rows:
         body.append([
-            r["cell"], str(r["devices"]), str(r["fingers"]), str(r["sites"]),
+            r["cell"], str(r["devices"]), str(r["fingers"]), str(r["sites"]), str(r["spare"]),
             f"{r['place_s']:.2f}", f"{r['place_dtime']:.3f}" + ("" if r["place_optimal"] else " (limit)"),
-            str(r["place_branches"]), f"{r['route_s']:.2f}", str(r["rlimit"]), str(r["checks"]),
+            str(r["place_branches"]), f"{r['route_s']:.2f}", str(r["attempts"]), str(r["rlimit"]),
             f"{r['wire_um']:.2f}" + ("" if r["route_minimal"] else " (limit)"), str(r["mcons"]),
         ])
     widths = [max(len(x) for x in col) for col in zip(head, *body)]
@@ -88,7 +90,8 @@ Processor seconds of one Python process on one core for ``tisym place`` and
 result. The counts are reproducible within one build of OR-Tools and z3; the
 seconds depend on the machine. "(limit)" marks a solve that stopped at its
 count limit with the best result found, which is then not proven optimal or
-minimal. The target is under {LIMIT_SECONDS} s per cell for place and route together.
+minimal. A cell with spare sites had no route at its placed width; "Solves"
+counts the route solves over every width tried, and the rlimit is their sum. The target is under {LIMIT_SECONDS} s per cell for place and route together.
 
 {table(rows)}
 
