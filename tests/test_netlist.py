@@ -1,4 +1,3 @@
-import os
 import re
 from pathlib import Path
 
@@ -8,14 +7,6 @@ from tisym.netlist import NetlistError, read_cdl
 
 CASES = Path(__file__).parent / "cases" / "netlist"
 
-
-def kit_cdl() -> Path:
-    # the project requires the kit, so a missing one fails here
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "cdl" / "sky130_fd_sc_hd.cdl"
-    assert path.is_file(), f"{path} is missing"
-    return path
 
 
 def test_project_inverter():
@@ -127,8 +118,8 @@ def test_error_names_file_and_line(name, line, text):
     ("nand2_1", ["pfet", "pfet", "nfet", "nfet"], "MMN0", 0.65),
     ("buf_1", ["nfet", "nfet", "pfet", "pfet"], "MMIP1", 0.79),
 ])
-def test_kit_cell(name, kinds, device, width):
-    path = kit_cdl()
+def test_kit_cell(name, kinds, device, width, kit_cdl):
+    path = kit_cdl
     cell = read_cdl(path, subckt=f"sky130_fd_sc_hd__{name}")
     assert [d.kind for d in cell.devices] == kinds
     assert {d.model for d in cell.devices} == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}
@@ -142,20 +133,29 @@ def test_kit_cell(name, kinds, device, width):
     assert f"w={width}" in written
 
 
-def test_kit_multiplier():
-    cell = read_cdl(kit_cdl(), subckt="sky130_fd_sc_hd__inv_4")
+def test_kit_multiplier(kit_cdl):
+    cell = read_cdl(kit_cdl, subckt="sky130_fd_sc_hd__inv_4")
     assert [(d.kind, d.w) for d in cell.devices] == [("pfet", 4.0), ("nfet", 2.6)]
 
 
-def test_kit_extracted_sizes():
+def test_kit_extracted_sizes(kit_cdl):
     # this cell's card reads w=790000u l=150000u
-    cell = read_cdl(kit_cdl(), subckt="sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1")
+    cell = read_cdl(kit_cdl, subckt="sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1")
     assert (cell.devices[0].w, cell.devices[0].l) == (0.79, 0.15)
 
 
-def test_kit_refusals():
-    path = kit_cdl()
+def test_kit_refusals(kit_cdl):
+    path = kit_cdl
     with pytest.raises(NetlistError, match=r":\d+: unknown device special_nfet_01v8 on "):
         read_cdl(path, subckt="sky130_fd_sc_hd__dfbbn_1")
     with pytest.raises(NetlistError, match=r"several subcircuits"):
         read_cdl(path)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("mult_inf.cdl", "malformed parameter m=inf"),
+    ("mult_huge.cdl", "1300 um wide with its multipliers"),
+])
+def test_multiplier_out_of_range(name, message):
+    with pytest.raises(NetlistError, match=message):
+        read_cdl(CASES / name)

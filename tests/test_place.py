@@ -466,3 +466,18 @@ def test_width_step_without_solution(rules, monkeypatch):
     assert len(calls) == 2
     assert result["solver"]["proven_optimal"] is False
     assert result["objective"]["breaks"] == 0
+
+
+def test_finger_count_limit(rules):
+    most = rules.solvers["place"]["max_fingers"]
+    n_max, p_max = rules.devices["n_max"], rules.devices["p_max"]
+
+    def cell(n_fingers, p_fingers):
+        return Cell("tsmany", ["A", "Y", "VGND", "VNB", "VPB", "VPWR"], {}, [
+            nfet("MN0", "Y", "A", "VGND", round(n_max * n_fingers, 6)),
+            pfet("MP0", "Y", "A", "VPWR", round(p_max * p_fingers, 6)),
+        ])
+
+    assert len(tisym.place._fingers(cell(most - 11, 11), rules)) == most
+    with pytest.raises(PlaceError, match=f"{most + 1} fingers, more than the {most}"):
+        tisym.place._fingers(cell(most - 10, 11), rules)

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -292,6 +293,10 @@ def _device(tokens, number, source: _Source) -> Device:
             value = _count(*parameters[key], name, number, source)
             if key != "nf":
                 count *= value
+    low, high = SIZE_LIMITS
+    if width * count > high:
+        raise source.error(f"{name} is {width * count:.9g} um wide with its multipliers, "
+                           f"over {high:g} um", number)
 
     drain, gate, source_net, body = nets
     return Device(
@@ -335,7 +340,7 @@ def _count(key, text, name, number, source: _Source) -> int:
         value = float(text)
     except ValueError:
         value = 0.0
-    if value < 1 or value != int(value):
+    if not math.isfinite(value) or value < 1 or value != int(value):
         raise source.error(f"malformed parameter {key}={text} on {name}", number)
     return int(value)
 

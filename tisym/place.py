@@ -102,6 +102,12 @@ def _fingers(cell, rules) -> list[Finger]:
             fingers.append(
                 Finger(device.name, index, row, device.gate, device.drain, device.source, width)
             )
+
+    # the model grows with the square of the finger count
+    most = rules.solvers["place"]["max_fingers"]
+    if len(fingers) > most:
+        raise PlaceError(f"{cell.name}: place: {len(fingers)} fingers, more than the {most} "
+                         "that one cell may hold")
     return fingers
 
 

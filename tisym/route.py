@@ -28,8 +28,8 @@ class Problem:
         self.rows = self.grid.rows
         blocked_rows = set(self.grid.rail_rows)
         self.free_rows = [j for j in range(self.rows) if j not in blocked_rows]
-        self.terminals = {}      # net -> set of li1 nodes held by its strips and pads
-        self.fixed_edges = {}    # net -> li1 edges drawn by its strips and pads
+        self.terminals = {}      # net -> set of li1 nodes under its contact strips
+        self.fixed_edges = {}    # net -> li1 edges drawn by its strips
         self.reserved = {}       # li1 node -> net
 
         _, strips = diffusion(place, self.grid)
@@ -77,7 +77,11 @@ class Problem:
         return max(0, min(cols) - margin), min(self.width - 1, max(cols) + margin)
 
     def pin_columns(self):
-        return range(1, self.width - 1)
+        """Columns whose li1 nodes keep the pin clearance from both sides."""
+        side = self.grid.rules.nm(self.grid.rules.tracks["pin_side_clearance"])
+        right = self.width * self.grid.site - side
+        return [c for c in range(self.width)
+                if self.grid.node(c, 0).left >= side and self.grid.node(c, 0).right <= right]
 
 
 def _covers(outer, inner):

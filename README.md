@@ -98,4 +98,4 @@ Every command takes `--build DIR` (default `build`). A netlist names its ports i
 | `signoff/` | `tisym.toml`, the locked `tisym.limits.toml`, `pending` |
 | `tests/` | pytest, `cases/` (inputs written here), `fixtures/`, `faults/` |
 | `tools/` | the benchmark and the kit sweep |
-| `doc/` | `design_review.rst`, `benchmark.rst` |
+| `doc/` | `design_review.rst`, `benchmark.rst`, `kit_sweep.rst` |
