@@ -112,18 +112,17 @@ def poly(place: dict, grid: Grid, contacts: dict[int, int]):
     gates = {g["position"]: g for g in place["gates"]}
 
     # runs of joined gates and the row of each run's contact
-    run_row = {}
-    run = []
+    runs = []
     for g in sorted(gates):
-        if run and (g != run[-1] + 1 or gates[g]["net"] != gates[run[-1]]["net"]):
-            run = []
-        run.append(g)
-        rows_here = [contacts[k] for k in run if k in contacts]
-        for k in run:
-            run_row[k] = rows_here[0] if rows_here else grid.gate_row
-    for g in sorted(gates, reverse=True):
-        if g + 1 in gates and gates[g + 1]["net"] == gates[g]["net"]:
-            run_row[g] = run_row[g + 1]
+        if runs and g == runs[-1][-1] + 1 and gates[g]["net"] == gates[runs[-1][-1]]["net"]:
+            runs[-1].append(g)
+        else:
+            runs.append([g])
+    run_row = {}
+    for run in runs:
+        rows_here = [contacts[g] for g in run if g in contacts]
+        for g in run:
+            run_row[g] = rows_here[0] if rows_here else grid.gate_row
 
     for g, gate in gates.items():
         rows = {f["row"]: f for f in place["fingers"] if f["gate_position"] == g}
@@ -140,7 +139,7 @@ def poly(place: dict, grid: Grid, contacts: dict[int, int]):
         nxt = gates.get(g + 1)
         if nxt and nxt["net"] == gate["net"]:
             # the bar runs on its run's contact row, which keeps poly.2 to the pad
-            bar = grid.y(run_row.get(g, grid.gate_row))
+            bar = grid.y(run_row[g])
             shapes.append(("poly", db.Box(x - hg, bar - hg, gate_x[g + 1] + hg, bar + hg), gate["net"]))
         if g in contacts:
             row = contacts[g]
