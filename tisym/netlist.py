@@ -293,7 +293,7 @@ def _device(tokens, number, source: _Source) -> Device:
             value = _count(*parameters[key], name, number, source)
             if key != "nf":
                 count *= value
-    low, high = SIZE_LIMITS
+    high = SIZE_LIMITS[1]
     if width * count > high:
         raise source.error(f"{name} is {width * count:.9g} um wide with its multipliers, "
                            f"over {high:g} um", number)

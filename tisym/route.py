@@ -112,22 +112,26 @@ class Model:
     def _build(self):
         p = self.p
         add = self.constraints.append
+        # variables are named by net index, since net names may hold any character
+        tag = {net: str(i) for i, net in enumerate(p.nets)}
+        self.net_of_guard = {}
         for net in p.nets:
-            self.guard[net] = z3.Bool(f"route_{net}", self.ctx)
+            self.guard[net] = z3.Bool(f"route_{tag[net]}", self.ctx)
+            self.net_of_guard[self.guard[net].get_id()] = net
             nodes = list(self._nodes(net))
             nodeset = set(nodes)
             for v in nodes:
                 for layer in (LI, M1):
-                    self.node[(net, layer, v)] = z3.Bool(f"n_{net}_{layer}_{v[0]}_{v[1]}", self.ctx)
-                self.via[(net, v)] = z3.Bool(f"v_{net}_{v[0]}_{v[1]}", self.ctx)
-                self.dist[(net, LI, v)] = z3.Int(f"d_{net}_li_{v[0]}_{v[1]}", self.ctx)
-                self.dist[(net, M1, v)] = z3.Int(f"d_{net}_m1_{v[0]}_{v[1]}", self.ctx)
+                    self.node[(net, layer, v)] = z3.Bool(f"n_{tag[net]}_{layer}_{v[0]}_{v[1]}", self.ctx)
+                self.via[(net, v)] = z3.Bool(f"v_{tag[net]}_{v[0]}_{v[1]}", self.ctx)
+                self.dist[(net, LI, v)] = z3.Int(f"d_{tag[net]}_li_{v[0]}_{v[1]}", self.ctx)
+                self.dist[(net, M1, v)] = z3.Int(f"d_{tag[net]}_m1_{v[0]}_{v[1]}", self.ctx)
             for (c, j) in nodes:
                 for nb in ((c + 1, j), (c, j + 1)):
                     if nb in nodeset:
                         for layer in (LI, M1):
                             self.edge[(net, layer, (c, j), nb)] = z3.Bool(
-                                f"e_{net}_{layer}_{c}_{j}_{nb[0]}_{nb[1]}", self.ctx)
+                                f"e_{tag[net]}_{layer}_{c}_{j}_{nb[0]}_{nb[1]}", self.ctx)
 
         # blockages and reserved nodes
         for (net, layer, v), var in self.node.items():
@@ -192,6 +196,7 @@ class Model:
                 add(z3.Implies(self.guard[net], z3.PbEq([(e, 1) for e in edges], 1)))
 
         # pins: one li1 node per port, with no met1 in its column
+        pin_columns = set(p.pin_columns())
         pin_column = {}
         met1_in = {}
         for (net, layer, v), var in self.node.items():
@@ -200,8 +205,8 @@ class Model:
         for port in p.ports:
             choices = []
             for v in self._nodes(port):
-                if v[0] in p.pin_columns():
-                    var = z3.Bool(f"pin_{port}_{v[0]}_{v[1]}", self.ctx)
+                if v[0] in pin_columns:
+                    var = z3.Bool(f"pin_{tag[port]}_{v[0]}_{v[1]}", self.ctx)
                     self.pin[(port, v)] = var
                     choices.append(var)
                     add(z3.Implies(var, self.node[(port, LI, v)]))
@@ -237,7 +242,7 @@ class Model:
             if p.terminals.get(net):
                 roots = {(net, LI, min(p.terminals[net])): self.guard[net]}
             else:
-                roots = {(net, LI, v): z3.Bool(f"root_{net}_{v[0]}_{v[1]}", self.ctx)
+                roots = {(net, LI, v): z3.Bool(f"root_{tag[net]}_{v[0]}_{v[1]}", self.ctx)
                          for v in sorted(p.option_nodes(net))}
                 add(z3.Implies(self.guard[net], z3.PbEq([(r, 1) for r in roots.values()], 1)))
             limit = 2 * len(list(self._nodes(net)))
@@ -253,14 +258,14 @@ class Model:
                 for used, other in links.get(key, []):
                     choice = z3.Bool(f"p_{used}_{key[1]}_{key[2][0]}_{key[2][1]}", self.ctx)
                     add(z3.Implies(choice, z3.And(used, var, z3.Not(is_root), self.dist[other] < d)))
-                    parent_of.setdefault(str(used), []).append(choice)
+                    parent_of.setdefault(used.get_id(), []).append(choice)
                     choices.append(choice)
                 if choices:
                     add(z3.Implies(z3.And(var, z3.Not(is_root)), z3.PbEq([(c, 1) for c in choices], 1)))
                 else:
                     add(z3.Implies(var, is_root))
         for used in list(self.edge.values()) + list(self.via.values()):
-            add(z3.Implies(used, z3.Or(*parent_of.get(str(used), [z3.BoolVal(False, self.ctx)]))))
+            add(z3.Implies(used, z3.Or(*parent_of.get(used.get_id(), [z3.BoolVal(False, self.ctx)]))))
 
         # no stubs: a wire ends only on a terminal, a poly contact pad or the pin
         for key, var in self.node.items():
@@ -336,7 +341,7 @@ def _solve(model: Model, settings: dict, cellname: str):
 
     result = check(budget=settings["feasible_rlimit"])
     if result == z3.unsat:
-        core = sorted(str(c).removeprefix("route_") for c in solver.unsat_core())
+        core = sorted(model.net_of_guard[c.get_id()] for c in solver.unsat_core())
         return None, {"status": "unsat", "conflict": core}
     if result != z3.sat:
         return None, {"status": "limit", "rlimit_used": used}

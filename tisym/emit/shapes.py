@@ -80,7 +80,7 @@ def diffusion(place: dict, grid: Grid):
             if not col["contact"]:
                 continue
 
-            # where both sides enclose the licon by less than licon.5c, its ends must
+            # where both sides enclose the licon by less than licon.5c, its ends take licon.5c
             licon_x1, licon_x2 = x - half, x + half
             narrow = min(licon_x1 - x1, x2 - licon_x2) < grid.r["licon.5c"]
             licons = grid.licon_rows(row, low, high, grid.r["licon.5c"] if narrow else None)
