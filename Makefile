@@ -14,7 +14,7 @@ TIMED = @start=$$(date +%s); $(1); status=$$?; \
 
 .SECONDARY:
 
-.PHONY: all setup library cells views test signoff check pending benchmark kit-edges clean
+.PHONY: all setup library cells views pictures test signoff check pending benchmark kit-edges clean
 
 all: library
 
@@ -25,6 +25,13 @@ setup:
 library: cells
 
 cells: $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
+
+# a missing rule table stops here, not in make's search for a rule
+tech/%_kit.toml:
+	@echo "make: $@ does not exist; make kit-edges writes it from the kit's GDS" >&2; exit 1
+
+tech/%.toml:
+	@echo "make: $@ does not exist; TEMPLATE names a rule table in tech/ ($(notdir $(basename $(filter-out %_kit.toml,$(wildcard tech/*.toml)))))" >&2; exit 1
 
 $(BUILD)/%/place.json: cells/%.cdl tech/$(TEMPLATE).toml tech/$(TEMPLATE)_kit.toml $(SOURCES)
 	$(call TIMED,$(TISYM) place $< --template $(TEMPLATE) --solver ortools --build $(BUILD),place $*)
@@ -40,6 +47,9 @@ views: cells
 	signoff run signoff/tisym.toml --only drc,abutment,lvs,pex,lef,original
 	cp $(foreach c,$(CELLS),$(BUILD)/mag/$(c).mag) mag/
 	cp $(foreach c,$(CELLS),$(BUILD)/lef/$(c).lef) lef/
+
+pictures: cells
+	$(PYTHON) tools/pictures.py --out doc/cells $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
 
 kit-edges:
 	$(PYTHON) tech/read_kit_edges.py

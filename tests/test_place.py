@@ -422,7 +422,7 @@ def test_tiny_limit(rules, tmp_path):
         result = place(cell, with_limit(rules, 1e-9))
     except PlaceError as error:
         message = str(error)
-        assert message.startswith("place_buf: place: ")
+        assert message.startswith("place_buf: ") and "place:" not in message
         assert "max_deterministic_time 1e-09" in message
         with pytest.raises(PlaceError):
             write_place(cell, with_limit(rules, 1e-9), tmp_path)

@@ -156,7 +156,7 @@ def test_buffer_route_records_its_solver(quick):
 def test_tiny_rlimit_is_a_clear_error(rules):
     cell = read_cdl(CELLS / "pufdly_buf_wn.cdl")
     placed = place(cell, rules)
-    with pytest.raises(RouteError, match=r"pufdly_buf_wn: route: no route") as error:
+    with pytest.raises(RouteError, match=r"pufdly_buf_wn: no route") as error:
         route(cell, placed, with_route_settings(rules, rlimit=10))
     message = str(error.value)
     for spare in range(rules.solvers["route"]["spare_sites"] + 1):

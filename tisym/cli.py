@@ -3,7 +3,7 @@ import json
 import sys
 from pathlib import Path
 
-from tisym import TisymError, rules as rule_table
+from tisym import TisymError, digest, rules as rule_table
 from tisym.netlist import read_cdl
 
 
@@ -11,11 +11,17 @@ def _cell(args):
     return read_cdl(args.netlist, mirror=args.mirror)
 
 
+def _placed_rules(cell, build):
+    """The rule table of the template that the placement was made with."""
+    _, result = digest.load(cell, Path(build) / cell.name / "place.json", "placement")
+    return rule_table.load(str(result.get("template", "")))
+
+
 def cmd_place(args):
     from tisym.place import write_place
 
     if args.solver != "ortools":
-        raise TisymError(f"place: unknown solver {args.solver} (ortools only)")
+        raise TisymError(f"unknown solver {args.solver} (ortools only)")
     cell = _cell(args)
     rules = rule_table.load(args.template)
     path = write_place(cell, rules, args.build)
@@ -29,12 +35,9 @@ def cmd_route(args):
     from tisym.route import write_route
 
     if args.solver != "z3":
-        raise TisymError(f"route: unknown solver {args.solver} (z3 only)")
+        raise TisymError(f"unknown solver {args.solver} (z3 only)")
     cell = _cell(args)
-    place = Path(args.build) / cell.name / "place.json"
-    template = json.loads(place.read_text())["template"] if place.is_file() else "hd272"
-    rules = rule_table.load(template)
-    path = write_route(cell, rules, args.build)
+    path = write_route(cell, _placed_rules(cell, args.build), args.build)
     result = json.loads(path.read_text())
     last = result["solver"]["attempts"][-1]
     print(f"{cell.name}: routed, {last['wire_length_um']} um of wire, {last['mcons']} mcons, "
@@ -46,10 +49,7 @@ def cmd_emit(args):
     from tisym.emit import emit
 
     cell = _cell(args)
-    place = Path(args.build) / cell.name / "place.json"
-    template = json.loads(place.read_text())["template"] if place.is_file() else "hd272"
-    rules = rule_table.load(template)
-    out = emit(cell, rules, args.build, views=args.views)
+    out = emit(cell, _placed_rules(cell, args.build), args.build, views=args.views)
     print(f"{cell.name}: " + ", ".join(str(p) for p in out.values()))
 
 
@@ -86,6 +86,7 @@ def main(argv=None):
 
     p = sub.add_parser("char", help="characterise (not built yet)")
     p.add_argument("netlist", type=Path)
+    p.add_argument("--build", default="build", type=Path, help="build folder (default build)")
     p.add_argument("--corners", default="tt,ss")
     p.set_defaults(func=cmd_char)
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import ortools
 from ortools.sat.python import cp_model
 
-from tisym import TisymError
+from tisym import TisymError, digest
 from tisym.template import Grid
 
 ROWS = ("n", "p")
@@ -79,7 +79,7 @@ def _self_mirrored(device, pairs) -> bool:
 
 def _fingers(cell, rules) -> list[Finger]:
     if not cell.devices:
-        raise PlaceError(f"{cell.name}: place: the cell has no devices")
+        raise PlaceError(f"{cell.name}: the cell has no devices")
     fingers = []
     for device in cell.devices:
         if _pico(device.l) != _pico(rules.devices["l"]):
@@ -106,7 +106,7 @@ def _fingers(cell, rules) -> list[Finger]:
     # the model grows with the square of the finger count
     most = rules.solvers["place"]["max_fingers"]
     if len(fingers) > most:
-        raise PlaceError(f"{cell.name}: place: {len(fingers)} fingers, more than the {most} "
+        raise PlaceError(f"{cell.name}: {len(fingers)} fingers, more than the {most} "
                          "that one cell may hold")
     return fingers
 
@@ -461,11 +461,11 @@ def _solve(model, objective, limit, seed):
 def _failure(cell, label, solver, status, limit) -> PlaceError:
     if status == cp_model.INFEASIBLE:
         return PlaceError(
-            f"{cell.name}: place: the model is infeasible while minimising {label} "
+            f"{cell.name}: the model is infeasible while minimising {label} "
             f"(max_deterministic_time {limit:g})"
         )
     return PlaceError(
-        f"{cell.name}: place: no solution while minimising {label} within "
+        f"{cell.name}: no solution while minimising {label} within "
         f"max_deterministic_time {limit:g} (status {solver.StatusName(status)})"
     )
 
@@ -476,7 +476,7 @@ def place(cell, rules) -> dict:
     found = (cp_model.OPTIMAL, cp_model.FEASIBLE)
     if cell.mirror:
         pairs = " ".join(f"{a}:{b}" for a, b in cell.mirror)
-        raise PlaceError(f"{cell.name}: place: mirror pairs {pairs} are given, "
+        raise PlaceError(f"{cell.name}: mirror pairs {pairs} are given, "
                          "and mirrored placement is not built yet")
 
     model = _Model(fingers)
@@ -584,6 +584,7 @@ def _result(cell, rules, model, solver, solver_record) -> dict:
     return {
         "cell": cell.name,
         "template": rules.template["name"],
+        "digest": digest.inputs(cell, rules),
         "solver": solver_record,
         "objective": {"breaks": breaks, "width_sites": width},
         "width_sites": width,

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import z3
 
-from tisym import TisymError
+from tisym import TisymError, digest
 from tisym.emit.shapes import diffusion
 from tisym.template import Grid, widened
 from tisym.netlist import SUPPLIES
@@ -333,7 +333,7 @@ def _solve(model: Model, settings: dict, cellname: str):
         with Watchdog(solver.ctx, settings["watchdog_seconds"]) as dog:
             result = solver.check(*guards, *extra)
         if dog.fired:
-            raise RouteError(f"{cellname}: route: z3 stopped by the watchdog after "
+            raise RouteError(f"{cellname}: z3 stopped by the watchdog after "
                              f"{settings['watchdog_seconds']} s (rlimit {rlimit})")
         used = _rlimit_count(solver)
         stats["checks"] += 1
@@ -378,8 +378,15 @@ def _rlimit_count(solver):
     return 0
 
 
+def _refuse_mirror(cell):
+    if cell.mirror:
+        pairs = " ".join(f"{a}:{b}" for a, b in cell.mirror)
+        raise RouteError(f"{cell.name}: mirror pairs {pairs} are given, and mirrored routing is not built yet")
+
+
 def route(cell, place, rules) -> dict:
     """Route the placement, widening the cell by a spare site at a time while no route exists."""
+    _refuse_mirror(cell)
     settings = rules.solvers["route"]
     margin = settings["box_margin"]
     attempts = []
@@ -402,7 +409,7 @@ def route(cell, place, rules) -> dict:
                 outcomes.append(f"{where}: rlimit {min(settings['feasible_rlimit'], settings['rlimit'])} reached")
             else:
                 outcomes.append(f"{where}: unsat, nets {', '.join(attempt.get('conflict') or problem.nets)}")
-        raise RouteError(f"{cell.name}: route: no route with up to {settings['spare_sites']} spare sites ("
+        raise RouteError(f"{cell.name}: no route with up to {settings['spare_sites']} spare sites ("
                          + "; ".join(outcomes) + ")")
 
     out = {"nets": {}, "pins": {}}
@@ -432,6 +439,7 @@ def route(cell, place, rules) -> dict:
         "template": place["template"],
         "width_sites": problem.width,
         "spare_sites": problem.width - place["width_sites"],
+        "mirror": [],
         "solver": {
             "name": "z3",
             "version": z3.get_version_string(),
@@ -445,12 +453,12 @@ def route(cell, place, rules) -> dict:
 
 
 def write_route(cell, rules, build_dir) -> Path:
-    build_dir = Path(build_dir)
-    place_path = build_dir / cell.name / "place.json"
-    if not place_path.is_file():
-        raise RouteError(f"{cell.name}: no placement at {place_path}; run tisym place first")
-    place = json.loads(place_path.read_text())
+    _refuse_mirror(cell)
+    place_path = Path(build_dir) / cell.name / "place.json"
+    place_text, place = digest.load(cell, place_path, "placement")
+    digest.check(cell, rules, place, "placement")
     result = route(cell, place, rules)
-    path = build_dir / cell.name / "route.json"
+    result["digest"] = {**digest.inputs(cell, rules), "place": digest.text(place_text)}
+    path = place_path.with_name("route.json")
     path.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
     return path

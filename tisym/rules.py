@@ -1,3 +1,4 @@
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -56,9 +57,13 @@ class Rules:
 
 def load(template: str = "hd272", tech_dir: Path | None = None) -> Rules:
     tech_dir = Path(tech_dir) if tech_dir else TECH
+    if not template or template in (".", "..") or "/" in template or os.sep in template:
+        raise RuleError(f"template {template!r} is not a name; a template is a name of a rule table "
+                        f"in {tech_dir} ({', '.join(names(tech_dir)) or 'none there'})")
     path = tech_dir / f"{template}.toml"
     if not path.is_file():
-        raise RuleError(f"no rule table for template {template} ({path})")
+        raise RuleError(f"no rule table for template {template}: {path} does not exist "
+                        f"(templates in {tech_dir}: {', '.join(names(tech_dir)) or 'none'})")
     try:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as err:
@@ -80,3 +85,8 @@ def load(template: str = "hd272", tech_dir: Path | None = None) -> Rules:
         kit=kit,
         path=path,
     )
+
+
+def names(tech_dir: Path | None = None) -> list[str]:
+    tech_dir = Path(tech_dir) if tech_dir else TECH
+    return sorted(p.stem for p in tech_dir.glob("*.toml") if not p.stem.endswith("_kit"))

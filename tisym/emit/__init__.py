@@ -1,9 +1,10 @@
-import json
 import os
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
+from tisym import digest
 from tisym.emit.lef import write_lef
 from tisym.emit.mag import write_mag
 from tisym.emit.shapes import EmitError, build
@@ -16,33 +17,41 @@ def emit(cell, rules, build_dir, views: str = "commit", root: Path | None = None
     build_dir = Path(build_dir)
     root = Path(root) if root else Path.cwd()
     work = build_dir / cell.name
-    paths = {}
-    for step in ("place", "route"):
-        path = work / f"{step}.json"
-        if not path.is_file():
-            raise EmitError(f"{cell.name}: no {step} result at {path}; run tisym {step} first")
-        paths[step] = json.loads(path.read_text())
-    for step, result in paths.items():
+
+    # results of place and route, made from this netlist and rule table
+    place_text, place = digest.load(cell, work / "place.json", "placement")
+    route_text, route = digest.load(cell, work / "route.json", "route")
+    for step, result in (("place", place), ("route", route)):
         if result.get("cell") != cell.name:
             raise EmitError(f"{cell.name}: {step}.json does not belong to this cell ({result.get('cell')})")
-    spare = paths["route"].get("spare_sites", 0)
-    if paths["route"]["width_sites"] != paths["place"]["width_sites"] + spare:
+    digest.check(cell, rules, place, "placement")
+    digest.check(cell, rules, route, "route", place_text)
+    spare = route.get("spare_sites", 0)
+    if route["width_sites"] != place["width_sites"] + spare:
         raise EmitError(f"{cell.name}: route.json does not belong to place.json (width differs)")
 
-    layout = build(cell, widened(paths["place"], spare), paths["route"], rules)
-    mag_text = write_mag(layout, cell, rules)
-    lef_text = write_lef(layout, cell)
+    magic = magic_command()
+    layout = build(cell, widened(place, spare), route, rules)
+    texts = {"mag": write_mag(layout, cell, rules), "lef": write_lef(layout, cell)}
     base = build_dir if views == "build" else root
     out = {"mag": base / "mag" / f"{cell.name}.mag", "lef": base / "lef" / f"{cell.name}.lef",
            "gds": build_dir / "gds" / f"{cell.name}.gds"}
-    for key, text in (("mag", mag_text), ("lef", lef_text)):
-        out[key].parent.mkdir(parents=True, exist_ok=True)
-        out[key].write_text(text)
-    write_gds(out["mag"], out["gds"])
+
+    # Magic reads the staged .mag, and the views are put in place only once the GDS exists,
+    # so that a failed emit leaves the committed views as they were
+    stage = work / "emit"
+    stage.mkdir(parents=True, exist_ok=True)
+    staged = {"mag": stage / f"{cell.name}.mag", "lef": stage / f"{cell.name}.lef",
+              "gds": stage / f"{cell.name}.gds"}
+    for key, text in texts.items():
+        staged[key].write_text(text)
+    write_gds(magic, staged["mag"], staged["gds"])
+    install(staged, out)
+    shutil.rmtree(stage)
     return out
 
 
-def write_gds(mag: Path, gds: Path):
+def magic_command() -> list[str]:
     magic = shutil.which("magic")
     if magic is None:
         raise EmitError("magic is not on PATH; it writes the GDS")
@@ -52,11 +61,32 @@ def write_gds(mag: Path, gds: Path):
     rc = Path(pdk_root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
     if not rc.is_file():
         raise EmitError(f"no Magic start-up file at {rc}")
-    gds.parent.mkdir(parents=True, exist_ok=True)
+    return [magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(HERE / "write_gds.tcl")]
+
+
+def write_gds(magic: list[str], mag: Path, gds: Path):
     if gds.exists():
         gds.unlink()
     env = dict(os.environ, TISYM_MAG=str(mag.resolve()), TISYM_GDS=str(gds.resolve()))
-    run = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rc), str(HERE / "write_gds.tcl")],
-                         env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+    run = subprocess.run(magic, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
     if run.returncode != 0 or not gds.is_file() or "cannot load" in run.stderr:
         raise EmitError(f"magic did not write {gds}: {run.stderr.strip()[-500:]}")
+
+
+def install(staged: dict, out: dict):
+    """Copy every staged file next to its target first, then rename them all."""
+    ready = []
+    try:
+        for key, source in staged.items():
+            out[key].parent.mkdir(parents=True, exist_ok=True)
+            handle, temporary = tempfile.mkstemp(dir=out[key].parent, prefix=f".{out[key].name}.")
+            os.close(handle)
+            ready.append((Path(temporary), out[key]))
+            shutil.copyfile(source, temporary)
+            os.chmod(temporary, 0o644)
+    except OSError as err:
+        for temporary, _ in ready:
+            temporary.unlink(missing_ok=True)
+        raise EmitError(f"cannot write the views: {err}") from None
+    for temporary, target in ready:
+        os.replace(temporary, target)

@@ -1,0 +1,214 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+INVERTER = CASES / "tsinv_1.cdl"
+WIDE = CASES / "cli" / "stale_wide.cdl"
+NARROW = CASES / "cli" / "stale_narrow.cdl"
+
+
+def tisym(*args, cwd=ROOT, env=None):
+    return subprocess.run([sys.executable, "-m", "tisym.cli", *map(str, args)], cwd=cwd, env=env,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
+def ok(run):
+    assert run.returncode == 0, run.stderr
+    return run
+
+
+def place_and_route(netlist, build):
+    ok(tisym("place", netlist, "--build", build))
+    ok(tisym("route", netlist, "--build", build))
+
+
+def snapshot(folder: Path) -> dict:
+    return {p.relative_to(folder).as_posix(): p.read_bytes() for p in sorted(folder.rglob("*")) if p.is_file()}
+
+
+@pytest.fixture
+def committed(tmp_path):
+    root = tmp_path / "root"
+    for folder, text in (("mag", "magic\ntech sky130A\n"), ("lef", "VERSION 5.7 ;\n")):
+        (root / folder).mkdir(parents=True)
+        (root / folder / f"tsinv_1.{folder}").write_text(text)
+    build = tmp_path / "build"
+    place_and_route(INVERTER, build)
+    (build / "gds").mkdir()
+    (build / "gds" / "tsinv_1.gds").write_bytes(b"old gds")
+    return root, build
+
+
+# fault 1: a failed emit leaves the committed views alone
+
+def failed_emit_keeps_views(committed, env):
+    root, build = committed
+    before = snapshot(root), snapshot(build / "gds")
+    run = tisym("emit", INVERTER, "--build", build, cwd=root, env=env)
+    assert run.returncode == 1, run.stderr
+    assert (snapshot(root), snapshot(build / "gds")) == before
+    return run
+
+
+def test_emit_without_pdk_root_keeps_views(committed):
+    env = {k: v for k, v in os.environ.items() if k != "PDK_ROOT"}
+    run = failed_emit_keeps_views(committed, env)
+    assert "PDK_ROOT is not set" in run.stderr
+
+
+def test_emit_with_an_empty_pdk_root_keeps_views(committed, tmp_path):
+    run = failed_emit_keeps_views(committed, dict(os.environ, PDK_ROOT=str(tmp_path / "empty")))
+    assert "sky130A.magicrc" in run.stderr
+
+
+def test_emit_without_magic_keeps_views(committed):
+    run = failed_emit_keeps_views(committed, dict(os.environ, PATH=str(Path(sys.executable).parent)))
+    assert "magic is not on PATH" in run.stderr
+
+
+def test_emit_with_a_failing_magic_keeps_views(committed, tmp_path):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "magic"
+    fake.write_text("#!/bin/sh\necho 'magic: cannot run' >&2\nexit 1\n")
+    fake.chmod(0o755)
+    env = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}")
+    run = failed_emit_keeps_views(committed, env)
+    assert "magic did not write" in run.stderr
+
+
+def test_emit_writes_all_views_together(committed):
+    root, build = committed
+    ok(tisym("emit", INVERTER, "--build", build, cwd=root))
+    assert (root / "mag" / "tsinv_1.mag").read_text().startswith("magic\n")
+    assert "tsinv_1" in (root / "lef" / "tsinv_1.lef").read_text()
+    assert (build / "gds" / "tsinv_1.gds").read_bytes() != b"old gds"
+    assert sorted(p.name for p in root.rglob("*")) == ["lef", "mag", "tsinv_1.lef", "tsinv_1.mag"]
+    assert not any(p.name.startswith(".") for p in (build / "gds").iterdir())
+
+
+# fault 2: a placement or route made from another netlist or rule table
+
+def test_route_refuses_a_placement_of_another_netlist(tmp_path):
+    ok(tisym("place", WIDE, "--build", tmp_path))
+    run = tisym("route", NARROW, "--build", tmp_path)
+    assert run.returncode == 1
+    assert "placement is stale, run tisym place" in run.stderr
+    assert not (tmp_path / "tsstale" / "route.json").exists()
+
+
+def test_emit_refuses_a_placement_of_another_netlist(tmp_path):
+    place_and_route(NARROW, tmp_path)
+    run = tisym("emit", WIDE, "--views", "build", "--build", tmp_path)
+    assert run.returncode == 1
+    assert "placement is stale, run tisym place" in run.stderr
+    assert not (tmp_path / "mag").exists() and not (tmp_path / "gds").exists()
+
+
+def test_emit_refuses_a_route_of_an_older_placement(tmp_path):
+    place_and_route(NARROW, tmp_path)
+    ok(tisym("place", WIDE, "--build", tmp_path))
+    run = tisym("emit", WIDE, "--views", "build", "--build", tmp_path)
+    assert run.returncode == 1
+    assert "route is stale, run tisym route" in run.stderr
+    assert not (tmp_path / "mag").exists()
+
+
+@pytest.mark.parametrize("change", ["rules", "missing"])
+def test_route_refuses_a_placement_of_another_rule_table(tmp_path, change):
+    ok(tisym("place", INVERTER, "--build", tmp_path))
+    path = tmp_path / "tsinv_1" / "place.json"
+    result = json.loads(path.read_text())
+    if change == "missing":
+        del result["digest"]
+    else:
+        result["digest"]["rules"] = "0" * 64
+    path.write_text(json.dumps(result))
+    run = tisym("route", INVERTER, "--build", tmp_path)
+    assert run.returncode == 1
+    assert "placement is stale, run tisym place" in run.stderr
+
+
+def test_place_and_route_record_their_digests(tmp_path):
+    place_and_route(INVERTER, tmp_path)
+    place = json.loads((tmp_path / "tsinv_1" / "place.json").read_text())
+    route = json.loads((tmp_path / "tsinv_1" / "route.json").read_text())
+    assert set(place["digest"]) == {"netlist", "rules"}
+    assert route["digest"]["netlist"] == place["digest"]["netlist"]
+    assert route["digest"]["rules"] == place["digest"]["rules"]
+    assert len(route["digest"]["place"]) == 64
+
+
+# fault 3: mirror pairs given to route
+
+def test_route_refuses_mirror_pairs(tmp_path):
+    ok(tisym("place", INVERTER, "--build", tmp_path))
+    run = tisym("route", INVERTER, "--mirror", "A:Y", "--build", tmp_path)
+    assert run.returncode == 1
+    assert "mirror pairs A:Y" in run.stderr and "not built yet" in run.stderr
+    assert not (tmp_path / "tsinv_1" / "route.json").exists()
+
+
+def test_route_records_no_pairs(tmp_path):
+    place_and_route(INVERTER, tmp_path)
+    assert json.loads((tmp_path / "tsinv_1" / "route.json").read_text())["mirror"] == []
+
+
+# fault 4: a template is a name in tech/
+
+@pytest.mark.parametrize("template", ["../tech/hd272", "tech/hd272", "./hd272", str(ROOT / "tech" / "hd272")])
+def test_template_path_is_refused(tmp_path, template):
+    run = tisym("place", INVERTER, "--template", template, "--build", tmp_path)
+    assert run.returncode == 1
+    assert "a template is a name" in run.stderr and str(ROOT / "tech") in run.stderr
+    assert not (tmp_path / "tsinv_1").exists()
+
+
+def test_unknown_template_is_refused(tmp_path):
+    run = tisym("place", INVERTER, "--template", "nokit", "--build", tmp_path)
+    assert run.returncode == 1
+    assert "nokit.toml" in run.stderr
+
+
+# fault 5: make with a template that tech/ does not hold
+
+def test_make_names_the_missing_rule_table(tmp_path):
+    run = subprocess.run(["make", "--no-print-directory", "TEMPLATE=nokit", f"BUILD={tmp_path}", "library"],
+                         cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    assert run.returncode != 0
+    assert "tech/nokit.toml does not exist" in run.stderr
+    assert "No rule to make target" not in run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+# fault 6: one prefix on every message
+
+@pytest.mark.parametrize("args", [
+    ["place", INVERTER, "--solver", "nokit"],
+    ["route", INVERTER, "--solver", "nokit"],
+    ["place", INVERTER, "--mirror", "A:Y"],
+    ["place", CASES / "netlist" / "no_unit.cdl"],
+])
+def test_one_prefix(tmp_path, args):
+    run = tisym(*args, "--build", tmp_path)
+    assert run.returncode == 1
+    lines = run.stderr.splitlines()
+    assert len(lines) == 1, run.stderr
+    prefix = f"tisym {args[0]}: "
+    assert lines[0].startswith(prefix)
+    assert f"{args[0]}:" not in lines[0][len(prefix):], lines[0]
+
+
+# fault 7: char takes --build like every command
+
+def test_char_takes_build(tmp_path):
+    run = tisym("char", INVERTER, "--corners", "tt,ss", "--build", tmp_path)
+    assert run.returncode == 2
+    assert "unrecognized" not in run.stderr
+    assert run.stderr == "tisym char: characterisation is not built yet\n"
