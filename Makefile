@@ -7,7 +7,13 @@ PYTHON   ?= $(CURDIR)/.venv/bin/python
 TISYM    := $(PYTHON) -m tisym.cli
 SOURCES  := $(wildcard tisym/*.py tisym/emit/*.py tisym/emit/*.tcl)
 export PATH := $(dir $(PYTHON)):$(PATH)
+DRAWN    := signoff run signoff/tisym.toml --only drc,abutment,lvs,pex,lef,original
 export OMP_NUM_THREADS := 1
+
+TEMPLATES := $(filter-out %_kit,$(basename $(notdir $(wildcard tech/*.toml))))
+ifeq ($(filter $(TEMPLATE),$(TEMPLATES)),)
+$(error $(if $(wildcard tech/$(TEMPLATE).toml),tech/$(TEMPLATE).toml holds kit edges and is no rule table,tech/$(TEMPLATE).toml does not exist); TEMPLATE names a rule table in tech/ ($(TEMPLATES)))
+endif
 
 TIMED = @start=$$(date +%s); $(1); status=$$?; \
 	echo "time: $(2) $$(( $$(date +%s) - start )) s"; exit $$status
@@ -26,12 +32,9 @@ library: cells
 
 cells: $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
 
-# a missing rule table stops here, not in make's search for a rule
-tech/%_kit.toml:
-	@echo "make: $@ does not exist; make kit-edges writes it from the kit's GDS" >&2; exit 1
-
-tech/%.toml:
-	@echo "make: $@ does not exist; TEMPLATE names a rule table in tech/ ($(notdir $(basename $(filter-out %_kit.toml,$(wildcard tech/*.toml)))))" >&2; exit 1
+# the recipe only names a missing file, which make would otherwise report as a missing rule
+tech/$(TEMPLATE)_kit.toml:
+	@test -f $@ || { echo "make: $@ does not exist; make kit-edges writes tech/hd272_kit.toml from the kit's GDS" >&2; exit 1; }
 
 $(BUILD)/%/place.json: cells/%.cdl tech/$(TEMPLATE).toml tech/$(TEMPLATE)_kit.toml $(SOURCES)
 	$(call TIMED,$(TISYM) place $< --template $(TEMPLATE) --solver ortools --build $(BUILD),place $*)
@@ -44,11 +47,12 @@ $(BUILD)/gds/%.gds: cells/%.cdl $(BUILD)/%/route.json $(SOURCES)
 
 # copy the built views over the committed ones once their drawn checks pass
 views: cells
-	signoff run signoff/tisym.toml --only drc,abutment,lvs,pex,lef,original
+	$(DRAWN)
 	cp $(foreach c,$(CELLS),$(BUILD)/mag/$(c).mag) mag/
 	cp $(foreach c,$(CELLS),$(BUILD)/lef/$(c).lef) lef/
 
 pictures: cells
+	$(DRAWN)
 	$(PYTHON) tools/pictures.py --out doc/cells $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
 
 kit-edges:

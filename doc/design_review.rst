@@ -370,3 +370,150 @@ in the second table.
      - low
      - The comment says they are split between the sides.
      - Reading.
+
+Changes after the newcomer's trial
+----------------------------------
+
+A trial of the library as a new user would run it (a fresh clone, the README's
+two commands, the command line on netlists of the user's own and on bad input)
+found seven faults in the command line and the Makefile. Their repair changed
+the flow in the places below. Each is covered by ``tests/test_cli.py``, whose
+cases failed on the code before the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - What changed
+     - Reason
+   * - 7
+     - emit checks Magic, ``PDK_ROOT`` and the kit's Magic start-up file
+       first, writes the .mag, the LEF and the GDS into ``build/X/emit/``,
+       and copies them beside their targets and renames them only once
+       Magic has written the GDS.
+     - emit wrote ``mag/X.mag`` and ``lef/X.lef`` before it looked for Magic,
+       so a run without ``PDK_ROOT`` changed the committed views and then
+       failed.
+   * - 8
+     - ``place.json`` records a digest of the netlist (name, ports, devices
+       and mirror pairs), of the loaded rule table with its kit edges, and
+       of tisym's sources. ``route.json`` records both and a digest of the
+       ``place.json`` it read. route and emit stop when any of them differs,
+       naming the step to run again.
+     - A placement made from a netlist with Wn = 2.0 um was routed and
+       emitted for a netlist of the same name with Wn = 0.42 um, and only
+       sign-off's LVS found it.
+   * - 9
+     - route refuses mirror pairs as place does, until mirrored routing is
+       built, and ``route.json`` records the pairs it honoured.
+     - route took ``--mirror`` and dropped the pairs without a word.
+   * - 10
+     - A template is the name of a rule table in ``tech/``. A name with a
+       path separator is refused with the folder and the names it holds, and
+       ``make TEMPLATE=...`` with no such table says that the file does not
+       exist.
+     - ``--template ../tech/hd272`` was read as a path, and make said only
+       "No rule to make target".
+   * - 11
+     - Errors carry one prefix, the command's, and ``tisym char`` takes
+       ``--build`` as every other command does.
+     - Messages read "tisym place: place: ...", and ``tisym char --build``
+       was refused although the README promised it.
+
+A reviewer who had no part in changes 7 to 11 worked cases against them with
+the plan, the README, the diff and the command line, running the cases marked
+below in a scratch folder and reading the rest. The findings and what was done
+with them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C12
+     - ``make -B library`` ran the recipe of the new ``tech/%.toml`` rule,
+       which said that ``tech/hd272.toml`` did not exist. Run.
+     - medium
+     - The template is checked when the Makefile is read, and the one rule
+       left, for the kit edges, tests for its file before it complains.
+     - ``tests/test_cli.py`` runs ``make -B`` with a stand-in Python.
+   * - C13
+     - ``make -j2 TEMPLATE=nokit`` first named the kit edges file and
+       ``make kit-edges``, and an empty ``TEMPLATE`` still gave "No rule to
+       make target". Run.
+     - low
+     - The same check when the Makefile is read names the missing rule table
+       for any goal.
+     - ``tests/test_cli.py`` with ``-j2``, an empty template and
+       ``hd272_kit``.
+   * - C14
+     - ``--template hd272_kit`` ended in a traceback, because the kit edges
+       file was read as a rule table. Run.
+     - medium
+     - A template must be one of the rule tables in ``tech/`` (files not
+       ending in ``_kit``), and a table without its sections is refused.
+     - ``tests/test_cli.py``.
+   * - C15
+     - ``tisym emit --mirror A:Y`` after a good route said that the
+       placement was stale, and place refused the pairs, so a user went
+       round in a loop. Run.
+     - low
+     - route and emit refuse mirror pairs before they read the placement.
+     - ``tests/test_cli.py`` for route on an empty build folder and for
+       emit.
+   * - C16
+     - A directory in the place of ``lef/X.lef`` let emit replace the .mag
+       and then end in a traceback, with hidden temporaries left behind.
+       Run.
+     - low
+     - Every target must be a file or absent before anything is renamed, and
+       the temporaries are removed on any failure. A rename that fails after
+       that check, which needs the folder to change under the run, can still
+       leave the views that were renamed before it.
+     - ``tests/test_cli.py``.
+   * - C17
+     - Two emits of one cell shared ``build/X/emit``, so the first to finish
+       could delete the other's files under Magic. Read only.
+     - low
+     - Each emit stages in a folder of its own, removed whether it passes or
+       fails.
+     - ``tests/test_cli.py`` runs two emits at once.
+   * - C18
+     - A changed pin direction, or a changed route limit or watchdog, made
+       route call the placement stale, although place reads none of them.
+       The direction case was run.
+     - low
+     - The digests leave out pin directions, line numbers, the file's path
+       and the watchdog, and place's leaves out the route settings.
+     - ``tests/test_digest.py``.
+   * - C19
+     - The digests did not cover tisym's own sources, so after a change to
+       route.py the command line took an old ``route.json``. Read only.
+     - low
+     - Both results record a digest of the package's sources.
+     - ``tests/test_digest.py`` and ``tests/test_cli.py``.
+   * - C20
+     - The stale tests would pass if the rule table digest ignored the
+       table, since they only overwrote the recorded value.
+     - medium
+     - Unit tests change every rule table section and every netlist field
+       and expect a new digest.
+     - ``tests/test_digest.py``.
+   * - C21
+     - A hung Magic ended in a traceback after 300 s. Read only.
+     - low
+     - The watchdog and a Magic that cannot start are emit errors.
+     - ``tests/test_cli.py`` with a lowered watchdog.
+   * - C22
+     - ``make pictures`` rendered a GDS that had not passed the drawn
+       checks, so a committed picture could show a layout other than the
+       committed .mag.
+     - low
+     - ``make pictures`` runs the same drawn checks as ``make views``
+       first.
+     - Reading of the Makefile.

@@ -45,6 +45,19 @@ def committed(tmp_path):
     return root, build
 
 
+def fake_magic(folder: Path, script: str) -> dict:
+    folder.mkdir(exist_ok=True)
+    fake = folder / "magic"
+    fake.write_text("#!/bin/sh\n" + script)
+    fake.chmod(0o755)
+    return dict(os.environ, PATH=f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def leftovers(*folders: Path) -> list[str]:
+    return [p.name for folder in folders if folder.exists() for p in folder.rglob("*")
+            if p.name.startswith(".") or p.name.startswith("emit.")]
+
+
 # fault 1: a failed emit leaves the committed views alone
 
 def failed_emit_keeps_views(committed, env):
@@ -73,14 +86,48 @@ def test_emit_without_magic_keeps_views(committed):
 
 
 def test_emit_with_a_failing_magic_keeps_views(committed, tmp_path):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    fake = tools / "magic"
-    fake.write_text("#!/bin/sh\necho 'magic: cannot run' >&2\nexit 1\n")
-    fake.chmod(0o755)
-    env = dict(os.environ, PATH=f"{tools}{os.pathsep}{os.environ['PATH']}")
+    env = fake_magic(tmp_path / "tools", "echo 'magic: cannot run' >&2\nexit 1\n")
     run = failed_emit_keeps_views(committed, env)
     assert "magic did not write" in run.stderr
+    assert leftovers(committed[0], committed[1]) == []
+
+
+def test_emit_with_a_view_in_the_way_keeps_views(committed):
+    root, build = committed
+    (root / "lef" / "tsinv_1.lef").unlink()
+    (root / "lef" / "tsinv_1.lef").mkdir()
+    run = failed_emit_keeps_views(committed, None)
+    assert run.stderr.count("\n") == 1 and "is in the way" in run.stderr
+    assert leftovers(root, build) == []
+
+
+def test_emit_with_a_hung_magic_stops(committed, tmp_path, monkeypatch):
+    import tisym.emit
+    from tisym import rules as rule_table
+    from tisym.emit.shapes import EmitError
+    from tisym.netlist import read_cdl
+    root, build = committed
+    env = fake_magic(tmp_path / "tools", "sleep 30\n")
+    monkeypatch.setenv("PATH", env["PATH"])
+    monkeypatch.setattr(tisym.emit, "WATCHDOG_SECONDS", 1)
+    before = snapshot(root)
+    with pytest.raises(EmitError, match="watchdog"):
+        tisym.emit.emit(read_cdl(INVERTER), rule_table.load(), build, root=root)
+    assert snapshot(root) == before
+    assert leftovers(root, build) == []
+
+
+def test_two_emits_at_once(committed, tmp_path):
+    root, build = committed
+    env = fake_magic(tmp_path / "tools", 'sleep 1\nprintf gds > "$TISYM_GDS"\n')
+    runs = [subprocess.Popen([sys.executable, "-m", "tisym.cli", "emit", str(INVERTER), "--build", str(build)],
+                             cwd=root, env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+            for _ in range(2)]
+    for run in runs:
+        _, stderr = run.communicate()
+        assert run.returncode == 0, stderr
+    assert (build / "gds" / "tsinv_1.gds").read_bytes() == b"gds"
+    assert leftovers(root, build) == []
 
 
 def test_emit_writes_all_views_together(committed):
@@ -120,7 +167,7 @@ def test_emit_refuses_a_route_of_an_older_placement(tmp_path):
     assert not (tmp_path / "mag").exists()
 
 
-@pytest.mark.parametrize("change", ["rules", "missing"])
+@pytest.mark.parametrize("change", ["rules", "code", "missing"])
 def test_route_refuses_a_placement_of_another_rule_table(tmp_path, change):
     ok(tisym("place", INVERTER, "--build", tmp_path))
     path = tmp_path / "tsinv_1" / "place.json"
@@ -128,7 +175,7 @@ def test_route_refuses_a_placement_of_another_rule_table(tmp_path, change):
     if change == "missing":
         del result["digest"]
     else:
-        result["digest"]["rules"] = "0" * 64
+        result["digest"][change] = "0" * 64
     path.write_text(json.dumps(result))
     run = tisym("route", INVERTER, "--build", tmp_path)
     assert run.returncode == 1
@@ -139,9 +186,9 @@ def test_place_and_route_record_their_digests(tmp_path):
     place_and_route(INVERTER, tmp_path)
     place = json.loads((tmp_path / "tsinv_1" / "place.json").read_text())
     route = json.loads((tmp_path / "tsinv_1" / "route.json").read_text())
-    assert set(place["digest"]) == {"netlist", "rules"}
+    assert set(place["digest"]) == {"netlist", "rules", "code"}
     assert route["digest"]["netlist"] == place["digest"]["netlist"]
-    assert route["digest"]["rules"] == place["digest"]["rules"]
+    assert route["digest"]["code"] == place["digest"]["code"]
     assert len(route["digest"]["place"]) == 64
 
 
@@ -153,6 +200,20 @@ def test_route_refuses_mirror_pairs(tmp_path):
     assert run.returncode == 1
     assert "mirror pairs A:Y" in run.stderr and "not built yet" in run.stderr
     assert not (tmp_path / "tsinv_1" / "route.json").exists()
+
+
+def test_route_refuses_mirror_pairs_without_a_placement(tmp_path):
+    run = tisym("route", INVERTER, "--mirror", "A:Y", "--build", tmp_path)
+    assert run.returncode == 1
+    assert "mirror pairs A:Y" in run.stderr and "not built yet" in run.stderr
+
+
+def test_emit_refuses_mirror_pairs(tmp_path):
+    place_and_route(INVERTER, tmp_path)
+    run = tisym("emit", INVERTER, "--mirror", "A:Y", "--views", "build", "--build", tmp_path)
+    assert run.returncode == 1
+    assert "mirror pairs A:Y" in run.stderr and "not built yet" in run.stderr
+    assert not (tmp_path / "mag").exists()
 
 
 def test_route_records_no_pairs(tmp_path):
@@ -170,21 +231,49 @@ def test_template_path_is_refused(tmp_path, template):
     assert not (tmp_path / "tsinv_1").exists()
 
 
-def test_unknown_template_is_refused(tmp_path):
-    run = tisym("place", INVERTER, "--template", "nokit", "--build", tmp_path)
+@pytest.mark.parametrize("template, says", [("nokit", "nokit.toml does not exist"),
+                                             ("hd272_kit", "hd272_kit.toml holds kit edges")])
+def test_unknown_template_is_refused(tmp_path, template, says):
+    run = tisym("place", INVERTER, "--template", template, "--build", tmp_path)
     assert run.returncode == 1
-    assert "nokit.toml" in run.stderr
+    assert run.stderr.count("\n") == 1 and says in run.stderr
 
 
 # fault 5: make with a template that tech/ does not hold
 
-def test_make_names_the_missing_rule_table(tmp_path):
-    run = subprocess.run(["make", "--no-print-directory", "TEMPLATE=nokit", f"BUILD={tmp_path}", "library"],
-                         cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+def make(*args, cwd=ROOT):
+    return subprocess.run(["make", "--no-print-directory", *map(str, args)], cwd=cwd, capture_output=True,
+                          text=True, stdin=subprocess.DEVNULL)
+
+
+@pytest.mark.parametrize("template, jobs, says", [
+    ("nokit", "-j1", "tech/nokit.toml does not exist"),
+    ("nokit", "-j2", "tech/nokit.toml does not exist"),
+    ("", "-j1", "tech/.toml does not exist"),
+    ("hd272_kit", "-j1", "tech/hd272_kit.toml holds kit edges"),
+])
+def test_make_names_the_missing_rule_table(tmp_path, template, jobs, says):
+    run = make(jobs, f"TEMPLATE={template}", f"BUILD={tmp_path}", "library")
     assert run.returncode != 0
-    assert "tech/nokit.toml does not exist" in run.stderr
-    assert "No rule to make target" not in run.stderr
+    assert says in run.stderr
+    assert "No rule to make target" not in run.stderr and "kit-edges" not in run.stderr
     assert list(tmp_path.iterdir()) == []
+
+
+def test_make_names_missing_kit_edges(tmp_path):
+    for name in ("Makefile", "tech/hd272.toml", "cells/pufdly_buf_wn.cdl"):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text((ROOT / name).read_text())
+    run = make("BUILD=build", "library", cwd=tmp_path)
+    assert run.returncode != 0
+    assert "tech/hd272_kit.toml does not exist; make kit-edges" in run.stderr
+    assert not (tmp_path / "build").exists()
+
+
+def test_make_forced_rebuild_passes_the_rule_table(tmp_path):
+    run = make("-B", f"BUILD={tmp_path}", "PYTHON=true", "library")
+    assert run.returncode == 0, run.stderr
+    assert "does not exist" not in run.stderr
 
 
 # fault 6: one prefix on every message
@@ -212,3 +301,10 @@ def test_char_takes_build(tmp_path):
     assert run.returncode == 2
     assert "unrecognized" not in run.stderr
     assert run.stderr == "tisym char: characterisation is not built yet\n"
+
+
+def test_a_table_without_its_sections_is_refused(tmp_path):
+    from tisym import rules as rule_table
+    (tmp_path / "hd272.toml").write_text("[template]\nname = \"hd272\"\n")
+    with pytest.raises(rule_table.RuleError, match="is no rule table: it lacks tracks, rails"):
+        rule_table.load("hd272", tmp_path)

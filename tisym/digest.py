@@ -1,11 +1,15 @@
+import copy
 import hashlib
 import json
 from dataclasses import asdict
+from pathlib import Path
 
 from tisym import TisymError
 
+PACKAGE = Path(__file__).resolve().parent
 COMMAND = {"placement": "place", "route": "route"}
-SOURCE = {"netlist": "another netlist", "rules": "another rule table", "place": "another placement"}
+SOURCE = {"netlist": "another netlist", "rules": "another rule table", "code": "other tisym sources",
+          "place": "another placement"}
 
 
 class StaleError(TisymError):
@@ -21,27 +25,35 @@ def _canonical(value) -> str:
 
 
 def netlist(cell) -> str:
-    # a device's line number and the file's path leave the layout unchanged
+    # pin directions, line numbers and the file's path reach emit only, which reads the netlist itself
     devices = [{k: v for k, v in asdict(d).items() if k != "line"} for d in cell.devices]
-    return _canonical({"name": cell.name, "ports": cell.ports, "directions": cell.directions,
-                       "devices": devices, "mirror": [list(p) for p in cell.mirror]})
+    return _canonical({"name": cell.name, "ports": cell.ports, "devices": devices,
+                       "mirror": [list(p) for p in cell.mirror]})
 
 
-def rules(table) -> str:
+def rules(table, step: str) -> str:
+    solvers = copy.deepcopy(table.solvers)
+    solvers.get("route", {}).pop("watchdog_seconds", None)
+    if step == "place":
+        solvers.pop("route", None)
     return _canonical({"template": table.template, "tracks": table.tracks, "rails": table.rails,
-                       "devices": table.devices, "rules": table.rules, "solvers": table.solvers,
-                       "kit": table.kit})
+                       "devices": table.devices, "rules": table.rules, "solvers": solvers, "kit": table.kit})
 
 
-def inputs(cell, table) -> dict:
-    return {"netlist": netlist(cell), "rules": rules(table)}
+def code() -> str:
+    files = sorted(p for p in PACKAGE.rglob("*") if p.suffix in (".py", ".tcl") and "__pycache__" not in p.parts)
+    return _canonical({p.relative_to(PACKAGE).as_posix(): _sha256(p.read_bytes()) for p in files})
+
+
+def inputs(cell, table, step: str) -> dict:
+    return {"netlist": netlist(cell), "rules": rules(table, step), "code": code()}
 
 
 def text(content: str) -> str:
     return _sha256(content.encode())
 
 
-def load(cell, path, step: str) -> tuple[str, dict]:
+def load(cell, path: Path, step: str) -> tuple[str, dict]:
     if not path.is_file():
         raise StaleError(f"{cell.name}: no {step} at {path}; run tisym {COMMAND[step]} first")
     content = path.read_text(errors="replace")
@@ -56,7 +68,7 @@ def load(cell, path, step: str) -> tuple[str, dict]:
 
 def check(cell, table, result: dict, step: str, place_text: str | None = None):
     """Stop when a placement or route was made from other inputs than the ones given now."""
-    expected = inputs(cell, table)
+    expected = inputs(cell, table, COMMAND[step])
     if place_text is not None:
         expected["place"] = text(place_text)
     recorded = result.get("digest")

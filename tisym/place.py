@@ -584,7 +584,7 @@ def _result(cell, rules, model, solver, solver_record) -> dict:
     return {
         "cell": cell.name,
         "template": rules.template["name"],
-        "digest": digest.inputs(cell, rules),
+        "digest": digest.inputs(cell, rules, "place"),
         "solver": solver_record,
         "objective": {"breaks": breaks, "width_sites": width},
         "width_sites": width,

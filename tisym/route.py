@@ -378,7 +378,7 @@ def _rlimit_count(solver):
     return 0
 
 
-def _refuse_mirror(cell):
+def refuse_mirror(cell):
     if cell.mirror:
         pairs = " ".join(f"{a}:{b}" for a, b in cell.mirror)
         raise RouteError(f"{cell.name}: mirror pairs {pairs} are given, and mirrored routing is not built yet")
@@ -386,7 +386,7 @@ def _refuse_mirror(cell):
 
 def route(cell, place, rules) -> dict:
     """Route the placement, widening the cell by a spare site at a time while no route exists."""
-    _refuse_mirror(cell)
+    refuse_mirror(cell)
     settings = rules.solvers["route"]
     margin = settings["box_margin"]
     attempts = []
@@ -453,12 +453,11 @@ def route(cell, place, rules) -> dict:
 
 
 def write_route(cell, rules, build_dir) -> Path:
-    _refuse_mirror(cell)
     place_path = Path(build_dir) / cell.name / "place.json"
     place_text, place = digest.load(cell, place_path, "placement")
     digest.check(cell, rules, place, "placement")
     result = route(cell, place, rules)
-    result["digest"] = {**digest.inputs(cell, rules), "place": digest.text(place_text)}
+    result["digest"] = {**digest.inputs(cell, rules, "route"), "place": digest.text(place_text)}
     path = place_path.with_name("route.json")
     path.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
     return path

@@ -55,19 +55,28 @@ class Rules:
         return round(self.site_width * g, 6)
 
 
+SECTIONS = ("template", "tracks", "rails", "devices", "rules", "solvers")
+
+
 def load(template: str = "hd272", tech_dir: Path | None = None) -> Rules:
     tech_dir = Path(tech_dir) if tech_dir else TECH
+    known = names(tech_dir)
+    listing = ", ".join(known) or "none"
     if not template or template in (".", "..") or "/" in template or os.sep in template:
         raise RuleError(f"template {template!r} is not a name; a template is a name of a rule table "
-                        f"in {tech_dir} ({', '.join(names(tech_dir)) or 'none there'})")
+                        f"in {tech_dir} ({listing})")
     path = tech_dir / f"{template}.toml"
-    if not path.is_file():
-        raise RuleError(f"no rule table for template {template}: {path} does not exist "
-                        f"(templates in {tech_dir}: {', '.join(names(tech_dir)) or 'none'})")
+    if template not in known:
+        what = "holds kit edges" if path.is_file() else "does not exist"
+        raise RuleError(f"no rule table for template {template}: {path} {what} "
+                        f"(templates in {tech_dir}: {listing})")
     try:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as err:
         raise RuleError(f"{path}: {err}") from None
+    missing = [name for name in SECTIONS if not isinstance(data.get(name), dict)]
+    if missing or "kit_edges" not in data["template"]:
+        raise RuleError(f"{path} is no rule table: it lacks {', '.join(missing) or 'template.kit_edges'}")
     kit_path = tech_dir / data["template"]["kit_edges"]
     if not kit_path.is_file():
         raise RuleError(f"{kit_path} is missing; run tech/read_kit_edges.py")
@@ -75,16 +84,7 @@ def load(template: str = "hd272", tech_dir: Path | None = None) -> Rules:
         kit = tomllib.loads(kit_path.read_text())
     except tomllib.TOMLDecodeError as err:
         raise RuleError(f"{kit_path}: {err}") from None
-    return Rules(
-        template=data["template"],
-        tracks=data["tracks"],
-        rails=data["rails"],
-        devices=data["devices"],
-        rules=data["rules"],
-        solvers=data["solvers"],
-        kit=kit,
-        path=path,
-    )
+    return Rules(**{name: data[name] for name in SECTIONS}, kit=kit, path=path)
 
 
 def names(tech_dir: Path | None = None) -> list[str]:

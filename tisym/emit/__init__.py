@@ -12,6 +12,9 @@ from tisym.template import widened
 
 HERE = Path(__file__).resolve().parent
 
+# a bound that only turns a hung Magic into an error
+WATCHDOG_SECONDS = 300
+
 
 def emit(cell, rules, build_dir, views: str = "commit", root: Path | None = None) -> dict:
     build_dir = Path(build_dir)
@@ -20,7 +23,7 @@ def emit(cell, rules, build_dir, views: str = "commit", root: Path | None = None
 
     # results of place and route, made from this netlist and rule table
     place_text, place = digest.load(cell, work / "place.json", "placement")
-    route_text, route = digest.load(cell, work / "route.json", "route")
+    _, route = digest.load(cell, work / "route.json", "route")
     for step, result in (("place", place), ("route", route)):
         if result.get("cell") != cell.name:
             raise EmitError(f"{cell.name}: {step}.json does not belong to this cell ({result.get('cell')})")
@@ -37,17 +40,17 @@ def emit(cell, rules, build_dir, views: str = "commit", root: Path | None = None
     out = {"mag": base / "mag" / f"{cell.name}.mag", "lef": base / "lef" / f"{cell.name}.lef",
            "gds": build_dir / "gds" / f"{cell.name}.gds"}
 
-    # Magic reads the staged .mag, and the views are put in place only once the GDS exists,
-    # so that a failed emit leaves the committed views as they were
-    stage = work / "emit"
-    stage.mkdir(parents=True, exist_ok=True)
-    staged = {"mag": stage / f"{cell.name}.mag", "lef": stage / f"{cell.name}.lef",
-              "gds": stage / f"{cell.name}.gds"}
-    for key, text in texts.items():
-        staged[key].write_text(text)
-    write_gds(magic, staged["mag"], staged["gds"])
-    install(staged, out)
-    shutil.rmtree(stage)
+    # Magic reads a staged .mag in a folder of this run's own, and the views are put in place
+    # only once the GDS exists, so that a failed emit leaves the committed views as they were
+    stage = Path(tempfile.mkdtemp(dir=work, prefix="emit."))
+    try:
+        staged = {key: stage / path.name for key, path in out.items()}
+        for key, text in texts.items():
+            staged[key].write_text(text)
+        write_gds(magic, staged["mag"], staged["gds"])
+        install(staged, out)
+    finally:
+        shutil.rmtree(stage, ignore_errors=True)
     return out
 
 
@@ -65,16 +68,23 @@ def magic_command() -> list[str]:
 
 
 def write_gds(magic: list[str], mag: Path, gds: Path):
-    if gds.exists():
-        gds.unlink()
     env = dict(os.environ, TISYM_MAG=str(mag.resolve()), TISYM_GDS=str(gds.resolve()))
-    run = subprocess.run(magic, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=300)
+    try:
+        run = subprocess.run(magic, env=env, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                             timeout=WATCHDOG_SECONDS)
+    except subprocess.TimeoutExpired:
+        raise EmitError(f"magic did not write {gds} within the {WATCHDOG_SECONDS} s watchdog") from None
+    except OSError as err:
+        raise EmitError(f"magic did not start: {err}") from None
     if run.returncode != 0 or not gds.is_file() or "cannot load" in run.stderr:
         raise EmitError(f"magic did not write {gds}: {run.stderr.strip()[-500:]}")
 
 
 def install(staged: dict, out: dict):
     """Copy every staged file next to its target first, then rename them all."""
+    for target in out.values():
+        if target.exists() and not target.is_file():
+            raise EmitError(f"{target} is in the way: it is not a file")
     ready = []
     try:
         for key, source in staged.items():
@@ -84,9 +94,10 @@ def install(staged: dict, out: dict):
             ready.append((Path(temporary), out[key]))
             shutil.copyfile(source, temporary)
             os.chmod(temporary, 0o644)
+        for temporary, target in ready:
+            os.replace(temporary, target)
     except OSError as err:
+        raise EmitError(f"cannot write the views: {err}") from None
+    finally:
         for temporary, _ in ready:
             temporary.unlink(missing_ok=True)
-        raise EmitError(f"cannot write the views: {err}") from None
-    for temporary, target in ready:
-        os.replace(temporary, target)
