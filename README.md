@@ -31,11 +31,17 @@ A device of width W becomes nf equal fingers, nf the least count whose finger fi
 
 Each signal net is a tree of li1 and met1 edges and mcons on the track grid, rooted at one of its contacts. The model gives every used node a parent nearer the root, so no net has islands or rings (a met1 ring breaks m1.7), and a wire ends only on a contact, a poly contact pad or the pin. The router also picks the row of each poly contact. Every port gets a li1 pin on a column 0.17 um or more from the sides, and no met1 runs in that column, so the block router can drop a via onto it. mcons on vertically adjacent nodes are forbidden (ct.2). Each net's variables cover its terminals' columns widened by two. When z3 proves that no route exists in those boxes, the whole cell is tried before the next width. Pins of two ports in one column keep a row between them, so that the block router's mcons on both keep ct.2.
 
-The first, feasibility, check of a solve may use up to 15 million of z3's rlimit. A placement with no route in that budget, or with a proof that none exists, is tried again with one more empty site, up to three, split between the sides with the odd one on the right. `route.json` records every attempt and the spare sites, and emit draws the cell at the routed width. The first feasible route is then improved in wire length and in mcon count under an rlimit of 40 million for the whole solve, and a route found at the limit is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. When no width gives a route, the command stops with the nets of z3's unsat core, or with the limit that was reached.
+The first, feasibility, check of a solve may use up to 15 million of z3's rlimit. A placement with no route in that budget, or with a proof that none exists, is tried again with one more empty site, up to three, split between the sides with the odd one on the right. `route.json` records every attempt and the spare sites, and emit draws the cell at the routed width. The first feasible route is then improved in wire length and in mcon count under an rlimit of 40 million for the whole solve, and a route found at the limit is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. When no width gives a route, the command stops with the nets of z3's unsat core, or with the limit that was reached. Mirror pairs are refused, as in place, until mirrored routing is built, and `route.json` records the pairs that were honoured (none so far).
 
 ### emit
 
-The emitter draws the devices as `scnmos` and `scpmoshvt` with their diffusion, contacts and poly, adds the routes and rails, and labels the ports in the netlist's order (signals on li1, VPB on nwell, VNB on pwell, VGND and VPWR on met1 with `abutment`). The .mag has `FIXED_BBOX` and a timestamp of 0, so a rebuild is byte-identical. The LEF reads the same geometry: a PIN for every port with all li1 and met1 of its net, the rails as supply pins, and OBS over the rest. `tisym/emit/write_gds.tcl` has Magic write `build/gds/X.gds` from the .mag.
+The emitter draws the devices as `scnmos` and `scpmoshvt` with their diffusion, contacts and poly, adds the routes and rails, and labels the ports in the netlist's order (signals on li1, VPB on nwell, VNB on pwell, VGND and VPWR on met1 with `abutment`). The .mag has `FIXED_BBOX` and a timestamp of 0, so a rebuild is byte-identical. The LEF reads the same geometry: a PIN for every port with all li1 and met1 of its net, the rails as supply pins, and OBS over the rest. `tisym/emit/write_gds.tcl` has Magic write the GDS from the .mag.
+
+emit checks Magic, `PDK_ROOT` and the kit's Magic start-up file before it writes anything. It writes the .mag, the LEF and the GDS into a folder of its own under `build/X/` first, and only when Magic has written the GDS are all three copied beside their targets and renamed into place. A failed emit therefore leaves the committed views and the last GDS unchanged, and two emits of one cell at once do not share files.
+
+### Stale results
+
+`place.json` records a digest of the netlist's name, ports, devices and mirror pairs, one of the loaded rule table with its kit edges, and one of tisym's own sources. The rule table's digest leaves out what the step does not read (place leaves out the route settings, and neither takes the watchdog). `route.json` records the same three and a digest of the `place.json` it was made from. route stops with `placement is stale, run tisym place` when the placement was made from another netlist, rule table or version of tisym, and emit stops with that message or with `route is stale, run tisym route`. The Makefile's dependencies rebuild both in the usual case, and the digests catch a netlist edited between steps run from the command line.
 
 ### Simulation
 
@@ -43,15 +49,36 @@ ngspice takes several seconds (6 to 9 s on an 8-core machine) to load the kit's 
 
 ## Cells
 
-| Cell | Function | Devices | Width | Nearest kit cell |
-|---|---|---|---|---|
-| pufdly_buf_wn | delay buffer, X = A through two equal inverters | Wn = 1.26 um (two 0.63 um fingers each), Wp = 0.42 um | 5 sites, 2.30 um | sky130_fd_sc_hd__buf_1, 3 sites, 1.38 um |
+| Cell | Function | Devices | Width | Nearest kit cell | Layout |
+|---|---|---|---|---|---|
+| pufdly_buf_wn | delay buffer, X = A through two equal inverters | Wn = 1.26 um (two 0.63 um fingers each), Wp = 0.42 um | 5 sites, 2.30 um | sky130_fd_sc_hd__buf_1, 3 sites, 1.38 um | ![pufdly_buf_wn](doc/cells/pufdly_buf_wn.png) |
 
 The buffer is 2 sites wider than buf_1. Each inverter's 1.26 um nfet folds into two fingers in the 0.65 um n row, so the cell has four gates where buf_1 has two. Wn = 1.26 um stands until the Wn study sets it. The other cells of the library are on the pending list.
 
+The pictures are generated by `make pictures` (`tools/pictures.py`), which renders each cell's GDS from `build/gds/` to `doc/cells/X.png` with KLayout in batch mode. Layers are drawn in the kit's colours from `sky130A.lyp`, and the legend names each one as the kit does (`li1.drawing 67/20`). Implants, wells other than nwell and the standard-cell marker are left out. For a closer look, open the GDS with the kit's layer properties or the .mag in Magic:
+
+    klayout -l $PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp build/gds/X.gds
+    cd mag && magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc X.mag
+
+### What routes today
+
+Small single-stage cells and some two-stage ones route today, at 1.3 to 2.3 times the kit's width. In the kit sweep's route set (`doc/kit_sweep.rst`, run at commit 8f564ac), inv_1, inv_2, nand2_1, nor2_1, nand3_1, or2_1, o21ai_1 and buf_2 routed and passed sign-off's drawn checks, while nor3_1, and2_1, a21oi_1, xor2_1 and mux2i_1 stopped with "no route with up to 3 spare sites" after 13 to 20 s. Transmission-gate cells, such as a mux or the crossbar, find no route either (pending row `review:route_encoding`).
+
 ## Set-up
 
-The machine needs Magic, Netgen, ngspice, KLayout, GNU make and the sign-off command `signoff` on PATH, and `PDK_ROOT` pointing at a tree holding sky130A. OR-Tools 9.15.6755, z3-solver 5.5.0.0 and klayout 0.30.12 are installed from PyPI into `.venv` at exactly these versions, because solver counts and tie-breaks are reproducible only within one build.
+The machine needs Magic, Netgen, ngspice, KLayout, GNU make and the sign-off command `signoff` on PATH, and `PDK_ROOT` pointing at a tree holding sky130A. `make setup` makes `.venv` and installs tisym into it with OR-Tools 9.15.6755, z3-solver 5.5.0.0, klayout 0.30.12 and pytest 9.2.0, at exactly these versions, because solver counts and tie-breaks are reproducible only within one build. It therefore needs the package registry (PyPI, or a mirror that pip is set up for). The other tools are not installed by the project.
+
+This revision was built, tested and signed off with these versions, in the kit sweep's route set and in `.ci/run`:
+
+| Tool | Version |
+|---|---|
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| ngspice | 45 |
+| KLayout | 0.30.8 (program), 0.30.12 (Python module in `.venv`) |
+| signoff | 1.6c |
+
+After `make setup` the command is `.venv/bin/tisym`. Activate the environment (`. .venv/bin/activate`) to call it as `tisym`. The Makefile calls `.venv/bin/python -m tisym.cli` and needs neither.
 
 Build the library into `build/`:
 
@@ -72,7 +99,38 @@ Run the tests, rebuild every cell from source, sign off and print the pending li
 | `tisym emit cells/X.cdl [--views build]` | netlist, placement, route | `mag/X.mag`, `lef/X.lef` (with `--views build`: `build/mag/`, `build/lef/`), `build/gds/X.gds` |
 | `tisym char cells/X.cdl --corners tt,ss` | | not built yet, exits with status 2 |
 
-Every command takes `--build DIR` (default `build`). A netlist names its ports in the order A..., outputs, VGND VNB VPB VPWR, with a `*.PININFO` line and, for a mirrored cell, a `*.MIRROR` line. The reader also takes the kit's own CDL (bare device names, `m`, `mult`, `+` continuation lines). A missing file, an unknown device, a size with no unit, a floating net or a port that touches no device stops it with the line number, and nothing is written.
+Every command takes `--build DIR` (default `build`). A template is the name of a rule table in `tech/` (`hd272` for `tech/hd272.toml`), and a path is refused. Errors are one line, prefixed with the command (`tisym place: ...`), and exit with status 1. A netlist names its ports in the order A..., outputs, VGND VNB VPB VPWR, with a `*.PININFO` line and, for a mirrored cell, a `*.MIRROR` line. The reader also takes the kit's own CDL (bare device names, `m`, `mult`, `+` continuation lines). A missing file, an unknown device, a size with no unit, a floating net or a port that touches no device stops it with the line number, and nothing is written.
+
+## Adding a cell
+
+1. Write `cells/X.cdl`, one subcircuit in the form above, with `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` devices of L = 0.15 um and W of 0.42 um or more. The netlist is the schematic for LVS, so it is written as a source and never taken from a layout.
+2. Write `cells/X.v`, a Verilog model with the same ports, the supplies under `USE_POWER_PINS`, as in `cells/pufdly_buf_wn.v`. Sign-off's logic check simulates the cell's transistors in ngspice and compares them with this model.
+3. Build it on its own and look at it:
+
+       .venv/bin/tisym place cells/X.cdl --build build
+       .venv/bin/tisym route cells/X.cdl --build build
+       .venv/bin/tisym emit cells/X.cdl --views build --build build
+       .venv/bin/python tools/pictures.py --out build/pictures build/gds/X.gds
+
+4. Sign it off on its own while it is drawn. `signoff/cell.toml` is a configuration for one cell, named with `-D`:
+
+       signoff run signoff/cell.toml --only drc,lvs,lef,original -D cell=X
+
+   Its last line is SIGNOFF PARTIAL, which is never a sign-off. It only says that the checks named were run and passed.
+5. Add X to `CELLS` in the Makefile and to `library.cells` in `signoff/tisym.toml`. Run `make library signoff` for the whole sign-off with abutment against the kit's cells, then `make views` and `make pictures`, and commit `cells/X.*`, `mag/X.mag`, `lef/X.lef` and `doc/cells/X.png`.
+6. Every item that still fails gets a row in `signoff/pending` with its reason, and the cell's `brief:cell:X` row is narrowed to what is left.
+
+## Pending list
+
+`signoff/pending` holds one row for every figure that is not met and for every cell, proof, fault and later item of the specification that is not built yet, with the reason after the key. `make check` prints it at the end, and no release is cut while it holds a row.
+
+| Key | Meaning |
+|---|---|
+| `tisym:CHECK` or `tisym:CHECK:ITEM` | sign-off's own key for an item of the configuration `tisym` (for example `tisym:liberty` or `tisym:spec:symmetry_pufarb_sr_wn`). The item still runs and is printed, and while every failing item has a row the run ends SIGNOFF OPEN instead of FAIL. A row under which nothing fails must be removed. |
+| `brief:...` | the project's key for a part of the specification not built yet: a cell (`brief:cell:X`), characterisation, a corner, the study, a proof, a fault, the block, a comparison with the kit, or a next-release item |
+| `review:...` | the project's key for a design review finding that is not fixed yet (see `doc/design_review.rst`) |
+
+A reason that starts with `tool:` says that sign-off itself can't judge the item yet, and names the project's own check that stands in.
 
 ## Make targets
 
@@ -81,6 +139,7 @@ Every command takes `--build DIR` (default `build`). A netlist names its ports i
 | `setup` | makes `.venv` and installs the pinned packages |
 | `library` | place, route and emit of every cell, with the views in `build/` |
 | `views` | copies `build/mag` and `build/lef` over the committed `mag/` and `lef/` once they are signed off |
+| `pictures` | renders `doc/cells/X.png` from each cell's GDS |
 | `test` | pytest |
 | `signoff` | `signoff run signoff/tisym.toml` |
 | `check` | test, library, signoff, and the pending list |
@@ -91,11 +150,11 @@ Every command takes `--build DIR` (default `build`). A netlist names its ports i
 
 | Path | Contents |
 |---|---|
-| `tisym/` | `netlist.py`, `rules.py`, `place.py`, `route.py`, `emit/`, `cli.py` |
+| `tisym/` | `netlist.py`, `rules.py`, `place.py`, `route.py`, `digest.py`, `emit/`, `cli.py` |
 | `tech/` | the rule table and the kit-edge reader |
 | `cells/` | CDL schematics and Verilog models |
 | `mag/`, `lef/` | committed views, equal to the rebuilt ones |
-| `signoff/` | `tisym.toml`, the locked `tisym.limits.toml`, `pending` |
+| `signoff/` | `tisym.toml`, the locked `tisym.limits.toml`, `pending`, and `cell.toml` for one cell on its own |
 | `tests/` | pytest, `cases/` (inputs written here), `fixtures/`, `faults/` |
-| `tools/` | the benchmark and the kit sweep |
-| `doc/` | `design_review.rst`, `benchmark.rst`, `kit_sweep.rst` |
+| `tools/` | the benchmark, the kit sweep and the cell pictures |
+| `doc/` | `design_review.rst`, `benchmark.rst`, `kit_sweep.rst`, `cells/` (pictures) |
