@@ -107,7 +107,7 @@ def test_emit_with_a_hung_magic_stops(committed, tmp_path, monkeypatch):
     from tisym.emit.shapes import EmitError
     from tisym.netlist import read_cdl
     root, build = committed
-    env = fake_magic(tmp_path / "tools", "sleep 30\n")
+    env = fake_magic(tmp_path / "tools", "exec sleep 30\n")
     monkeypatch.setenv("PATH", env["PATH"])
     monkeypatch.setattr(tisym.emit, "WATCHDOG_SECONDS", 1)
     before = snapshot(root)
