@@ -7,84 +7,99 @@ rect -38 261 498 582
 << pwell >>
 rect 0 -17 460 203
 << scnmos >>
-rect 84 47 114 173
-rect 170 47 200 173
-rect 260 47 290 173
-rect 346 47 376 173
+rect 79 47 109 173
+rect 163 47 193 173
+rect 247 47 277 173
+rect 331 47 361 173
 << scpmoshvt >>
-rect 170 413 200 497
-rect 260 413 290 497
+rect 163 413 193 497
+rect 247 413 277 497
 << ndiff >>
-rect 27 47 73 67
-rect 73 47 84 101
-rect 114 47 159 67
-rect 159 47 170 101
-rect 200 47 247 67
-rect 247 47 260 101
-rect 290 47 335 67
-rect 335 47 346 101
-rect 376 47 421 67
-rect 421 47 433 101
-rect 27 67 39 101
-rect 114 67 125 101
-rect 200 67 213 101
-rect 290 67 301 101
-rect 376 67 387 101
-rect 27 101 84 173
-rect 114 101 170 173
-rect 200 101 260 173
-rect 290 101 346 173
-rect 376 101 433 173
+rect 27 47 79 59
+rect 109 47 163 63
+rect 193 47 247 63
+rect 277 47 331 63
+rect 361 47 413 59
+rect 27 59 35 93
+rect 69 59 79 161
+rect 361 59 371 93
+rect 405 59 413 161
+rect 109 63 119 97
+rect 153 63 163 165
+rect 193 63 203 97
+rect 237 63 247 165
+rect 277 63 287 97
+rect 321 63 331 165
+rect 27 93 69 127
+rect 361 93 405 127
+rect 109 97 153 131
+rect 193 97 237 131
+rect 277 97 321 131
+rect 27 127 35 161
+rect 361 127 371 161
+rect 109 131 119 165
+rect 193 131 203 165
+rect 277 131 287 165
+rect 27 161 79 173
+rect 361 161 413 173
+rect 109 165 163 173
+rect 193 165 247 173
+rect 277 165 331 173
 << pdiff >>
-rect 113 413 170 443
-rect 200 413 260 443
-rect 290 413 347 443
-rect 113 443 125 477
-rect 159 443 170 497
-rect 200 443 213 477
-rect 247 443 260 497
-rect 290 443 301 477
-rect 335 443 347 497
-rect 113 477 159 497
-rect 200 477 247 497
-rect 290 477 335 497
+rect 111 413 163 443
+rect 193 413 237 455
+rect 237 413 247 489
+rect 277 413 329 443
+rect 111 443 119 477
+rect 153 443 163 497
+rect 277 443 287 477
+rect 321 443 329 497
+rect 193 455 203 489
+rect 111 477 153 497
+rect 277 477 321 497
+rect 193 489 247 497
 << ndiffc >>
-rect 39 67 73 101
-rect 125 67 159 101
-rect 213 67 247 101
-rect 301 67 335 101
-rect 387 67 421 101
+rect 35 59 69 93
+rect 371 59 405 93
+rect 119 63 153 97
+rect 203 63 237 97
+rect 287 63 321 97
+rect 35 127 69 161
+rect 371 127 405 161
+rect 119 131 153 165
+rect 203 131 237 165
+rect 287 131 321 165
 << pdiffc >>
-rect 125 443 159 477
-rect 213 443 247 477
-rect 301 443 335 477
+rect 119 443 153 477
+rect 287 443 321 477
+rect 203 455 237 489
 << poly >>
-rect 84 21 114 47
-rect 170 21 200 47
-rect 260 21 290 47
-rect 346 21 376 47
-rect 84 173 114 205
-rect 170 173 200 413
-rect 260 173 290 273
-rect 346 173 376 321
-rect 72 205 116 221
-rect 116 205 126 223
-rect 72 221 82 255
-rect 116 223 170 253
-rect 116 253 126 271
-rect 72 255 116 271
-rect 248 273 292 289
-rect 292 273 302 291
-rect 248 289 258 323
-rect 292 291 302 339
-rect 302 291 346 321
-rect 248 323 292 339
-rect 260 339 290 413
-rect 170 497 200 523
-rect 260 497 290 523
+rect 79 21 109 47
+rect 163 21 193 47
+rect 247 21 277 47
+rect 331 21 361 47
+rect 79 173 109 199
+rect 163 173 193 215
+rect 247 173 277 217
+rect 331 173 361 215
+rect 79 199 163 215
+rect 361 199 415 215
+rect 79 215 109 247
+rect 109 215 119 249
+rect 153 215 193 249
+rect 331 215 361 247
+rect 361 215 371 249
+rect 405 215 415 265
+rect 247 217 331 247
+rect 247 247 277 413
+rect 109 249 193 265
+rect 361 249 405 265
+rect 163 265 193 413
+rect 163 497 193 523
+rect 247 497 277 523
 << polycont >>
-rect 82 221 116 255
-rect 258 289 292 323
+rect 119 215 153 249
+rect 371 215 405 249
 << locali >>
 rect 0 -17 29 17
 rect 63 -17 121 17
@@ -92,22 +107,18 @@ rect 155 -17 213 17
 rect 247 -17 305 17
 rect 339 -17 397 17
 rect 431 -17 460 17
-rect 29 17 73 187
-rect 213 17 247 187
-rect 387 17 431 187
-rect 121 51 155 153
-rect 155 51 159 187
-rect 301 51 339 187
-rect 305 187 339 221
-rect 29 221 247 255
-rect 305 221 431 255
-rect 397 255 431 391
-rect 155 289 339 323
-rect 121 323 155 357
-rect 121 357 159 493
-rect 213 357 247 527
-rect 301 357 397 391
-rect 301 391 339 493
+rect 35 17 69 181
+rect 203 17 237 181
+rect 371 17 405 181
+rect 103 51 153 147
+rect 153 51 169 181
+rect 271 51 337 181
+rect 103 147 119 181
+rect 287 181 321 493
+rect 103 215 287 249
+rect 355 215 421 249
+rect 203 283 237 527
+rect 119 317 153 493
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -120,8 +131,8 @@ rect 121 -17 155 17
 rect 213 -17 247 17
 rect 305 -17 339 17
 rect 397 -17 431 17
-rect 121 153 155 187
-rect 121 289 155 323
+rect 119 147 153 181
+rect 119 283 153 317
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -129,14 +140,14 @@ rect 305 527 339 561
 rect 397 527 431 561
 << metal1 >>
 rect 0 -48 460 48
-rect 109 147 167 193
-rect 124 193 152 283
-rect 109 283 167 329
+rect 107 141 165 187
+rect 122 187 150 277
+rect 107 277 165 323
 rect 0 496 460 592
 << labels >>
-flabel locali s 213 221 247 255 0 FreeSans 340 0 0 0 A
+flabel locali s 371 215 405 249 0 FreeSans 340 0 0 0 A
 port 1 nsew signal input
-flabel locali s 305 85 339 119 0 FreeSans 340 0 0 0 X
+flabel locali s 119 419 153 453 0 FreeSans 340 0 0 0 X
 port 2 nsew signal output
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment
@@ -152,7 +163,7 @@ string LEFclass CORE
 string LEFsite unithd
 string LEFsymmetry X Y
 string MASKHINTS_HVTP 0 250 460 544
-string MASKHINTS_NPC 0 195 460 269 54 195 406 343
+string MASKHINTS_NPC 0 195 460 269
 string MASKHINTS_NSDM 0 -38 460 203
-string MASKHINTS_PSDM 0 345 460 582
+string MASKHINTS_PSDM 0 271 460 582
 << end >>

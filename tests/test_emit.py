@@ -180,3 +180,47 @@ def test_emit_refuses_a_foreign_route(tmp_path, nand2):
     run = tisym("emit", netlist, "--views", "build", "--build", tmp_path, cwd=ROOT)
     assert run.returncode != 0
     assert "does not belong" in run.stderr
+
+
+def pad_beside_gate(rules, gap_nm):
+    """A pad of A and a gate line of B whose poly come gap_nm apart."""
+    from tisym.emit.shapes import poly
+    from tisym.template import Grid
+    grid = Grid(rules)
+    pad_x = 600
+    gate_b = pad_x + grid.pad_w // 2 + gap_nm + grid.half_gate
+    place = {"gate_x": {"1": pad_x + grid.contact_gate, "2": gate_b}, "column_x": {},
+             "gates": [{"position": 1, "net": "A", "rows": ["n", "p"], "contact": True},
+                       {"position": 2, "net": "B", "rows": ["n", "p"], "contact": False}],
+             "fingers": [{"gate_position": g, "row": row} for g in (1, 2) for row in ("n", "p")]}
+    return grid, poly(place, grid, {1: pad_x}), {1: "A", 2: "B"}
+
+
+def test_pad_guard_just_past_poly2_fails():
+    from tisym import rules as rule_table
+    from tisym.emit.shapes import EmitError, pad_guard
+    rules = rule_table.load("hd272")
+    space = rules.nm(rules.rule("poly.2"))
+    grid, shapes, nets = pad_beside_gate(rules, space - 5)
+    with pytest.raises(EmitError, match=r"pad of A at x = 0.6 um is within poly.2 \(0.21 um\) of B"):
+        pad_guard("guard", shapes, {1: 600}, nets, grid)
+    grid, shapes, nets = pad_beside_gate(rules, space)
+    pad_guard("guard", shapes, {1: 600}, nets, grid)
+
+
+def test_pad_guard_between_pads(tmp_path, nand2):
+    import json
+    from tisym import rules as rule_table
+    from tisym.emit.shapes import EmitError, build
+    from tisym.netlist import read_cdl
+    rules = rule_table.load("hd272")
+    place = json.loads(nand2["place"].read_text())
+    route = json.loads(nand2["route"].read_text())
+    cell = read_cdl(CASES / "tsnand2_fold.cdl")
+    build(cell, place, route, rules)
+    # two pads of different nets moved to 0.205 um between their poly (poly.2 is 0.21)
+    (g1, x1), (g2, x2) = sorted((int(g), x) for g, x in route["pads"].items())[:2]
+    moved = json.loads(json.dumps(route))
+    moved["pads"][str(g2)] = x1 + rules.nm(rules.rule("poly.2")) - 5 + 270
+    with pytest.raises(EmitError, match="within poly.2"):
+        build(cell, place, moved, rules)

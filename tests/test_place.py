@@ -16,6 +16,7 @@ from tisym.template import Grid
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "place"
+KIT = ROOT / "tests" / "fixtures" / "kit"
 NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
 
 
@@ -49,7 +50,7 @@ def check_placement(result, cell, rules):
     fingers = result["fingers"]
     width = result["width_sites"]
     limits = rules.devices
-    grid = round(rules.template["grid"] * 1000)
+    step = round(rules.template["grid"] * 1000)
     row_max = {"n": limits["n_max"], "p": limits["p_max"]}
 
     # fingers against their devices
@@ -64,18 +65,17 @@ def check_placement(result, cell, rules):
             expected = expected[::-1]
         assert (finger["left"], finger["right"]) == expected, f"terminals of {finger}"
         nm = round(finger["w"] * 1000, 6)
-        assert nm == int(nm) and int(nm) % grid == 0, f"{finger['w']} um off the grid"
+        assert nm == int(nm) and int(nm) % step == 0, f"{finger['w']} um off the grid"
         assert limits["w_min"] - 1e-9 <= finger["w"] <= row_max[finger["row"]] + 1e-9, \
             f"{finger['w']} um outside the {finger['row']} row"
         assert finger["l"] == limits["l"]
-        assert 1 <= finger["gate_position"] <= width - 1
+        assert finger["gate_position"] >= 1
         per_device.setdefault(device.name, []).append(finger)
     assert sorted(per_device) == sorted(devices)
     for name, group in per_device.items():
         assert sorted(f["finger"] for f in group) == list(range(len(group)))
         assert len({f["w"] for f in group}) == 1
         assert abs(sum(f["w"] for f in group) - devices[name].w) < 1e-6
-    assert width == Grid(rules).cell_width(max(f["gate_position"] for f in fingers))
 
     # rows: shared columns, spacing and breaks
     at = {}
@@ -83,6 +83,10 @@ def check_placement(result, cell, rules):
         key = (finger["row"], finger["gate_position"])
         assert key not in at, f"two fingers at {key}"
         at[key] = finger
+    column_x, gate_x = Grid.device_x(result)
+    last = max(g for _, g in at)
+    assert sorted(gate_x) == list(range(1, last + 1)) and sorted(column_x) == list(range(last + 1))
+    grid = Grid(rules)
     breaks = 0
     for row in ("n", "p"):
         used = sorted(g for r, g in at if r == row)
@@ -91,14 +95,10 @@ def check_placement(result, cell, rules):
                 assert at[row, a]["right"] == at[row, b]["left"], f"{row} column {a}"
                 assert at[row, a]["w"] == at[row, b]["w"], f"{row} column {a} joins unequal widths"
             else:
-                assert b - a >= 3, f"{row} row: fingers at {a} and {b}"
+                assert column_x[b - 1] - column_x[a] >= grid.break_pitch, \
+                    f"{row} row: break between columns {a} and {b - 1}"
                 breaks += 1
     assert result["objective"] == {"breaks": breaks, "width_sites": width}
-
-    # outermost columns pulled in only where the width allows both
-    used = {column["column"] for row in ("n", "p") for column in result["columns"][row]}
-    if 0 in used and width - 1 in used:
-        assert Grid(rules).fits_both_edges(width)
 
     # gates: one poly line per position
     gate_net = {}
@@ -111,10 +111,8 @@ def check_placement(result, cell, rules):
         assert gate["net"] == gate_net[g]
         assert gate["rows"] == [row for row in ("n", "p") if (row, g) in at]
 
-    # gates: one contact per run, none on neighbouring gates
+    # gates: one contact per run
     contacts = [gate["position"] for gate in gates if gate["contact"]]
-    assert all(b - a >= 2 for a, b in zip(contacts, contacts[1:])), \
-        f"contacts on neighbouring gates {contacts}"
     runs = []
     for gate in gates:
         g, net = gate["position"], gate["net"]
@@ -141,7 +139,6 @@ def check_placement(result, cell, rules):
         assert [c["column"] for c in columns] == sorted(expected)
         for column in columns:
             nets = expected[column["column"]]
-            assert 0 <= column["column"] <= width - 1
             assert column["net"] == nets[0] and len(set(nets)) == 1
             internal = (
                 column["net"] not in cell.ports
@@ -150,6 +147,35 @@ def check_placement(result, cell, rules):
                 and len(nets) == 2
             )
             assert column["contact"] == (not internal), f"contact of column {column}"
+
+    # geometry: x along the positions, gates beside their columns, pads, the sides
+    order = [x for g in range(1, last + 1) for x in (column_x[g - 1], gate_x[g])] + [column_x[last]]
+    assert all(a < b for a, b in zip(order, order[1:])), f"x not increasing {order}"
+    assert all(x % step == 0 for x in order), f"x off the grid {order}"
+    contacted = {c["column"] for row in ("n", "p") for c in result["columns"][row] if c["contact"]}
+    for g in gate_net:
+        for c, space in ((g - 1, gate_x[g] - column_x[g - 1]), (g, column_x[g] - gate_x[g])):
+            need = grid.contact_gate if c in contacted else grid.gate_gate // 2
+            assert space >= need, f"gate {g} is {space} nm from column {c}"
+    assert column_x[0] >= grid.edge, "left edge"
+    pads = result["pads"]
+    assert sorted(int(g) for g in pads) == contacts, f"pads {pads} on gates {contacts}"
+    centre = {}
+    for g in contacts:
+        side = pads[str(g)]
+        centre[g] = {"left": column_x[g - 1], "gate": gate_x[g], "right": column_x[g]}[side]
+        assert centre[g] >= grid.pad_side, f"pad {g} at the left side"
+        for h, net in gate_net.items():
+            if net != gate_net[g]:
+                assert abs(gate_x[h] - centre[g]) >= grid.pad_gate, \
+                    f"pad {g} is {abs(gate_x[h] - centre[g])} nm from gate {h}"
+    for g in contacts:
+        for h in contacts:
+            if g < h:
+                assert abs(centre[h] - centre[g]) >= grid.pad_pad, f"pads {g} and {h}"
+    right = max([column_x[last] + grid.edge] + [x + grid.pad_side for x in centre.values()])
+    assert right <= width * grid.site, f"right edge {right} nm past {width} sites"
+    assert right > (width - 1) * grid.site, f"right edge {right} nm fits in {width - 1} sites"
 
 
 def fingers_of(result, device):
@@ -167,6 +193,8 @@ def test_inverter(rules):
     assert result["solver"]["proven_optimal"] is True
     assert result["solver"]["status"] == "OPTIMAL"
     assert [g["contact"] for g in result["gates"]] == [True]
+    # packed left at the kit's pitch: first contact 260 from the side, contacted gate pitch 420
+    assert result["column_x"] == {"0": 260, "1": 680} and result["gate_x"] == {"1": 470}
 
 
 def test_buffer(rules):
@@ -203,7 +231,7 @@ def test_unequal_widths_do_not_share_a_column(rules):
         result = place(dataclasses.replace(cell, devices=list(order)), rules)
         check_placement(result, cell, rules)
         n = sorted(f["gate_position"] for f in result["fingers"] if f["row"] == "n")
-        assert n[1] - n[0] >= 3
+        assert n[1] - n[0] >= 2
         assert result["objective"]["breaks"] >= 1
 
 
@@ -220,6 +248,27 @@ def test_series_node_without_contact(rules):
     assert n1 == [{"column": n1[0]["column"], "net": "n1", "contact": False}]
 
 
+# the kit's cells
+
+def test_four_input_nand_pads(rules):
+    # R15: four neighbouring gates of different nets, each with a pad keeping poly.2 and li.3
+    cell = read_cdl(KIT / "ks_nand4_1.cdl")
+    result = place(cell, rules)
+    check_placement(result, cell, rules)
+    assert len(result["pads"]) == 4
+    assert result["width_sites"] <= 5
+
+
+@pytest.mark.parametrize("name, sites", [
+    ("ks_inv_1", 3), ("ks_nand2_1", 3), ("ks_nor2_1", 3), ("ks_nand3_1", 4),
+])
+def test_kit_widths(rules, name, sites):
+    cell = read_cdl(KIT / f"{name}.cdl")
+    result = place(cell, rules)
+    check_placement(result, cell, rules)
+    assert result["width_sites"] == sites
+
+
 def test_checker_catches_faults(rules):
     cell = read_cdl(CASES / "place_buf.cdl")
     good = place(cell, rules)
@@ -229,14 +278,9 @@ def test_checker_catches_faults(rules):
         finger = result["fingers"][0]
         finger["left"], finger["right"] = finger["right"], finger["left"]
 
-    def lone_empty_gate(result):
-        row = [f for f in result["fingers"] if f["row"] == "n"]
+    def break_too_close(result):
+        row = [f for f in result["fingers"] if f["row"] == "p"]
         row[-1]["gate_position"] += 1
-        result["width_sites"] += 1
-
-    def all_contacts(result):
-        for gate in result["gates"]:
-            gate["contact"] = True
 
     def no_contacts(result):
         for gate in result["gates"]:
@@ -248,13 +292,28 @@ def test_checker_catches_faults(rules):
     def lost_column_contact(result):
         result["columns"]["n"][0]["contact"] = False
 
+    def gate_near_contact(result):
+        result["gate_x"]["1"] -= 10
+
+    def pad_near_gate(result):
+        # the contact of gate run A moves to gate 3 and its pad onto column 2, beside gate 2 of n1
+        for gate in result["gates"]:
+            gate["contact"] = gate["position"] in (1, 3)
+        result["pads"] = {"1": "left", "3": "left"}
+
+    def narrow(result):
+        result["width_sites"] -= 1
+        result["objective"]["width_sites"] -= 1
+
     faults = [
         (swap_terminals, "terminals of"),
-        (lone_empty_gate, "n row: fingers at"),
-        (all_contacts, "contacts on neighbouring gates"),
+        (break_too_close, "p row: break between columns 2 and 3"),
         (no_contacts, "gate run"),
         (wider_finger, "outside the n row"),
         (lost_column_contact, "contact of column"),
+        (gate_near_contact, "gate 1 is 200 nm from column 0"),
+        (pad_near_gate, "pad 3 is 210 nm from gate 2"),
+        (narrow, "right edge 2200 nm past 4 sites"),
     ]
     for change, message in faults:
         result = copy.deepcopy(good)
@@ -403,7 +462,10 @@ def test_deterministic(rules, tmp_path):
     assert (tmp_path / "third" / "place_nand2" / "place.json").read_bytes() == first.read_bytes()
 
 
-def test_record(rules):
+def test_record(rules, monkeypatch):
+    solve = tisym.place._solve
+    calls = []
+    monkeypatch.setattr(tisym.place, "_solve", lambda *args: calls.append(args) or solve(*args))
     cell = read_cdl(CASES / "place_buf.cdl")
     result = place(cell, rules)
     solver = result["solver"]
@@ -411,7 +473,7 @@ def test_record(rules):
     assert solver["seed"] == rules.solvers["place"]["seed"]
     assert solver["workers"] == 1
     assert solver["max_deterministic_time"] == rules.solvers["place"]["max_deterministic_time"]
-    assert len(solver["deterministic_time"]) == len(solver["branches"]) == 2
+    assert len(solver["deterministic_time"]) == len(solver["branches"]) == len(calls) > 2
     assert result["template"] == "hd272"
     assert json.loads(json.dumps(result)) == result
 
@@ -443,8 +505,8 @@ def test_missing_limit(rules):
 
 
 def test_limit_before_optimum(rules):
-    cell = read_cdl(CASES / "place_nand2.cdl")
-    result = place(cell, with_limit(rules, 0.04))
+    cell = read_cdl(Path(__file__).parent / "fixtures" / "kit" / "ks_nand4_1.cdl")
+    result = place(cell, with_limit(rules, 0.09))
     check_placement(result, cell, rules)
     assert result["solver"]["status"] == "FEASIBLE"
     assert result["solver"]["proven_optimal"] is False
@@ -463,7 +525,7 @@ def test_width_step_without_solution(rules, monkeypatch):
     cell = read_cdl(CASES / "place_nand2.cdl")
     result = place(cell, rules)
     check_placement(result, cell, rules)
-    assert len(calls) == 2
+    assert len(calls) == len(result["solver"]["branches"]) > 2
     assert result["solver"]["proven_optimal"] is False
     assert result["objective"]["breaks"] == 0
 

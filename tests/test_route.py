@@ -7,13 +7,14 @@ import pytest
 import z3
 
 from tisym import TisymError, rules as rule_table
-from tisym.template import Grid, widened
+from tisym.template import Grid, closer, widened
 from tisym.netlist import read_cdl
 from tisym.place import place
-from tisym.route import Model, Problem, RouteError, _solve, route
+from tisym.route import Budget, Model, Problem, RouteError, _solve, route
 
 CASES = Path(__file__).parent / "cases"
 CELLS = Path(__file__).parent.parent / "cells"
+KIT = Path(__file__).parent / "fixtures" / "kit"
 
 
 @pytest.fixture(scope="module")
@@ -41,29 +42,6 @@ def with_route_settings(rules, **settings):
     solvers = dict(rules.solvers)
     solvers["route"] = {**rules.solvers["route"], **settings}
     return dataclasses.replace(rules, solvers=solvers)
-
-
-@pytest.mark.parametrize("width", range(3, 21))
-def test_grid_is_mirror_symmetric(rules, width):
-    grid = Grid(rules)
-    span = width * grid.site
-    for c in range(width):
-        assert grid.x(c) + grid.x(width - 1 - c) == span
-    for g in range(width + 1):
-        assert grid.gx(g) + grid.gx(width - g) == span
-    for j in range(grid.rows):
-        assert grid.y(j) + grid.y(grid.rows - 1 - j) == grid.height
-    pins = list(range(1, width - 1))
-    assert pins == sorted(width - 1 - c for c in pins)
-
-
-def test_grid_keeps_pins_off_the_sides(rules):
-    grid = Grid(rules)
-    side = rules.nm(rules.tracks["pin_side_clearance"])
-    width = 7
-    assert grid.node(1, 3).left >= side
-    assert grid.node(width - 2, 3).right <= width * grid.site - side
-    assert grid.node(0, 3).left < side
 
 
 def connected(net_route, fixed):
@@ -94,7 +72,9 @@ def reach(adjacency, start):
 def test_nand2_route_properties(rules, nand2):
     cell, placed, routed = nand2
     assert routed["width_sites"] == placed["width_sites"] + routed["spare_sites"]
-    problem = Problem(cell, widened(placed, routed["spare_sites"]), rules)
+    grid = Grid(rules)
+    problem = Problem(cell, widened(placed, routed["spare_sites"], grid.site), rules)
+    assert routed["tracks_x"] == problem.tracks.xs
     owner = {}
     for net, r in routed["nets"].items():
         nodes = {("li1", tuple(v)) for v in r["li1_nodes"]}
@@ -107,36 +87,44 @@ def test_nand2_route_properties(rules, nand2):
         for node in nodes:
             assert owner.setdefault(node, net) == net, node
 
-        # every contact strip and one pad of each contacted gate reached from one root
+        # every contact strip and the pad of each contacted gate reached from one root
         adjacency = connected(r, problem.fixed_edges.get(net, ()))
         terminals = sorted(problem.terminals.get(net, ()))
         pads = []
-        for gate, choices in problem.options.get(net, []):
-            row = routed["contacts"][str(gate)]
-            assert row in [choice[0] for choice in choices]
-            pads += [a for choice_row, a, b in choices if choice_row == row]
+        for gate, options in problem.pad_options.items():
+            if problem.gate_net[gate] != net:
+                continue
+            x = routed["pads"][str(gate)]
+            assert x in [option[0] for option in options]
+            pads += [v for option_x, v in options if option_x == x]
         start = ("li1", (terminals + pads)[0])
         seen = reach(adjacency, start)
         assert {("li1", t) for t in terminals + pads} <= seen, net
 
-        # no met1 ring, no stacked mcons in one column
+        # no met1 ring
         assert len(r["met1"]) < len({tuple(v) for e in r["met1"] for v in e}) or not r["met1"]
-        vias = {tuple(v) for v in r["mcon"]}
-        assert not any((c, j + 1) in vias for c, j in vias)
 
-    # pins on free columns away from the sides, with no met1 above
-    met1_columns = {tuple(v)[0] for net in routed["nets"].values()
-                    for e in net["met1"] for v in e}
+    # li1 of two nets keeps li.3, mcons keep ct.2 (diagonals too)
+    tracks = problem.tracks
+    li1 = [(net, tracks.node(*v)) for net, r in routed["nets"].items() for v in r["li1_nodes"]]
+    for i, (a, box_a) in enumerate(li1):
+        for b, box_b in li1[i + 1:]:
+            assert a == b or not closer(box_a, box_b, grid.r["li.3"]), (a, b)
+    vias = [tracks.mcon(*v) for r in routed["nets"].values() for v in r["mcon"]]
+    for i, a in enumerate(vias):
+        for b in vias[i + 1:]:
+            assert not closer(a, b, grid.r["ct.2"])
+
+    # pins keep the clearance from the sides, with no met1 of the cell within reach
+    width = routed["width_sites"] * grid.site
+    met1 = [tracks.m1_node(*v) for r in routed["nets"].values() for e in r["met1"] for v in e]
+    met1 += [tracks.mcon_pad(*v) for r in routed["nets"].values() for v in r["mcon"]]
     for port in cell.signal_ports:
         c, j = routed["pins"][port]
-        assert 1 <= c <= routed["width_sites"] - 2
-        assert c not in met1_columns
+        node = tracks.node(c, j)
+        assert node.left >= grid.pin_side_clearance and node.right <= width - grid.pin_side_clearance
+        assert not any(closer(tracks.mcon(c, j), box, grid.r["m1.5"] + grid.r["m1.2"]) for box in met1)
         assert ("li1", (c, j)) in {k for k, v in owner.items() if v == port}
-
-    # fingers within their rows
-    for finger in placed["fingers"]:
-        limit = rules.devices["n_max" if finger["row"] == "n" else "p_max"]
-        assert rules.devices["w_min"] <= finger["w"] <= limit
 
 
 def test_buffer_route_records_its_solver(quick):
@@ -159,25 +147,38 @@ def test_tiny_rlimit_is_a_clear_error(rules):
     with pytest.raises(RouteError, match=r"pufdly_buf_wn: no route") as error:
         route(cell, placed, with_route_settings(rules, rlimit=10))
     message = str(error.value)
-    for spare in range(rules.solvers["route"]["spare_sites"] + 1):
-        assert f"{spare} spare, margin 2: rlimit 10 reached" in message
+    assert "within the route budget of rlimit 10" in message
+    # the budget is spent on the first solve, and no wider cell is tried
+    assert "0 spare, margin" in message and "1 spare" not in message
 
 
-def test_limit_message_names_the_feasibility_count(rules):
+def test_one_budget_covers_every_width(rules):
+    # feasibility is capped per solve, so a cell with no route at its placed width goes on to
+    # wider cells; every solve draws on the one budget
     cell = read_cdl(CELLS / "pufdly_buf_wn.cdl")
     placed = place(cell, rules)
     with pytest.raises(RouteError) as error:
-        route(cell, placed, with_route_settings(rules, feasible_rlimit=1000, spare_sites=1))
+        route(cell, placed, with_route_settings(rules, rlimit=10**9, feasible_rlimit=1000, spare_sites=1))
     message = str(error.value)
-    assert "0 spare, margin 2: rlimit 1000 reached" in message
-    assert "1 spare, margin 2: rlimit 1000 reached" in message
-    assert str(rules.solvers["route"]["rlimit"]) not in message
+    assert "0 spare, margin 2: stopped at rlimit" in message
+    assert "1 spare, margin 2: stopped at rlimit" in message
 
 
-def test_pins_of_two_ports_keep_a_row_apart(rules):
+def test_budget_is_shared_between_solves(quick, nand2):
+    cell, placed, routed = nand2
+    used = sum(a["rlimit_used"] for a in routed["solver"]["attempts"])
+    assert used == routed["solver"]["rlimit_used"] <= routed["solver"]["rlimit"]
+    budget = Budget(10)
+    budget.used = 10
+    model = Model(Problem(cell, placed, quick), 2)
+    best, stats = _solve(model, quick.solvers["route"], cell.name, budget)
+    assert best is None and stats["status"] == "limit" and stats["checks"] == 0
+
+
+def test_pins_of_two_ports_keep_room_for_two_mcons(rules):
     cell = read_cdl(CASES / "tsinv_1.cdl")
     placed = place(cell, rules)
-    model = Model(Problem(cell, placed, rules), 2)
+    model = Model(Problem(cell, placed, rules), 4)
     solver = z3.Solver(ctx=model.ctx)
     solver.set("rlimit", 20_000_000)
     solver.add(model.constraints)
@@ -186,7 +187,7 @@ def test_pins_of_two_ports_keep_a_row_apart(rules):
     def possible(*pins):
         return solver.check(*guards, *pins) == z3.sat
 
-    # a column where A and Y can each take adjacent rows alone, but not together
+    # a node where A and Y can each take adjacent rows alone, but not together
     found = False
     for (port, (c, j)), a in sorted(model.pin.items(), key=lambda item: (item[0][1], item[0][0])):
         if port != "A" or ("Y", (c, j + 1)) not in model.pin:
@@ -198,14 +199,42 @@ def test_pins_of_two_ports_keep_a_row_apart(rules):
     assert found
 
 
+def test_pin_keepout_is_local(rules, nand2):
+    # met1 one row from a pin is within m1.5 + m1.2 of its mcon; two rows away, or two
+    # contacted columns away, it is not, so the pin's column stays open to the cell's met1
+    cell, placed, _ = nand2
+    problem = Problem(cell, placed, rules)
+    c = next(c for c, x in enumerate(problem.tracks.xs) if c >= 2 and c + 2 < len(problem.tracks.xs))
+    met1, mcons = problem.keepout((c, 2))
+    assert {(c, 1), (c, 2), (c, 3), (c - 1, 2), (c + 1, 2)} <= set(met1)
+    assert (c, 0) not in met1 and (c, 4) not in met1
+    assert problem.tracks.xs[c + 2] - problem.tracks.xs[c] < 420 or (c + 2, 2) not in met1
+    assert (c, 2) in mcons and (c + 1, 3) in mcons and (c, 4) not in mcons
+
+
+def test_mcons_keep_ct2_on_diagonals(rules, nand2):
+    cell, placed, _ = nand2
+    model = Model(Problem(cell, placed, rules), 40)
+    solver = z3.Solver(ctx=model.ctx)
+    solver.set("rlimit", 30_000_000)
+    solver.add(model.constraints)
+    tracks = model.p.tracks
+    pairs = [((net, v), (other, w)) for (net, v) in model.via for (other, w) in model.via
+             if net < other and w == (v[0] + 1, v[1] + 1)]
+    assert pairs
+    (net, v), (other, w) = pairs[0]
+    assert closer(tracks.mcon(*v), tracks.mcon(*w), rules.nm(rules.rule("ct.2")))
+    assert solver.check(model.via[(net, v)], model.via[(other, w)]) == z3.unsat
+
+
 def test_unsat_names_the_nets(rules, nand2):
     cell, placed, routed = nand2
-    problem = Problem(cell, widened(placed, routed["spare_sites"]), rules)
+    problem = Problem(cell, widened(placed, routed["spare_sites"], Grid(rules).site), rules)
     model = Model(problem, 2)
     victim = "Y"
     terminal = min(problem.terminals[victim])
     model.constraints.append(z3.Not(model.node[(victim, "li1", terminal)]))
-    best, stats = _solve(model, rules.solvers["route"], cell.name)
+    best, stats = _solve(model, rules.solvers["route"], cell.name, Budget(rules.solvers["route"]["rlimit"]))
     assert best is None
     assert stats["status"] == "unsat"
     assert stats["conflict"] == [victim]
@@ -217,15 +246,19 @@ def test_two_routes_are_identical(quick, nand2):
     assert json.dumps(first, sort_keys=True) == json.dumps(second, sort_keys=True)
 
 
-def test_route_refuses_contacts_on_neighbouring_gates(rules, nand2):
+def test_pad_without_room_is_refused(rules, nand2):
+    # a pad whose every column comes within poly.2 of another net's gate
     cell, placed, _ = nand2
     broken = json.loads(json.dumps(placed))
-    first = broken["gates"][0]
-    other = next(n for n in ("A", "B") if n != first["net"])
-    broken["gates"] = [g for g in broken["gates"] if g["position"] != first["position"] + 1]
-    broken["gates"].append({"position": first["position"] + 1, "net": other, "rows": ["n"], "contact": True})
-    first["contact"] = True
-    with pytest.raises(RouteError, match="on adjacent gates"):
+    contacted = next(g for g in broken["gates"] if g["contact"])
+    g = contacted["position"]
+    other = next(n for n in ("A", "B") if n != contacted["net"])
+    grid = Grid(rules)
+    for h, shift in ((g - 1, -grid.contact_gate), (g + 1, grid.pad_gate - 10)):
+        broken["gate_x"][str(h)] = broken["gate_x"][str(g)] + shift
+        broken["gates"] = [x for x in broken["gates"] if x["position"] != h]
+        broken["gates"].append({"position": h, "net": other, "rows": ["n"], "contact": False})
+    with pytest.raises(RouteError, match=f"the poly pad of {contacted['net']} at gate {g} has no column"):
         Problem(cell, broken, rules)
 
 

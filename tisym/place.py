@@ -11,6 +11,7 @@ from tisym.template import Grid
 ROWS = ("n", "p")
 ROW_OF_KIND = {"nfet": "n", "pfet": "p"}
 ROW_LIMIT = {"n": "n_max", "p": "p_max"}
+SUPPLY_ROW = {"n": "VGND", "p": "VPWR"}
 FIRST_GATE = 1
 
 # lengths are compared in picometres, so that 0.1 + 0.2 style float noise never decides a fold
@@ -116,8 +117,7 @@ def _greedy(fingers: list[Finger]) -> tuple[dict[int, tuple[int, str]], list[int
 
     Fingers of one gate net are stacked into slots of an n and a p finger, and the
     slots are chained left to right, each time taking the slot that breaks the fewest
-    rows. Every run of a gate net takes its contact on its first position, so a new
-    run starts two positions or more after the last contact.
+    rows. Every run of a gate net takes its contact on its first position.
     """
     gate_nets = []
     for finger in fingers:
@@ -155,10 +155,8 @@ def _greedy(fingers: list[Finger]) -> tuple[dict[int, tuple[int, str]], list[int
                 if last[row] == target - 1 and right[row] in (finger.drain, finger.source):
                     continue
                 breaks += 1
-                legal = legal and last[row] <= target - 3
+                legal = legal and last[row] <= target - 2
             extends = run_net == gate and target == position + 1
-            if not extends and contacts and target < contacts[-1] + 2:
-                legal = False
             if legal:
                 return breaks, not extends, target
             target += 1
@@ -220,11 +218,13 @@ def _trails(fingers: list[Finger]) -> int:
 
 
 class _Model:
-    def __init__(self, fingers: list[Finger]):
+    def __init__(self, fingers: list[Finger], grid: Grid, internal: set[str]):
         self.fingers = fingers
+        self.grid = grid
+        self.internal = internal
         self.model = model = cp_model.CpModel()
         self.first = FIRST_GATE
-        self.last = FIRST_GATE + 3 * len(fingers)
+        self.last = FIRST_GATE + 2 * len(fingers)
         positions = range(self.first, self.last + 1)
         self.positions = positions
 
@@ -267,9 +267,10 @@ class _Model:
         for where in self.position:
             model.Add(self.width >= where)
 
-        # These cuts keep at least one optimum. The layout starts on the first gate, three
-        # gates empty in both rows close up to two, a row spans its fingers plus two gates
-        # per break, and a row needs as many strips as its diffusion graph has Euler trails.
+        # These cuts keep at least one optimum. The layout starts on the first gate, two
+        # gates empty in both rows close up to one (one empty gate already spaces a break),
+        # a row spans its fingers plus a gate per break, and a row needs as many strips as
+        # its diffusion graph has Euler trails.
         model.AddBoolOr([self.occupied[row, self.first] for row in ROWS])
         tail = {}
         for g in reversed(positions):
@@ -278,14 +279,17 @@ class _Model:
                 model.AddImplication(self.occupied[row, g], tail[g])
             if g + 1 in tail:
                 model.AddImplication(tail[g + 1], tail[g])
-            if g + 3 in tail:
-                model.AddBoolOr([self.occupied[row, g + step] for row in ROWS for step in range(3)]
-                                + [tail[g + 3].Not()])
+            if g + 2 in tail:
+                model.AddBoolOr([self.occupied[row, g + step] for row in ROWS for step in range(2)]
+                                + [tail[g + 2].Not()])
         for row in ROWS:
             if self.members[row]:
                 model.Add(self.width >= self.first + len(self.members[row]) - 1
-                          + 2 * (self.segments[row] - 1))
+                          + (self.segments[row] - 1))
                 model.Add(self.segments[row] >= _trails([fingers[i] for i in self.members[row]]))
+        self._geometry()
+        self._spans()
+        self._blocked()
 
     def _occupied(self, row, g):
         return self.occupied.get((row, g), 0)
@@ -331,11 +335,6 @@ class _Model:
             for width in widths:
                 model.Add(at_width(g, width) + self.occupied[row, g + 1] - at_width(g + 1, width) <= 1)
 
-            # one empty gate leaves two diffusion columns too close
-            if g + 2 <= self.last:
-                model.Add(self.occupied[row, g] + self.occupied[row, g + 2]
-                          - self.occupied[row, g + 1] <= 1)
-
     def _gates(self):
         model = self.model
         fingers = self.fingers
@@ -377,10 +376,163 @@ class _Model:
                 self.contact[g, net] = contact
                 before = seen
 
-        # contact pads on neighbouring gates overlap
-        for g in self.positions:
-            if g + 1 <= self.last:
-                model.Add(sum(self.contact[g, net] + self.contact[g + 1, net] for net in nets) <= 1)
+    def _geometry(self):
+        """x of every gate and column in nm, the poly pads, and the cell's right edge."""
+        model, grid = self.model, self.grid
+        positions = self.positions
+        top = grid.break_pitch * (self.last + 2) + 2 * grid.edge
+        self.X = {g: model.NewIntVar(0, top, f"x_{g}") for g in positions}
+        columns = range(self.first - 1, self.last + 1)
+        self.C = {c: model.NewIntVar(0, top, f"c_{c}") for c in columns}
+        model.Add(self.C[self.first - 1] == grid.edge)
+
+        def occ(row, g):
+            return self.occupied.get((row, g), 0)
+
+        # a column carries a contact unless each row there is empty or a shared internal node
+        self.contacted = {}
+        for c in columns:
+            lit = model.NewBoolVar(f"kc_{c}")
+            for row in ROWS:
+                internal_right = 0
+                if c in positions:
+                    internal_right = sum(
+                        (self.unflipped[i, c] if self.fingers[i].drain in self.internal else 0)
+                        + (self.flipped[i, c] if self.fingers[i].source in self.internal else 0)
+                        for i in self.members[row])
+                left, right = occ(row, c), occ(row, c + 1)
+                model.Add(lit >= left - internal_right)
+                model.Add(lit >= left - right)
+                model.Add(lit >= right - left)
+            self.contacted[c] = lit
+
+        # a contact keeps licon.11 from both gates beside it, and gates keep poly.2
+        near, far = grid.gate_gate // 2, grid.contact_gate
+        for g in positions:
+            model.Add(self.X[g] - self.C[g - 1] >= near + (far - near) * self.contacted[g - 1])
+            model.Add(self.C[g] - self.X[g] >= near + (far - near) * self.contacted[g])
+
+        # a break in a row: the end contacts of its two strips keep difftap.3 between their diffusions
+        for row in ROWS:
+            for c in positions:
+                if c + 2 <= self.last:
+                    model.Add(self.C[c + 1] - self.C[c] >= grid.break_pitch).OnlyEnforceIf(
+                        [self.occupied[row, c], self.occupied[row, c + 1].Not(), self.occupied[row, c + 2]])
+
+        self.right = model.NewIntVar(0, top + grid.edge, "right")
+        self.present = {}
+        for g in positions:
+            here = model.NewBoolVar(f"pr_{g}")
+            model.AddBoolOr([self.occupied[row, g] for row in ROWS]).OnlyEnforceIf(here)
+            for row in ROWS:
+                model.AddImplication(self.occupied[row, g], here)
+            self.present[g] = here
+            model.Add(self.right >= self.C[g] + grid.edge).OnlyEnforceIf(here)
+
+        # poly pads (R15): each on its gate or jogged onto a neighbouring column, keeping poly.2
+        # (and li.3 between their li1) from other nets' gates and pads and from the sides
+        nets = sorted({f.gate for f in self.fingers})
+        self.pad = {}
+        self.jog = {}
+        for g in positions:
+            has = model.NewBoolVar(f"kp_{g}")
+            model.Add(has == sum(self.contact[g, net] for net in nets))
+            centre = model.NewIntVar(0, top + grid.edge, f"pad_{g}")
+            lits = {}
+            for side, x in (("left", self.C[g - 1]), ("gate", self.X[g]), ("right", self.C[g])):
+                lit = model.NewBoolVar(f"j_{side}_{g}")
+                model.Add(centre == x).OnlyEnforceIf(lit)
+                lits[side] = lit
+            model.Add(sum(lits.values()) == has)
+            model.Add(centre >= grid.pad_side).OnlyEnforceIf(has)
+            model.Add(self.right >= centre + grid.pad_side).OnlyEnforceIf(has)
+            self.pad[g] = (has, centre)
+            self.jog[g] = lits
+        for g in positions:
+            has, centre = self.pad[g]
+            for h in (g - 2, g - 1, g + 1, g + 2):
+                if h not in self.X:
+                    continue
+                for net in nets:
+                    lits = [self.contact[g, net], self.present[h], self.gate[h, net].Not()]
+                    if h > g:
+                        model.Add(self.X[h] - centre >= grid.pad_gate).OnlyEnforceIf(lits)
+                    else:
+                        model.Add(centre - self.X[h] >= grid.pad_gate).OnlyEnforceIf(lits)
+            for h in (g + 1, g + 2):
+                if h in self.pad:
+                    model.Add(self.pad[h][1] - centre >= grid.pad_pad).OnlyEnforceIf([has, self.pad[h][0]])
+
+    def _spans(self):
+        """Each signal net's span along the row, in half pitches: a column c counts as 2c and a
+        gate g as 2g - 1. Short spans let the router join a net's terminals on li1."""
+        model = self.model
+        fingers = self.fingers
+        nets = sorted({net for f in fingers for net in (f.drain, f.source, f.gate)} - set(SUPPLY_ROW.values()))
+        top = 2 * self.last + 2
+        self.spans = []
+        for net in nets:
+            low = model.NewIntVar(0, top, f"lo_{net}")
+            high = model.NewIntVar(0, top, f"hi_{net}")
+            used = False
+            for i, finger in enumerate(fingers):
+                for g in self.positions:
+                    for var, terminal, where in (
+                            (self.unflipped[i, g], finger.source, 2 * (g - 1)),
+                            (self.unflipped[i, g], finger.drain, 2 * g),
+                            (self.flipped[i, g], finger.drain, 2 * (g - 1)),
+                            (self.flipped[i, g], finger.source, 2 * g),
+                            (self.unflipped[i, g], finger.gate, 2 * g - 1),
+                            (self.flipped[i, g], finger.gate, 2 * g - 1)):
+                        if terminal == net:
+                            model.Add(low <= where).OnlyEnforceIf(var)
+                            model.Add(high >= where).OnlyEnforceIf(var)
+                            used = True
+            if used:
+                self.spans.append(high - low)
+        self.span = sum(self.spans)
+
+    def _blocked(self):
+        """Pads that sit within reach of another signal net's diffusion contact, whose li1 then
+        can't climb into the pad row there: a pad's li1 is li.3 plus half a track from a node
+        only pad_gate or more away."""
+        model, grid = self.model, self.grid
+        fingers = self.fingers
+        supplies = set(SUPPLY_ROW.values())
+        signal = sorted({net for f in fingers for net in (f.drain, f.source)} - supplies - self.internal)
+        self.blocked = []
+        for row in ROWS:
+            members = self.members[row]
+            for c in range(self.first - 1, self.last + 1):
+                for net in signal:
+                    terms = []
+                    for i in members:
+                        f = fingers[i]
+                        if c in self.positions:
+                            terms += [self.unflipped[i, c]] if f.drain == net else []
+                            terms += [self.flipped[i, c]] if f.source == net else []
+                        if c + 1 in self.positions:
+                            terms += [self.unflipped[i, c + 1]] if f.source == net else []
+                            terms += [self.flipped[i, c + 1]] if f.drain == net else []
+                    if not terms:
+                        continue
+                    here = model.NewBoolVar(f"sig_{row}_{c}_{net}")
+                    for term in terms:
+                        model.AddImplication(term, here)
+                    for g in range(c - 1, c + 3):
+                        if g not in self.pad:
+                            continue
+                        has, centre = self.pad[g]
+                        clear = model.NewBoolVar(f"clear_{row}_{c}_{g}_{net}")
+                        left = model.NewBoolVar(f"cl_{row}_{c}_{g}_{net}")
+                        model.Add(centre - self.C[c] >= grid.pad_gate).OnlyEnforceIf([clear, left])
+                        model.Add(self.C[c] - centre >= grid.pad_gate).OnlyEnforceIf([clear, left.Not()])
+                        hit = model.NewBoolVar(f"hit_{row}_{c}_{g}_{net}")
+                        own = self.contact.get((g, net), 0)
+                        # a pad of another net over this net's contact, within reach
+                        model.Add(hit >= has - own + here - clear - 1)
+                        self.blocked.append(hit)
+        self.block_count = sum(self.blocked)
 
     def _breaks(self):
         model = self.model
@@ -422,6 +574,8 @@ class _Model:
         for variable in list(self.unflipped.values()) + list(self.flipped.values()) \
                 + list(self.contact.values()):
             self.model.AddHint(variable, solver.BooleanValue(variable))
+        for variable in list(self.X.values()) + list(self.C.values()):
+            self.model.AddHint(variable, solver.Value(variable))
 
 
 def _canonical(fingers, placed):
@@ -479,7 +633,8 @@ def place(cell, rules) -> dict:
         raise PlaceError(f"{cell.name}: mirror pairs {pairs} are given, "
                          "and mirrored placement is not built yet")
 
-    model = _Model(fingers)
+    grid = Grid(rules)
+    model = _Model(fingers, grid, _internal(cell, fingers))
     placed, contacts = _greedy(fingers)
     model.hint(_canonical(fingers, placed), contacts)
 
@@ -491,7 +646,7 @@ def place(cell, rules) -> dict:
     # then the least width with the breaks held
     model.model.Add(model.breaks <= round(first.Value(model.breaks)))
     model.hint_solution(first)
-    second, second_status = _solve(model, model.width, limit, seed)
+    second, second_status = _solve(model, model.right, limit, seed)
     if second_status in found:
         final = second
     elif second_status == cp_model.UNKNOWN:
@@ -500,7 +655,35 @@ def place(cell, rules) -> dict:
     else:
         raise _failure(cell, "width", second, second_status, limit)
 
-    solvers = (first, second)
+    # then the fewest pads, the fewest pads over other nets' contacts and the shortest nets
+    # at that width, which let the router join nets on li1
+    model.model.Add(model.right <= final.Value(model.right))
+    model.hint_solution(final)
+    pads = sum(model.contact.values())
+    fewest, fewest_status = _solve(model, pads, limit, seed)
+    if fewest_status in found:
+        final = fewest
+        model.model.Add(pads <= final.Value(pads))
+    model.hint_solution(final)
+    blocks, blocks_status = _solve(model, model.block_count, limit, seed)
+    if blocks_status in found:
+        final = blocks
+        model.model.Add(model.block_count <= final.Value(model.block_count))
+    model.hint_solution(final)
+    third, third_status = _solve(model, model.span, limit, seed)
+    if third_status in found:
+        final = third
+
+    # then every gate and column as far left as that allows, so that slack ends up on the
+    # right, as in the kit's cells
+    model.model.Add(model.span <= final.Value(model.span))
+    model.hint_solution(final)
+    packing = sum(model.X.values()) + sum(model.C.values())
+    fourth, fourth_status = _solve(model, packing, limit, seed)
+    if fourth_status in found:
+        final = fourth
+
+    solvers = (first, second, fewest, blocks, third, fourth)
     proven = first_status == cp_model.OPTIMAL and second_status == cp_model.OPTIMAL
     return _result(cell, rules, model, final, {
         "name": "ortools",
@@ -510,10 +693,24 @@ def place(cell, rules) -> dict:
         "max_deterministic_time": limit,
         "status": "OPTIMAL" if proven else "FEASIBLE",
         "proven_optimal": proven,
+        "fewest_pads": fewest_status == cp_model.OPTIMAL,
+        "fewest_blocked_pads": blocks_status == cp_model.OPTIMAL,
+        "shortest_nets": third_status == cp_model.OPTIMAL,
+        "packed": fourth_status == cp_model.OPTIMAL,
         "deterministic_time": [round(s.response_proto.deterministic_time, 3) for s in solvers],
         "branches": [s.NumBranches() for s in solvers],
         "conflicts": [s.NumConflicts() for s in solvers],
     })
+
+
+def _internal(cell, fingers) -> set[str]:
+    """Nets that may be a shared diffusion with no contact: two terminals, no port, no gate."""
+    count = {}
+    for finger in fingers:
+        for net in (finger.drain, finger.source):
+            count[net] = count.get(net, 0) + 1
+    gates = {finger.gate for finger in fingers}
+    return {net for net, n in count.items() if n == 2 and net not in cell.ports and net not in gates}
 
 
 def _result(cell, rules, model, solver, solver_record) -> dict:
@@ -536,21 +733,30 @@ def _result(cell, rules, model, solver, solver_record) -> dict:
             "flip": flip,
         })
     rows.sort(key=lambda r: (r["row"], r["gate_position"]))
-    width = Grid(rules).cell_width(max(r["gate_position"] for r in rows))
+    grid = model.grid
+    last = max(r["gate_position"] for r in rows)
+    right = solver.Value(model.C[last]) + grid.edge
 
     # gates and their contacts
+    pads = {}
     occupied = {}
     for r in rows:
         occupied.setdefault(r["gate_position"], (r["gate"], []))[1].append(r["row"])
     gates = []
     for g in sorted(occupied):
         net, used = occupied[g]
+        contact = solver.BooleanValue(model.contact[g, net])
         gates.append({
             "position": g,
             "net": net,
             "rows": sorted(used),
-            "contact": solver.BooleanValue(model.contact[g, net]),
+            "contact": contact,
         })
+        if contact:
+            side = next(s for s, lit in model.jog[g].items() if solver.BooleanValue(lit))
+            pads[str(g)] = side
+            right = max(right, solver.Value(model.pad[g][1]) + grid.pad_side)
+    width = grid.width_sites(right)
 
     # diffusion columns; a series node between two abutted fingers needs no contact
     gate_nets = {d.gate for d in cell.devices}
@@ -588,6 +794,9 @@ def _result(cell, rules, model, solver, solver_record) -> dict:
         "solver": solver_record,
         "objective": {"breaks": breaks, "width_sites": width},
         "width_sites": width,
+        "gate_x": {str(g): solver.Value(model.X[g]) for g in range(model.first, last + 1)},
+        "column_x": {str(c): solver.Value(model.C[c]) for c in range(model.first - 1, last + 1)},
+        "pads": pads,
         "fingers": rows,
         "gates": gates,
         "columns": columns,

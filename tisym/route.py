@@ -6,11 +6,10 @@ import z3
 
 from tisym import TisymError, digest
 from tisym.emit.shapes import diffusion
-from tisym.template import Grid, widened
+from tisym.template import Grid, Tracks, closer, widened
 from tisym.netlist import SUPPLIES
 
 LI, M1 = "li1", "met1"
-LENGTH = {"h": 46, "v": 34}  # edge lengths in 10 nm, for the wire-length objective
 
 
 class RouteError(TisymError):
@@ -18,70 +17,126 @@ class RouteError(TisymError):
 
 
 class Problem:
-    """Track graph of one cell, its terminals and its blockages."""
+    """Track graph of one cell, its terminals, pads and blockages."""
 
     def __init__(self, cell, place, rules):
         self.cell = cell
         self.place = place
-        self.grid = Grid(rules)
+        self.grid = grid = Grid(rules)
         self.width = place["width_sites"]
-        self.rows = self.grid.rows
-        blocked_rows = set(self.grid.rail_rows)
-        self.free_rows = [j for j in range(self.rows) if j not in blocked_rows]
+        self.tracks = Tracks(grid, grid.tracks(place))
+        self.columns = range(len(self.tracks.xs))
+        self.rows = range(len(self.tracks.ys))
         self.terminals = {}      # net -> set of li1 nodes under its contact strips
         self.fixed_edges = {}    # net -> li1 edges drawn by its strips
-        self.reserved = {}       # li1 node -> net
+        self.reserved = {}       # li1 node -> nets whose contacts come within li.3 of it
+        self.strips = {}         # net -> li1 boxes of its contacts
+        column_of = {x: c for c, x in enumerate(self.tracks.xs)}
 
-        _, strips = diffusion(place, self.grid)
-        for (row, c), (net, box) in sorted(strips.items()):
+        _, contacts = diffusion(place, grid)
+        for key, contact in sorted(contacts.items()):
+            net, box = contact.net, contact.li1
+            self.strips.setdefault(net, []).append(box)
+            for node in self.near(box, grid.r["li.3"]):
+                self.reserved.setdefault(node, set()).add(net)
             if net in SUPPLIES:
-                for node in self.grid.nodes_near(box, self.width):
-                    self._reserve(node, net)
                 continue
-            nodes = [n for n in self.grid.nodes_near(box, self.width) if n[1] in self.free_rows]
-            for node in nodes:
-                self._reserve(node, net)
-            covered = sorted(n for n in nodes if _covers(box, self.grid.node(*n)))
+            c = column_of[contact.x]
+            covered = sorted((c, j) for j in self.rows if _covers(box, self.tracks.node(c, j)))
+            if not covered:
+                raise RouteError(f"{cell.name}: the contact of {net} in {key[0]} column {key[1]} covers no track node")
             self.terminals.setdefault(net, set()).update(covered)
             for a, b in zip(covered, covered[1:]):
-                if a[0] == b[0] and b[1] == a[1] + 1:
-                    self.fixed_edges.setdefault(net, set()).add((a, b))
-        # poly contacts: the router picks the row of each
-        self.options = {}        # net -> [(gate, [(row, a, b), ...]), ...]
-        rows = self.grid.contact_rows(place)
-        contacted = sorted((g["position"], g["net"]) for g in place["gates"] if g["contact"])
-        for (g1, n1), (g2, n2) in zip(contacted, contacted[1:]):
-            if g2 == g1 + 1 and n1 != n2:
-                raise RouteError(f"{cell.name}: poly contacts of {n1} and {n2} on adjacent gates {g1} and {g2}")
-        for g, net in contacted:
-            choices = [(row, (g - 1, row), (g, row)) for row in rows]
-            self.options.setdefault(net, []).append((g, choices))
+                self.fixed_edges.setdefault(net, set()).add((a, b))
+        for net, nodes in sorted(self.terminals.items()):
+            for node in sorted(nodes):
+                others = sorted(self.reserved.get(node, set()) - {net})
+                if others:
+                    raise RouteError(f"{cell.name}: the contacts of {net} and {others[0]} come within li.3 "
+                                     f"at li1 node {node}")
+
+        # poly pads: each contacted gate takes one of up to three columns (R15)
+        col_x, gate_x = grid.device_x(place)
+        present = {g["position"]: g["net"] for g in place["gates"]}
+        self.pad_options = {}    # gate -> [(x, node)]
+        self.gate_net = {}
+        width_nm = self.width * grid.site
+        for g in sorted(present):
+            gate = next(x for x in place["gates"] if x["position"] == g)
+            if not gate["contact"]:
+                continue
+            net = gate["net"]
+            self.gate_net[g] = net
+            options = []
+            for x in (col_x.get(g - 1), gate_x[g], col_x.get(g)):
+                if x is None or x not in column_of:
+                    continue
+                if x < grid.pad_side or x > width_nm - grid.pad_side:
+                    continue
+                if any(other != net and abs(gate_x[h] - x) < grid.pad_gate for h, other in present.items()):
+                    continue
+                li = grid.pad_li1(x)
+                if any(closer(li, box, grid.r["li.3"]) for other, boxes in self.strips.items() if other != net
+                       for box in boxes):
+                    continue
+                options.append((x, (column_of[x], grid.pad_row)))
+            if not options:
+                raise RouteError(f"{cell.name}: the poly pad of {net} at gate {g} has no column that keeps "
+                                 f"poly.2 from other nets' gates and li.3 from their contacts")
+            self.pad_options[g] = options
+        self.pad_near = {}       # (gate, x) -> li1 nodes that other nets may not take beside the pad
+        for g, options in self.pad_options.items():
+            for x, _ in options:
+                self.pad_near[(g, x)] = self.near(grid.pad_li1(x), grid.r["li.3"])
+        self.pad_conflicts = []
+        gates = sorted(self.pad_options)
+        for i, g in enumerate(gates):
+            for h in gates[i + 1:]:
+                if self.gate_net[g] == self.gate_net[h]:
+                    continue
+                for x, _ in self.pad_options[g]:
+                    for y, _ in self.pad_options[h]:
+                        if abs(x - y) < grid.pad_pad:
+                            self.pad_conflicts.append(((g, x), (h, y)))
 
         self.ports = [p for p in cell.signal_ports]
-        self.nets = sorted(set(self.terminals) | set(self.options))
+        self.nets = sorted(set(self.terminals) | set(self.gate_net.values()))
         for port in self.ports:
             if port not in self.nets:
                 raise RouteError(f"{cell.name}: port {port} reaches no diffusion contact or gate")
+        self.pad_nodes = {}      # net -> nodes that a pad of it may take
+        for g, options in self.pad_options.items():
+            self.pad_nodes.setdefault(self.gate_net[g], set()).update(v for _, v in options)
 
-    def option_nodes(self, net):
-        return {v for _, choices in self.options.get(net, []) for _, a, b in choices for v in (a, b)}
-
-    def _reserve(self, node, net):
-        other = self.reserved.get(node)
-        if other is not None and other != net:
-            raise RouteError(f"{self.cell.name}: nets {other} and {net} both hold li1 node {node}")
-        self.reserved[node] = net
+    def near(self, box, space):
+        """Track nodes whose li1 comes closer than space to box."""
+        return [(c, j) for c in self.columns for j in self.rows if closer(self.tracks.node(c, j), box, space)]
 
     def box(self, net, margin):
-        cols = [c for c, _ in self.terminals.get(net, set()) | self.option_nodes(net)]
-        return max(0, min(cols) - margin), min(self.width - 1, max(cols) + margin)
+        cols = [c for c, _ in self.terminals.get(net, set()) | self.pad_nodes.get(net, set())]
+        return max(0, min(cols) - margin), min(len(self.columns) - 1, max(cols) + margin)
 
-    def pin_columns(self):
-        """Columns whose li1 nodes keep the pin clearance from both sides."""
-        side = self.grid.rules.nm(self.grid.rules.tracks["pin_side_clearance"])
+    def keepout(self, v):
+        """What a pin at v keeps clear: met1 nodes and mcon sites within reach of the mcon that
+        the block router puts there (its widest met1 enclosure m1.5, then m1.2), and mcons
+        within ct.2 of it or on it."""
+        r, tracks = self.grid.r, self.tracks
+        reach = r["m1.5"] + r["m1.2"]
+        site = tracks.mcon(*v)
+        met1, mcons = [], []
+        for w in ((c, j) for c in self.columns for j in self.rows):
+            if closer(site, tracks.m1_node(*w), reach):
+                met1.append(w)
+            if w == v or closer(site, tracks.mcon_pad(*w), reach) or closer(site, tracks.mcon(*w), r["ct.2"]):
+                mcons.append(w)
+        return met1, mcons
+
+    def pin_nodes(self):
+        """Nodes whose li1 keeps the pin clearance from both sides."""
+        side = self.grid.pin_side_clearance
         right = self.width * self.grid.site - side
-        return [c for c in range(self.width)
-                if self.grid.node(c, 0).left >= side and self.grid.node(c, 0).right <= right]
+        return {(c, j) for c in self.columns for j in self.rows
+                if self.tracks.node(c, j).left >= side and self.tracks.node(c, j).right <= right}
 
 
 def _covers(outer, inner):
@@ -97,6 +152,7 @@ class Model:
         self.edge = {}   # (net, layer, a, b) -> Bool
         self.via = {}    # (net, (c, j)) -> Bool
         self.pin = {}    # (port, (c, j)) -> Bool
+        self.pads = {}   # (gate, x) -> Bool
         self.dist = {}
         self.guard = {}
         self.constraints = []
@@ -106,11 +162,16 @@ class Model:
     def _nodes(self, net):
         lo, hi = self.boxes[net]
         for c in range(lo, hi + 1):
-            for j in self.p.free_rows:
+            for j in self.p.rows:
                 yield (c, j)
+
+    def _false(self):
+        return z3.BoolVal(False, self.ctx)
 
     def _build(self):
         p = self.p
+        grid, tracks = p.grid, p.tracks
+        r = grid.r
         add = self.constraints.append
         # variables are named by net index, since net names may hold any character
         tag = {net: str(i) for i, net in enumerate(p.nets)}
@@ -133,19 +194,47 @@ class Model:
                             self.edge[(net, layer, (c, j), nb)] = z3.Bool(
                                 f"e_{tag[net]}_{layer}_{c}_{j}_{nb[0]}_{nb[1]}", self.ctx)
 
-        # blockages and reserved nodes
+        # reserved nodes: contacts and what keeps li.3 from them
         for (net, layer, v), var in self.node.items():
-            owner = p.reserved.get(v)
-            if layer == LI and owner is not None and owner != net:
+            if layer == LI and p.reserved.get(v, set()) - {net}:
                 add(z3.Not(var))
 
-        # one net per node
-        by_node = {}
+        # spacing between nets: li.3 on li1, m1.2 on met1 and met1 over mcons; ct.2 between
+        # any two mcons, diagonals included
+        at = {}
         for (net, layer, v), var in self.node.items():
-            by_node.setdefault((layer, v), []).append(var)
-        for vars_ in by_node.values():
-            if len(vars_) > 1:
-                add(z3.AtMost(*vars_, 1))
+            at.setdefault((layer, v), {})[net] = var
+        vias_at = {}
+        for (net, v), var in self.via.items():
+            vias_at.setdefault(v, {})[net] = var
+        positions = [(c, j) for c in p.columns for j in p.rows]
+
+        def apart(items_a, items_b, same_too):
+            """No two items of different nets (or of any nets, with same_too) at once."""
+            for na, va in items_a.items():
+                others = [vb for nb, vb in items_b.items() if same_too or nb != na]
+                if others:
+                    add(z3.Implies(va, z3.Not(z3.Or(*others))))
+
+        for v in positions:
+            for w in positions:
+                if w < v or abs(tracks.xs[v[0]] - tracks.xs[w[0]]) > 800 or abs(v[1] - w[1]) > 1:
+                    continue
+                if v != w and closer(tracks.node(*v), tracks.node(*w), r["li.3"]):
+                    apart(at.get((LI, v), {}), at.get((LI, w), {}), False)
+                if v != w and closer(tracks.m1_node(*v), tracks.m1_node(*w), r["m1.2"]):
+                    apart(at.get((M1, v), {}), at.get((M1, w), {}), False)
+                for a, b in ((v, w), (w, v)):
+                    if a != b and closer(tracks.mcon_pad(*a), tracks.m1_node(*b), r["m1.2"]):
+                        apart(vias_at.get(a, {}), at.get((M1, b), {}), False)
+                if v != w and closer(tracks.mcon_pad(*v), tracks.mcon_pad(*w), r["m1.2"]):
+                    apart(vias_at.get(v, {}), vias_at.get(w, {}), False)
+                if v != w and closer(tracks.mcon(*v), tracks.mcon(*w), r["ct.2"]):
+                    apart(vias_at.get(v, {}), vias_at.get(w, {}), True)
+            for layer in (LI, M1):
+                vars_ = list(at.get((layer, v), {}).values())
+                if len(vars_) > 1:
+                    add(z3.AtMost(*vars_, 1))
 
         # edges and vias need their nodes
         for (net, layer, a, b), var in self.edge.items():
@@ -153,17 +242,27 @@ class Model:
         for (net, v), var in self.via.items():
             add(z3.Implies(var, z3.And(self.node[(net, LI, v)], self.node[(net, M1, v)])))
 
-        # mcon spacing (ct.2) across vertically adjacent nodes
-        vias_at = {}
-        for (net, v), var in self.via.items():
-            vias_at.setdefault(v, []).append(var)
-        for (c, j), here in vias_at.items():
-            above = vias_at.get((c, j + 1), [])
-            for a in here:
-                for b in above:
-                    add(z3.Not(z3.And(a, b)))
+        # poly pads: one column for each contacted gate, its node taken by the gate's net, and
+        # the nodes beside its wide li1 kept from other nets
+        pad_at = {}      # (net, node) -> pad literals that take it
+        for g, options in p.pad_options.items():
+            net = p.gate_net[g]
+            lits = []
+            for x, v in options:
+                lit = z3.Bool(f"pad_{g}_{x}", self.ctx)
+                self.pads[(g, x)] = lit
+                lits.append(lit)
+                add(z3.Implies(lit, self.node[(net, LI, v)]))
+                pad_at.setdefault((net, v), []).append(lit)
+                for w in p.pad_near[(g, x)]:
+                    for other, var in at.get((LI, w), {}).items():
+                        if other != net:
+                            add(z3.Implies(lit, z3.Not(var)))
+            add(z3.Implies(self.guard[net], z3.PbEq([(lit, 1) for lit in lits], 1)))
+        for (g, x), (h, y) in p.pad_conflicts:
+            add(z3.Not(z3.And(self.pads[(g, x)], self.pads[(h, y)])))
 
-        # area: met1 pieces and loose li1 nodes carry a wire
+        # area: met1 pieces and loose li1 nodes carry a wire; a pad's li1 is as large as li.6 asks
         incident = {}
         for (net, layer, a, b), var in self.edge.items():
             incident.setdefault((net, layer, a), []).append(var)
@@ -171,7 +270,8 @@ class Model:
         for (net, layer, v), var in self.node.items():
             if layer == LI and v in p.terminals.get(net, ()):
                 continue
-            add(z3.Implies(var, z3.Or(*incident.get((net, layer, v), [z3.BoolVal(False, self.ctx)]))))
+            enough = incident.get((net, layer, v), []) + (pad_at.get((net, v), []) if layer == LI else [])
+            add(z3.Implies(var, z3.Or(*enough) if enough else self._false()))
 
         # terminals and fixed pieces
         for net in p.nets:
@@ -181,51 +281,51 @@ class Model:
             for a, b in p.fixed_edges.get(net, ()):
                 add(z3.Implies(g, self.edge[(net, LI, a, b)]))
 
-        # poly contacts: exactly one row of each contacted gate carries its li1 pad
-        self.pads = {}       # (net, gate, row) -> Bool
-        pad_of_node = {}     # (net, node) -> pad edges through it
-        for net, groups in p.options.items():
-            for gate, choices in groups:
-                edges = []
-                for row, a, b in choices:
-                    edge = self.edge[(net, LI, a, b)]
-                    self.pads[(net, gate, row)] = edge
-                    edges.append(edge)
-                    for v in (a, b):
-                        pad_of_node.setdefault((net, v), []).append(edge)
-                add(z3.Implies(self.guard[net], z3.PbEq([(e, 1) for e in edges], 1)))
-
-        # pins: one li1 node per port, with no met1 in its column
-        pin_columns = set(p.pin_columns())
-        pin_column = {}
-        met1_in = {}
+        # pins: one li1 node per port; no met1 or mcon of the cell within reach of the mcon that
+        # the block router puts there (its widest enclosure m1.5, then m1.2; ct.2 between mcons)
+        allowed = p.pin_nodes()
+        m1_vars = {}
         for (net, layer, v), var in self.node.items():
             if layer == M1:
-                met1_in.setdefault(v[0], []).append(var)
+                m1_vars.setdefault(v, []).append(var)
+        via_vars = {}
+        for (net, v), var in self.via.items():
+            via_vars.setdefault(v, []).append(var)
+        keepouts = {}
         for port in p.ports:
             choices = []
             for v in self._nodes(port):
-                if v[0] in pin_columns:
-                    var = z3.Bool(f"pin_{tag[port]}_{v[0]}_{v[1]}", self.ctx)
-                    self.pin[(port, v)] = var
-                    choices.append(var)
-                    add(z3.Implies(var, self.node[(port, LI, v)]))
-                    if v[0] not in pin_column:
-                        pin_column[v[0]] = z3.Bool(f"pincol_{v[0]}", self.ctx)
-                    add(z3.Implies(var, pin_column[v[0]]))
+                if v not in allowed:
+                    continue
+                var = z3.Bool(f"pin_{tag[port]}_{v[0]}_{v[1]}", self.ctx)
+                self.pin[(port, v)] = var
+                choices.append(var)
+                add(z3.Implies(var, self.node[(port, LI, v)]))
+                if v not in keepouts:
+                    keepouts[v] = p.keepout(v)
+                met1, mcons = keepouts[v]
+                for w in met1:
+                    for m1 in m1_vars.get(w, []):
+                        add(z3.Implies(var, z3.Not(m1)))
+                for w in mcons:
+                    for via in via_vars.get(w, []):
+                        add(z3.Implies(var, z3.Not(via)))
             if not choices:
-                raise RouteError(f"{p.cell.name}: no pin column for {port}")
+                raise RouteError(f"{p.cell.name}: no pin node for {port}")
             add(z3.Implies(self.guard[port], z3.PbEq([(c, 1) for c in choices], 1)))
-        for column, var in pin_column.items():
-            for m1 in met1_in.get(column, []):
-                add(z3.Implies(var, z3.Not(m1)))
 
-        # pins of two ports in one column keep a row between them, so that the block
-        # router's mcons on both keep ct.2
-        for (port, (c, j)), var in self.pin.items():
-            for other in p.ports:
-                if other != port and (other, (c, j + 1)) in self.pin:
-                    add(z3.Not(z3.And(var, self.pin[(other, (c, j + 1))])))
+        # pins of two ports keep room for the block router's mcons and their met1 (ct.1 with
+        # m1.4 on both sides, then m1.2) along one axis
+        pin_space = grid.licon + 2 * r["m1.4"] + r["m1.2"]
+        pins = sorted(self.pin.items(), key=lambda item: (item[0][0], item[0][1]))
+        for i, ((port, v), var) in enumerate(pins):
+            for (other, w), other_var in pins[i + 1:]:
+                if other == port:
+                    continue
+                dx = abs(tracks.xs[v[0]] - tracks.xs[w[0]])
+                dy = abs(tracks.ys[v[1]] - tracks.ys[w[1]])
+                if dx < pin_space and dy < pin_space:
+                    add(z3.Not(z3.And(var, other_var)))
 
         # connectivity: each net is a tree, every used node hangs from a parent closer to the root,
         # and every used edge or via is some node's parent link; met1 rings break m1.7
@@ -238,20 +338,22 @@ class Model:
             links.setdefault((net, M1, v), []).append((var, (net, LI, v)))
         parent_of = {}
         for net in p.nets:
-            # the root is a contact strip, or else one node of a poly contact pad
+            # the root is a contact strip, or else the node of one of the net's pads
             if p.terminals.get(net):
                 roots = {(net, LI, min(p.terminals[net])): self.guard[net]}
             else:
                 roots = {(net, LI, v): z3.Bool(f"root_{tag[net]}_{v[0]}_{v[1]}", self.ctx)
-                         for v in sorted(p.option_nodes(net))}
-                add(z3.Implies(self.guard[net], z3.PbEq([(r, 1) for r in roots.values()], 1)))
+                         for v in sorted(p.pad_nodes.get(net, ()))}
+                for key, root in roots.items():
+                    add(z3.Implies(root, z3.Or(*pad_at.get((net, key[2]), [self._false()]))))
+                add(z3.Implies(self.guard[net], z3.PbEq([(root, 1) for root in roots.values()], 1)))
             limit = 2 * len(list(self._nodes(net)))
             for key, var in self.node.items():
                 if key[0] != net:
                     continue
                 d = self.dist[key]
                 add(z3.And(d >= 0, d <= limit))
-                is_root = roots.get(key, z3.BoolVal(False, self.ctx))
+                is_root = roots.get(key, self._false())
                 if key in roots:
                     add(z3.Implies(is_root, z3.And(var, d == 0)))
                 choices = []
@@ -265,9 +367,9 @@ class Model:
                 else:
                     add(z3.Implies(var, is_root))
         for used in list(self.edge.values()) + list(self.via.values()):
-            add(z3.Implies(used, z3.Or(*parent_of.get(used.get_id(), [z3.BoolVal(False, self.ctx)]))))
+            add(z3.Implies(used, z3.Or(*parent_of.get(used.get_id(), [self._false()]))))
 
-        # no stubs: a wire ends only on a terminal, a poly contact pad or the pin
+        # no stubs: a wire ends only on a terminal, a pad or the pin
         for key, var in self.node.items():
             net, layer, v = key
             if layer == LI and v in p.terminals.get(net, ()):
@@ -277,18 +379,23 @@ class Model:
             if layer == LI:
                 if (net, v) in self.pin:
                     ends.append(self.pin[(net, v)])
-                ends += pad_of_node.get((net, v), [])
-            grown = z3.PbGe(degree, 2) if len(degree) >= 2 else z3.BoolVal(False, self.ctx)
+                ends += pad_at.get((net, v), [])
+            grown = z3.PbGe(degree, 2) if len(degree) >= 2 else self._false()
             add(z3.Implies(var, z3.Or(grown, *ends)))
 
     def length_terms(self):
+        """Edges weighted by their length in 10 nm."""
+        xs, ys = self.p.tracks.xs, self.p.tracks.ys
         terms = []
         for (net, layer, a, b), var in self.edge.items():
-            terms.append((var, LENGTH["h"] if a[1] == b[1] else LENGTH["v"]))
+            length = abs(xs[a[0]] - xs[b[0]]) + abs(ys[a[1]] - ys[b[1]])
+            terms.append((var, max(1, length // 10)))
         return terms
 
-    def via_terms(self):
-        return [(var, 1) for var in self.via.values()]
+    def metal_terms(self):
+        """mcons and met1 edges: what in-cell met1 costs the block router."""
+        return [(var, 1) for var in self.via.values()] + \
+            [(var, 1) for (net, layer, a, b), var in self.edge.items() if layer == M1]
 
 
 def _value(model, terms):
@@ -314,48 +421,58 @@ class Watchdog:
         self.timer.cancel()
 
 
-def _solve(model: Model, settings: dict, cellname: str):
-    seed, rlimit = settings["seed"], settings["rlimit"]
+class Budget:
+    """One rlimit count for a cell's whole route: every width, feasibility and optimisation."""
+
+    def __init__(self, total: int):
+        self.total = total
+        self.used = 0
+
+    @property
+    def left(self) -> int:
+        return self.total - self.used
+
+
+def _solve(model: Model, settings: dict, cellname: str, budget: Budget):
+    seed = settings["seed"]
     solver = z3.Solver(ctx=model.ctx)
     solver.set("random_seed", seed)
-    solver.set("rlimit", rlimit)
     solver.add(model.constraints)
     guards = [model.guard[n] for n in model.p.nets]
-    used = 0
+    start = budget.used
     stats = {"checks": 0}
 
-    def check(*extra, budget=None):
-        nonlocal used
-        remaining = rlimit - used if budget is None else min(budget, rlimit - used)
-        if remaining <= 0:
+    def check(*extra, cap=None):
+        allowance = budget.left if cap is None else min(cap, budget.left)
+        if allowance <= 0:
             return z3.unknown
-        solver.set("rlimit", remaining)
+        solver.set("rlimit", allowance)
         with Watchdog(solver.ctx, settings["watchdog_seconds"]) as dog:
             result = solver.check(*guards, *extra)
         if dog.fired:
             raise RouteError(f"{cellname}: z3 stopped by the watchdog after "
-                             f"{settings['watchdog_seconds']} s (rlimit {rlimit})")
-        used = _rlimit_count(solver)
+                             f"{settings['watchdog_seconds']} s (rlimit {budget.total})")
+        budget.used = start + _rlimit_count(solver)
         stats["checks"] += 1
         return result
 
-    result = check(budget=settings["feasible_rlimit"])
+    result = check(cap=settings["feasible_rlimit"])
+    stats["rlimit_used"] = budget.used - start
     if result == z3.unsat:
         core = sorted(model.net_of_guard[c.get_id()] for c in solver.unsat_core())
-        return None, {"status": "unsat", "conflict": core}
+        return None, {**stats, "status": "unsat", "conflict": core}
     if result != z3.sat:
-        return None, {"status": "limit", "rlimit_used": used}
+        return None, {**stats, "status": "limit"}
     best = solver.model()
     proven = True
-    length_terms, via_terms = model.length_terms(), model.via_terms()
+    metal_terms, length_terms = model.metal_terms(), model.length_terms()
 
-    # wire length, then mcon count, each lowered until unsat or the limit
+    # met1 and mcons first, since in-cell met1 blocks the block router's tracks, then wire length
     fixed = []
-    for terms in (length_terms, via_terms):
+    for terms in (metal_terms, length_terms):
         current = _value(best, terms)
-        while True:
-            bound = z3.PbLe(terms, current - 1)
-            result = check(*fixed, bound)
+        while current > 0:
+            result = check(*fixed, z3.PbLe(terms, current - 1))
             if result == z3.sat:
                 best = solver.model()
                 current = _value(best, terms)
@@ -364,9 +481,10 @@ def _solve(model: Model, settings: dict, cellname: str):
                 proven = False
             break
         fixed.append(z3.PbLe(terms, current))
-    stats.update(status="sat", rlimit_used=used, proven_minimal=proven,
+    stats.update(status="sat", rlimit_used=budget.used - start, proven_minimal=proven,
                  wire_length_um=round(_value(best, length_terms) / 100, 2),
-                 mcons=_value(best, via_terms))
+                 mcons=_value(best, [(v, 1) for v in model.via.values()]),
+                 met1_edges=_value(best, metal_terms) - _value(best, [(v, 1) for v in model.via.values()]))
     return best, stats
 
 
@@ -389,50 +507,55 @@ def route(cell, place, rules) -> dict:
     refuse_mirror(cell)
     settings = rules.solvers["route"]
     margin = settings["box_margin"]
+    budget = Budget(settings["rlimit"])
+    site = Grid(rules).site
     attempts = []
     best = None
     for spare in range(settings["spare_sites"] + 1):
-        problem = Problem(cell, widened(place, spare), rules)
-        for box_margin in (margin, problem.width):
+        problem = Problem(cell, widened(place, spare, site), rules)
+        for box_margin in (margin, len(problem.columns)):
             model = Model(problem, box_margin)
-            best, stats = _solve(model, settings, cell.name)
+            best, stats = _solve(model, settings, cell.name, budget)
             attempts.append({"spare_sites": spare, "margin": box_margin, **stats})
-            if best is not None or stats["status"] == "limit":
+            if best is not None or budget.left <= 0:
                 break
-        if best is not None:
+        if best is not None or budget.left <= 0:
             break
     if best is None:
         outcomes = []
         for attempt in attempts:
             where = f"{attempt['spare_sites']} spare, margin {attempt['margin']}"
             if attempt["status"] == "limit":
-                outcomes.append(f"{where}: rlimit {min(settings['feasible_rlimit'], settings['rlimit'])} reached")
+                outcomes.append(f"{where}: stopped at rlimit {attempt['rlimit_used']}")
             else:
                 outcomes.append(f"{where}: unsat, nets {', '.join(attempt.get('conflict') or problem.nets)}")
-        raise RouteError(f"{cell.name}: no route with up to {settings['spare_sites']} spare sites ("
-                         + "; ".join(outcomes) + ")")
+        raise RouteError(f"{cell.name}: no route with up to {settings['spare_sites']} spare sites within "
+                         f"the route budget of rlimit {budget.total} (feasibility at most "
+                         f"{settings['feasible_rlimit']} a solve): " + "; ".join(outcomes))
 
-    out = {"nets": {}, "pins": {}}
+    def on(var):
+        return z3.is_true(best.eval(var, model_completion=True))
+
+    out = {"nets": {}, "pins": {}, "pads": {}}
     for net in problem.nets:
         entry = {"li1": [], "met1": [], "mcon": [], "li1_nodes": []}
         for (n, layer, a, b), var in model.edge.items():
-            if n == net and z3.is_true(best.eval(var, model_completion=True)):
+            if n == net and on(var):
                 entry[layer].append([list(a), list(b)])
         for (n, v), var in model.via.items():
-            if n == net and z3.is_true(best.eval(var, model_completion=True)):
+            if n == net and on(var):
                 entry["mcon"].append(list(v))
         for (n, layer, v), var in model.node.items():
-            if n == net and layer == LI and z3.is_true(best.eval(var, model_completion=True)):
+            if n == net and layer == LI and on(var):
                 entry["li1_nodes"].append(list(v))
         for key in entry:
             entry[key].sort()
         out["nets"][net] = entry
-    out["contacts"] = {}
-    for (net, gate, row), var in model.pads.items():
-        if z3.is_true(best.eval(var, model_completion=True)):
-            out["contacts"][str(gate)] = row
+    for (g, x), var in model.pads.items():
+        if on(var):
+            out["pads"][str(g)] = x
     for (port, v), var in model.pin.items():
-        if z3.is_true(best.eval(var, model_completion=True)):
+        if on(var):
             out["pins"][port] = list(v)
     return {
         "cell": cell.name,
@@ -440,11 +563,15 @@ def route(cell, place, rules) -> dict:
         "width_sites": problem.width,
         "spare_sites": problem.width - place["width_sites"],
         "mirror": [],
+        "tracks_x": problem.tracks.xs,
+        "rows_y": problem.tracks.ys,
         "solver": {
             "name": "z3",
             "version": z3.get_version_string(),
             "seed": settings["seed"],
-            "rlimit": settings["rlimit"],
+            "rlimit": budget.total,
+            "feasible_rlimit": settings["feasible_rlimit"],
+            "rlimit_used": budget.used,
             "attempts": attempts,
             "proven_minimal": attempts[-1]["proven_minimal"],
         },

@@ -18,6 +18,7 @@ class Rules:
     tracks: dict
     rails: dict
     devices: dict
+    pads: dict
     rules: dict
     solvers: dict
     kit: dict
@@ -45,17 +46,8 @@ class Rules:
     def site_width(self) -> float:
         return self.template["site_width"]
 
-    def column_x(self, k: int) -> float:
-        return round(self.tracks["x0"] + self.tracks["pitch_x"] * k, 6)
 
-    def row_y(self, j: int) -> float:
-        return round(self.tracks["y0"] + self.tracks["pitch_y"] * j, 6)
-
-    def gate_x(self, g: int) -> float:
-        return round(self.site_width * g, 6)
-
-
-SECTIONS = ("template", "tracks", "rails", "devices", "rules", "solvers")
+SECTIONS = ("template", "tracks", "rails", "devices", "pads", "rules", "solvers")
 
 
 def load(template: str = "hd272", tech_dir: Path | None = None) -> Rules:

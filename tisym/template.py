@@ -12,201 +12,250 @@ def spare_split(sites: int) -> tuple[int, int]:
     return sites // 2, sites - sites // 2
 
 
-def widened(place: dict, sites: int) -> dict:
-    """The placement in a cell wider by sites, shifted right by the left spare sites."""
+def widened(place: dict, sites: int, site: int) -> dict:
+    """The placement in a cell wider by sites, its devices shifted right by the left spare sites."""
     if sites == 0:
         return place
     left, _ = spare_split(sites)
+    shift = left * site
     out = dict(place, width_sites=place["width_sites"] + sites)
-    out["fingers"] = [dict(f, gate_position=f["gate_position"] + left) for f in place["fingers"]]
-    out["gates"] = [dict(g, position=g["position"] + left) for g in place["gates"]]
-    out["columns"] = {row: [dict(c, column=c["column"] + left) for c in cols]
-                      for row, cols in place["columns"].items()}
+    out["gate_x"] = {k: x + shift for k, x in place["gate_x"].items()}
+    out["column_x"] = {k: x + shift for k, x in place["column_x"].items()}
     return out
 
 
 class Grid:
-    """Track and device positions of the template, in nanometres."""
+    """Device, pad and track positions of the template, in nanometres."""
 
     def __init__(self, rules):
         self.rules = rules
         nm = rules.nm
-        t = rules.tracks
-        self.x0, self.px = nm(t["x0"]), nm(t["pitch_x"])
-        self.y0, self.py = nm(t["y0"]), nm(t["pitch_y"])
-        self.rows = t["rows"]
-        self.rail_rows = tuple(t["rail_rows"])
-        self.gate_row = t["gate_row"]
-        self.site = nm(rules.site_width)
-        self.height = nm(rules.height)
         r = {k: nm(v) for k, v in rules.rules.items() if k not in ("li.6", "m1.6")}
         self.r = r
+        t = rules.tracks
+        self.rows_y = [nm(y) for y in t["rows_y"]]
+        self.pitch_x = nm(t["pitch_x"])
+        self.side_clearance = nm(t["side_clearance"])
+        self.pin_side_clearance = nm(t["pin_side_clearance"])
+        self.site = nm(rules.site_width)
+        self.height = nm(rules.height)
         self.licon = r["licon.1"]
-        self.half_li = nm(rules.rule("li.1")) // 2
+        self.half_li = r["li.1"] // 2
         self.half_m1 = r["m1.1"] // 2
         self.half_gate = nm(rules.devices["l"]) // 2
         d = rules.devices
         self.n_bottom, self.p_top = nm(d["n_bottom"]), nm(d["p_top"])
+        self.n_top, self.p_bottom = self.n_bottom + nm(d["n_max"]), self.p_top - nm(d["p_max"])
+        p = rules.pads
+        self.pad_y = nm(p["y"])
+        self.pad_w, self.pad_h = nm(p["width"]), nm(p["height"])
+        self.pad_li_w = nm(p["li1_width"])
+        self.pad_reach = nm(p["reach"])
+        self.n_li1_top, self.p_li1_bottom = nm(p["n_li1_top"]), nm(p["p_li1_bottom"])
 
-    def x(self, c: int) -> int:
-        return self.x0 + self.px * c
+        # pitches that the rules give
+        half = self.licon // 2
+        self.contact_gate = half + r["licon.11"] + self.half_gate      # 0.21: contacted pitch 0.42
+        self.gate_gate = r["poly.2"] + 2 * self.half_gate               # 0.36: uncontacted pitch
+        self.diff_end = half + r["licon.5a"]                            # outer contact to diffusion end (R17)
+        self.break_pitch = 2 * self.diff_end + r["difftap.3"]          # contact to contact across a break
+        self.edge = r["difftap.3"] // 2 + self.diff_end                 # side to the outer contact
+        self.pad_gate = self.pad_w // 2 + r["poly.2"] + self.half_gate  # pad centre to another net's gate
+        self.pad_pad = max(self.pad_w + r["poly.2"], self.pad_li_w + r["li.3"])
+        # half of poly.2 and of li.3 across the abutment
+        self.pad_side = max(self.pad_w // 2 + (r["poly.2"] + 1) // 2, self.pad_li_w // 2 + (r["li.3"] + 1) // 2)
+        self.rail_li_low = rules.nm(rules.rails["li1_width"]) // 2 + r["li.3"]
+        self.rail_li_high = self.height - self.rail_li_low
+        self._check()
+        self.pad_row = self.rows_y.index(self.pad_y)
 
+    def _check(self):
+        r, half = self.r, self.licon // 2
+        table = self.rules.path.name
+        derived = {
+            "pads.width": (self.pad_w, self.licon + 2 * r["licon.8"]),
+            "pads.height": (self.pad_h, self.licon + 2 * r["licon.8a"]),
+            "pads.li1_width": (self.pad_li_w, self.licon + 2 * r["li.5"]),
+            "pads.reach": (self.pad_reach, self.pad_w // 2 + self.half_gate),
+            "pads.n_li1_top": (self.n_li1_top, self.pad_y - half - r["li.3"]),
+            "pads.p_li1_bottom": (self.p_li1_bottom, self.pad_y + half + r["li.3"]),
+        }
+        for name, (given, want) in derived.items():
+            if given != want:
+                raise TemplateError(f"{table}: {name} is {given / 1000:g} um, and its rules give {want / 1000:g} um")
+        if self.pad_y - half - self.n_top < r["licon.14"]:
+            raise TemplateError(f"{table}: the pad row is within licon.14 of the n row")
+        if self.p_bottom - (self.pad_y + half) < r["licon.9"] + r["psdm.5a"]:
+            raise TemplateError(f"{table}: the pad row is within licon.9 + psdm.5a of the p row")
+        rows = self.rows_y
+        if self.rules.nm(self.rules.tracks["pad_row"]) != self.pad_y:
+            raise TemplateError(f"{table}: tracks.pad_row is not pads.y")
+        if self.pad_y not in rows:
+            raise TemplateError(f"{table}: tracks.pad_row is not one of tracks.rows_y")
+        if any(b - a < 2 * self.half_li + r["li.3"] for a, b in zip(rows, rows[1:])):
+            raise TemplateError(f"{table}: tracks.rows_y are closer than li.1 + li.3")
+        if rows[0] - self.half_li < self.rail_li_low or rows[-1] + self.half_li > self.rail_li_high:
+            raise TemplateError(f"{table}: tracks.rows_y come within li.3 of a rail")
+
+    # rows
     def y(self, j: int) -> int:
-        return self.y0 + self.py * j
+        return self.rows_y[j]
 
-    def gx(self, g: int) -> int:
-        return self.site * g
+    def n_rows(self) -> list[int]:
+        return [j for j, y in enumerate(self.rows_y) if y < self.pad_y]
 
-    def node(self, c: int, j: int) -> db.Box:
-        h = self.half_li
-        return db.Box(self.x(c) - h, self.y(j) - h, self.x(c) + h, self.y(j) + h)
+    def p_rows(self) -> list[int]:
+        return [j for j, y in enumerate(self.rows_y) if y > self.pad_y]
 
-    def li_edge(self, a, b) -> db.Box:
-        return self.node(*a) + self.node(*b)
+    # device positions
+    @staticmethod
+    def device_x(place: dict) -> tuple[dict[int, int], dict[int, int]]:
+        """Diffusion column and gate x of a placement in nm, keyed by position."""
+        cols = {int(k): v for k, v in place["column_x"].items()}
+        gates = {int(k): v for k, v in place["gate_x"].items()}
+        return cols, gates
 
-    def m1_edge(self, a, b) -> db.Box:
-        h = self.half_m1
-        (c1, j1), (c2, j2) = a, b
-        return db.Box(min(self.x(c1), self.x(c2)) - h, min(self.y(j1), self.y(j2)) - h,
-                      max(self.x(c1), self.x(c2)) + h, max(self.y(j1), self.y(j2)) + h)
+    def tracks(self, place: dict) -> list[int]:
+        """x of every vertical track: the device columns, then pitch_x beyond them."""
+        cols, gates = self.device_x(place)
+        xs = set(cols.values()) | {gates[g["position"]] for g in place["gates"]}
+        return self.tracks_for(sorted(xs), place["width_sites"])
 
-    def mcon_pad(self, c: int, j: int) -> db.Box:
-        """met1 over an mcon: the wide enclosure across the columns, the narrow one along them."""
-        hx = self.licon // 2 + self.r["m1.5"]
-        hy = self.licon // 2 + self.r["m1.4"]
-        return db.Box(self.x(c) - hx, self.y(j) - hy, self.x(c) + hx, self.y(j) + hy)
+    def tracks_for(self, device: list[int], width_sites: int) -> list[int]:
+        width = width_sites * self.site
+        low, high = self.side_clearance, width - self.side_clearance
+        if not device or device[0] < low or device[-1] > high:
+            raise TemplateError(f"the device columns do not fit a cell of {width_sites} sites")
+        xs = set(device)
+        x = device[0] - self.pitch_x
+        while x >= low:
+            xs.add(x)
+            x -= self.pitch_x
+        x = device[-1] + self.pitch_x
+        while x <= high:
+            xs.add(x)
+            x += self.pitch_x
+        return sorted(xs)
+
+    def centred(self, device: list[int], width_sites: int) -> list[int]:
+        """Device columns moved so that the array's centre is the cell's, on the manufacturing grid."""
+        width = width_sites * self.site
+        twice = width - (device[0] + device[-1])
+        grid = self.rules.nm(self.rules.template["grid"])
+        if twice % (2 * grid):
+            raise TemplateError(f"an array of span {device[-1] - device[0]} nm can't be centred on the "
+                                f"{grid} nm grid in {width_sites} sites")
+        return [x + twice // 2 for x in device]
+
+    def width_sites(self, right: int) -> int:
+        """Sites of a cell whose drawn parts reach right (nm) from the left side."""
+        return -(-right // self.site)
 
     # diffusion contacts
-    def licon_rows(self, row: str, low: int, high: int, ends: int | None = None) -> list[tuple[int, int]]:
-        """Licon y spans inside a diffusion from low to high, packed from the rail side.
+    def licon_spans(self, row: str, low: int, high: int, outer: bool, supply: bool,
+                    full: bool = False) -> list[tuple[int, int]]:
+        """Licon y spans of a diffusion contact in a diffusion from low to high.
 
-        ends is the diffusion's least enclosure at the licon's top and bottom
-        (licon.5a, or licon.5c where the sides enclose it by less).
+        The ends keep licon.5a from the diffusion, or licon.5c at an outer contact whose side
+        keeps only licon.5a (R17). A signal contact's li1 keeps li.3 from its rail's li1 and,
+        unless full, ends at the pad row's li1 limit (R16); its licons pack from the rail side.
+        A supply contact's li1 runs into its rail, so its licons pack from the other end: from
+        the pad row's li1 limit in the n row, from the diffusion's end in the p row.
         """
         size, pitch = self.licon, self.licon + self.r["licon.2"]
-        inner = self.r["licon.5a"] if ends is None else ends
+        ends = self.r["licon.5c"] if outer else self.r["licon.5a"]
+        enc = self.r["li.5"]
         spans = []
         if row == "n":
-            y = self.rail_clear_low() + self.r["li.5"]
-            while y + size <= high - inner:
-                if y >= low + inner:
+            top = min(high - ends, self.n_li1_top - enc) if not full else high - ends
+            if supply:
+                y = top - size
+                while y >= low + ends:
                     spans.append((y, y + size))
+                    y -= pitch
+                return sorted(spans)
+            y = max(low + ends, self.rail_li_low + enc)
+            while y + size <= top:
+                spans.append((y, y + size))
                 y += pitch
-        else:
-            y = self.rail_clear_high() - self.r["li.5"] - size
-            while y >= low + inner:
-                if y + size <= high - inner:
-                    spans.append((y, y + size))
-                y -= pitch
-            spans.reverse()
-        return spans
+            return spans
+        bottom = max(low + ends, self.p_li1_bottom + enc)
+        y = high - ends if supply else min(high - ends, self.rail_li_high - enc)
+        while y - size >= bottom:
+            spans.append((y - size, y))
+            y -= pitch
+        return sorted(spans)
 
-    def rail_clear_low(self) -> int:
-        """Lowest li1 edge of a signal that keeps li.3 from the ground rail's li1."""
-        return self.half_li + self.r["li.3"]
-
-    def rail_clear_high(self) -> int:
-        return self.height - self.half_li - self.r["li.3"]
-
-    def band(self, row: int | None = None) -> tuple[int, int]:
-        """Poly contact licon span on a contact row (the gate row by default)."""
-        yc = self.y(self.gate_row if row is None else row)
-        return yc - self.licon // 2, yc + self.licon // 2
-
-    def contact_rows(self, place: dict) -> list[int]:
-        """Rows that may hold poly contacts in this placement.
-
-        The row above the gate row serves only while every p finger leaves
-        licon.9 with psdm.5a between its pdiff and the contact.
-        """
-        rows = [self.gate_row]
-        upper = self.gate_row + 1
-        floor = self.band(upper)[1] + self.r["licon.9"] + self.r["psdm.5a"]
-        if all(self.p_top - self.rules.nm(f["w"]) >= floor for f in place["fingers"] if f["row"] == "p"):
-            rows.append(upper)
-        return rows
-
-    def strip_span(self, row: str, licons: list[tuple[int, int]], supply: bool) -> tuple[int, int]:
-        """li1 strip over a contact column, covering whole track nodes of its row."""
+    def strip_y(self, row: str, licons: list[tuple[int, int]], supply: bool) -> tuple[int, int]:
+        """y span of the li1 over a diffusion contact: its licons, its row's track nodes, and
+        for a supply the way into the rail."""
         enc = self.r["li.5"]
         lo = min(a for a, _ in licons) - enc
         hi = max(b for _, b in licons) + enc
         if row == "n":
-            nodes = [j for j in range(self.rows) if self.y(j) < self.y(self.gate_row) and j not in self.rail_rows]
-            lo = min(lo, self.rail_clear_low())
-            hi = max(hi, max(self.y(j) for j in nodes) + self.half_li)
+            lo = min(lo, self.y(self.n_rows()[0]) - self.half_li)
+            hi = max(hi, self.y(self.n_rows()[-1]) + self.half_li)
             if supply:
                 lo = -self.half_li
         else:
-            nodes = [j for j in range(self.rows) if self.y(j) > self.y(self.gate_row) + self.py and j not in self.rail_rows]
-            lo = min(lo, min(self.y(j) for j in nodes) - self.half_li)
-            hi = max(hi, self.rail_clear_high())
+            lo = min(lo, self.y(self.p_rows()[0]) - self.half_li)
+            hi = max(hi, self.y(self.p_rows()[-1]) + self.half_li)
             if supply:
                 hi = self.height + self.half_li
         return lo, hi
 
-    def nodes_near(self, box: db.Box, width: int) -> list[tuple[int, int]]:
-        """Track nodes that another net may not take beside a li1 shape (li.3)."""
-        space = self.r["li.3"]
-        out = []
-        for c in range(width):
-            for j in range(self.rows):
-                n = self.node(c, j)
-                dx = max(0, max(n.left, box.left) - min(n.right, box.right))
-                dy = max(0, max(n.bottom, box.bottom) - min(n.top, box.top))
-                if dx < space and dy < space:
-                    out.append((c, j))
-        return out
+    # pads
+    def pad_poly(self, x: int) -> db.Box:
+        return db.Box(x - self.pad_w // 2, self.pad_y - self.pad_h // 2,
+                      x + self.pad_w // 2, self.pad_y + self.pad_h // 2)
 
-    # device positions
-    def reach(self) -> int:
-        """Least distance from a diffusion contact's centre to a gate's centre (licon.11)."""
-        return self.licon // 2 + self.r["licon.11"] + self.half_gate
+    def pad_li1(self, x: int) -> db.Box:
+        half = self.licon // 2
+        return db.Box(x - self.pad_li_w // 2, self.pad_y - half, x + self.pad_li_w // 2, self.pad_y + half)
 
-    def edge_contact(self) -> int:
-        """Least distance from a cell side to the centre of a contact in the outermost column.
+    def pad_licon(self, x: int) -> db.Box:
+        half = self.licon // 2
+        return db.Box(x - half, self.pad_y - half, x + half, self.pad_y + half)
 
-        Half of difftap.3 keeps abutted diffusion apart, and licon.5c is the diffusion's
-        end enclosure of the contact.
-        """
-        return self.r["difftap.3"] // 2 + self.r["licon.5c"] + self.licon // 2
 
-    def positions(self, width: int, left: bool, right: bool):
-        """Contact and gate centres of a cell, with the outermost columns pulled inwards.
+class Tracks:
+    """Shapes on the routing grid of one cell: x of its tracks, y of its rows."""
 
-        Contacts sit on the li1 columns and gates on the site edges. A used outermost
-        column is moved in until its diffusion keeps half of difftap.3 from the side, and
-        the gates and contacts next to it follow, each by what licon.11 asks.
-        Returns (columns, gates) as dicts of x in nm.
-        """
-        order = [("c", 0)]
-        for k in range(1, width):
-            order += [("g", k), ("c", k)]
-        xs = [self.x(i) if kind == "c" else self.gx(i) for kind, i in order]
-        reach, edge = self.reach(), self.edge_contact()
-        if left:
-            xs[0] = max(xs[0], edge)
-            for i in range(1, len(xs)):
-                xs[i] = max(xs[i], xs[i - 1] + reach)
-        if right:
-            xs[-1] = min(xs[-1], width * self.site - edge)
-            for i in range(len(xs) - 2, -1, -1):
-                xs[i] = min(xs[i], xs[i + 1] - reach)
-        if any(b - a < reach for a, b in zip(xs, xs[1:])) or (left and xs[0] < edge):
-            raise TemplateError(f"a cell of {width} sites can't hold diffusion in both outermost columns")
-        columns = {i: x for (kind, i), x in zip(order, xs) if kind == "c"}
-        gates = {i: x for (kind, i), x in zip(order, xs) if kind == "g"}
-        return columns, gates
+    def __init__(self, grid: Grid, xs: list[int]):
+        self.grid = grid
+        self.xs = list(xs)
+        self.ys = list(grid.rows_y)
 
-    def fits_both_edges(self, width: int) -> bool:
-        try:
-            self.positions(width, True, True)
-        except TemplateError:
-            return False
-        return True
+    def node(self, c: int, j: int) -> db.Box:
+        h = self.grid.half_li
+        return db.Box(self.xs[c] - h, self.ys[j] - h, self.xs[c] + h, self.ys[j] + h)
 
-    def cell_width(self, last_gate: int) -> int:
-        """Sites of a cell whose rightmost finger sits on gate last_gate and whose first is on gate 1."""
-        if self.fits_both_edges(last_gate + 1):
-            return last_gate + 1
-        return last_gate + 2
+    def li_edge(self, a, b) -> db.Box:
+        return self.node(*a) + self.node(*b)
+
+    def m1_node(self, c: int, j: int) -> db.Box:
+        h = self.grid.half_m1
+        return db.Box(self.xs[c] - h, self.ys[j] - h, self.xs[c] + h, self.ys[j] + h)
+
+    def m1_edge(self, a, b) -> db.Box:
+        return self.m1_node(*a) + self.m1_node(*b)
+
+    def mcon(self, c: int, j: int) -> db.Box:
+        h = self.grid.licon // 2
+        return db.Box(self.xs[c] - h, self.ys[j] - h, self.xs[c] + h, self.ys[j] + h)
+
+    def mcon_pad(self, c: int, j: int) -> db.Box:
+        """met1 over an mcon: m1.5 across the columns, m1.4 along them."""
+        r = self.grid.r
+        return self.mcon(c, j).enlarged(r["m1.5"], r["m1.4"])
+
+
+def gap(a: db.Box, b: db.Box) -> tuple[int, int]:
+    """Space between two boxes along x and along y; negative where they overlap."""
+    return (max(a.left, b.left) - min(a.right, b.right), max(a.bottom, b.bottom) - min(a.top, b.top))
+
+
+def closer(a: db.Box, b: db.Box, space: int) -> bool:
+    """True when two boxes come closer than space: both gaps below it (a square reach)."""
+    dx, dy = gap(a, b)
+    return dx < space and dy < space

@@ -8,7 +8,7 @@ from tisym import digest
 from tisym.emit.lef import write_lef
 from tisym.emit.mag import write_mag
 from tisym.emit.shapes import EmitError, build
-from tisym.template import widened
+from tisym.template import Grid, widened
 
 HERE = Path(__file__).resolve().parent
 
@@ -34,7 +34,7 @@ def emit(cell, rules, build_dir, views: str = "commit", root: Path | None = None
         raise EmitError(f"{cell.name}: route.json does not belong to place.json (width differs)")
 
     magic = magic_command()
-    layout = build(cell, widened(place, spare), route, rules)
+    layout = build(cell, widened(place, spare, Grid(rules).site), route, rules)
     texts = {"mag": write_mag(layout, cell, rules), "lef": write_lef(layout, cell)}
     base = build_dir if views == "build" else root
     out = {"mag": base / "mag" / f"{cell.name}.mag", "lef": base / "lef" / f"{cell.name}.lef",

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from tisym import TisymError
 from tisym.netlist import Cell
-from tisym.template import Grid
+from tisym.template import Grid, Tracks
 
 
 class EmitError(TisymError):
@@ -35,25 +35,38 @@ class Layout:
 SUPPLY_NETS = {"n": "VGND", "p": "VPWR"}
 
 
-def device_positions(place: dict, grid: Grid):
-    """Contact and gate x of a placement, with its used outermost columns pulled in."""
-    width = place["width_sites"]
-    used = {col["column"] for row in ("n", "p") for col in place["columns"][row]}
-    return grid.positions(width, 0 in used, width - 1 in used)
+@dataclass
+class Contact:
+    """A diffusion contact: its licons and the li1 over them."""
+
+    row: str
+    column: int
+    net: str
+    x: int
+    low: int
+    high: int
+    outer: bool
+    supply: bool
+    licons: list[tuple[int, int]]
+    li1: db.Box
+
+
+def _span(row: str, w: int, grid: Grid) -> tuple[int, int]:
+    if row == "n":
+        return grid.n_bottom, grid.n_bottom + w
+    return grid.p_top - w, grid.p_top
 
 
 def diffusion(place: dict, grid: Grid):
-    """Gate, diffusion, contact and li1 strip shapes of both rows.
+    """Gate, diffusion and contact shapes of both rows.
 
-    Returns (shapes, strips) where strips maps (row, column) to
-    (net, li1 box) for every contacted column.
+    Returns (shapes, contacts): shapes as (layer, box, net) without the contacts' licons and
+    li1, and contacts keyed by (row, column) with the stack that the router plans with.
     """
     shapes = []
-    strips = {}
+    contacts = {}
     rules = grid.rules
-    col_x, gate_x = device_positions(place, grid)
-    half = grid.licon // 2
-    end = half + grid.r["licon.5c"]
+    col_x, gate_x = grid.device_x(place)
     for row in ("n", "p"):
         fingers = {f["gate_position"]: f for f in place["fingers"] if f["row"] == row}
         for g, f in fingers.items():
@@ -74,122 +87,173 @@ def diffusion(place: dict, grid: Grid):
                                 f"({left['w']} and {right['w']} um)")
             low, high = _span(row, rules.nm((left or right)["w"]), grid)
             x = col_x[c]
-            x1 = gate_x[c] + grid.half_gate if left else x - end
-            x2 = gate_x[c + 1] - grid.half_gate if right else x + end
+            x1 = gate_x[c] + grid.half_gate if left else x - grid.diff_end
+            x2 = gate_x[c + 1] - grid.half_gate if right else x + grid.diff_end
             shapes.append((f"{row}diff", db.Box(x1, low, x2, high), net))
             if not col["contact"]:
                 continue
-
-            # where both sides enclose the licon by less than licon.5c, its ends take licon.5c
-            licon_x1, licon_x2 = x - half, x + half
-            narrow = min(licon_x1 - x1, x2 - licon_x2) < grid.r["licon.5c"]
-            licons = grid.licon_rows(row, low, high, grid.r["licon.5c"] if narrow else None)
+            outer = not (left and right)
+            supply = net == SUPPLY_NETS[row]
+            licons = grid.licon_spans(row, low, high, outer, supply)
             if not licons:
                 raise EmitError(f"{place['cell']}: no licon fits {row} column {c}")
-            for a, b in licons:
-                shapes.append((f"{row}diffc", db.Box(licon_x1, a, licon_x2, b), net))
-            lo, hi = grid.strip_span(row, licons, net == SUPPLY_NETS[row])
-            box = db.Box(min(grid.x(c) - grid.half_li, licon_x1), lo,
-                         max(grid.x(c) + grid.half_li, licon_x2), hi)
-            shapes.append(("li1", box, net))
-            strips[(row, c)] = (net, box)
-    return shapes, strips
+            lo, hi = grid.strip_y(row, licons, supply)
+            box = db.Box(x - grid.half_li, lo, x + grid.half_li, hi)
+            contacts[(row, c)] = Contact(row, c, net, x, low, high, outer, supply, licons, box)
+    return shapes, contacts
 
 
-def _span(row: str, w: int, grid: Grid) -> tuple[int, int]:
-    if row == "n":
-        return grid.n_bottom, grid.n_bottom + w
-    return grid.p_top - w, grid.p_top
+def _wide_licons(contact: Contact, grid: Grid) -> list[tuple[int, int]]:
+    """Licons under li1 li.5 wider than the licon on both sides, as the kit draws its
+    contacts: no li1 is needed above or below them, so they pack between the diffusion's
+    ends and the li1 limits of the rail and the pad row (R16)."""
+    size, pitch = grid.licon, grid.licon + grid.r["licon.2"]
+    ends = grid.r["licon.5c"] if contact.outer else grid.r["licon.5a"]
+    if contact.row == "n":
+        low, high = max(contact.low + ends, grid.rail_li_low), min(contact.high - ends, grid.n_li1_top)
+    else:
+        low, high = max(contact.low + ends, grid.p_li1_bottom), min(contact.high - ends, grid.rail_li_high)
+    spans = []
+    y = high
+    while y - size >= low:
+        spans.append((y - size, y))
+        y -= pitch
+    return sorted(spans)
 
 
-def poly(place: dict, grid: Grid, contacts: dict[int, int]):
-    """Gate lines, the thin bars that join a run, and the contacted pads (contacts: gate -> row)."""
+def better_stacks(contacts: dict, li1_of: dict[str, db.Region], grid: Grid) -> dict:
+    """More licons where the li1 that carries them keeps li.3 from every other net (R16).
+
+    Tries each signal contact, left to right, with wide li1 and then with its licons packed
+    past the pad row's li1 limit, and keeps the first that adds licons.
+    """
+    space = grid.r["li.3"]
+    out = {}
+    for key in sorted(contacts, key=lambda k: (contacts[k].x, k[0])):
+        contact = contacts[key]
+        out[key] = contact
+        if contact.supply:
+            continue
+        options = []
+        wide = _wide_licons(contact, grid)
+        if wide:
+            half = grid.pad_li_w // 2
+            box = db.Box(contact.x - half, min(contact.li1.bottom, wide[0][0]),
+                         contact.x + half, max(contact.li1.top, wide[-1][1]))
+            options.append((wide, box))
+        full = grid.licon_spans(contact.row, contact.low, contact.high, contact.outer, False, full=True)
+        lo, hi = grid.strip_y(contact.row, full, False)
+        options.append((full, db.Box(contact.li1.left, lo, contact.li1.right, hi)))
+        for licons, box in options:
+            if len(licons) <= len(contact.licons):
+                continue
+            others = db.Region()
+            for net, region in li1_of.items():
+                if net != contact.net:
+                    others += region
+            if others.interacting(db.Region(box.enlarged(space - 1, space - 1))).is_empty():
+                out[key] = Contact(**{**contact.__dict__, "licons": licons, "li1": box})
+                li1_of.setdefault(contact.net, db.Region()).insert(box)
+                break
+    return out
+
+
+def poly(place: dict, grid: Grid, pads: dict[int, int]):
+    """Gate lines, the bars that join a run, and the pads (pads: gate -> pad centre x)."""
     shapes = []
-    _, gate_x = device_positions(place, grid)
+    _, gate_x = grid.device_x(place)
     endcap = grid.r["poly.8"]
-    yc = grid.y(grid.gate_row)
     hg = grid.half_gate
+    yc = grid.pad_y
     gates = {g["position"]: g for g in place["gates"]}
-
-    # runs of joined gates and the row of each run's contact
-    runs = []
-    for g in sorted(gates):
-        if runs and g == runs[-1][-1] + 1 and gates[g]["net"] == gates[runs[-1][-1]]["net"]:
-            runs[-1].append(g)
-        else:
-            runs.append([g])
-    run_row = {}
-    for run in runs:
-        rows_here = [contacts[g] for g in run if g in contacts]
-        for g in run:
-            run_row[g] = rows_here[0] if rows_here else grid.gate_row
-
     for g, gate in gates.items():
-        rows = {f["row"]: f for f in place["fingers"] if f["gate_position"] == g}
-        bottom = min(yc, grid.y(run_row[g])) - hg
-        top = max(yc, grid.y(run_row[g])) + hg
-        if g in contacts:
-            top = max(top, grid.y(contacts[g]) + hg)
-        if "n" in rows:
-            bottom = grid.n_bottom - endcap
-        if "p" in rows:
-            top = grid.p_top + endcap
+        rows = {f["row"] for f in place["fingers"] if f["gate_position"] == g}
+        # every gate line crosses the pad row, as the placer's pad rule assumes
+        bottom = grid.n_bottom - endcap if "n" in rows else yc - hg
+        top = grid.p_top + endcap if "p" in rows else yc + hg
         x = gate_x[g]
         shapes.append(("poly", db.Box(x - hg, bottom, x + hg, top), gate["net"]))
         nxt = gates.get(g + 1)
         if nxt and nxt["net"] == gate["net"]:
-            # the bar runs on its run's contact row, which keeps poly.2 to the pad
-            bar = grid.y(run_row[g])
-            shapes.append(("poly", db.Box(x - hg, bar - hg, gate_x[g + 1] + hg, bar + hg), gate["net"]))
-        if g in contacts:
-            row = contacts[g]
-            lo_band, hi_band = grid.band(row)
-            h = grid.licon // 2
-            ex, ey = grid.r["licon.8"], grid.r["licon.8a"]
-            shapes.append(("polycont", db.Box(x - h, lo_band, x + h, hi_band), gate["net"]))
-            shapes.append(("poly", db.Box(x - h - ex, lo_band - ey, x + h + ex, hi_band + ey), gate["net"]))
-            shapes.append(("li1", grid.li_edge((g - 1, row), (g, row)), gate["net"]))
+            shapes.append(("poly", db.Box(x - hg, yc - hg, gate_x[g + 1] + hg, yc + hg), gate["net"]))
+        if g in pads:
+            pc = pads[g]
+            shapes.append(("polycont", grid.pad_licon(pc), gate["net"]))
+            shapes.append(("poly", grid.pad_poly(pc), gate["net"]))
+            shapes.append(("poly", db.Box(min(pc, x) - hg, yc - hg, max(pc, x) + hg, yc + hg), gate["net"]))
+            shapes.append(("li1", grid.pad_li1(pc), gate["net"]))
     return shapes
+
+
+def pad_guard(name: str, shapes, pads: dict[int, int], nets: dict[int, str], grid: Grid):
+    """poly.2 between a pad and every other net's poly: pads, bars and gate lines."""
+    space = grid.r["poly.2"]
+    by_net = {}
+    for layer, box, net in shapes:
+        if layer == "poly":
+            by_net.setdefault(net, db.Region()).insert(box)
+    for g, pc in sorted(pads.items()):
+        pad = grid.pad_poly(pc)
+        reach = db.Region(pad.enlarged(space - 1, space - 1))
+        for net, region in sorted(by_net.items()):
+            if net != nets[g] and not region.interacting(reach).is_empty():
+                raise EmitError(f"{name}: the pad of {nets[g]} at x = {pc / 1000:g} um is within poly.2 "
+                                f"({space / 1000:g} um) of {net}'s poly")
 
 
 def build(cell: Cell, place: dict, route: dict, rules) -> Layout:
     grid = Grid(rules)
     width = place["width_sites"] * grid.site
     lay = Layout(cell.name, width, grid.height)
+    tracks = Tracks(grid, route["tracks_x"])
+    if tracks.ys != route["rows_y"]:
+        raise EmitError(f"{cell.name}: route.json's rows are not the rule table's")
 
-    # rails
+    # rails, with mcons at the site centres as in the kit's cells
     mw, lw = rules.nm(rules.rails["met1_width"]) // 2, rules.nm(rules.rails["li1_width"]) // 2
+    h = grid.licon // 2
     for net, y in (("VGND", 0), ("VPWR", grid.height)):
         lay.add("met1", db.Box(0, y - mw, width, y + mw), net)
         lay.add("li1", db.Box(0, y - lw, width, y + lw), net)
         for c in range(place["width_sites"]):
-            h = grid.licon // 2
-            lay.add("mcon", db.Box(grid.x(c) - h, y - h, grid.x(c) + h, y + h), net)
+            x = grid.site * c + grid.site // 2
+            lay.add("mcon", db.Box(x - h, y - h, x + h, y + h), net)
 
-    # devices
-    shapes, _ = diffusion(place, grid)
-    contacts = {int(g): row for g, row in route["contacts"].items()}
+    # devices and poly
+    shapes, contacts = diffusion(place, grid)
+    pads = {int(g): x for g, x in route["pads"].items()}
     wanted = {g["position"] for g in place["gates"] if g["contact"]}
-    if set(contacts) != wanted:
-        raise EmitError(f"{cell.name}: the route's poly contacts {sorted(contacts)} are not the "
-                        f"placement's {sorted(wanted)}")
-    shapes += poly(place, grid, contacts)
+    if set(pads) != wanted:
+        raise EmitError(f"{cell.name}: the route's poly pads {sorted(pads)} are not the "
+                        f"placement's contacts {sorted(wanted)}")
+    drawn = poly(place, grid, pads)
+    pad_guard(cell.name, drawn, pads, {g["position"]: g["net"] for g in place["gates"]}, grid)
+    shapes += drawn
     for layer, box, net in shapes:
         lay.add(layer, box, net)
 
     # routes
     for net, r in route["nets"].items():
         for a, b in r.get("li1", []):
-            lay.add("li1", grid.li_edge(tuple(a), tuple(b)), net)
+            lay.add("li1", tracks.li_edge(tuple(a), tuple(b)), net)
         for c, j in r.get("li1_nodes", []):
-            lay.add("li1", grid.node(c, j), net)
+            lay.add("li1", tracks.node(c, j), net)
         for a, b in r.get("met1", []):
-            lay.add("met1", grid.m1_edge(tuple(a), tuple(b)), net)
+            lay.add("met1", tracks.m1_edge(tuple(a), tuple(b)), net)
         for c, j in r.get("mcon", []):
-            h = grid.licon // 2
-            lay.add("mcon", db.Box(grid.x(c) - h, grid.y(j) - h, grid.x(c) + h, grid.y(j) + h), net)
-            lay.add("met1", grid.mcon_pad(c, j), net)
-            lay.add("li1", grid.node(c, j), net)
+            lay.add("mcon", tracks.mcon(c, j), net)
+            lay.add("met1", tracks.mcon_pad(c, j), net)
+            lay.add("li1", tracks.node(c, j), net)
+
+    # diffusion contacts, with more licons where their li1 has room
+    li1_of = {net: layers["li1"].merged() for net, layers in lay.nets.items() if "li1" in layers}
+    for contact in contacts.values():
+        li1_of.setdefault(contact.net, db.Region()).insert(contact.li1)
+    for contact in better_stacks(contacts, li1_of, grid).values():
+        layer = f"{contact.row}diffc"
+        for a, b in contact.licons:
+            lay.add(layer, db.Box(contact.x - h, a, contact.x + h, b), contact.net)
+        lay.add("li1", contact.li1, contact.net)
 
     # wells and implant stripes
     kit = rules.kit["edges"]
@@ -199,10 +263,9 @@ def build(cell: Cell, place: dict, route: dict, rules) -> Layout:
     nsdm = [rules.nm(v) for v in kit["nsdm_y"]]
     lay.add("pwell", db.Box(0, -lw, width, nsdm[1]))
     lay.hints["NSDM"] = db.Box(0, nsdm[0], width, nsdm[1])
-    # psdm keeps licon.9 from the highest poly contact row in use
+    # psdm keeps licon.9 from the pads
     psdm = [rules.nm(v) for v in kit["psdm_y"]]
-    rows = sorted(set(contacts.values())) or [grid.gate_row]
-    psdm_bottom = max(psdm[0], grid.band(rows[-1])[1] + grid.r["licon.9"])
+    psdm_bottom = max(psdm[0], grid.pad_y + h + grid.r["licon.9"])
     lay.hints["PSDM"] = db.Box(0, psdm_bottom, width, psdm[1])
     hvtp = [rules.nm(v) for v in kit["hvtp_y"]]
     lay.hints["HVTP"] = db.Box(0, hvtp[0], width, hvtp[1])
@@ -210,7 +273,7 @@ def build(cell: Cell, place: dict, route: dict, rules) -> Layout:
     # npc.2 inside the sides, since kit cells draw npc to their sides above the band
     enc = grid.r["licon.15"]
     band = [rules.nm(v) for v in kit["npc_y_kit"]]
-    need = (grid.band(rows[0])[0] - enc, grid.band(rows[-1])[1] + enc)
+    need = (grid.pad_y - h - enc, grid.pad_y + h + enc)
     inset = grid.r["npc.2"]
     lay.hints["NPC"] = [db.Box(0, band[0], width, band[1])]
     if need[0] < band[0] or need[1] > band[1]:
@@ -227,12 +290,11 @@ def build(cell: Cell, place: dict, route: dict, rules) -> Layout:
         raise EmitError(f"{cell.name}: psdm comes within licon.9 of a poly contact")
 
     # labels
-    h = grid.licon // 2
-    first = grid.x(0)
+    first = grid.site // 2
     lay.labels.append(("VGND", "met1", db.Box(first - h, -h, first + h, h)))
     lay.labels.append(("VPWR", "met1", db.Box(first - h, grid.height - h, first + h, grid.height + h)))
     lay.labels.append(("VNB", "pwell", db.Box(first - h, -h, first + h, h)))
     lay.labels.append(("VPB", "nwell", db.Box(first - h, grid.height - h, first + h, grid.height + h)))
     for port, (c, j) in route["pins"].items():
-        lay.labels.append((port, "li1", grid.node(c, j)))
+        lay.labels.append((port, "li1", tracks.node(c, j)))
     return lay

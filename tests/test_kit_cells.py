@@ -1,0 +1,86 @@
+import pytest
+import klayout.db as db
+
+from tisym import rules as rule_table
+from tisym.emit.shapes import build
+from tisym.netlist import read_cdl
+from tisym.place import place
+from tisym.route import route
+from tisym.template import Grid, widened
+
+from pathlib import Path
+
+# the kit's own netlists, renamed (tests/fixtures/kit, written by tools/kit_sweep.py)
+KIT = Path(__file__).parent / "fixtures" / "kit"
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return rule_table.load("hd272")
+
+
+def routed(rules, name):
+    cell = read_cdl(KIT / f"{name}.cdl")
+    placed = place(cell, rules)
+    return cell, placed, route(cell, placed, rules)
+
+
+def li1_apart(cell, placed, result, rules):
+    """Nets' li1 in the built layout keep li.3 from each other."""
+    lay = build(cell, widened(placed, result["spare_sites"], Grid(rules).site), result, rules)
+    space = rules.nm(rules.rule("li.3"))
+    nets = sorted(net for net, layers in lay.nets.items() if "li1" in layers)
+    for i, a in enumerate(nets):
+        for b in nets[i + 1:]:
+            near = lay.nets[a]["li1"].merged().separation_check(lay.nets[b]["li1"].merged(), space)
+            assert near.is_empty(), (a, b)
+    return lay
+
+
+@pytest.mark.parametrize("name", ["ks_inv_1", "ks_nand2_1", "ks_nor2_1"])
+def test_minimum_cells_route_at_three_sites(rules, name):
+    cell, placed, result = routed(rules, name)
+    assert placed["width_sites"] == 3
+    assert result["width_sites"] == 3
+    # li1 only, as the kit draws these cells
+    assert all(not net["met1"] and not net["mcon"] for net in result["nets"].values())
+    li1_apart(cell, placed, result, rules)
+
+
+def test_nand2_contact_beside_a_pad_keeps_li3(rules):
+    # R16: an n contact of the output sits within reach of another net's pad at 3 sites, and
+    # its stack keeps li.3 to the pad's li1
+    cell, placed, result = routed(rules, "ks_nand2_1")
+    grid = Grid(rules)
+    lay = li1_apart(cell, placed, result, rules)
+    gate_net = {g["position"]: g["net"] for g in placed["gates"]}
+    beside = set()
+    for g, x in result["pads"].items():
+        pad = grid.pad_li1(x)
+        for net, layers in lay.nets.items():
+            if net in (gate_net[int(g)], "VGND", "VPWR") or "ndiffc" not in layers:
+                continue
+            for licon in layers["ndiffc"].each():
+                box = licon.bbox()
+                if box.left < pad.right + grid.r["li.3"] and box.right > pad.left - grid.r["li.3"]:
+                    beside.add(net)
+    assert "Y" in beside
+
+
+def test_four_input_nand_routes(rules):
+    # R15: four neighbouring gates of different nets, each with a pad
+    cell, placed, result = routed(rules, "ks_nand4_1")
+    assert len(result["pads"]) == 4
+    li1_apart(cell, placed, result, rules)
+
+
+def test_a21oi_routes(rules):
+    cell, placed, result = routed(rules, "ks_a21oi_1")
+    li1_apart(cell, placed, result, rules)
+
+
+@pytest.mark.xfail(strict=True, reason="mux2i_1 places at 9 sites with seven pads and finds no route within "
+                                       "the route budget; listed in signoff/pending")
+def test_mux2i_routes(rules):
+    cell, placed, result = routed(rules, "ks_mux2i_1")
+    li1_apart(cell, placed, result, rules)
