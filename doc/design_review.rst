@@ -339,9 +339,9 @@ in the second table.
        8-minute share.
      - medium
      - The cells are built two at a time in ``make check``, and each
-       cell's time is in CI's log. One count budget across all widths is
-       not built yet.
-     - CI's log and the benchmark page.
+       cell's time is in CI's log. One count budget across all widths came
+       with the kit-pitch template (change 17 below).
+     - CI's log, the benchmark page and ``tests/test_route.py``.
    * - C8
      - A feasibility check that reached its limit on the narrow search box
        skipped the whole-cell box, while the README said the whole cell was
@@ -361,10 +361,10 @@ in the second table.
        minimum-size cells such as a buffer or a tie cell take 5 sites where
        the kit's take 3.
      - low
-     - Not fixed. Offsetting the two pads by 0.01 um each would meet poly.2,
-       but a gate with contacted neighbours on both sides can't move away
-       from both.
-     - Not covered yet, on the pending list.
+     - Fixed by the kit-pitch template (R15 below): pads sit on their gate
+       or on the column beside it, and the placer keeps them apart.
+     - ``tests/test_kit_cells.py``: the kit's inv_1, nand2_1 and nor2_1
+       route at 3 sites.
    * - C11
      - The rule table said spare sites go on the right.
      - low
@@ -517,3 +517,203 @@ with them follow.
      - ``make pictures`` runs the same drawn checks as ``make views``
        first.
      - Reading of the Makefile.
+
+The kit-pitch template
+----------------------
+
+The kit sweep and the newcomer's trial showed cells 1.3 to 2.3 times as wide as
+the kit's and five small cells with no route. The plan's template and router were
+then rewritten to the kit's device pitch (see "Why the first grid was replaced"
+in the plan), and a second round of the plan's review (R15 to R21) came from
+that rewrite. R15 to R17 concern the template built here; R18 to R21 concern the
+split-gate pad rows of the transmission-gate cells, which are not built yet and
+stay with pending row ``review:route_encoding``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - ID
+     - Failing case
+     - As built
+     - Covered by
+   * - R15
+     - Pads of four neighbouring gates on different nets at 0.42 um
+       pitch: a pad jogged towards a gate 0.42 um away leaves 0 um to its
+       poly, and two pads on their gates 0.42 um apart are 0.15 um apart
+       (poly.2 needs 0.21).
+     - The placer holds the x of every gate and column and a pad for each
+       contacted gate, on its gate or on the column beside it. A pad keeps
+       0.42 um from every other net's gate, 0.50 um from other pads (poly.2
+       between the 0.27 um pads, and li.3 between their 0.33 um li1) and
+       0.25 um from the sides. A fourth neighbour therefore gets a wider
+       pitch (ks_nand4_1 places its pads at 0.26, 0.89, 1.39 and 2.02 um).
+       The router chooses among the same columns and emit refuses a pad
+       within poly.2 of another net's poly.
+     - ``tests/test_place.py`` (the nand4 of the kit places under the
+       checker's pad rule), ``tests/test_kit_cells.py`` (it routes), and
+       the pad guard cases in ``tests/test_emit.py``.
+   * - R16
+     - nand2's pad beside the output's n contact: two stacked licons end
+       that contact's li1 at 0.925 um, 0.15 um from the pad's li1.
+     - The router plans every n signal contact with one licon under li1
+       that ends at 0.905 um. emit then gives it two licons where the li1
+       that they need keeps li.3 from every other net: under li1 0.33 um
+       wide ending at 0.905 um as the kit draws them, or under 0.17 um li1
+       running to 0.925 um away from pads. A p contact's li1 starts at
+       1.415 um.
+     - ``tests/test_kit_cells.py`` (nand2 of the kit at 3 sites, its output
+       contact beside B's pad, li1 of every two nets apart by li.3) and
+       ``tests/test_template.py``; drc of every swept cell.
+   * - R17
+     - The outermost contact kept licon.5c sideways, so a nand2 took four
+       sites.
+     - The outer contact sits 0.26 um from the side (half of difftap.3,
+       licon.5a, half a licon), and its licons keep licon.5c at their ends
+       instead. A nand2 is 1.36 um, three sites.
+     - ``tests/test_template.py`` and ``tests/test_kit_cells.py``.
+
+Building the template changed the plan in these places.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - What changed
+     - Reason
+   * - 12
+     - Two pads of different nets keep 0.50 um between their centres, not
+       the 0.48 um that poly.2 alone asks, and a pad keeps 0.25 um from a
+       side rather than 0.24 um.
+     - The pads' li1 is 0.33 um wide, so li.3 between two of them, and half
+       of li.3 across an abutment, ask for more than poly.2 does.
+   * - 13
+     - After the least width, the placer lowers the number of pads, the
+       pads within 0.42 um of another signal net's diffusion contact, the
+       nets' spans along the row, and the x of every gate and column, each
+       as a further solve at that width.
+     - Among placements of equal width, the first solution was often one
+       whose pads sat over the output's contacts (the kit's inv_2 and
+       nand2 placed with the p row flipped and found no route at 3 sites).
+       The objective's first two terms stay breaks, then width.
+   * - 14
+     - The track grid has five rows (y = 0.48, 0.82, 1.16, 1.50 and 1.84
+       um). A sixth at 2.18 um was measured and left out.
+     - The plan left the row set to measurement. Over eleven kit cells the
+       sixth row routed none narrower or with less met1, and took up to six
+       times the rlimit count ("Row set" in ``doc/kit_sweep.rst``).
+   * - 15
+     - The router plans n signal contacts with one licon, and emit adds the
+       second where the li1 has room.
+     - R16 asks the router to choose the stack. A choice in the model
+       changes which nodes a contact blocks, and the same result comes from
+       choosing after the route, against the drawn li1 of every other net.
+   * - 16
+     - No met1 node or mcon of the cell comes within m1.2 of a rail's met1.
+     - An mcon's met1 on the lowest row came 0.125 um from VGND's met1, which
+       sign-off's drc found on five swept cells.
+   * - 17
+     - One rlimit count of 150 million covers a cell's whole route. A
+       feasibility check may use up to 30 million of it, and the
+       optimisation of the route found 30 million.
+     - Pending row ``review:route_budget`` (finding C7), now removed. K4
+       below found that the optimisation alone could take the whole
+       count.
+   * - 18
+     - A cell with no route at its width gets its spare sites between
+       pads and the contacts that they block, 0.21 um at a time, left to
+       right, and what is left on the right, instead of split between its
+       sides. ``route.json`` records the x of every gate and column that the
+       route was made on, and emit draws those.
+     - Spare sites at the sides only add tracks where no net needs them.
+       Once mcons were kept off the lowest row (K1), the kit's a21oi_1
+       found no route with up to three spare sites at the sides; stretched,
+       it routes at 5 sites.
+
+A reviewer who had no part in the change worked cases against it with the plan,
+the rule decks and the kit's layouts, building cells in a scratch copy and
+running sign-off's drc and lvs on 18 of them. The findings and what was done
+with them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - K1
+     - An mcon on the lowest row (y 0.48 um) has met1 down to 0.365 um,
+       0.125 um from VGND's met1 (m1.2 asks 0.14 um). Six swept cells
+       failed Magic's met1.2 and the KLayout deck's m1.2, and pins on that
+       row could not take the block router's mcon either.
+     - high
+     - The router keeps every mcon's and met1 node's met1 m1.2 from the
+       rails, and puts no pin where the block router's mcon would break
+       m1.2 against a rail (change 16). Cells that used the lowest row
+       grew: nand3_1, nor3_1 and a21oi_1 from 4 to 5 sites.
+     - ``tests/test_route.py`` (an mcon on the lowest row is unsat); drc
+       of every swept cell.
+   * - K2
+     - Tracks beyond the device array reach to 0.17 um from a side, and an
+       mcon there puts its met1 0.045 um from the side, closer than half of
+       m1.2 to a neighbour.
+     - medium
+     - No met1 node or mcon of the cell comes within half of m1.2 (0.07 um)
+       of a side.
+     - ``tests/test_route.py`` (an mcon on the outermost track is unsat).
+   * - K3
+     - Spacing between two shapes of one net was never checked: emit's
+       better stacks compared li1 only with other nets (a 0.15 um gap to
+       the net's own pad li1), the pad guard and the router skipped pads of
+       one net, and two nodes of one net 0.21 um apart could stand without
+       their edge (a 0.04 um notch in li1).
+     - medium
+     - emit checks li.3, m1.2 and poly.2 over the whole drawn cell,
+       whatever the nets, notches included, before it writes anything, and
+       picks better stacks by the same check. Pads of one net keep their
+       spacing in the router. Two nodes of one net closer than li.3 or
+       m1.2 on one row use their edge, and two mcons of one net whose met1
+       comes within m1.2 need the met1 between them.
+     - ``tests/test_emit.py`` (two li1 pieces of one net 0.165 um apart
+       fail), ``tests/test_route.py`` (nodes on neighbouring columns
+       join).
+   * - K4
+     - Each width took two feasibility solves of up to 40 million, so the
+       150 million count never reached two or three spare sites, and the
+       optimisation had no share of its own: a 6-site buffer spent the whole
+       count there, 5 minutes 51 seconds.
+     - medium
+     - Feasibility checks take up to 30 million and the optimisation up to
+       30 million, within the one count. A route that the optimisation's
+       share stops is recorded as not proven minimal. The attempts still
+       go margin first, then the whole cell, at each width, so that the
+       narrowest width with a route is the one found.
+     - ``tests/test_route.py`` (the budget tests); route seconds in the
+       benchmark page and the kit sweep.
+   * - K5
+     - The pad guard's test between pads overlapped a gate, so it would
+       pass with pads left out of the guard, and the kit cell tests checked
+       only li1 between different nets, so they passed on layouts that
+       failed met1.2.
+     - low
+     - The guard's test places two pads in free space 0.205 and 0.21 um
+       apart. The kit cell tests check li.3, m1.2 and poly.2 on the built
+       layout, whatever the nets.
+     - ``tests/test_emit.py``, ``tests/test_kit_cells.py``.
+   * - K6
+     - The README and the kit sweep report still gave the figures of the
+       first grid, and the mux2i_1 test named a pending row that did not
+       exist.
+     - low
+     - The kit sweep's route set was run again at this change's last
+       commit, with sign-off's drawn checks on the cells that routed; the
+       README, the report and the pending rows follow it.
+     - ``doc/kit_sweep.rst``; ``signoff/pending``.
+
+The reviewer did not check sign-off's abutment check on the swept cells, the
+block router's pin access, mirrored cells or the transmission-gate pad rows, and
+antenna rules.

@@ -208,19 +208,36 @@ def test_pad_guard_just_past_poly2_fails():
     pad_guard("guard", shapes, {1: 600}, nets, grid)
 
 
-def test_pad_guard_between_pads(tmp_path, nand2):
-    import json
+def test_pad_guard_between_pads():
+    # two pads of different nets in free space, 0.205 and then 0.21 um apart
     from tisym import rules as rule_table
-    from tisym.emit.shapes import EmitError, build
-    from tisym.netlist import read_cdl
+    from tisym.emit.shapes import EmitError, pad_guard
+    from tisym.template import Grid
     rules = rule_table.load("hd272")
-    place = json.loads(nand2["place"].read_text())
-    route = json.loads(nand2["route"].read_text())
-    cell = read_cdl(CASES / "tsnand2_fold.cdl")
-    build(cell, place, route, rules)
-    # two pads of different nets moved to 0.205 um between their poly (poly.2 is 0.21)
-    (g1, x1), (g2, x2) = sorted((int(g), x) for g, x in route["pads"].items())[:2]
-    moved = json.loads(json.dumps(route))
-    moved["pads"][str(g2)] = x1 + rules.nm(rules.rule("poly.2")) - 5 + 270
-    with pytest.raises(EmitError, match="within poly.2"):
-        build(cell, place, moved, rules)
+    grid = Grid(rules)
+    space = grid.r["poly.2"]
+    for gap, fails in ((space - 5, True), (space, False)):
+        second = 600 + grid.pad_w + gap
+        shapes = [("poly", grid.pad_poly(600), "A"), ("poly", grid.pad_poly(second), "B")]
+        if fails:
+            with pytest.raises(EmitError, match="pad of A at x = 0.6 um is within poly.2"):
+                pad_guard("guard", shapes, {1: 600, 2: second}, {1: "A", 2: "B"}, grid)
+        else:
+            pad_guard("guard", shapes, {1: 600, 2: second}, {1: "A", 2: "B"}, grid)
+
+
+def test_spacing_guard_is_blind_to_nets():
+    # two li1 pieces of one net 0.165 um apart fail li.3 as two of different nets would
+    from tisym import rules as rule_table
+    from tisym.emit.shapes import EmitError, Layout, spacing_guard
+    from tisym.template import Grid
+    grid = Grid(rule_table.load("hd272"))
+    for gap, fails in ((165, True), (170, False)):
+        lay = Layout("guard", 2000, 2720)
+        lay.add("li1", db.Box(0, 1000, 500, 1170), "Y")
+        lay.add("li1", db.Box(500 + gap, 1000, 1000 + gap, 1170), "Y")
+        if fails:
+            with pytest.raises(EmitError, match=r"li1 comes within li.3 \(0.17 um\)"):
+                spacing_guard(lay, grid)
+        else:
+            spacing_guard(lay, grid)

@@ -6,7 +6,8 @@ from tisym.emit.shapes import build
 from tisym.netlist import read_cdl
 from tisym.place import place
 from tisym.route import route
-from tisym.template import Grid, widened
+from tisym.emit import routed_place
+from tisym.template import Grid
 
 from pathlib import Path
 
@@ -26,14 +27,10 @@ def routed(rules, name):
 
 
 def li1_apart(cell, placed, result, rules):
-    """Nets' li1 in the built layout keep li.3 from each other."""
-    lay = build(cell, widened(placed, result["spare_sites"], Grid(rules).site), result, rules)
-    space = rules.nm(rules.rule("li.3"))
-    nets = sorted(net for net, layers in lay.nets.items() if "li1" in layers)
-    for i, a in enumerate(nets):
-        for b in nets[i + 1:]:
-            near = lay.nets[a]["li1"].merged().separation_check(lay.nets[b]["li1"].merged(), space)
-            assert near.is_empty(), (a, b)
+    """The built layout's li1, met1 and poly keep li.3, m1.2 and poly.2, whatever their nets."""
+    lay = build(cell, routed_place(placed, result), result, rules)
+    for layer, rule in (("li1", "li.3"), ("met1", "m1.2"), ("poly", "poly.2")):
+        assert lay.region(layer).space_check(rules.nm(rules.rule(rule))).is_empty(), layer
     return lay
 
 
@@ -80,7 +77,15 @@ def test_a21oi_routes(rules):
 
 
 @pytest.mark.xfail(strict=True, reason="mux2i_1 places at 9 sites with seven pads and finds no route within "
-                                       "the route budget; listed in signoff/pending")
+                                       "the route budget; pending row kit:route:mux2i_1")
 def test_mux2i_routes(rules):
     cell, placed, result = routed(rules, "ks_mux2i_1")
     li1_apart(cell, placed, result, rules)
+
+
+def test_a21oi_is_stretched_not_padded(rules):
+    # one spare site goes between pads and the contacts that they block
+    cell, placed, result = routed(rules, "ks_a21oi_1")
+    assert result["spare_sites"] >= 1
+    moved = [g for g, x in result["gate_x"].items() if x != placed["gate_x"][g]]
+    assert moved

@@ -10,6 +10,7 @@ from tisym import TisymError, rules as rule_table
 from tisym.template import Grid, closer, widened
 from tisym.netlist import read_cdl
 from tisym.place import place
+from tisym.emit import routed_place
 from tisym.route import Budget, Model, Problem, RouteError, _solve, route
 
 CASES = Path(__file__).parent / "cases"
@@ -73,7 +74,7 @@ def test_nand2_route_properties(rules, nand2):
     cell, placed, routed = nand2
     assert routed["width_sites"] == placed["width_sites"] + routed["spare_sites"]
     grid = Grid(rules)
-    problem = Problem(cell, widened(placed, routed["spare_sites"], grid.site), rules)
+    problem = Problem(cell, routed_place(placed, routed), rules)
     assert routed["tracks_x"] == problem.tracks.xs
     owner = {}
     for net, r in routed["nets"].items():
@@ -229,7 +230,7 @@ def test_mcons_keep_ct2_on_diagonals(rules, nand2):
 
 def test_unsat_names_the_nets(rules, nand2):
     cell, placed, routed = nand2
-    problem = Problem(cell, widened(placed, routed["spare_sites"], Grid(rules).site), rules)
+    problem = Problem(cell, routed_place(placed, routed), rules)
     model = Model(problem, 2)
     victim = "Y"
     terminal = min(problem.terminals[victim])
@@ -270,3 +271,48 @@ def test_route_refuses_two_nets_on_one_column(rules, nand2):
     broken["columns"]["n"].append(dict(column, net=other))
     with pytest.raises(TisymError, match="two diffusion nets"):
         Problem(cell, broken, rules)
+
+
+def test_met1_keeps_m12_from_the_rails(rules, nand2):
+    # an mcon's met1 on the lowest row comes 0.125 um from VGND's met1, closer than m1.2
+    cell, placed, _ = nand2
+    model = Model(Problem(cell, placed, rules), 40)
+    solver = z3.Solver(ctx=model.ctx)
+    solver.set("rlimit", 30_000_000)
+    solver.add(model.constraints)
+    low = [key for key in sorted(model.via) if key[1][1] == 0]
+    high = [key for key in sorted(model.via) if key[1][1] == 1]
+    assert low and all(solver.check(model.via[key]) == z3.unsat for key in low[:6])
+    assert any(solver.check(model.via[key]) == z3.sat for key in high)
+
+
+def test_met1_keeps_half_m12_from_the_sides(rules, nand2):
+    # an mcon's met1 on the outermost track would come within 0.07 um of the side
+    cell, placed, _ = nand2
+    problem = Problem(cell, widened(placed, 1, Grid(rules).site), rules)
+    model = Model(problem, 40)
+    solver = z3.Solver(ctx=model.ctx)
+    solver.add(model.constraints)
+    last = len(problem.tracks.xs) - 1
+    width = problem.width * Grid(rules).site
+    assert width - problem.tracks.mcon_pad(last, 2).right < 70
+    outer = [key for key in model.via if key[1][0] == last]
+    assert outer and all(solver.check(model.via[key]) == z3.unsat for key in outer)
+
+
+def test_nodes_of_one_net_on_neighbouring_columns_join(rules, nand2):
+    # li1 nodes 0.21 um apart leave a 0.04 um notch unless their edge is drawn
+    cell, placed, _ = nand2
+    model = Model(Problem(cell, placed, rules), 40)
+    solver = z3.Solver(ctx=model.ctx)
+    solver.set("rlimit", 30_000_000)
+    solver.add(model.constraints)
+    found = 0
+    for net, layer, a, b in sorted(model.edge):
+        if layer != "li1" or a[1] != b[1] or found == 3:
+            continue
+        both = [model.node[(net, "li1", a)], model.node[(net, "li1", b)]]
+        if solver.check(*both) == z3.sat:
+            assert solver.check(*both, z3.Not(model.edge[(net, "li1", a, b)])) == z3.unsat
+            found += 1
+    assert found == 3

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from tisym import rules as rule_table
-from tisym.template import Grid, TemplateError, closer, spare_split, widened
+from tisym.template import Grid, TemplateError, closer, spare_split, stretched, widened
 
 
 @pytest.fixture(scope="module")
@@ -115,3 +115,26 @@ def test_widened_shifts_by_the_left_spares():
     assert wide["gate_x"] == {"1": 930}
     assert wide["column_x"] == {"0": 720, "1": 1140}
     assert place["gate_x"] == {"1": 470} and place["width_sites"] == 3
+
+
+def stretch_case():
+    # gate 1 (A) with a contact of Y to its right and of VGND to its left; gate 2 (B) between
+    # Y and another contact of Y
+    return {"width_sites": 3, "gate_x": {"1": 470, "2": 890}, "column_x": {"0": 260, "1": 680, "2": 1100},
+            "gates": [{"position": 1, "net": "A", "contact": True}, {"position": 2, "net": "B", "contact": True}],
+            "columns": {"n": [{"column": 0, "net": "VGND", "contact": True}, {"column": 1, "net": "Y", "contact": True},
+                              {"column": 2, "net": "Y", "contact": True}], "p": []}}
+
+
+def test_stretched_opens_blocked_gaps(grid):
+    place = stretch_case()
+    assert stretched(place, 0, grid) is place
+    # one site holds two moves of 210: after gate 1 (Y to its right) and before gate 2 (Y to its left)
+    wide = stretched(place, 1, grid)
+    assert wide["width_sites"] == 4
+    assert wide["column_x"] == {"0": 260, "1": 890, "2": 1520}
+    assert wide["gate_x"] == {"1": 470, "2": 1310}
+    # two sites hold four moves, and only three gaps are blocked
+    wider = stretched(place, 2, grid)
+    assert wider["column_x"] == {"0": 260, "1": 890, "2": 1730}
+    assert wider["gate_x"] == {"1": 470, "2": 1310}

@@ -2,11 +2,12 @@ import json
 import threading
 from pathlib import Path
 
+import klayout.db as db
 import z3
 
 from tisym import TisymError, digest
 from tisym.emit.shapes import diffusion
-from tisym.template import Grid, Tracks, closer, widened
+from tisym.template import Grid, Tracks, closer, stretched
 from tisym.netlist import SUPPLIES
 
 LI, M1 = "li1", "met1"
@@ -92,8 +93,7 @@ class Problem:
         gates = sorted(self.pad_options)
         for i, g in enumerate(gates):
             for h in gates[i + 1:]:
-                if self.gate_net[g] == self.gate_net[h]:
-                    continue
+                # poly.2 and li.3 hold between two pads whatever their nets
                 for x, _ in self.pad_options[g]:
                     for y, _ in self.pad_options[h]:
                         if abs(x - y) < grid.pad_pad:
@@ -131,12 +131,30 @@ class Problem:
                 mcons.append(w)
         return met1, mcons
 
+    def rails(self):
+        """The rails' met1."""
+        rules, grid = self.grid.rules, self.grid
+        half = rules.nm(rules.rails["met1_width"]) // 2
+        width = self.width * grid.site
+        return [db.Box(0, -half, width, half), db.Box(0, grid.height - half, width, grid.height + half)]
+
     def pin_nodes(self):
-        """Nodes whose li1 keeps the pin clearance from both sides."""
+        """Nodes whose li1 keeps the pin clearance from both sides, and where the block router's
+        mcon, with its widest met1 enclosure, keeps m1.2 from the rails."""
+        r = self.grid.r
         side = self.grid.pin_side_clearance
         right = self.width * self.grid.site - side
-        return {(c, j) for c in self.columns for j in self.rows
-                if self.tracks.node(c, j).left >= side and self.tracks.node(c, j).right <= right}
+        out = set()
+        for c in self.columns:
+            for j in self.rows:
+                node = self.tracks.node(c, j)
+                if node.left < side or node.right > right:
+                    continue
+                pad = self.tracks.mcon(c, j).enlarged(r["m1.5"], r["m1.5"])
+                if any(closer(pad, rail, r["m1.2"]) for rail in self.rails()):
+                    continue
+                out.add((c, j))
+        return out
 
 
 def _covers(outer, inner):
@@ -235,6 +253,49 @@ class Model:
                 vars_ = list(at.get((layer, v), {}).values())
                 if len(vars_) > 1:
                     add(z3.AtMost(*vars_, 1))
+
+        # met1 keeps m1.2 from the rails, and half of it from the sides, beyond which the
+        # next cell's met1 keeps the other half
+        rails = p.rails()
+        width_nm = p.width * grid.site
+        side = (r["m1.2"] + 1) // 2
+
+        def off_side(box):
+            return box.left < side or box.right > width_nm - side
+
+        for (net, v), var in self.via.items():
+            pad = tracks.mcon_pad(*v)
+            if any(closer(pad, rail, r["m1.2"]) for rail in rails) or off_side(pad):
+                add(z3.Not(var))
+        for (net, layer, v), var in self.node.items():
+            box = tracks.m1_node(*v)
+            if layer == M1 and (any(closer(box, rail, r["m1.2"]) for rail in rails) or off_side(box)):
+                add(z3.Not(var))
+
+        # two nodes of one net too close for li.3 or m1.2 join by their edge, so that no
+        # notch is left between them
+        for (net, layer, a, b), var in self.edge.items():
+            if a[1] != b[1]:
+                continue
+            space = r["li.3"] if layer == LI else r["m1.2"]
+            box = tracks.node if layer == LI else tracks.m1_node
+            if closer(box(*a), box(*b), space):
+                add(z3.Implies(z3.And(self.node[(net, layer, a)], self.node[(net, layer, b)]), var))
+        # mcons of one net whose met1 comes within m1.2 but does not touch: the met1 between
+        # them in their row must be drawn, or they may not both be there
+        for (net, v), var in self.via.items():
+            for (other, w), other_var in self.via.items():
+                if other != net or w <= v:
+                    continue
+                a, b = tracks.mcon_pad(*v), tracks.mcon_pad(*w)
+                if not closer(a, b, r["m1.2"]) or a.touches(b):
+                    continue
+                if v[1] == w[1]:
+                    path = [self.edge.get((net, M1, (c, v[1]), (c + 1, v[1]))) for c in range(v[0], w[0])]
+                    if all(e is not None for e in path):
+                        add(z3.Implies(z3.And(var, other_var), z3.And(*path)))
+                        continue
+                add(z3.Not(z3.And(var, other_var)))
 
         # edges and vias need their nodes
         for (net, layer, a, b), var in self.edge.items():
@@ -442,8 +503,8 @@ def _solve(model: Model, settings: dict, cellname: str, budget: Budget):
     start = budget.used
     stats = {"checks": 0}
 
-    def check(*extra, cap=None):
-        allowance = budget.left if cap is None else min(cap, budget.left)
+    def check(*extra, cap):
+        allowance = min(cap, budget.left)
         if allowance <= 0:
             return z3.unknown
         solver.set("rlimit", allowance)
@@ -467,12 +528,15 @@ def _solve(model: Model, settings: dict, cellname: str, budget: Budget):
     proven = True
     metal_terms, length_terms = model.metal_terms(), model.length_terms()
 
-    # met1 and mcons first, since in-cell met1 blocks the block router's tracks, then wire length
+    # met1 and mcons first, since in-cell met1 blocks the block router's tracks, then wire
+    # length, all within the optimisation's share of the budget
     fixed = []
+    opt_start = budget.used
     for terms in (metal_terms, length_terms):
         current = _value(best, terms)
         while current > 0:
-            result = check(*fixed, z3.PbLe(terms, current - 1))
+            share = settings["optimise_rlimit"] - (budget.used - opt_start)
+            result = check(*fixed, z3.PbLe(terms, current - 1), cap=share)
             if result == z3.sat:
                 best = solver.model()
                 current = _value(best, terms)
@@ -503,16 +567,19 @@ def refuse_mirror(cell):
 
 
 def route(cell, place, rules) -> dict:
-    """Route the placement, widening the cell by a spare site at a time while no route exists."""
+    """Route the placement, widening the cell by a spare site at a time while no route exists.
+
+    The extra width goes first between pads and the contacts that they block (stretched), and
+    route.json records the x of every gate and column that the route was made on."""
     refuse_mirror(cell)
     settings = rules.solvers["route"]
     margin = settings["box_margin"]
     budget = Budget(settings["rlimit"])
-    site = Grid(rules).site
+    grid = Grid(rules)
     attempts = []
     best = None
     for spare in range(settings["spare_sites"] + 1):
-        problem = Problem(cell, widened(place, spare, site), rules)
+        problem = Problem(cell, stretched(place, spare, grid), rules)
         for box_margin in (margin, len(problem.columns)):
             model = Model(problem, box_margin)
             best, stats = _solve(model, settings, cell.name, budget)
@@ -564,6 +631,8 @@ def route(cell, place, rules) -> dict:
         "spare_sites": problem.width - place["width_sites"],
         "mirror": [],
         "tracks_x": problem.tracks.xs,
+        "gate_x": problem.place["gate_x"],
+        "column_x": problem.place["column_x"],
         "rows_y": problem.tracks.ys,
         "solver": {
             "name": "z3",
@@ -571,6 +640,7 @@ def route(cell, place, rules) -> dict:
             "seed": settings["seed"],
             "rlimit": budget.total,
             "feasible_rlimit": settings["feasible_rlimit"],
+            "optimise_rlimit": settings["optimise_rlimit"],
             "rlimit_used": budget.used,
             "attempts": attempts,
             "proven_minimal": attempts[-1]["proven_minimal"],

@@ -259,3 +259,45 @@ def closer(a: db.Box, b: db.Box, space: int) -> bool:
     """True when two boxes come closer than space: both gaps below it (a square reach)."""
     dx, dy = gap(a, b)
     return dx < space and dy < space
+
+
+def stretched(place: dict, sites: int, grid: Grid) -> dict:
+    """The placement in a cell wider by sites, with the extra width put between pads and the
+    contacts that they block.
+
+    A gap between a contacted gate and the column beside it is blocked when that column holds
+    a contact of another signal net: the gate's pad, on the gate or jogged the other way, then
+    leaves no room for that net's li1 to climb into the pad row. Each blocked gap, left to
+    right, grows by the contacted half pitch while the extra width lasts, and every gate and
+    column to its right moves with it, so that every spacing of the placement holds or grows.
+    What is left of the extra width stays on the right.
+    """
+    if sites == 0:
+        return place
+    supplies = {"VGND", "VPWR"}
+    contacts = {}
+    for row in ("n", "p"):
+        for col in place["columns"][row]:
+            if col["contact"] and col["net"] not in supplies:
+                contacts.setdefault(col["column"], set()).add(col["net"])
+    cols, gates = grid.device_x(place)
+    gaps = []    # x from which everything moves
+    for gate in sorted(place["gates"], key=lambda g: g["position"]):
+        if not gate["contact"]:
+            continue
+        g = gate["position"]
+        if contacts.get(g - 1, set()) - {gate["net"]}:
+            gaps.append(gates[g])
+        if contacts.get(g, set()) - {gate["net"]}:
+            gaps.append(cols[g])
+    extra = sites * grid.site
+    step = grid.contact_gate
+    moves = sorted(set(gaps))[:extra // step]
+
+    def moved(x):
+        return x + step * sum(1 for start in moves if x >= start)
+
+    out = dict(place, width_sites=place["width_sites"] + sites)
+    out["gate_x"] = {k: moved(x) for k, x in place["gate_x"].items()}
+    out["column_x"] = {k: moved(x) for k, x in place["column_x"].items()}
+    return out

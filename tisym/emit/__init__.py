@@ -8,7 +8,6 @@ from tisym import digest
 from tisym.emit.lef import write_lef
 from tisym.emit.mag import write_mag
 from tisym.emit.shapes import EmitError, build
-from tisym.template import Grid, widened
 
 HERE = Path(__file__).resolve().parent
 
@@ -34,7 +33,7 @@ def emit(cell, rules, build_dir, views: str = "commit", root: Path | None = None
         raise EmitError(f"{cell.name}: route.json does not belong to place.json (width differs)")
 
     magic = magic_command()
-    layout = build(cell, widened(place, spare, Grid(rules).site), route, rules)
+    layout = build(cell, routed_place(place, route), route, rules)
     texts = {"mag": write_mag(layout, cell, rules), "lef": write_lef(layout, cell)}
     base = build_dir if views == "build" else root
     out = {"mag": base / "mag" / f"{cell.name}.mag", "lef": base / "lef" / f"{cell.name}.lef",
@@ -52,6 +51,12 @@ def emit(cell, rules, build_dir, views: str = "commit", root: Path | None = None
     finally:
         shutil.rmtree(stage, ignore_errors=True)
     return out
+
+
+def routed_place(place: dict, route: dict) -> dict:
+    """The placement at the route's width, with the x of every gate and column that the route
+    was made on."""
+    return dict(place, width_sites=route["width_sites"], gate_x=route["gate_x"], column_x=route["column_x"])
 
 
 def magic_command() -> list[str]:

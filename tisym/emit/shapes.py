@@ -121,11 +121,13 @@ def _wide_licons(contact: Contact, grid: Grid) -> list[tuple[int, int]]:
     return sorted(spans)
 
 
-def better_stacks(contacts: dict, li1_of: dict[str, db.Region], grid: Grid) -> dict:
-    """More licons where the li1 that carries them keeps li.3 from every other net (R16).
+def better_stacks(contacts: dict, li1: db.Region, grid: Grid) -> dict:
+    """More licons where the li1 that carries them keeps li.3 from all other li1 (R16).
 
     Tries each signal contact, left to right, with wide li1 and then with its licons packed
-    past the pad row's li1 limit, and keeps the first that adds licons.
+    past the pad row's li1 limit, and keeps the first that adds licons and leaves the li1,
+    whatever its nets, free of spacing and notch errors near it. li1 is the drawn li1 of the
+    cell, and grows by each stack taken.
     """
     space = grid.r["li.3"]
     out = {}
@@ -147,15 +149,23 @@ def better_stacks(contacts: dict, li1_of: dict[str, db.Region], grid: Grid) -> d
         for licons, box in options:
             if len(licons) <= len(contact.licons):
                 continue
-            others = db.Region()
-            for net, region in li1_of.items():
-                if net != contact.net:
-                    others += region
-            if others.interacting(db.Region(box.enlarged(space - 1, space - 1))).is_empty():
+            trial = (li1 + db.Region(box)).merged()
+            near = db.Region(box.enlarged(space, space))
+            if not any(near.interacting(db.Region(pair.bbox())).count() for pair in trial.space_check(space).each()):
                 out[key] = Contact(**{**contact.__dict__, "licons": licons, "li1": box})
-                li1_of.setdefault(contact.net, db.Region()).insert(box)
+                li1 = trial
                 break
     return out
+
+
+def spacing_guard(lay: Layout, grid: Grid):
+    """li.3, m1.2 and poly.2 over the drawn cell, whatever the nets, notches included."""
+    for layer, rule in (("li1", "li.3"), ("met1", "m1.2"), ("poly", "poly.2")):
+        pairs = lay.region(layer).space_check(grid.r[rule])
+        if not pairs.is_empty():
+            box = next(pairs.each()).bbox()
+            raise EmitError(f"{lay.name}: {layer} comes within {rule} ({grid.r[rule] / 1000:g} um) at "
+                            f"x = {box.center().x / 1000:g}, y = {box.center().y / 1000:g} um")
 
 
 def poly(place: dict, grid: Grid, pads: dict[int, int]):
@@ -246,14 +256,16 @@ def build(cell: Cell, place: dict, route: dict, rules) -> Layout:
             lay.add("li1", tracks.node(c, j), net)
 
     # diffusion contacts, with more licons where their li1 has room
-    li1_of = {net: layers["li1"].merged() for net, layers in lay.nets.items() if "li1" in layers}
+    li1 = lay.region("li1")
     for contact in contacts.values():
-        li1_of.setdefault(contact.net, db.Region()).insert(contact.li1)
-    for contact in better_stacks(contacts, li1_of, grid).values():
+        li1.insert(contact.li1)
+    for contact in better_stacks(contacts, li1.merged(), grid).values():
         layer = f"{contact.row}diffc"
         for a, b in contact.licons:
             lay.add(layer, db.Box(contact.x - h, a, contact.x + h, b), contact.net)
         lay.add("li1", contact.li1, contact.net)
+
+    spacing_guard(lay, grid)
 
     # wells and implant stripes
     kit = rules.kit["edges"]

@@ -9,29 +9,34 @@ Every number below comes from the rule table `tech/hd272.toml`, where each spaci
 | Item | Value |
 |---|---|
 | Height, site | 2.72 um, unithd (0.46 um) |
-| Rails | met1 0.48 um and li1 0.17 um, centred on y = 0 (VGND) and y = 2.72 (VPWR), with an mcon on every column |
-| Track grid | columns x = 0.23 + 0.46 k, rows y = 0.17 + 0.34 j (j = 0 to 7), li1 and met1, an mcon at any crossing |
+| Rails | met1 0.48 um and li1 0.17 um, centred on y = 0 (VGND) and y = 2.72 (VPWR), with an mcon at every site's centre |
+| Device pitch | 0.42 um between gates with a diffusion contact between them (licon.1 0.17, twice licon.11 0.05, poly 0.15), 0.36 um between gates that share an uncontacted diffusion (poly.2), 0.52 um between the end contacts of two strips across a break (difftap.3) |
+| Outer contact | 0.26 um from the side: half of difftap.3, licon.5a sideways (R17), half a licon |
 | Devices | nfet_01v8 in the lower row, pfet_01v8_hvt in the upper row, L = 0.15 um, fingers of 0.42 um or more |
-| Row heights | n fingers up to 0.65 um from y = 0.235, p fingers up to 0.975 um down from y = 2.485 |
-| Gates | poly at x = 0.46 g, between two diffusion columns |
-| Poly contacts | on row 3 (y = 1.19) or, where every p finger is 0.635 um or less, on row 4 (y = 1.53), under a li1 segment from column g - 1 to column g |
-| Wells and implants | nwell y 1.305 to 2.91 beyond both sides by 0.19 um, full-width nsdm, psdm and hvtp stripes and the kit's npc band, written as `MASKHINTS_*` properties; psdm starts 0.11 um (licon.9) above the highest poly contact row in use |
+| Row heights | n fingers up to 0.65 um from y = 0.235, p fingers up to 1.0 um down from y = 2.485, as in the kit |
+| Poly pads | licon at y 1.075 to 1.245, poly 0.27 by 0.33 um, li1 0.33 by 0.17 um, on the gate or jogged onto the column beside it |
+| Track grid | vertical tracks on every contact and gate position, and every 0.21 um beyond the device array; rows at y = 0.48, 0.82, 1.16 (the pad row), 1.50 and 1.84 |
+| Wells and implants | nwell y 1.305 to 2.91 beyond both sides by 0.19 um, full-width nsdm, psdm and hvtp stripes and the kit's npc band, written as `MASKHINTS_*` properties |
 
-Diffusion contacts sit on the li1 columns, so a contacted diffusion column carries a li1 strip over rows 1 and 2 (n) or rows 5 and 6 (p), and a supply column's strip runs into its rail. The p row stops at 0.975 um rather than the kit's 1.0 um, because the poly contacts on row 3 must keep 0.235 um from the psdm edge beyond the pdiff (licon.9 with psdm.5a). Row 0 and row 7 belong to the rails.
+Gates and diffusion contacts alternate along each row, as in the kit's cells. Inside `areaid.standardc` Magic's deck allows 0.05 um from a diffusion contact to a gate ("Diffusion contact to standard cell gate", licon.11), so a contacted pitch is 0.42 um, and gates no longer sit on site edges. The placer chooses the x of every gate and column. The device array starts at the left side and the cell's width is its right end rounded up to whole sites. A nand2 takes 0.26 + 4 x 0.21 + 0.26 = 1.36 um, three sites, as the kit's does.
 
-A contact on the outermost column would leave its diffusion 0.085 um from the cell side, where difftap.3 needs 0.135 um on each side of an abutment. When the outermost column holds diffusion, that contact is therefore moved 0.05 um inwards, and the next gate, contact and gate follow by what licon.11 asks (0.035, 0.02 and 0.005 um). A cell of 5 sites or more can pull in both sides, a narrower one only the left. The li1 strip of a moved contact widens to cover both the contact and its track node. A moved contact has less than 0.06 um of diffusion at its sides, so its ends keep 0.06 um (licon.5c).
+A poly pad sits on its gate or is jogged onto the diffusion column beside it. Its poly keeps poly.2 (0.21 um) from every other net's gate and pad, and its li1 keeps li.3 (0.17 um) from other pads, so two pads of different nets are 0.50 um apart or more and a pad is 0.42 um or more from another net's gate. Among gates at 0.42 um pitch, three neighbours of different nets can carry pads (the outer two jogged outwards); a fourth needs more pitch, which the placer gives it (R15). A pad keeps 0.25 um from a side, half of li.3 beyond its li1. The pad row keeps licon.14 (0.19 um) from the n row and licon.9 with psdm.5a (0.235 um) from the p row, so both rows keep the kit's height.
 
-Two poly contacts of different nets can't sit on adjacent gates, because their li1 segments would share a track node on one row, and a pad on row 3 beside a pad on row 4 breaks poly.2. The npc layer is the kit's band (y 0.975 to 1.345) across the whole cell, with the part that the contacts need beyond it kept 0.27 um (npc.2) inside the sides, because several kit cells (buf_1, clkbuf_1, decap_3, dfstp_1) draw npc to their sides above the band. Sign-off's abutment check takes these four kit cells with inv_1, nand2_1 and dfxtp_1. Sign-off does not check licon.9, so the emitter refuses a cell whose psdm comes within 0.11 um of a poly contact, and one whose npc does not enclose a poly contact by 0.1 um.
+A diffusion contact's li1 under or beside a pad stops li.3 below the pad's li1 (n, at y = 0.905) or starts li.3 above it (p, at y = 1.415) (R16). The router plans with an n signal contact of one licon under 0.17 um li1 from y = 0.255 to 0.905. emit then gives a contact more licons where the li1 they need keeps li.3 from every other net: two licons under li1 0.33 um wide ending at 0.905 as the kit draws them, or two under 0.17 um li1 running to 0.925 away from pads. A p contact takes three licons, or two at an outer column, where its ends keep licon.5c.
+
+The npc layer is the kit's band (y 0.975 to 1.345) across the whole cell, which encloses the pads' licons by licon.15 (0.1 um). Sign-off's abutment check takes the kit cells inv_1, nand2_1, dfxtp_1, buf_1, clkbuf_1, decap_3 and dfstp_1. Sign-off does not check licon.9, so the emitter refuses a cell whose psdm comes within 0.11 um of a poly contact, and one whose npc does not enclose a poly contact by 0.1 um. It also refuses a pad whose poly comes within poly.2 of another net's poly, pad, bar or gate, and, before it writes anything, any li1, met1 or poly that comes within li.3, m1.2 or poly.2 of other li1, met1 or poly, whatever the nets, notches included.
 
 ### place
 
-A device of width W becomes nf equal fingers, nf the least count whose finger fits its row, is 0.42 um or more and lies on the 5 nm grid. A width that no count fits stops with `infeasible fold`, the device, W and the row height. The CP-SAT model orders the fingers of both rows over the gate positions, flips them so that neighbours share diffusion of one net and one height, lets an n and a p finger share a poly line only when they share a gate net, and chooses one poly contact for each run of joined gates. It minimises diffusion breaks first and then the width, as two solves. OR-Tools runs with one worker, seed 1 and a deterministic time limit, and a greedy Euler-path ordering is passed as a hint. With mirror pairs, a device whose nets all map onto themselves must fold into an even number of fingers, and otherwise stops with `lone finger on the axis`. Mirrored placement itself comes with the arbiter.
+A device of width W becomes nf equal fingers, nf the least count whose finger fits its row, is 0.42 um or more and lies on the 5 nm grid. A width that no count fits stops with `infeasible fold`, the device, W and the row height. The CP-SAT model orders the fingers of both rows over the gate positions, flips them so that neighbours share diffusion of one net and one height, lets an n and a p finger share a poly line only when they share a gate net, and chooses one poly contact for each run of joined gates. It also holds the x of every gate and column in nm under the pitches above and the pad rule, so it never returns a placement whose pads can't be drawn. It minimises diffusion breaks first, then the cell's right edge, and then, at that width, the number of pads, the pads that sit over another signal net's contact, the nets' spans along the row, and the x of every gate and column, each as a solve of its own. OR-Tools runs with one worker, seed 1 and a deterministic time limit, and a greedy Euler-path ordering is passed as a hint. `place.json` records the x of every gate and column and a legal side for each pad. With mirror pairs, a device whose nets all map onto themselves must fold into an even number of fingers, and otherwise stops with `lone finger on the axis`. Mirrored placement itself comes with the arbiter.
 
 ### route
 
-Each signal net is a tree of li1 and met1 edges and mcons on the track grid, rooted at one of its contacts. The model gives every used node a parent nearer the root, so no net has islands or rings (a met1 ring breaks m1.7), and a wire ends only on a contact, a poly contact pad or the pin. The router also picks the row of each poly contact. Every port gets a li1 pin on a column 0.17 um or more from the sides, and no met1 runs in that column, so the block router can drop a via onto it. mcons on vertically adjacent nodes are forbidden (ct.2). Each net's variables cover its terminals' columns widened by two. When z3 proves that no route exists in those boxes, the whole cell is tried before the next width. Pins of two ports in one column keep a row between them, so that the block router's mcons on both keep ct.2.
+Each signal net is a tree of li1 and met1 edges and mcons on the track grid, rooted at one of its contacts. Tracks 0.21 um apart are closer than li1 allows, so a node keeps out every other net's node, contact and pad whose li1 would come within li.3, and the same holds for met1 (m1.2) and for mcons (ct.2, diagonals included). The model gives every used node a parent nearer the root, so no net has islands or rings (a met1 ring breaks m1.7), and a wire ends only on a contact, a pad or the pin. The router picks each pad's column among those that keep poly.2 from other nets' gates, li.3 from their contacts and 0.50 um from other nets' pads. Every port gets a li1 pin 0.17 um or more from the sides. No met1 of the cell comes within m1.5 and m1.2 of the mcon that the block router would put there, and no mcon within ct.2, but the rest of the pin's column stays open to the cell's met1. Pins of two ports keep room for two such mcons and their met1 (0.37 um along one axis). Each net's variables cover its terminals' columns widened by two tracks. When z3 proves that no route exists in those boxes, the whole cell is tried before the next width.
 
-The first, feasibility, check of a solve may use up to 15 million of z3's rlimit. A placement with no route in that budget, or with a proof that none exists, is tried again with one more empty site, up to three, split between the sides with the odd one on the right. `route.json` records every attempt and the spare sites, and emit draws the cell at the routed width. The first feasible route is then improved in wire length and in mcon count under an rlimit of 40 million for the whole solve, and a route found at the limit is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. When no width gives a route, the command stops with the nets of z3's unsat core, or with the limit that was reached. Mirror pairs are refused, as in place, until mirrored routing is built, and `route.json` records the pairs that were honoured (none so far).
+met1 and mcons keep m1.2 from the rails' met1, so there is no mcon on the lowest row, and half of m1.2 from the sides. Two nodes of one net closer than li.3 or m1.2 on one row use their edge, so that no notch is left between them.
+
+One rlimit count of 150 million covers a cell's whole route: every width tried, the feasibility checks and the optimisation. A feasibility check may use up to 30 million of it, and the optimisation of the route found up to 30 million. A placement with no route at its width is tried again with one more site, up to three. The extra width goes between pads and the contacts that they block, 0.21 um at a time from the left, and what is left stays on the right. `route.json` records every attempt with the count it used, the spare sites and the x of every gate and column that the route was made on, and emit draws the cell from those. The route found is then improved, first in met1 edges and mcons, because in-cell met1 blocks the block router's tracks, then in wire length, and a route found when the count or the share runs out is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. When no width gives a route, the command stops with the budget, the nets of z3's unsat core or the count reached by each attempt. Mirror pairs are refused, as in place, until mirrored routing is built, and `route.json` records the pairs that were honoured (none so far).
 
 ### emit
 
