@@ -600,9 +600,10 @@ Building the template changed the plan in these places.
    * - 14
      - The track grid has five rows (y = 0.48, 0.82, 1.16, 1.50 and 1.84
        um). A sixth at 2.18 um was measured and left out.
-     - The plan left the row set to measurement. Over eleven kit cells the
-       sixth row routed none narrower or with less met1, and took up to six
-       times the rlimit count ("Row set" in ``doc/kit_sweep.rst``).
+     - The plan left the row set to measurement. Over twelve kit cells the
+       sixth row made none narrower and added no mcon, saved met1 edges on
+       one (nor3_1), and took 1.2 to 2.6 times the rlimit count ("Row set"
+       in ``doc/kit_sweep.rst``).
    * - 15
      - The router plans n signal contacts with one licon, and emit adds the
        second where the li1 has room.
@@ -709,9 +710,9 @@ with them follow.
        first grid, and the mux2i_1 test named a pending row that did not
        exist.
      - low
-     - The kit sweep's route set was run again at this change's last
-       commit, with sign-off's drawn checks on the cells that routed; the
-       README, the report and the pending rows follow it.
+     - The kit sweep's route set was run again at commit 20e7ee0, with
+       sign-off's drawn checks on the cells that routed; the README, the
+       report and the pending rows follow it.
      - ``doc/kit_sweep.rst``; ``signoff/pending``.
 
 The reviewer did not check sign-off's abutment check on the swept cells, the

@@ -15,7 +15,11 @@ f16e420 with uncommitted changes in emit, route and the template (the placer
 and the reader were as committed). The reader and the placer have changed
 since: a multiplier that is not finite, a device wider than 1000 um with its
 multipliers, and a cell of more than 64 fingers now stop with an error, where
-two probe netlists outside the kit crashed before.
+two probe netlists outside the kit crashed before, and the placer now holds
+the kit-pitch geometry and solves four more stages at the least width. The
+whole sweep was not run again on the kit-pitch placer: a start at 20e7ee0 with
+6 jobs placed 13 cells in its first 4 minutes, the drive-4 cells first, and was
+stopped. The figures below are therefore those of the first placer.
 
 ======================== =====
 Outcome                  Cells
@@ -43,37 +47,78 @@ Route set
 ---------
 
 Thirteen small combinational cells are taken on through route and emit with
-``tools/kit_sweep.py --route --jobs 2 --prefix ks_`` and the cell names. The
-run below was made at commit 8f564ac from a clean clone. Eight cells routed and
-five stopped with "no route with up to 3 spare sites", the same split as in the
-first run at f16e420. The eight routed cells, renamed, passed sign-off's drc,
-abutment, lvs, lef and original checks (signoff 1.6c with ``--only`` and a
-configuration of their own, outside the repository). Widths are in sites of
-0.46 um. The route seconds are wall-clock seconds of the whole route step over
-every width tried, two cells at a time on a 2-core machine that was running
-other work.
+``tools/kit_sweep.py --route --jobs 4 --prefix ks_`` and the cell names. The
+run below was made at commit 20e7ee0 from a clean clone, on the kit-pitch
+template. Eleven cells routed and two stopped with "no route with up to 3 spare
+sites within the route budget". The eleven routed cells, renamed, passed
+sign-off's drc, abutment, lvs, lef and original checks (signoff 1.6c with
+``--only`` and a configuration of their own, outside the repository). Widths are
+in sites of 0.46 um, and a routed width above the placed one holds spare sites
+put between pads and the contacts that they block. The route seconds are
+wall-clock seconds of the whole route step over every width tried, four cells at
+a time on an 8-core machine that was running other work.
 
 ========= ==== ====== ====== ===== ========= ==========================
 Cell      Kit  Placed Routed Ratio Route (s) Outcome
 ========= ==== ====== ====== ===== ========= ==========================
-inv_1     3    4      4      1.33  0.7       routed
-inv_2     3    5      5      1.67  1.1       routed
-nand2_1   3    5      5      1.67  1.0       routed
-nor2_1    3    5      7      2.33  21.1      routed with 2 spare sites
-nand3_1   4    7      7      1.75  17.2      routed
-or2_1     5    8      8      1.60  12.8      routed
-o21ai_1   4    8      9      2.25  14.8      routed with 1 spare site
-buf_2     4    8      8      2.00  18.7      routed
-nor3_1    4    9      .      .     16.9      no route, limit
-and2_1    5    8      .      .     13.3      no route, unsat then limit
-a21oi_1   4    7      .      .     16.0      no route, unsat then limit
-xor2_1    7    11     .      .     19.3      no route, limit
-mux2i_1   8    13     .      .     20.3      no route, limit
+inv_1     3    3      3      1.00  0.8       routed, li1 only
+inv_2     3    3      3      1.00  1.4       routed, li1 only
+nand2_1   3    3      3      1.00  1.8       routed, li1 only
+nor2_1    3    3      3      1.00  1.6       routed, li1 only
+nand3_1   4    4      5      1.25  4.6       routed with 1 spare site
+or2_1     5    5      5      1.00  1.6       routed
+o21ai_1   4    5      6      1.50  12.3      routed with 1 spare site
+buf_2     4    5      5      1.25  1.9       routed, li1 only
+nor3_1    4    4      5      1.25  9.3       routed with 1 spare site
+and2_1    5    5      5      1.00  2.1       routed
+a21oi_1   4    4      5      1.25  9.3       routed with 1 spare site
+xor2_1    7    7      .      .     153.8     no route, unsat then limit
+mux2i_1   8    9      .      .     174.4     no route, limit
 ========= ==== ====== ====== ===== ========= ==========================
 
-"unsat" means that z3 proved that no route exists in the search boxes, and
-"limit" that the feasibility check reached its rlimit of 15 million. and2_1 and
-a21oi_1 have no route at their placed width and reach the limit at the wider
-ones. The median width ratio of the routed cells is 1.71. The reasons are given in
-the README: contacts of different nets can't sit on adjacent gates, gates sit
-on site edges, and every 1.0 um pfet folds into two fingers.
+The median width ratio of the eleven routed cells is 1.00, and five of them are
+wider than the kit's. Counting the two cells with no route as misses, the median
+of all thirteen is 1.25. "unsat" means that z3 proved that no route exists in
+the search boxes, and "limit" that a feasibility check reached its share of 30
+million of the rlimit count. xor2_1 has no route at its placed width or one site
+wider and reaches the limit at the wider ones; mux2i_1 reaches it at 9, 10 and
+11 sites, and the budget ends there. mux2i_1 places with no diffusion break at 9 sites,
+where its n and p gates of one net can't share a column, so seven of its gates
+take pads; the kit's mux2i_1 has breaks, bends its poly between the rows and
+has four pads. Cells wider than the kit's lose a site where the kit's layout
+puts a pad between columns, bends a gate, or has a route on li1 that our grid
+can't draw in the pad row. At commit 728c1c3, before finding K1 of
+``doc/design_review.rst``, nand3_1 and nor3_1 routed at the kit's 4 sites with
+mcons on the lowest row, and their met1 failed m1.2 against the ground rail.
+Every miss is on the pending list.
+
+Row set
+-------
+
+The plan left the number of track rows to measurement. ``tools/row_sets.py``
+routed twelve cells of the kit with five rows (y = 0.48, 0.82, 1.16, 1.50 and
+1.84 um) and with a sixth at 2.18 um, the highest that keeps li.3 from the
+VPWR rail's li1. The run was made at commit 20e7ee0 from a clean clone, four
+processes at a time. The rlimit count is the whole route's.
+
+=========== ======= ====== ====== ====== ========== ==========
+Cell        Placed  Routed Routed mcons, met1 edges rlimit
+                    (5)    (6)    (5 / 6)           (5 / 6)
+=========== ======= ====== ====== ================= ==========
+inv_1       3       3      3      0, 0 / 0, 0       108069 / 127532
+inv_2       3       3      3      0, 0 / 0, 0       143518 / 169171
+nand2_1     3       3      3      0, 0 / 0, 0       273431 / 333766
+nor2_1      3       3      3      0, 0 / 0, 0       297564 / 368575
+buf_2       5       5      5      0, 0 / 0, 0       279686 / 345247
+or2_1       5       5      5      2, 3 / 2, 3       801721 / 978843
+nand3_1     4       5      5      2, 4 / 2, 4       1782423 / 2435078
+nor3_1      4       5      5      2, 9 / 2, 2       5330403 / 13759839
+and2_1      5       5      5      2, 5 / 2, 5       608710 / 907529
+o21ai_1     5       6      6      2, 4 / 2, 4       4942057 / 10811460
+nand4_1     5       6      6      2, 4 / 2, 4       3946536 / 5216161
+a21oi_1     4       5      5      2, 4 / 2, 4       1895715 / 2693880
+=========== ======= ====== ====== ================= ==========
+
+The sixth row made no cell narrower and added no mcon. It saved met1 edges on
+one cell (nor3_1, 2 against 9) and took 1.2 to 2.6 times the rlimit count on
+every cell. The template keeps five rows.
