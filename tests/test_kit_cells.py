@@ -1,15 +1,14 @@
+from pathlib import Path
+
 import pytest
-import klayout.db as db
 
 from tisym import rules as rule_table
+from tisym.emit import routed_place
 from tisym.emit.shapes import build
 from tisym.netlist import read_cdl
 from tisym.place import place
 from tisym.route import route
-from tisym.emit import routed_place
 from tisym.template import Grid
-
-from pathlib import Path
 
 # the kit's own netlists, renamed (tests/fixtures/kit, written by tools/kit_sweep.py)
 KIT = Path(__file__).parent / "fixtures" / "kit"

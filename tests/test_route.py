@@ -7,7 +7,7 @@ import pytest
 import z3
 
 from tisym import TisymError, rules as rule_table
-from tisym.template import Grid, closer, widened
+from tisym.template import Grid, closer, stretched
 from tisym.netlist import read_cdl
 from tisym.place import place
 from tisym.emit import routed_place
@@ -213,12 +213,18 @@ def test_pin_keepout_is_local(rules, nand2):
     assert (c, 2) in mcons and (c + 1, 3) in mcons and (c, 4) not in mcons
 
 
-def test_mcons_keep_ct2_on_diagonals(rules, nand2):
-    cell, placed, _ = nand2
-    model = Model(Problem(cell, placed, rules), 40)
+def whole_model(problem):
+    """The model over the whole cell and a solver that holds it."""
+    model = Model(problem, 40)
     solver = z3.Solver(ctx=model.ctx)
     solver.set("rlimit", 30_000_000)
     solver.add(model.constraints)
+    return model, solver
+
+
+def test_mcons_keep_ct2_on_diagonals(rules, nand2):
+    cell, placed, _ = nand2
+    model, solver = whole_model(Problem(cell, placed, rules))
     tracks = model.p.tracks
     pairs = [((net, v), (other, w)) for (net, v) in model.via for (other, w) in model.via
              if net < other and w == (v[0] + 1, v[1] + 1)]
@@ -276,10 +282,7 @@ def test_route_refuses_two_nets_on_one_column(rules, nand2):
 def test_met1_keeps_m12_from_the_rails(rules, nand2):
     # an mcon's met1 on the lowest row comes 0.125 um from VGND's met1, closer than m1.2
     cell, placed, _ = nand2
-    model = Model(Problem(cell, placed, rules), 40)
-    solver = z3.Solver(ctx=model.ctx)
-    solver.set("rlimit", 30_000_000)
-    solver.add(model.constraints)
+    model, solver = whole_model(Problem(cell, placed, rules))
     low = [key for key in sorted(model.via) if key[1][1] == 0]
     high = [key for key in sorted(model.via) if key[1][1] == 1]
     assert low and all(solver.check(model.via[key]) == z3.unsat for key in low[:6])
@@ -289,10 +292,8 @@ def test_met1_keeps_m12_from_the_rails(rules, nand2):
 def test_met1_keeps_half_m12_from_the_sides(rules, nand2):
     # an mcon's met1 on the outermost track would come within 0.07 um of the side
     cell, placed, _ = nand2
-    problem = Problem(cell, widened(placed, 1, Grid(rules).site), rules)
-    model = Model(problem, 40)
-    solver = z3.Solver(ctx=model.ctx)
-    solver.add(model.constraints)
+    problem = Problem(cell, stretched(placed, 1, Grid(rules)), rules)
+    model, solver = whole_model(problem)
     last = len(problem.tracks.xs) - 1
     width = problem.width * Grid(rules).site
     assert width - problem.tracks.mcon_pad(last, 2).right < 70
@@ -303,10 +304,7 @@ def test_met1_keeps_half_m12_from_the_sides(rules, nand2):
 def test_nodes_of_one_net_on_neighbouring_columns_join(rules, nand2):
     # li1 nodes 0.21 um apart leave a 0.04 um notch unless their edge is drawn
     cell, placed, _ = nand2
-    model = Model(Problem(cell, placed, rules), 40)
-    solver = z3.Solver(ctx=model.ctx)
-    solver.set("rlimit", 30_000_000)
-    solver.add(model.constraints)
+    model, solver = whole_model(Problem(cell, placed, rules))
     found = 0
     for net, layer, a, b in sorted(model.edge):
         if layer != "li1" or a[1] != b[1] or found == 3:

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from tisym import rules as rule_table
-from tisym.template import Grid, TemplateError, closer, spare_split, stretched, widened
+from tisym.template import Grid, TemplateError, closer, stretched
 
 
 @pytest.fixture(scope="module")
@@ -106,17 +106,6 @@ def test_closer_is_a_square_reach():
     assert not closer(a, db.Box(200, 270, 300, 370), 170)
 
 
-def test_widened_shifts_by_the_left_spares():
-    place = {"width_sites": 3, "gate_x": {"1": 470}, "column_x": {"0": 260, "1": 680}}
-    assert widened(place, 0, 460) is place
-    assert spare_split(1) == (0, 1) and spare_split(2) == (1, 1) and spare_split(3) == (1, 2)
-    wide = widened(place, 3, 460)
-    assert wide["width_sites"] == 6
-    assert wide["gate_x"] == {"1": 930}
-    assert wide["column_x"] == {"0": 720, "1": 1140}
-    assert place["gate_x"] == {"1": 470} and place["width_sites"] == 3
-
-
 def stretch_case():
     # gate 1 (A) with a contact of Y to its right and of VGND to its left; gate 2 (B) between
     # Y and another contact of Y
@@ -131,7 +120,7 @@ def test_stretched_opens_blocked_gaps(grid):
     assert stretched(place, 0, grid) is place
     # one site holds two moves of 210: after gate 1 (Y to its right) and before gate 2 (Y to its left)
     wide = stretched(place, 1, grid)
-    assert wide["width_sites"] == 4
+    assert wide["width_sites"] == 4 and place["width_sites"] == 3
     assert wide["column_x"] == {"0": 260, "1": 890, "2": 1520}
     assert wide["gate_x"] == {"1": 470, "2": 1310}
     # two sites hold four moves, and only three gaps are blocked

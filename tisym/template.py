@@ -7,23 +7,6 @@ class TemplateError(TisymError):
     pass
 
 
-def spare_split(sites: int) -> tuple[int, int]:
-    """Spare sites on the left and on the right; the right takes the odd one."""
-    return sites // 2, sites - sites // 2
-
-
-def widened(place: dict, sites: int, site: int) -> dict:
-    """The placement in a cell wider by sites, its devices shifted right by the left spare sites."""
-    if sites == 0:
-        return place
-    left, _ = spare_split(sites)
-    shift = left * site
-    out = dict(place, width_sites=place["width_sites"] + sites)
-    out["gate_x"] = {k: x + shift for k, x in place["gate_x"].items()}
-    out["column_x"] = {k: x + shift for k, x in place["column_x"].items()}
-    return out
-
-
 class Grid:
     """Device, pad and track positions of the template, in nanometres."""
 
