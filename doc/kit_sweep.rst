@@ -87,7 +87,12 @@ where its n and p gates of one net can't share a column, so seven of its gates
 take pads; the kit's mux2i_1 has breaks, bends its poly between the rows and
 has four pads. Cells wider than the kit's lose a site where the kit's layout
 puts a pad between columns, bends a gate, or has a route on li1 that our grid
-can't draw in the pad row. At commit 728c1c3, before finding K1 of
+can't draw in the pad row, or where it shares diffusion between fingers of
+different heights: buf_2's input inverter has 0.42 and 0.64 um fingers beside
+the driver's 0.65 and 1.0 um ones, and the placer lets only fingers of one
+height share a column, so it places buf_2 with two breaks. The pitch that such
+a junction needs (0.475 um, R18 of the plan's review) comes with the
+transmission-gate cells. At commit 728c1c3, before finding K1 of
 ``doc/design_review.rst``, nand3_1 and nor3_1 routed at the kit's 4 sites with
 mcons on the lowest row, and their met1 failed m1.2 against the ground rail.
 Every miss is on the pending list.

@@ -20,7 +20,7 @@ Every number below comes from the rule table `tech/hd272.toml`, where each spaci
 
 Gates and diffusion contacts alternate along each row, as in the kit's cells. Inside `areaid.standardc` Magic's deck allows 0.05 um from a diffusion contact to a gate ("Diffusion contact to standard cell gate", licon.11), so a contacted pitch is 0.42 um, and gates no longer sit on site edges. The placer chooses the x of every gate and column. The device array starts at the left side and the cell's width is its right end rounded up to whole sites. A nand2 takes 0.26 + 4 x 0.21 + 0.26 = 1.36 um, three sites, as the kit's does.
 
-A poly pad sits on its gate or is jogged onto the diffusion column beside it. Its poly keeps poly.2 (0.21 um) from every other net's gate and pad, and its li1 keeps li.3 (0.17 um) from other pads, so two pads of different nets are 0.50 um apart or more and a pad is 0.42 um or more from another net's gate. Among gates at 0.42 um pitch, three neighbours of different nets can carry pads (the outer two jogged outwards); a fourth needs more pitch, which the placer gives it (R15). A pad keeps 0.25 um from a side, half of li.3 beyond its li1. The pad row keeps licon.14 (0.19 um) from the n row and licon.9 with psdm.5a (0.235 um) from the p row, so both rows keep the kit's height.
+A poly pad sits on its gate or is jogged onto the diffusion column beside it. Its poly keeps poly.2 (0.21 um) from every other net's gate and from other pads, and its li1 keeps li.3 (0.17 um) from other pads, so two pads are 0.50 um apart or more and a pad is 0.42 um or more from another net's gate. Among gates at 0.42 um pitch, three neighbours of different nets can carry pads (the outer two jogged outwards); a fourth needs more pitch, which the placer gives it (R15). A pad keeps 0.25 um from a side, half of li.3 beyond its li1. The pad row keeps licon.14 (0.19 um) from the n row and licon.9 with psdm.5a (0.235 um) from the p row, so both rows keep the kit's height.
 
 A diffusion contact's li1 under or beside a pad stops li.3 below the pad's li1 (n, at y = 0.905) or starts li.3 above it (p, at y = 1.415) (R16). The router plans with an n signal contact of one licon under 0.17 um li1 from y = 0.255 to 0.905. emit then gives a contact more licons where the li1 they need keeps li.3 from every other net: two licons under li1 0.33 um wide ending at 0.905 as the kit draws them, or two under 0.17 um li1 running to 0.925 away from pads. A p contact takes three licons, or two at an outer column, where its ends keep licon.5c.
 
@@ -32,7 +32,7 @@ A device of width W becomes nf equal fingers, nf the least count whose finger fi
 
 ### route
 
-Each signal net is a tree of li1 and met1 edges and mcons on the track grid, rooted at one of its contacts. Tracks 0.21 um apart are closer than li1 allows, so a node keeps out every other net's node, contact and pad whose li1 would come within li.3, and the same holds for met1 (m1.2) and for mcons (ct.2, diagonals included). The model gives every used node a parent nearer the root, so no net has islands or rings (a met1 ring breaks m1.7), and a wire ends only on a contact, a pad or the pin. The router picks each pad's column among those that keep poly.2 from other nets' gates, li.3 from their contacts and 0.50 um from other nets' pads. Every port gets a li1 pin 0.17 um or more from the sides. No met1 of the cell comes within m1.5 and m1.2 of the mcon that the block router would put there, and no mcon within ct.2, but the rest of the pin's column stays open to the cell's met1. Pins of two ports keep room for two such mcons and their met1 (0.37 um along one axis). Each net's variables cover its terminals' columns widened by two tracks. When z3 proves that no route exists in those boxes, the whole cell is tried before the next width.
+Each signal net is a tree of li1 and met1 edges and mcons on the track grid, rooted at one of its contacts. Tracks 0.21 um apart are closer than li1 allows, so a node keeps out every other net's node, contact and pad whose li1 would come within li.3, and the same holds for met1 (m1.2) and for mcons (ct.2, diagonals included). The model gives every used node a parent nearer the root, so no net has islands or rings (a met1 ring breaks m1.7), and a wire ends only on a contact, a pad or the pin. The router picks each pad's column among those that keep poly.2 from other nets' gates, li.3 from their contacts and 0.50 um from every other pad. Every port gets a li1 pin 0.17 um or more from the sides. No met1 of the cell comes within m1.5 and m1.2 of the mcon that the block router would put there, and no mcon within ct.2, but the rest of the pin's column stays open to the cell's met1. Pins of two ports keep room for two such mcons and their met1 (0.37 um along one axis). Each net's variables cover its terminals' columns widened by two tracks. When z3 proves that no route exists in those boxes, the whole cell is tried before the next width.
 
 met1 and mcons keep m1.2 from the rails' met1, so there is no mcon on the lowest row, and half of m1.2 from the sides. Two nodes of one net closer than li.3 or m1.2 on one row use their edge, so that no notch is left between them.
 
