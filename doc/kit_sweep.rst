@@ -17,9 +17,11 @@ since: a multiplier that is not finite, a device wider than 1000 um with its
 multipliers, and a cell of more than 64 fingers now stop with an error, where
 two probe netlists outside the kit crashed before, and the placer now holds
 the kit-pitch geometry and solves four more stages at the least width. The
-whole sweep was not run again on the kit-pitch placer: a start at 20e7ee0 with
-6 jobs placed 13 cells in its first 4 minutes, the drive-4 cells first, and was
-stopped. The figures below are therefore those of the first placer.
+whole sweep was not run again on the kit-pitch placer. A start at 20e7ee0 with
+6 jobs ran for 77 minutes on an 8-core machine that was doing other work, wrote
+placements for 321 subcircuits, and was stopped while the flip-flops, latches
+and the cells after them were still to come; its count of clear errors was not
+read. The figures below are therefore those of the first placer.
 
 ======================== =====
 Outcome                  Cells
