@@ -71,7 +71,7 @@ def first_key(table: dict) -> tuple:
     return (key,) + first_key(value) if isinstance(value, dict) else (key,)
 
 
-@pytest.mark.parametrize("section", ["template", "tracks", "rails", "devices", "rules", "kit"])
+@pytest.mark.parametrize("section", ["template", "tracks", "rails", "devices", "pads", "rules", "kit"])
 def test_every_rule_table_section_counts(rules, section):
     other = changed_rules(rules, section, first_key(getattr(rules, section)))
     for step in ("place", "route"):

@@ -37,7 +37,8 @@ def rules(table, step: str) -> str:
     if step == "place":
         solvers.pop("route", None)
     return _canonical({"template": table.template, "tracks": table.tracks, "rails": table.rails,
-                       "devices": table.devices, "pads": table.pads, "rules": table.rules, "solvers": solvers, "kit": table.kit})
+                       "devices": table.devices, "pads": table.pads, "rules": table.rules,
+                       "solvers": solvers, "kit": table.kit})
 
 
 def code() -> str:
