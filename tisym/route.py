@@ -62,8 +62,9 @@ class Problem:
         self.pad_options = {}    # gate -> [(x, node)]
         self.gate_net = {}
         width_nm = self.width * grid.site
+        by_position = {g["position"]: g for g in place["gates"]}
         for g in sorted(present):
-            gate = next(x for x in place["gates"] if x["position"] == g)
+            gate = by_position[g]
             if not gate["contact"]:
                 continue
             net = gate["net"]
@@ -131,19 +132,13 @@ class Problem:
                 mcons.append(w)
         return met1, mcons
 
-    def rails(self):
-        """The rails' met1."""
-        rules, grid = self.grid.rules, self.grid
-        half = rules.nm(rules.rails["met1_width"]) // 2
-        width = self.width * grid.site
-        return [db.Box(0, -half, width, half), db.Box(0, grid.height - half, width, grid.height + half)]
-
     def pin_nodes(self):
         """Nodes whose li1 keeps the pin clearance from both sides, and where the block router's
         mcon, with its widest met1 enclosure, keeps m1.2 from the rails."""
         r = self.grid.r
         side = self.grid.pin_side_clearance
         right = self.width * self.grid.site - side
+        rails = self.grid.rails_met1(self.width * self.grid.site)
         out = set()
         for c in self.columns:
             for j in self.rows:
@@ -151,7 +146,7 @@ class Problem:
                 if node.left < side or node.right > right:
                     continue
                 pad = self.tracks.mcon(c, j).enlarged(r["m1.5"], r["m1.5"])
-                if any(closer(pad, rail, r["m1.2"]) for rail in self.rails()):
+                if any(closer(pad, rail, r["m1.2"]) for rail in rails):
                     continue
                 out.add((c, j))
         return out
@@ -256,8 +251,8 @@ class Model:
 
         # met1 keeps m1.2 from the rails, and half of it from the sides, beyond which the
         # next cell's met1 keeps the other half
-        rails = p.rails()
         width_nm = p.width * grid.site
+        rails = grid.rails_met1(width_nm)
         side = (r["m1.2"] + 1) // 2
 
         def off_side(box):
@@ -283,9 +278,12 @@ class Model:
                 add(z3.Implies(z3.And(self.node[(net, layer, a)], self.node[(net, layer, b)]), var))
         # mcons of one net whose met1 comes within m1.2 but does not touch: the met1 between
         # them in their row must be drawn, or they may not both be there
+        vias_of = {}
         for (net, v), var in self.via.items():
-            for (other, w), other_var in self.via.items():
-                if other != net or w <= v:
+            vias_of.setdefault(net, []).append((v, var))
+        for (net, v), var in self.via.items():
+            for w, other_var in vias_of[net]:
+                if w <= v or abs(tracks.xs[w[0]] - tracks.xs[v[0]]) > 800:
                     continue
                 a, b = tracks.mcon_pad(*v), tracks.mcon_pad(*w)
                 if not closer(a, b, r["m1.2"]) or a.touches(b):
@@ -545,10 +543,10 @@ def _solve(model: Model, settings: dict, cellname: str, budget: Budget):
                 proven = False
             break
         fixed.append(z3.PbLe(terms, current))
+    mcons = _value(best, [(v, 1) for v in model.via.values()])
     stats.update(status="sat", rlimit_used=budget.used - start, proven_minimal=proven,
                  wire_length_um=round(_value(best, length_terms) / 100, 2),
-                 mcons=_value(best, [(v, 1) for v in model.via.values()]),
-                 met1_edges=_value(best, metal_terms) - _value(best, [(v, 1) for v in model.via.values()]))
+                 mcons=mcons, met1_edges=_value(best, metal_terms) - mcons)
     return best, stats
 
 

@@ -80,6 +80,11 @@ class Grid:
         if rows[0] - self.half_li < self.rail_li_low or rows[-1] + self.half_li > self.rail_li_high:
             raise TemplateError(f"{table}: tracks.rows_y come within li.3 of a rail")
 
+    def rails_met1(self, width: int) -> list[db.Box]:
+        """The VGND and VPWR rails' met1 across a cell of width nm."""
+        half = self.rules.nm(self.rules.rails["met1_width"]) // 2
+        return [db.Box(0, -half, width, half), db.Box(0, self.height - half, width, self.height + half)]
+
     # rows
     def y(self, j: int) -> int:
         return self.rows_y[j]

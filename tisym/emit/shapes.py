@@ -220,10 +220,10 @@ def build(cell: Cell, place: dict, route: dict, rules) -> Layout:
         raise EmitError(f"{cell.name}: route.json's rows are not the rule table's")
 
     # rails, with mcons at the site centres as in the kit's cells
-    mw, lw = rules.nm(rules.rails["met1_width"]) // 2, rules.nm(rules.rails["li1_width"]) // 2
+    lw = rules.nm(rules.rails["li1_width"]) // 2
     h = grid.licon // 2
-    for net, y in (("VGND", 0), ("VPWR", grid.height)):
-        lay.add("met1", db.Box(0, y - mw, width, y + mw), net)
+    for net, y, rail in zip(("VGND", "VPWR"), (0, grid.height), grid.rails_met1(width)):
+        lay.add("met1", rail, net)
         lay.add("li1", db.Box(0, y - lw, width, y + lw), net)
         for c in range(place["width_sites"]):
             x = grid.site * c + grid.site // 2
