@@ -718,3 +718,74 @@ with them follow.
 The reviewer did not check sign-off's abutment check on the swept cells, the
 block router's pin access, mirrored cells or the transmission-gate pad rows, and
 antenna rules.
+
+Mirrored place and route
+------------------------
+
+The first mirror issue (R1, R3, R4 and R5) changed the plan in these places.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - What changed
+     - Reason
+   * - 19
+     - A mirrored cell is placed for each span of gate positions from the
+       least that holds a row's fingers up to three more. Each span fixes
+       the axis, so the mirror is a set of linear equalities: a finger on
+       position g has its partner on the image position with its nets read
+       the other way, gates and columns sum to twice the axis, which lies
+       on the 5 nm grid, and the pads of paired gate nets jog in mirrored
+       directions. The fewest breaks and then the least width are taken
+       over the spans, and the tie-break solves follow on the chosen span.
+       Such a placement is reported as not proven optimal, since only those
+       spans are tried. The array is centred in the cell.
+     - The plan's image column n - 1 - c depends on n, which the model
+       chooses; fixing it per span keeps the model linear.
+   * - 20
+     - Nets that no pair names and that are neither ports nor supplies
+       (a stack's inner node) take their image from the first device that
+       matches them, and ``place.json`` records those pairs after the
+       netlist's.
+     - The issue names only S:R, Q:QB and the latch nodes. A declared inner
+       node would need a capacitor of its own in the symmetry bench, and an
+       uncontacted shared diffusion has none.
+   * - 21
+     - The crossing window is the two tracks either side of the axis, or
+       the track on the axis and its two neighbours.
+     - The plan's two columns were sites of the first grid. On the device
+       columns, an axis on a shared contact has a track of its own, which
+       both nets of a crossing pair must pass.
+   * - 22
+     - A mirrored cell that needs spare width takes it in the gaps of its
+       left half that change 18 picks and in their images, and what is
+       left goes on both sides, so that the axis stays on the centre.
+     - Pending row ``review:spare_sites_mirror`` (finding C5), now removed.
+   * - 23
+     - The arbiter's NAND nfets (Wn = 1.26 um) are written as two parallel
+       stacks of 0.63 um, one per finger.
+     - Folded into one stack each, the inner node of the two fingers is
+       drawn twice and must be joined by a route across the output's
+       contact; as two stacks, each inner node is one shared diffusion.
+
+What the tests of this change show (``tests/test_mirror.py``):
+
+- The two mirrored inverters of ``tests/cases/mirror/tsinv_pair.cdl`` place
+  at 3 sites and route mirrored at 6 sites (two kit inv_1 cells), after
+  three narrower widths with no route. Outside the window the route is its
+  own image with the nets exchanged, and each pair has equal length per
+  layer and equal mcon counts.
+- The minimum latch of ``tests/cases/mirror/tslatch.cdl`` finds no mirrored
+  route with up to three spare sites. Its placement puts the cross-coupled
+  gates at the outer ends, so both latch nodes run the whole cell and must
+  cross on the axis, where the supply contacts block li1 in both rows and
+  the pads of S and R block the pad row.
+- pufarb_sr_wn places mirrored at 13 sites with two breaks (the 0.42 um
+  inverter fingers may not share diffusion with the 0.63 um stack fingers
+  until R18's pitch is built) and eight pads, which fill the pad row, and
+  finds no route with up to three spare sites.
+
+These cases are the expected failures of ``tests/test_mirror.py`` and stand
+in pending rows ``review:mirror_crossing`` and ``brief:cell:pufarb_sr_wn``.

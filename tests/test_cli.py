@@ -192,28 +192,34 @@ def test_place_and_route_record_their_digests(tmp_path):
     assert len(route["digest"]["place"]) == 64
 
 
-# fault 3: mirror pairs given to route
+# fault 3: mirror pairs that the placement was not made with
 
-def test_route_refuses_mirror_pairs(tmp_path):
+def test_route_refuses_pairs_that_the_placement_lacks(tmp_path):
     ok(tisym("place", INVERTER, "--build", tmp_path))
     run = tisym("route", INVERTER, "--mirror", "A:Y", "--build", tmp_path)
     assert run.returncode == 1
-    assert "mirror pairs A:Y" in run.stderr and "not built yet" in run.stderr
+    assert "placement is stale" in run.stderr
     assert not (tmp_path / "tsinv_1" / "route.json").exists()
 
 
-def test_route_refuses_mirror_pairs_without_a_placement(tmp_path):
+def test_route_with_pairs_needs_a_placement(tmp_path):
     run = tisym("route", INVERTER, "--mirror", "A:Y", "--build", tmp_path)
     assert run.returncode == 1
-    assert "mirror pairs A:Y" in run.stderr and "not built yet" in run.stderr
+    assert "no placement" in run.stderr
 
 
-def test_emit_refuses_mirror_pairs(tmp_path):
+def test_emit_refuses_pairs_that_the_route_lacks(tmp_path):
     place_and_route(INVERTER, tmp_path)
     run = tisym("emit", INVERTER, "--mirror", "A:Y", "--views", "build", "--build", tmp_path)
     assert run.returncode == 1
-    assert "mirror pairs A:Y" in run.stderr and "not built yet" in run.stderr
+    assert "stale" in run.stderr
     assert not (tmp_path / "mag").exists()
+
+
+def test_place_refuses_a_pair_with_no_mirror_image(tmp_path):
+    run = tisym("place", INVERTER, "--mirror", "A:Y", "--build", tmp_path)
+    assert run.returncode == 1
+    assert "has no mirror image under the pairs A:Y" in run.stderr
 
 
 def test_route_records_no_pairs(tmp_path):

@@ -427,9 +427,17 @@ def test_paired_fingers_on_axis(rules):
     assert [f.w for f in fingers if f.device == "MNC"] == [0.42, 0.42]
     assert [f.w for f in fingers if f.device == "MPC"] == [0.42, 0.42]
 
-    # mirrored placement is not built, so pairs stop place rather than being ignored
-    with pytest.raises(PlaceError, match="mirrored placement is not built yet"):
-        place(cell, rules)
+    # the two fingers share their output on the axis, with the supplies outside (R3)
+    placed = place(cell, rules)
+    check_placement(placed, cell, rules)
+    width = placed["width_sites"] * Grid(rules).site
+    for row, device in (("n", "MNC"), ("p", "MPC")):
+        fingers = sorted((f for f in placed["fingers"] if f["device"] == device), key=lambda f: f["gate_position"])
+        left, right = fingers
+        assert right["gate_position"] == left["gate_position"] + 1
+        assert left["right"] == right["left"] == "CB"
+        axis_column = placed["column_x"][str(left["gate_position"])]
+        assert 2 * axis_column == width
 
 
 def test_axis_check_needs_pairs(rules):

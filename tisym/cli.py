@@ -32,12 +32,11 @@ def cmd_place(args):
 
 
 def cmd_route(args):
-    from tisym.route import refuse_mirror, write_route
+    from tisym.route import write_route
 
     if args.solver != "z3":
         raise TisymError(f"unknown solver {args.solver} (z3 only)")
     cell = _cell(args)
-    refuse_mirror(cell)
     path = write_route(cell, _placed_rules(cell, args.build), args.build)
     result = json.loads(path.read_text())
     last = result["solver"]["attempts"][-1]
@@ -48,10 +47,8 @@ def cmd_route(args):
 
 def cmd_emit(args):
     from tisym.emit import emit
-    from tisym.route import refuse_mirror
 
     cell = _cell(args)
-    refuse_mirror(cell)
     out = emit(cell, _placed_rules(cell, args.build), args.build, views=args.views)
     print(f"{cell.name}: " + ", ".join(str(p) for p in out.values()))
 

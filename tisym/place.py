@@ -13,6 +13,8 @@ ROW_OF_KIND = {"nfet": "n", "pfet": "p"}
 ROW_LIMIT = {"n": "n_max", "p": "p_max"}
 SUPPLY_ROW = {"n": "VGND", "p": "VPWR"}
 FIRST_GATE = 1
+# a mirrored cell is solved for this many spans of gate positions from the least that holds its fingers
+MIRROR_SPANS = 4
 
 # lengths are compared in picometres, so that 0.1 + 0.2 style float noise never decides a fold
 PICO = 1_000_000
@@ -218,13 +220,17 @@ def _trails(fingers: list[Finger]) -> int:
 
 
 class _Model:
-    def __init__(self, fingers: list[Finger], grid: Grid, internal: set[str]):
+    def __init__(self, fingers: list[Finger], grid: Grid, internal: set[str], mirror=None):
+        """mirror, for a mirrored cell: (images, net_image, span), where images maps a finger
+        to its partner and whether the partner's source is the image of its source, and span
+        is the number of gate positions, which fixes the axis."""
         self.fingers = fingers
         self.grid = grid
         self.internal = internal
+        self.mirror = mirror
         self.model = model = cp_model.CpModel()
         self.first = FIRST_GATE
-        self.last = FIRST_GATE + 2 * len(fingers)
+        self.last = FIRST_GATE + 2 * len(fingers) if mirror is None else FIRST_GATE + mirror[2] - 1
         positions = range(self.first, self.last + 1)
         self.positions = positions
 
@@ -273,7 +279,8 @@ class _Model:
         # its diffusion graph has Euler trails.
         model.AddBoolOr([self.occupied[row, self.first] for row in ROWS])
         tail = {}
-        for g in reversed(positions):
+        # a mirrored cell keeps its span, so its gaps are not closed up
+        for g in (reversed(positions) if mirror is None else ()):
             tail[g] = model.NewBoolVar(f"t_{g}")
             for row in ROWS:
                 model.AddImplication(self.occupied[row, g], tail[g])
@@ -290,6 +297,46 @@ class _Model:
         self._geometry()
         self._spans()
         self._blocked()
+        if mirror is not None:
+            self._mirror(*mirror[:2])
+
+    def image(self, g: int) -> int:
+        """The gate position that mirrors g; the column c mirrors image(c) - 1."""
+        return self.first + self.last - g
+
+    def _mirror(self, images: dict[int, tuple[int, bool]], net_image: dict[str, str]):
+        """Partner fingers on mirrored positions, gates and columns mirrored about the axis,
+        and pads of paired gate nets in mirrored places."""
+        model = self.model
+        for i, (j, crossed) in images.items():
+            for g in self.positions:
+                g_image = self.image(g)
+                if crossed:
+                    model.Add(self.unflipped[i, g] == self.flipped[j, g_image])
+                    model.Add(self.flipped[i, g] == self.unflipped[j, g_image])
+                else:
+                    model.Add(self.unflipped[i, g] == self.unflipped[j, g_image])
+                    model.Add(self.flipped[i, g] == self.flipped[j, g_image])
+        # the axis lies at half of twice_axis, which stays on the manufacturing grid
+        grid = self.grid
+        step = 2 * grid.rules.nm(grid.rules.template["grid"])
+        top = 2 * (grid.break_pitch * (self.last + 2) + 2 * grid.edge)
+        steps = model.NewIntVar(0, top // step + 1, "axis_steps")
+        self.twice_axis = twice = model.NewIntVar(0, top, "twice_axis")
+        model.Add(twice == step * steps)
+        for g in self.positions:
+            model.Add(self.X[g] + self.X[self.image(g)] == twice)
+        for c in self.C:
+            model.Add(self.C[c] + self.C[self.image(c) - 1] == twice)
+        # a paired gate net's pad and its partner's point in mirrored directions
+        for (g, net), contact in self.contact.items():
+            partner = net_image.get(net, net)
+            if partner == net:
+                continue
+            g_image = self.image(g)
+            model.Add(contact == self.contact[g_image, partner])
+            model.Add(self.jog[g]["left"] == self.jog[g_image]["right"]).OnlyEnforceIf(contact)
+            model.Add(self.jog[g]["gate"] == self.jog[g_image]["gate"]).OnlyEnforceIf(contact)
 
     def _occupied(self, row, g):
         return self.occupied.get((row, g), 0)
@@ -624,36 +671,138 @@ def _failure(cell, label, solver, status, limit) -> PlaceError:
     )
 
 
+def _images(cell, fingers) -> tuple[dict[int, tuple[int, bool]], dict[str, str]]:
+    """Each finger's mirror partner, and whether the partner's source is the image of its
+    source; a self-mirrored device's finger k pairs with its finger n - 1 - k.
+
+    Nets that no pair names and no port or supply is, such as a stack's inner node, take the
+    image that the first device matching them gives."""
+    net_image = {}
+    for a, b in cell.mirror:
+        net_image[a], net_image[b] = b, a
+    fixed = set(cell.ports) | set(net_image)
+
+    def fits(device, other):
+        """The nets that other's terminals give device's, or None where they disagree."""
+        if other.kind != device.kind or _pico(other.w) != _pico(device.w):
+            return None
+        if net_image.get(device.gate, device.gate) != other.gate:
+            return None
+        for drain, source in ((other.drain, other.source), (other.source, other.drain)):
+            learnt = {}
+            for mine, theirs in ((device.drain, drain), (device.source, source)):
+                known = net_image.get(mine, mine if mine in fixed else None)
+                if known is None:
+                    known = learnt.get(mine)
+                if known is None and theirs not in fixed and theirs not in net_image.values():
+                    learnt[mine] = theirs
+                elif known != theirs:
+                    break
+            else:
+                return learnt
+        return None
+
+    partner_of = {}
+    for device in cell.devices:
+        if device.name in partner_of:
+            continue
+        if _self_mirrored(device, cell.mirror):
+            partner_of[device.name] = device
+            continue
+        for other in cell.devices:
+            if other.name in partner_of or other.name == device.name:
+                continue
+            learnt = fits(device, other)
+            if learnt is not None:
+                break
+        else:
+            raise PlaceError(f"{cell.name}: device {device.name} has no mirror image under the pairs "
+                             + " ".join(f"{a}:{b}" for a, b in cell.mirror))
+        for mine, theirs in learnt.items():
+            net_image[mine], net_image[theirs] = theirs, mine
+        partner_of[device.name] = other
+        partner_of[other.name] = device
+
+    def image(net):
+        return net_image.get(net, net)
+
+    by_device = {}
+    for i, finger in enumerate(fingers):
+        by_device.setdefault(finger.device, []).append(i)
+    devices = {d.name: d for d in cell.devices}
+    images = {}
+    for name, indices in by_device.items():
+        device, partner = devices[name], partner_of[name]
+        crossed = partner.source == image(device.source)
+        mates = by_device[partner.name]
+        for k, i in enumerate(indices):
+            images[i] = (mates[len(mates) - 1 - k], crossed)
+    return images, net_image
+
+
+def _mirrored_start(cell, fingers, grid, internal, limit, seed):
+    """The mirrored model with the fewest breaks and then the least width over the spans
+    tried, solved for both: (model, solver, status)."""
+    found = (cp_model.OPTIMAL, cp_model.FEASIBLE)
+    images, net_image = _images(cell, fingers)
+    least = max(sum(1 for f in fingers if f.row == row) for row in ROWS)
+    tried = []
+    for span in range(least, least + MIRROR_SPANS):
+        model = _Model(fingers, grid, internal, (images, net_image, span))
+        solver, status = _solve(model, model.breaks, limit, seed)
+        if status in found:
+            tried.append((round(solver.Value(model.breaks)), span, model, solver))
+    if not tried:
+        raise PlaceError(f"{cell.name}: no mirrored placement within spans of {least} to "
+                         f"{least + MIRROR_SPANS - 1} gate positions (max_deterministic_time {limit:g})")
+    fewest = min(breaks for breaks, *_ in tried)
+    best = None
+    for breaks, span, model, first in tried:
+        if breaks != fewest:
+            continue
+        model.model.Add(model.breaks <= breaks)
+        model.hint_solution(first)
+        solver, status = _solve(model, model.right, limit, seed)
+        if status not in found:
+            solver, status = first, cp_model.FEASIBLE
+        if best is None or solver.Value(model.right) < best[1].Value(best[0].right):
+            best = (model, solver, status)
+    return best
+
+
 def place(cell, rules) -> dict:
     limit, seed = _settings(rules)
     fingers = _fingers(cell, rules)
     found = (cp_model.OPTIMAL, cp_model.FEASIBLE)
-    if cell.mirror:
-        pairs = " ".join(f"{a}:{b}" for a, b in cell.mirror)
-        raise PlaceError(f"{cell.name}: mirror pairs {pairs} are given, "
-                         "and mirrored placement is not built yet")
-
     grid = Grid(rules)
-    model = _Model(fingers, grid, _internal(cell, fingers))
-    placed, contacts = _greedy(fingers)
-    model.hint(_canonical(fingers, placed), contacts)
+    internal = _internal(cell, fingers)
 
-    # fewest breaks first
-    first, first_status = _solve(model, model.breaks, limit, seed)
-    if first_status not in found:
-        raise _failure(cell, "diffusion breaks", first, first_status, limit)
-
-    # then the least width with the breaks held
-    model.model.Add(model.breaks <= round(first.Value(model.breaks)))
-    model.hint_solution(first)
-    second, second_status = _solve(model, model.right, limit, seed)
-    if second_status in found:
+    if cell.mirror:
+        # fewest breaks, then the least width, over the spans that fix the axis
+        model, second, second_status = _mirrored_start(cell, fingers, grid, internal, limit, seed)
+        first, first_status = second, second_status
         final = second
-    elif second_status == cp_model.UNKNOWN:
-        # the limit came before any width step, and the first solution still holds
-        final = first
     else:
-        raise _failure(cell, "width", second, second_status, limit)
+        model = _Model(fingers, grid, internal)
+        placed, contacts = _greedy(fingers)
+        model.hint(_canonical(fingers, placed), contacts)
+
+        # fewest breaks first
+        first, first_status = _solve(model, model.breaks, limit, seed)
+        if first_status not in found:
+            raise _failure(cell, "diffusion breaks", first, first_status, limit)
+
+        # then the least width with the breaks held
+        model.model.Add(model.breaks <= round(first.Value(model.breaks)))
+        model.hint_solution(first)
+        second, second_status = _solve(model, model.right, limit, seed)
+        if second_status in found:
+            final = second
+        elif second_status == cp_model.UNKNOWN:
+            # the limit came before any width step, and the first solution still holds
+            final = first
+        else:
+            raise _failure(cell, "width", second, second_status, limit)
 
     # then the fewest pads, the fewest pads over other nets' contacts and the shortest nets
     # at that width, which let the router join nets on li1
@@ -684,7 +833,8 @@ def place(cell, rules) -> dict:
         final = fourth
 
     solvers = (first, second, fewest, blocks, third, fourth)
-    proven = first_status == cp_model.OPTIMAL and second_status == cp_model.OPTIMAL
+    # a mirrored placement is the best only over the spans tried
+    proven = first_status == cp_model.OPTIMAL and second_status == cp_model.OPTIMAL and not cell.mirror
     return _result(cell, rules, model, final, {
         "name": "ortools",
         "version": ortools.__version__,
@@ -758,6 +908,11 @@ def _result(cell, rules, model, solver, solver_record) -> dict:
             right = max(right, solver.Value(model.pad[g][1]) + grid.pad_side)
     width = grid.width_sites(right)
 
+    # a mirrored array is centred in the cell, so that its axis is the cell's centre
+    shift = 0
+    if model.mirror is not None:
+        shift = (width * grid.site - solver.Value(model.twice_axis)) // 2
+
     # diffusion columns; a series node between two abutted fingers needs no contact
     gate_nets = {d.gate for d in cell.devices}
     terminal_count = {}
@@ -794,14 +949,25 @@ def _result(cell, rules, model, solver, solver_record) -> dict:
         "solver": solver_record,
         "objective": {"breaks": breaks, "width_sites": width},
         "width_sites": width,
-        "gate_x": {str(g): solver.Value(model.X[g]) for g in range(model.first, last + 1)},
-        "column_x": {str(c): solver.Value(model.C[c]) for c in range(model.first - 1, last + 1)},
+        "gate_x": {str(g): solver.Value(model.X[g]) + shift for g in range(model.first, last + 1)},
+        "column_x": {str(c): solver.Value(model.C[c]) + shift for c in range(model.first - 1, last + 1)},
         "pads": pads,
         "fingers": rows,
         "gates": gates,
         "columns": columns,
-        "mirror": [[a, b] for a, b in cell.mirror],
+        "mirror": _pairs(cell, model),
     }
+
+
+def _pairs(cell, model) -> list[list[str]]:
+    """The netlist's pairs, then those that the mirrored placement found for other nets."""
+    pairs = [[a, b] for a, b in cell.mirror]
+    if model.mirror is None:
+        return pairs
+    named = {net for pair in pairs for net in pair}
+    net_image = model.mirror[1]
+    found = sorted({tuple(sorted((a, b))) for a, b in net_image.items() if a != b and a not in named})
+    return pairs + [list(pair) for pair in found]
 
 
 def dumps(result: dict) -> str:

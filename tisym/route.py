@@ -108,6 +108,42 @@ class Problem:
         self.pad_nodes = {}      # net -> nodes that a pad of it may take
         for g, options in self.pad_options.items():
             self.pad_nodes.setdefault(self.gate_net[g], set()).update(v for _, v in options)
+        self._mirror(place)
+
+    def _mirror(self, place):
+        """Net and track images about the cell's centre, and the crossing window: the two
+        tracks either side of the axis, or the track on the axis and its two neighbours."""
+        self.pairs = [tuple(pair) for pair in place.get("mirror", [])]
+        self.net_image = {}
+        for a, b in self.pairs:
+            self.net_image[a], self.net_image[b] = b, a
+        self.window = set()
+        if not self.pairs:
+            return
+        width_nm = self.width * self.grid.site
+        xs = self.tracks.xs
+        last = len(xs) - 1
+        for c, x in enumerate(xs):
+            if xs[last - c] != width_nm - x:
+                raise RouteError(f"{self.cell.name}: the tracks are not symmetric about the cell's centre "
+                                 f"(x {x} nm has no image)")
+        middle = len(xs) // 2
+        self.window = {middle - 1, middle, middle + 1} if len(xs) % 2 else {middle - 1, middle}
+        for net, nodes in sorted(self.terminals.items()):
+            partner = self.image_net(net)
+            if {self.image_node(v) for v in nodes} != self.terminals.get(partner, set()):
+                raise RouteError(f"{self.cell.name}: the contacts of {net} are not the mirror image of "
+                                 f"those of {partner}")
+
+    def image_net(self, net):
+        return self.net_image.get(net, net)
+
+    def image_node(self, v):
+        return (len(self.tracks.xs) - 1 - v[0], v[1])
+
+    def mirrored(self, v) -> bool:
+        """True for a node outside the crossing window, whose image is held equal."""
+        return bool(self.pairs) and v[0] not in self.window
 
     def near(self, box, space):
         """Track nodes whose li1 comes closer than space to box."""
@@ -170,6 +206,13 @@ class Model:
         self.guard = {}
         self.constraints = []
         self.boxes = {net: problem.box(net, margin) for net in problem.nets}
+        if problem.pairs:
+            last = len(problem.columns) - 1
+            own = dict(self.boxes)
+            for net in problem.nets:
+                lo, hi = own[net]
+                other_lo, other_hi = own.get(problem.image_net(net), own[net])
+                self.boxes[net] = (min(lo, last - other_hi), max(hi, last - other_lo))
         self._build()
 
     def _nodes(self, net):
@@ -428,6 +471,8 @@ class Model:
         for used in list(self.edge.values()) + list(self.via.values()):
             add(z3.Implies(used, z3.Or(*parent_of.get(used.get_id(), [self._false()]))))
 
+        self._mirror(add)
+
         # no stubs: a wire ends only on a terminal, a pad or the pin
         for key, var in self.node.items():
             net, layer, v = key
@@ -441,6 +486,54 @@ class Model:
                 ends += pad_at.get((net, v), [])
             grown = z3.PbGe(degree, 2) if len(degree) >= 2 else self._false()
             add(z3.Implies(var, z3.Or(grown, *ends)))
+
+    def _mirror(self, add):
+        """Each net's nodes, edges, vias, pads and pin outside the crossing window are the image
+        of its partner's; a pair has equal wire length on each layer and equal via counts."""
+        p = self.p
+        if not p.pairs:
+            return
+        image = p.image_node
+
+        def hold(var, other):
+            add(var == other if other is not None else z3.Not(var))
+
+        for (net, layer, v), var in self.node.items():
+            if p.mirrored(v):
+                hold(var, self.node.get((p.image_net(net), layer, image(v))))
+        for (net, layer, a, b), var in self.edge.items():
+            if p.mirrored(a) and p.mirrored(b):
+                ends = sorted((image(a), image(b)))
+                hold(var, self.edge.get((p.image_net(net), layer, ends[0], ends[1])))
+        for (net, v), var in self.via.items():
+            if p.mirrored(v):
+                hold(var, self.via.get((p.image_net(net), image(v))))
+        # pads of a paired gate net and its partner's, in mirrored places
+        width_nm = p.width * p.grid.site
+        gate_x = {int(k): x for k, x in p.place["gate_x"].items()}
+        gate_at = {x: g for g, x in gate_x.items()}
+        for (g, x), var in self.pads.items():
+            net = p.gate_net[g]
+            if p.image_net(net) != net:
+                hold(var, self.pads.get((gate_at.get(width_nm - gate_x[g]), width_nm - x)))
+        for (port, v), var in self.pin.items():
+            if p.image_net(port) != port or p.mirrored(v):
+                hold(var, self.pin.get((p.image_net(port), image(v))))
+
+        xs_track, ys = p.tracks.xs, p.tracks.ys
+        for a, b in p.pairs:
+            for layer in (LI, M1):
+                lengths = []
+                for net, sign in ((a, 1), (b, -1)):
+                    for (n, lay, u, w), var in self.edge.items():
+                        if n == net and lay == layer:
+                            length = abs(xs_track[u[0]] - xs_track[w[0]]) + abs(ys[u[1]] - ys[w[1]])
+                            lengths.append(z3.If(var, sign * length, 0))
+                if lengths:
+                    add(z3.Sum(*lengths) == 0)
+            counts = [z3.If(var, 1 if net == a else -1, 0) for (net, v), var in self.via.items() if net in (a, b)]
+            if counts:
+                add(z3.Sum(*counts) == 0)
 
     def length_terms(self):
         """Edges weighted by their length in 10 nm."""
@@ -558,18 +651,11 @@ def _rlimit_count(solver):
     return 0
 
 
-def refuse_mirror(cell):
-    if cell.mirror:
-        pairs = " ".join(f"{a}:{b}" for a, b in cell.mirror)
-        raise RouteError(f"{cell.name}: mirror pairs {pairs} are given, and mirrored routing is not built yet")
-
-
 def route(cell, place, rules) -> dict:
     """Route the placement, widening the cell by a spare site at a time while no route exists.
 
     The extra width goes first between pads and the contacts that they block (stretched), and
     route.json records the x of every gate and column that the route was made on."""
-    refuse_mirror(cell)
     settings = rules.solvers["route"]
     margin = settings["box_margin"]
     budget = Budget(settings["rlimit"])
@@ -627,7 +713,8 @@ def route(cell, place, rules) -> dict:
         "template": place["template"],
         "width_sites": problem.width,
         "spare_sites": problem.width - place["width_sites"],
-        "mirror": [],
+        "mirror": [list(pair) for pair in problem.pairs],
+        "window": sorted(problem.window),
         "tracks_x": problem.tracks.xs,
         "gate_x": problem.place["gate_x"],
         "column_x": problem.place["column_x"],

@@ -258,7 +258,8 @@ def stretched(place: dict, sites: int, grid: Grid) -> dict:
     leaves no room for that net's li1 to climb into the pad row. Each blocked gap, left to
     right, grows by the contacted half pitch while the extra width lasts, and every gate and
     column to its right moves with it, so that every spacing of the placement holds or grows.
-    What is left of the extra width stays on the right.
+    What is left of the extra width stays on the right. A mirrored placement grows by the gaps
+    of its left half and their images, and what is left goes on both sides.
     """
     if sites == 0:
         return place
@@ -280,10 +281,22 @@ def stretched(place: dict, sites: int, grid: Grid) -> dict:
             gaps.append(cols[g])
     extra = sites * grid.site
     step = grid.contact_gate
-    moves = sorted(set(gaps))[:extra // step]
+    if place.get("mirror"):
+        # the left half's gaps, each with its image, and the axis at the wider cell's centre
+        width = place["width_sites"] * grid.site
+        moves = sorted({x for x in gaps if 2 * x < width})[:extra // 2 // step]
+        offset = extra // 2 - step * len(moves)
 
-    def moved(x):
-        return x + step * sum(1 for start in moves if x >= start)
+        def left(x):
+            return x + step * sum(1 for start in moves if x >= start) + offset
+
+        def moved(x):
+            return left(x) if 2 * x <= width else width + extra - left(width - x)
+    else:
+        moves = sorted(set(gaps))[:extra // step]
+
+        def moved(x):
+            return x + step * sum(1 for start in moves if x >= start)
 
     out = dict(place, width_sites=place["width_sites"] + sites)
     out["gate_x"] = {k: moved(x) for k, x in place["gate_x"].items()}

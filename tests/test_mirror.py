@@ -1,0 +1,149 @@
+from pathlib import Path
+
+import pytest
+
+from tisym import rules as rule_table
+from tisym.netlist import read_cdl
+from tisym.place import PlaceError, place
+from tisym.route import LI, M1, route
+from tisym.template import Grid, stretched
+
+ROOT = Path(__file__).resolve().parent.parent
+MIRROR = Path(__file__).parent / "cases" / "mirror"
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return rule_table.load("hd272")
+
+
+@pytest.fixture(scope="module")
+def inverters(rules):
+    cell = read_cdl(MIRROR / "tsinv_pair.cdl")
+    placed = place(cell, rules)
+    return cell, placed, route(cell, placed, rules)
+
+
+def image_of(pairs):
+    image = {}
+    for a, b in pairs:
+        image[a], image[b] = b, a
+    return image
+
+
+def assert_symmetric(placed, grid):
+    width = placed["width_sites"] * grid.site
+    for key in ("gate_x", "column_x"):
+        xs = sorted(placed[key].values())
+        assert [width - x for x in reversed(xs)] == xs, key
+
+
+# place
+
+def test_paired_fingers_take_mirrored_positions(rules, inverters):
+    _, placed, result = inverters
+    # as wide as two kit inv_1 cells once routed
+    assert (placed["width_sites"], result["width_sites"]) == (3, 6)
+    assert_symmetric(placed, Grid(rules))
+    fingers = {(f["row"], f["gate_position"]): f for f in placed["fingers"]}
+    last = max(g for _, g in fingers)
+    image = image_of(placed["mirror"])
+
+    def img(net):
+        return image.get(net, net)
+
+    for (row, g), finger in fingers.items():
+        partner = fingers[(row, 1 + last - g)]
+        # the image of a finger reads its nets right to left
+        assert (partner["left"], partner["gate"], partner["right"]) == \
+            (img(finger["right"]), img(finger["gate"]), img(finger["left"]))
+
+
+def test_arbiter_places_mirrored_with_its_stack_nodes_paired(rules):
+    cell = read_cdl(ROOT / "cells" / "pufarb_sr_wn.cdl")
+    placed = place(cell, rules)
+    assert_symmetric(placed, Grid(rules))
+    assert (placed["width_sites"], placed["objective"]["breaks"], len(placed["pads"])) == (13, 2, 8)
+    assert placed["mirror"][:3] == [["S", "R"], ["Q", "QB"], ["a", "b"]]
+    assert sorted(map(sorted, placed["mirror"][3:])) == [["na0", "nb0"], ["na1", "nb1"]]
+
+
+def test_pair_without_a_mirror_image_is_refused(rules):
+    with pytest.raises(PlaceError, match="MN0 has no mirror image"):
+        place(read_cdl(MIRROR / "tsno_image.cdl"), rules)
+
+
+@pytest.mark.parametrize("sites", [1, 2, 3])
+def test_stretched_mirrored_placement_stays_symmetric(rules, inverters, sites):
+    grid = Grid(rules)
+    _, placed, _ = inverters
+    wider = stretched(placed, sites, grid)
+    assert wider["width_sites"] == placed["width_sites"] + sites
+    assert_symmetric(wider, grid)
+    # no spacing shrinks
+    for key in ("gate_x", "column_x"):
+        before, after = sorted(placed[key].values()), sorted(wider[key].values())
+        assert all(b2 - a2 >= b1 - a1 for (a1, b1), (a2, b2) in zip(zip(before, before[1:]), zip(after, after[1:])))
+
+
+# route
+
+def test_route_outside_the_window_is_its_own_image(inverters):
+    _, placed, result = inverters
+    columns = len(result["tracks_x"])
+    window = set(result["window"])
+    image = image_of(result["mirror"])
+
+    def flip(v):
+        return [columns - 1 - v[0], v[1]]
+
+    def outside(*nodes):
+        return all(v[0] not in window for v in nodes)
+
+    checked = 0
+    for net, entry in result["nets"].items():
+        partner = result["nets"][image.get(net, net)]
+        for layer in (LI, M1):
+            for a, b in entry[layer]:
+                if outside(a, b):
+                    assert sorted([flip(a), flip(b)]) in partner[layer], (net, layer, a, b)
+                    checked += 1
+        for v in entry["mcon"]:
+            if outside(v):
+                assert flip(v) in partner["mcon"]
+    assert checked
+    width = result["width_sites"] * 460
+    pads = {int(g): x for g, x in result["pads"].items()}
+    gate_x = {int(g): x for g, x in result["gate_x"].items()}
+    for g, x in pads.items():
+        partner = next(h for h, hx in gate_x.items() if hx == width - gate_x[g])
+        assert pads[partner] == width - x
+    for port, v in result["pins"].items():
+        assert result["pins"][image[port]] == flip(v)
+
+
+def test_pairs_have_equal_length_on_each_layer_and_equal_vias(inverters):
+    _, _, result = inverters
+    xs, ys = result["tracks_x"], result["rows_y"]
+
+    def length(edges):
+        return sum(abs(xs[a[0]] - xs[b[0]]) + abs(ys[a[1]] - ys[b[1]]) for a, b in edges)
+
+    for a, b in result["mirror"]:
+        for layer in (LI, M1):
+            assert length(result["nets"][a][layer]) == length(result["nets"][b][layer])
+        assert len(result["nets"][a]["mcon"]) == len(result["nets"][b]["mcon"])
+
+
+@pytest.mark.xfail(strict=True, reason="the cross-coupled latch finds no mirrored route; pending row "
+                                       "review:mirror_crossing")
+def test_cross_coupled_latch_routes(rules):
+    cell = read_cdl(MIRROR / "tslatch.cdl")
+    route(cell, place(cell, rules), rules)
+
+
+@pytest.mark.xfail(strict=True, reason="pufarb_sr_wn finds no mirrored route; pending row "
+                                       "brief:cell:pufarb_sr_wn")
+def test_arbiter_routes(rules):
+    cell = read_cdl(ROOT / "cells" / "pufarb_sr_wn.cdl")
+    route(cell, place(cell, rules), rules)

@@ -28,7 +28,7 @@ The npc layer is the kit's band (y 0.975 to 1.345) across the whole cell, which 
 
 ### place
 
-A device of width W becomes nf equal fingers, nf the least count whose finger fits its row, is 0.42 um or more and lies on the 5 nm grid. A width that no count fits stops with `infeasible fold`, the device, W and the row height. The CP-SAT model orders the fingers of both rows over the gate positions, flips them so that neighbours share diffusion of one net and one height, lets an n and a p finger share a poly line only when they share a gate net, and chooses one poly contact for each run of joined gates. It also holds the x of every gate and column in nm under the pitches above and the pad rule, so it never returns a placement whose pads can't be drawn. It minimises diffusion breaks first, then the cell's right edge, and then, at that width, the number of pads, the pads that sit over another signal net's contact, the nets' spans along the row, and the x of every gate and column, each as a solve of its own. OR-Tools runs with one worker, seed 1 and a deterministic time limit, and a greedy Euler-path ordering is passed as a hint. `place.json` records the x of every gate and column and a legal side for each pad. With mirror pairs, a device whose nets all map onto themselves must fold into an even number of fingers, and otherwise stops with `lone finger on the axis`. Mirrored placement itself comes with the arbiter.
+A device of width W becomes nf equal fingers, nf the least count whose finger fits its row, is 0.42 um or more and lies on the 5 nm grid. A width that no count fits stops with `infeasible fold`, the device, W and the row height. The CP-SAT model orders the fingers of both rows over the gate positions, flips them so that neighbours share diffusion of one net and one height, lets an n and a p finger share a poly line only when they share a gate net, and chooses one poly contact for each run of joined gates. It also holds the x of every gate and column in nm under the pitches above and the pad rule, so it never returns a placement whose pads can't be drawn. It minimises diffusion breaks first, then the cell's right edge, and then, at that width, the number of pads, the pads that sit over another signal net's contact, the nets' spans along the row, and the x of every gate and column, each as a solve of its own. OR-Tools runs with one worker, seed 1 and a deterministic time limit, and a greedy Euler-path ordering is passed as a hint. `place.json` records the x of every gate and column and a legal side for each pad. With mirror pairs (the netlist's `*.MIRROR` line or `--mirror`), each device's fingers take the positions that mirror its partner's about the cell's centre, with their nets read the other way, and the pads of a pair jog in mirrored directions. A device whose nets all map onto themselves must fold into an even number of fingers, and otherwise stops with `lone finger on the axis`; a device with no partner under the pairs stops with `has no mirror image`. Inner nodes that no pair names, such as a stack's, take their image from the first device that matches them, and `place.json` records them after the netlist's pairs. The model is solved for each span of gate positions from the least that holds a row's fingers up to three more, because the span fixes the axis, so a mirrored placement is reported as not proven optimal. The array is centred in the cell.
 
 ### route
 
@@ -36,7 +36,7 @@ Each signal net is a tree of li1 and met1 edges and mcons on the track grid, roo
 
 met1 and mcons keep m1.2 from the rails' met1, so there is no mcon on the lowest row, and half of m1.2 from the sides. Two nodes of one net closer than li.3 or m1.2 on one row use their edge, so that no notch is left between them.
 
-One rlimit count of 150 million covers a cell's whole route: every width tried, the feasibility checks and the optimisation. A feasibility check may use up to 30 million of it, and the optimisation of the route found up to 30 million. A placement with no route at its width is tried again with one more site, up to three. The extra width goes between pads and the contacts that they block, 0.21 um at a time from the left, and what is left stays on the right. `route.json` records every attempt with the count it used, the spare sites and the x of every gate and column that the route was made on, and emit draws the cell from those. The route found is then improved, first in met1 edges and mcons, because in-cell met1 blocks the block router's tracks, then in wire length, and a route found when the count or the share runs out is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. When no width gives a route, the command stops with the budget, the nets of z3's unsat core or the count reached by each attempt. Mirror pairs are refused, as in place, until mirrored routing is built, and `route.json` records the pairs that were honoured (none so far).
+One rlimit count of 150 million covers a cell's whole route: every width tried, the feasibility checks and the optimisation. A feasibility check may use up to 30 million of it, and the optimisation of the route found up to 30 million. A placement with no route at its width is tried again with one more site, up to three. The extra width goes between pads and the contacts that they block, 0.21 um at a time from the left, and what is left stays on the right. `route.json` records every attempt with the count it used, the spare sites and the x of every gate and column that the route was made on, and emit draws the cell from those. The route found is then improved, first in met1 edges and mcons, because in-cell met1 blocks the block router's tracks, then in wire length, and a route found when the count or the share runs out is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. When no width gives a route, the command stops with the budget, the nets of z3's unsat core or the count reached by each attempt. With mirror pairs, every node, edge, mcon, pad and pin of a net outside the crossing window (the two tracks either side of the axis, or the track on the axis and its two neighbours) is the image of its partner's, and the two nets of a pair have equal wire length on each layer and equal mcon counts. A mirrored cell takes its spare width in the stretched gaps of its left half and their images, and what is left on both sides. `route.json` records the pairs and the window.
 
 ### emit
 
@@ -57,8 +57,13 @@ ngspice takes several seconds (6 to 9 s on an 8-core machine) to load the kit's 
 | Cell | Function | Devices | Width | Nearest kit cell | Layout |
 |---|---|---|---|---|---|
 | pufdly_buf_wn | delay buffer, X = A through two equal inverters | Wn = 1.26 um (two 0.63 um fingers each), Wp = 0.42 um | 5 sites, 2.30 um | sky130_fd_sc_hd__buf_1, 3 sites, 1.38 um | ![pufdly_buf_wn](doc/cells/pufdly_buf_wn.png) |
+| pufarb_sr_wn | SR-latch arbiter: a = NAND(S, b), b = NAND(R, a), Q = not a, QB = not b; idle Q = QB = 0, S first gives Q = 1 | Wn = 1.26 um as two stacks of 0.63 um, Wp = 0.42 um, minimum output inverters; pairs S:R, Q:QB, a:b | places at 13 sites (5.98 um), no route yet | two sky130_fd_sc_hd__nand2_1, 6 sites, 2.76 um | none yet |
 
-The buffer is 2 sites wider than buf_1. Each inverter's 1.26 um nfet folds into two fingers in the 0.65 um n row, so the cell has four gates where buf_1 has two. Wn = 1.26 um stands until the Wn study sets it. The other cells of the library are on the pending list.
+The buffer is 2 sites wider than buf_1. Each inverter's 1.26 um nfet folds into two fingers in the 0.65 um n row, so the cell has four gates where buf_1 has two. Wn = 1.26 um stands until the Wn study sets it.
+
+The arbiter's netlist (`cells/pufarb_sr_wn.cdl`) and Verilog model (`cells/pufarb_sr_wn.v`, tested against the arbiter's senses with Icarus Verilog in `tests/test_arbiter_model.py`) are built. It places mirrored at 13 sites, where two nand2_1 take 6: each NAND's nfets take four fingers, the output inverters add two gates, and the inverters' 0.42 um fingers may not share diffusion with the 0.63 um stack fingers, which costs two breaks. It finds no mirrored route yet, so it has no layout or sign-off entry (pending rows `brief:cell:pufarb_sr_wn` and `review:mirror_crossing`; "Mirrored place and route" in `doc/design_review.rst`). The other cells of the library are on the pending list.
+
+The mirror-net symmetry bench (`python3 -m tisym.puf.symmetry CELL`, a sign-off `[[bench]]` named `symmetry_CELL`) reads the pairs from the cell's `*.MIRROR` line and the capacitors from `$SIGNOFF_NETLIST` only. For each declared net it sums every capacitor that touches it, prints each pair and its difference as a share of the larger, lists the pairs over the specification's limit (read from the spec row in `signoff/tisym.limits.toml`) and prints `worst_pct`. A declared net with no capacitor, or a netlist it cannot read, fails the bench.
 
 The pictures are generated by `make pictures` (`tools/pictures.py`), which renders each cell's GDS from `build/gds/` to `doc/cells/X.png` with KLayout in batch mode. Layers are drawn in the kit's colours from `sky130A.lyp`, and the legend names each one as the kit does (`li1.drawing 67/20`). Implants, wells other than nwell and the standard-cell marker are left out. For a closer look, open the GDS with the kit's layer properties or the .mag in Magic:
 
@@ -71,7 +76,7 @@ Small cells route at or near the kit's width. In the kit sweep's route set (`doc
 
 ## Set-up
 
-The machine needs Magic, Netgen, ngspice, KLayout, GNU make and the sign-off command `signoff` on PATH, and `PDK_ROOT` pointing at a tree holding sky130A. `make setup` makes `.venv` and installs tisym into it with OR-Tools 9.15.6755, z3-solver 5.5.0.0, klayout 0.30.12 and pytest 9.2.0, at exactly these versions, because solver counts and tie-breaks are reproducible only within one build. It therefore needs the package registry (PyPI, or a mirror that pip is set up for). The other tools are not installed by the project.
+The machine needs Magic, Netgen, ngspice, KLayout, Icarus Verilog (`iverilog` and `vvp`), GNU make and the sign-off command `signoff` on PATH, and `PDK_ROOT` pointing at a tree holding sky130A. `make setup` makes `.venv` and installs tisym into it with OR-Tools 9.15.6755, z3-solver 5.5.0.0, klayout 0.30.12 and pytest 9.2.0, at exactly these versions, because solver counts and tie-breaks are reproducible only within one build. It therefore needs the package registry (PyPI, or a mirror that pip is set up for). The other tools are not installed by the project.
 
 This revision was built, tested and signed off with these versions, in the kit sweep's route set and in `.ci/run`:
 
@@ -82,6 +87,7 @@ This revision was built, tested and signed off with these versions, in the kit s
 | ngspice | 45 |
 | KLayout | 0.30.8 (program), 0.30.12 (Python module in `.venv`) |
 | signoff | 1.6c |
+| Icarus Verilog | 13.0 |
 
 After `make setup` the command is `.venv/bin/tisym`. Activate the environment (`. .venv/bin/activate`) to call it as `tisym`. The Makefile calls `.venv/bin/python -m tisym.cli` and needs neither.
 
