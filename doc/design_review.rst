@@ -745,10 +745,13 @@ The first mirror issue (R1, R3, R4 and R5) changed the plan in these places.
      - The plan's image column n - 1 - c depends on n, which the model
        chooses; fixing it per span keeps the model linear.
    * - 20
-     - Nets that no pair names and that are neither ports nor supplies
-       (a stack's inner node) take their image from the first device that
-       matches them, and ``place.json`` records those pairs after the
-       netlist's.
+     - Devices are matched to their mirror partners by a search that
+       backtracks, with the pairs and the ports fixed. Every other net
+       (a stack's inner node) takes the image that the matching gives it,
+       and ``place.json`` records those pairs after the netlist's. A device
+       may be its own partner, with every net its own image (a
+       self-mirrored device, whose fingers pair about the axis) or with
+       drain and source exchanged.
      - The issue names only S:R, Q:QB and the latch nodes. A declared inner
        node would need a capacitor of its own in the symmetry bench, and an
        uncontacted shared diffusion has none.
@@ -774,9 +777,15 @@ What the tests of this change show (``tests/test_mirror.py``):
 
 - The two mirrored inverters of ``tests/cases/mirror/tsinv_pair.cdl`` place
   at 3 sites and route mirrored at 6 sites (two kit inv_1 cells), after
-  three narrower widths with no route. Outside the window the route is its
-  own image with the nets exchanged, and each pair has equal length per
-  layer and equal mcon counts.
+  three narrower widths with no route; the reviewer's run without the pairs
+  routed them at 5. The two NAND2 gates with a shared enable of
+  ``tsenable.cdl`` route mirrored at 9 sites. Outside the window both routes
+  are their own images with the nets exchanged, and each pair has equal
+  length per layer and equal mcon counts.
+- Inner nodes, parallel devices, a device that is its own image with drain
+  and source exchanged, and devices listed in another order on the two
+  sides are matched (``tsenable``, ``tspar_inv``, ``tsequal``, ``tsorder``
+  and ``tsgreedy``).
 - The minimum latch of ``tests/cases/mirror/tslatch.cdl`` finds no mirrored
   route with up to three spare sites. Its placement puts the cross-coupled
   gates at the outer ends, so both latch nodes run the whole cell and must
@@ -787,5 +796,96 @@ What the tests of this change show (``tests/test_mirror.py``):
   until R18's pitch is built) and eight pads, which fill the pad row, and
   finds no route with up to three spare sites.
 
+- The self-mirrored inverter on the axis of ``tscinv.cdl``, the crossbar's
+  structure, places at 5 sites with its pad on the axis and finds no
+  mirrored route with up to three spare sites: its pad, its output's
+  contacts and both of their pins must share the three tracks of the
+  window.
+
 These cases are the expected failures of ``tests/test_mirror.py`` and stand
-in pending rows ``review:mirror_crossing`` and ``brief:cell:pufarb_sr_wn``.
+in pending rows ``review:mirror_crossing``, ``review:mirror_axis`` and
+``brief:cell:pufarb_sr_wn``.
+
+A reviewer who had no part in changes 19 to 23 worked cases against them with
+the plan and the code, placing and routing 15 netlists of its own in a scratch
+copy, running sign-off's drc, abutment, lvs, lef and original checks on two
+mirrored layouts, probing the placement model with CP-SAT, and running
+mutated copies against the tests. The findings and what was done with them
+follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - Id
+     - Case
+     - Severity
+     - Done
+   * - M1
+     - A net that no pair names counted as its own image, so a stack
+       beside a shared enable was refused as a lone finger on the axis, or
+       placed unmirrored while its pair was recorded.
+     - high
+     - Change 20: net images come from the matching, and only then is a
+       device self-mirrored. ``tests/test_mirror.py`` (``tsenable``).
+   * - M2
+     - Parallel devices made the model infeasible: twins kept one order
+       across devices while images reverse it per device.
+     - medium
+     - Twin order is not imposed under a mirror. ``tspar_inv``.
+   * - M3
+     - The matching was greedy and order-dependent, and a device could not
+       be its own image with drain and source exchanged.
+     - medium
+     - Change 20's search backtracks. ``tsorder``, ``tsgreedy``,
+       ``tsequal``.
+   * - M4
+     - The pad of a gate net that is its own image was neither mirrored
+       nor on the axis, in place or route.
+     - medium
+     - Such a pad has its image pad or sits on the axis in place, and is
+       held mirrored outside the window in route.
+       ``test_pad_of_a_net_that_is_its_own_image_is_mirrored_or_on_the_axis``.
+   * - M5
+     - The crossbar's axis inverter (``tscinv``) finds no mirrored route,
+       and the mirrored stretch never widened the gaps that end on the
+       axis.
+     - high
+     - Those gaps now grow with the others. The route still fails: an
+       expected failure in ``tests/test_mirror.py`` and pending row
+       ``review:mirror_axis``.
+   * - M6
+     - Under a mirror, packing no longer pushes x onto the 5 nm grid.
+     - medium
+     - Every gate and column x of a mirrored model is a multiple of the
+       grid. ``test_images_are_found_by_matching`` checks it.
+   * - M7
+     - With the equal-length sums deleted, the tests still passed, since
+       no routed case has a pair's wire in the window; the expected
+       failures passed on any exception.
+     - medium
+     - The expected failures now require ``RouteError``. No routed case
+       uses the window for a pair yet, so the equal-length sums have no
+       case that fails without them; pending row
+       ``review:mirror_crossing`` says so.
+   * - M8
+     - The first draft of this section said that tsinv_pair found no route
+       at 5 sites without the mirror; the reviewer's run routed it there.
+     - low
+     - Corrected above.
+   * - M9
+     - The Verilog model decided a tie of two rises at one time by the
+       order of the simulator's events.
+     - low
+     - The model records each input's rise time, and rises at one time
+       from idle give x in either order. ``tests/test_arbiter_model.py``.
+   * - M10
+     - The expected failures take about three minutes of pytest.
+     - low
+     - Kept: each is a listed miss that must run. pytest's time is printed
+       in CI's log.
+   * - M11
+     - A port that is its own image has one pin, which can only lie in the
+       window, where its keep-out bars the crossing pairs' met1.
+     - low
+     - Stated in ``route.py``; no failing run yet.

@@ -17,6 +17,8 @@ EXPECTED = {
     "idle_again": "0 0",
     "r_first": "0 1",
     "tie": "x x",
+    "tie_in_order": "x x",
+    "tie_other_order": "x x",
 }
 
 

@@ -5,7 +5,7 @@ import pytest
 from tisym import rules as rule_table
 from tisym.netlist import read_cdl
 from tisym.place import PlaceError, place
-from tisym.route import LI, M1, route
+from tisym.route import LI, M1, RouteError, route
 from tisym.template import Grid, stretched
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,11 +17,21 @@ def rules():
     return rule_table.load("hd272")
 
 
-@pytest.fixture(scope="module")
-def inverters(rules):
-    cell = read_cdl(MIRROR / "tsinv_pair.cdl")
+def routed(rules, name):
+    cell = read_cdl(MIRROR / f"{name}.cdl")
     placed = place(cell, rules)
     return cell, placed, route(cell, placed, rules)
+
+
+@pytest.fixture(scope="module")
+def inverters(rules):
+    return routed(rules, "tsinv_pair")
+
+
+@pytest.fixture(scope="module")
+def enable(rules):
+    # Y = NAND(A, E) and Z = NAND(B, E): a shared gate net that is its own image
+    return routed(rules, "tsenable")
 
 
 def image_of(pairs):
@@ -69,8 +79,52 @@ def test_arbiter_places_mirrored_with_its_stack_nodes_paired(rules):
 
 
 def test_pair_without_a_mirror_image_is_refused(rules):
-    with pytest.raises(PlaceError, match="MN0 has no mirror image"):
+    with pytest.raises(PlaceError, match="the devices have no mirror image under the pairs A:B"):
         place(read_cdl(MIRROR / "tsno_image.cdl"), rules)
+
+
+@pytest.mark.parametrize("name, pairs", [
+    # stack nodes that no pair names, beside a shared enable
+    ("tsenable", [["xa", "xb"]]),
+    # the second stage listed first: the matching backtracks
+    ("tsorder", [["n1", "n2"]]),
+    # each nfet written as two parallel devices
+    ("tspar_inv", []),
+    # an equaliser that is its own image with drain and source exchanged
+    ("tsequal", []),
+    # a stack whose image lists its devices in the other order
+    ("tsgreedy", None),
+])
+def test_images_are_found_by_matching(rules, name, pairs):
+    cell = read_cdl(MIRROR / f"{name}.cdl")
+    placed = place(cell, rules)
+    assert_symmetric(placed, Grid(rules))
+    declared = [list(pair) for pair in cell.mirror]
+    assert placed["mirror"][:len(declared)] == declared
+    if pairs is not None:
+        assert sorted(map(sorted, placed["mirror"][len(declared):])) == pairs
+    assert all(x % 5 == 0 for key in ("gate_x", "column_x") for x in placed[key].values())
+
+
+def test_pad_of_a_net_that_is_its_own_image_is_mirrored_or_on_the_axis(rules):
+    grid = Grid(rules)
+    for name in ("tsenable", "tscinv"):
+        cell = read_cdl(MIRROR / f"{name}.cdl")
+        placed = place(cell, rules)
+        width = placed["width_sites"] * grid.site
+        image = image_of(placed["mirror"])
+        gate_x = {int(g): x for g, x in placed["gate_x"].items()}
+        column_x = {int(c): x for c, x in placed["column_x"].items()}
+        nets = {g["position"]: g["net"] for g in placed["gates"]}
+        centres = {}
+        for g, side in placed["pads"].items():
+            g = int(g)
+            centres[g] = {"left": column_x[g - 1], "gate": gate_x[g], "right": column_x[g]}[side]
+        for g, x in centres.items():
+            if image.get(nets[g], nets[g]) == nets[g] and 2 * x == width:
+                continue
+            partner = next(h for h, hx in gate_x.items() if hx == width - gate_x[g])
+            assert centres.get(partner) == width - x, (name, g)
 
 
 @pytest.mark.parametrize("sites", [1, 2, 3])
@@ -88,8 +142,9 @@ def test_stretched_mirrored_placement_stays_symmetric(rules, inverters, sites):
 
 # route
 
-def test_route_outside_the_window_is_its_own_image(inverters):
-    _, placed, result = inverters
+@pytest.mark.parametrize("case", ["inverters", "enable"])
+def test_route_outside_the_window_is_its_own_image(request, case):
+    _, placed, result = request.getfixturevalue(case)
     columns = len(result["tracks_x"])
     window = set(result["window"])
     image = image_of(result["mirror"])
@@ -115,35 +170,53 @@ def test_route_outside_the_window_is_its_own_image(inverters):
     width = result["width_sites"] * 460
     pads = {int(g): x for g, x in result["pads"].items()}
     gate_x = {int(g): x for g, x in result["gate_x"].items()}
+    column = {x: c for c, x in enumerate(result["tracks_x"])}
     for g, x in pads.items():
+        if column[x] in window:
+            continue
         partner = next(h for h, hx in gate_x.items() if hx == width - gate_x[g])
-        assert pads[partner] == width - x
+        assert pads.get(partner) == width - x
+    # a port that is its own image has its one pin in the window
     for port, v in result["pins"].items():
-        assert result["pins"][image[port]] == flip(v)
+        if port in image:
+            assert result["pins"][image[port]] == flip(v)
+        else:
+            assert v[0] in window
 
 
-def test_pairs_have_equal_length_on_each_layer_and_equal_vias(inverters):
-    _, _, result = inverters
+@pytest.mark.parametrize("case", ["inverters", "enable"])
+def test_pairs_have_equal_length_on_each_layer_and_equal_vias(request, case):
+    _, _, result = request.getfixturevalue(case)
     xs, ys = result["tracks_x"], result["rows_y"]
 
     def length(edges):
         return sum(abs(xs[a[0]] - xs[b[0]]) + abs(ys[a[1]] - ys[b[1]]) for a, b in edges)
 
+    empty = {LI: [], M1: [], "mcon": []}
     for a, b in result["mirror"]:
+        # an uncontacted inner node has no wire
+        first, second = result["nets"].get(a, empty), result["nets"].get(b, empty)
         for layer in (LI, M1):
-            assert length(result["nets"][a][layer]) == length(result["nets"][b][layer])
-        assert len(result["nets"][a]["mcon"]) == len(result["nets"][b]["mcon"])
+            assert length(first[layer]) == length(second[layer])
+        assert len(first["mcon"]) == len(second["mcon"])
 
 
-@pytest.mark.xfail(strict=True, reason="the cross-coupled latch finds no mirrored route; pending row "
-                                       "review:mirror_crossing")
+@pytest.mark.xfail(strict=True, raises=RouteError, reason="the cross-coupled latch finds no mirrored route; "
+                                                          "pending row review:mirror_crossing")
 def test_cross_coupled_latch_routes(rules):
     cell = read_cdl(MIRROR / "tslatch.cdl")
     route(cell, place(cell, rules), rules)
 
 
-@pytest.mark.xfail(strict=True, reason="pufarb_sr_wn finds no mirrored route; pending row "
-                                       "brief:cell:pufarb_sr_wn")
+@pytest.mark.xfail(strict=True, raises=RouteError, reason="a self-mirrored inverter on the axis finds no mirrored "
+                                                          "route; pending row review:mirror_axis")
+def test_axis_inverter_routes(rules):
+    cell = read_cdl(MIRROR / "tscinv.cdl")
+    route(cell, place(cell, rules), rules)
+
+
+@pytest.mark.xfail(strict=True, raises=RouteError, reason="pufarb_sr_wn finds no mirrored route; pending row "
+                                                          "brief:cell:pufarb_sr_wn")
 def test_arbiter_routes(rules):
     cell = read_cdl(ROOT / "cells" / "pufarb_sr_wn.cdl")
     route(cell, place(cell, rules), rules)

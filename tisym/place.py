@@ -73,16 +73,77 @@ def fold(device, rules, paired: bool = False) -> tuple[int, float]:
     )
 
 
-def _self_mirrored(device, pairs) -> bool:
+# a matching of devices to their mirror partners is searched for at most this many steps
+MATCH_STEPS = 100_000
+
+
+def _matching(cell) -> tuple[dict[str, tuple[object, bool]], dict[str, str]]:
+    """Each device's mirror partner with whether the partner's source is the image of its
+    source, and the image of every net.
+
+    Pairs and ports are fixed (a port that no pair names is its own image), and every other
+    net takes the image that a consistent matching of all devices gives it; the search
+    backtracks. A device may be its own partner, with every net its own image (self-mirrored)
+    or with drain and source exchanged."""
     image = {}
-    for a, b in pairs:
+    for a, b in cell.mirror:
         image[a], image[b] = b, a
-    return all(image.get(net, net) == net for net in (device.drain, device.gate, device.source))
+    for net in cell.ports:
+        image.setdefault(net, net)
+    devices = list(cell.devices)
+    steps = [0]
+
+    def bind(known, a, b):
+        if a in known or b in known:
+            return known.get(a) == b and known.get(b) == a
+        known[a], known[b] = b, a
+        return True
+
+    def options(device, other, known):
+        """The images that pairing device with other gives, one per orientation that fits."""
+        if other.kind != device.kind or _pico(other.w) != _pico(device.w):
+            return
+        for drain, source in ((other.drain, other.source), (other.source, other.drain)):
+            trial = dict(known)
+            if all(bind(trial, a, b) for a, b in ((device.gate, other.gate), (device.drain, drain),
+                                                   (device.source, source))):
+                yield trial
+
+    def search(partner, known):
+        steps[0] += 1
+        if steps[0] > MATCH_STEPS:
+            raise PlaceError(f"{cell.name}: no mirror matching of the devices within {MATCH_STEPS} steps")
+        open_devices = [d for d in devices if d.name not in partner]
+        if not open_devices:
+            return partner, known
+        device = open_devices[0]
+        # another device first, the device itself last
+        for other in open_devices[1:] + [device]:
+            for trial in options(device, other, known):
+                found = search({**partner, device.name: other, other.name: device}, trial)
+                if found:
+                    return found
+        return None
+
+    found = search({}, image)
+    if not found:
+        raise PlaceError(f"{cell.name}: the devices have no mirror image under the pairs "
+                         + " ".join(f"{a}:{b}" for a, b in cell.mirror))
+    partner, image = found
+    by_name = {d.name: d for d in devices}
+    return {name: (other, other.source == image[by_name[name].source]) for name, other in partner.items()}, image
+
+
+def _self_mirrored(device, partner) -> bool:
+    """A device that is its own image with every net its own: its fingers pair about the axis."""
+    other, crossed = partner[device.name]
+    return other is device and crossed
 
 
 def _fingers(cell, rules) -> list[Finger]:
     if not cell.devices:
         raise PlaceError(f"{cell.name}: the cell has no devices")
+    partner = _matching(cell)[0] if cell.mirror else None
     fingers = []
     for device in cell.devices:
         if _pico(device.l) != _pico(rules.devices["l"]):
@@ -92,7 +153,7 @@ def _fingers(cell, rules) -> list[Finger]:
             )
 
         # a self-mirrored device sits on the axis as mirrored finger pairs
-        paired = bool(cell.mirror) and _self_mirrored(device, cell.mirror)
+        paired = partner is not None and _self_mirrored(device, partner)
         try:
             count, width = fold(device, rules)
             if paired:
@@ -250,7 +311,8 @@ class _Model:
                                    for g in positions))
             self.position.append(where)
 
-        for group in _twins(fingers):
+        # twins keep their order, except under a mirror, whose images reverse it per device
+        for group in (_twins(fingers) if mirror is None else []):
             for a, b in zip(group, group[1:]):
                 model.Add(self.position[a] < self.position[b])
 
@@ -305,8 +367,8 @@ class _Model:
         return self.first + self.last - g
 
     def _mirror(self, images: dict[int, tuple[int, bool]], net_image: dict[str, str]):
-        """Partner fingers on mirrored positions, gates and columns mirrored about the axis,
-        and pads of paired gate nets in mirrored places."""
+        """Partner fingers on mirrored positions, gates and columns mirrored about the axis on
+        the manufacturing grid, and pads in mirrored places."""
         model = self.model
         for i, (j, crossed) in images.items():
             for g in self.positions:
@@ -328,15 +390,27 @@ class _Model:
             model.Add(self.X[g] + self.X[self.image(g)] == twice)
         for c in self.C:
             model.Add(self.C[c] + self.C[self.image(c) - 1] == twice)
-        # a paired gate net's pad and its partner's point in mirrored directions
+        # every x on the manufacturing grid, which packing no longer pushes them to
+        unit = grid.rules.nm(grid.rules.template["grid"])
+        for name, x in list(self.X.items()) + [(f"c{c}", v) for c, v in self.C.items()]:
+            steps = model.NewIntVar(0, top // unit + 1, f"grid_{name}")
+            model.Add(x == unit * steps)
+        # a pad and its image point in mirrored directions; the pad of a run of a net that is
+        # its own image has its image too, or sits on the axis
         for (g, net), contact in self.contact.items():
             partner = net_image.get(net, net)
-            if partner == net:
-                continue
             g_image = self.image(g)
-            model.Add(contact == self.contact[g_image, partner])
-            model.Add(self.jog[g]["left"] == self.jog[g_image]["right"]).OnlyEnforceIf(contact)
-            model.Add(self.jog[g]["gate"] == self.jog[g_image]["gate"]).OnlyEnforceIf(contact)
+            mirrored = [contact]
+            if partner == net:
+                has, centre = self.pad[g]
+                on_axis = model.NewBoolVar(f"axis_pad_{g}_{net}")
+                model.Add(2 * centre == twice).OnlyEnforceIf(on_axis)
+                model.AddBoolOr([self.contact[g_image, net], on_axis]).OnlyEnforceIf(contact)
+                mirrored.append(self.contact[g_image, net])
+            else:
+                model.Add(contact == self.contact[g_image, partner])
+            model.Add(self.jog[g]["left"] == self.jog[g_image]["right"]).OnlyEnforceIf(mirrored)
+            model.Add(self.jog[g]["gate"] == self.jog[g_image]["gate"]).OnlyEnforceIf(mirrored)
 
     def _occupied(self, row, g):
         return self.occupied.get((row, g), 0)
@@ -673,68 +747,15 @@ def _failure(cell, label, solver, status, limit) -> PlaceError:
 
 def _images(cell, fingers) -> tuple[dict[int, tuple[int, bool]], dict[str, str]]:
     """Each finger's mirror partner, and whether the partner's source is the image of its
-    source; a self-mirrored device's finger k pairs with its finger n - 1 - k.
-
-    Nets that no pair names and no port or supply is, such as a stack's inner node, take the
-    image that the first device matching them gives."""
-    net_image = {}
-    for a, b in cell.mirror:
-        net_image[a], net_image[b] = b, a
-    fixed = set(cell.ports) | set(net_image)
-
-    def fits(device, other):
-        """The nets that other's terminals give device's, or None where they disagree."""
-        if other.kind != device.kind or _pico(other.w) != _pico(device.w):
-            return None
-        if net_image.get(device.gate, device.gate) != other.gate:
-            return None
-        for drain, source in ((other.drain, other.source), (other.source, other.drain)):
-            learnt = {}
-            for mine, theirs in ((device.drain, drain), (device.source, source)):
-                known = net_image.get(mine, mine if mine in fixed else None)
-                if known is None:
-                    known = learnt.get(mine)
-                if known is None and theirs not in fixed and theirs not in net_image.values():
-                    learnt[mine] = theirs
-                elif known != theirs:
-                    break
-            else:
-                return learnt
-        return None
-
-    partner_of = {}
-    for device in cell.devices:
-        if device.name in partner_of:
-            continue
-        if _self_mirrored(device, cell.mirror):
-            partner_of[device.name] = device
-            continue
-        for other in cell.devices:
-            if other.name in partner_of or other.name == device.name:
-                continue
-            learnt = fits(device, other)
-            if learnt is not None:
-                break
-        else:
-            raise PlaceError(f"{cell.name}: device {device.name} has no mirror image under the pairs "
-                             + " ".join(f"{a}:{b}" for a, b in cell.mirror))
-        for mine, theirs in learnt.items():
-            net_image[mine], net_image[theirs] = theirs, mine
-        partner_of[device.name] = other
-        partner_of[other.name] = device
-
-    def image(net):
-        return net_image.get(net, net)
-
+    source; finger k of a device pairs with finger n - 1 - k of its partner."""
+    partner, net_image = _matching(cell)
     by_device = {}
     for i, finger in enumerate(fingers):
         by_device.setdefault(finger.device, []).append(i)
-    devices = {d.name: d for d in cell.devices}
     images = {}
     for name, indices in by_device.items():
-        device, partner = devices[name], partner_of[name]
-        crossed = partner.source == image(device.source)
-        mates = by_device[partner.name]
+        other, crossed = partner[name]
+        mates = by_device[other.name]
         for k, i in enumerate(indices):
             images[i] = (mates[len(mates) - 1 - k], crossed)
     return images, net_image

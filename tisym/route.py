@@ -508,14 +508,16 @@ class Model:
         for (net, v), var in self.via.items():
             if p.mirrored(v):
                 hold(var, self.via.get((p.image_net(net), image(v))))
-        # pads of a paired gate net and its partner's, in mirrored places
+        # pads in mirrored places; a pad of a net that is its own image may sit in the window
         width_nm = p.width * p.grid.site
         gate_x = {int(k): x for k, x in p.place["gate_x"].items()}
         gate_at = {x: g for g, x in gate_x.items()}
+        column_of = {x: c for c, x in enumerate(p.tracks.xs)}
         for (g, x), var in self.pads.items():
             net = p.gate_net[g]
-            if p.image_net(net) != net:
+            if p.image_net(net) != net or p.mirrored((column_of[x], p.grid.pad_row)):
                 hold(var, self.pads.get((gate_at.get(width_nm - gate_x[g]), width_nm - x)))
+        # a port that is its own image has one pin, so it lies in the window
         for (port, v), var in self.pin.items():
             if p.image_net(port) != port or p.mirrored(v):
                 hold(var, self.pin.get((p.image_net(port), image(v))))

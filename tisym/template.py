@@ -282,9 +282,10 @@ def stretched(place: dict, sites: int, grid: Grid) -> dict:
     extra = sites * grid.site
     step = grid.contact_gate
     if place.get("mirror"):
-        # the left half's gaps, each with its image, and the axis at the wider cell's centre
+        # the left half's gaps, those that end on the axis included, each with its image, and
+        # the axis at the wider cell's centre
         width = place["width_sites"] * grid.site
-        moves = sorted({x for x in gaps if 2 * x < width})[:extra // 2 // step]
+        moves = sorted({x for x in gaps if 2 * x <= width})[:extra // 2 // step]
         offset = extra // 2 - step * len(moves)
 
         def left(x):

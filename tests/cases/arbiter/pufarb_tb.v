@@ -23,6 +23,14 @@ module pufarb_tb;
         R = 1'b0;
         #1 {S, R} = 2'b11;
         #1 $display("tie %b %b", Q, QB);
+        {S, R} = 2'b00;
+        #1 S = 1'b1;
+        #0 R = 1'b1;
+        #1 $display("tie_in_order %b %b", Q, QB);
+        {S, R} = 2'b00;
+        #1 R = 1'b1;
+        #0 S = 1'b1;
+        #1 $display("tie_other_order %b %b", Q, QB);
         $finish;
     end
 endmodule
