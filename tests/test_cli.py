@@ -219,7 +219,7 @@ def test_emit_refuses_pairs_that_the_route_lacks(tmp_path):
 def test_place_refuses_a_pair_with_no_mirror_image(tmp_path):
     run = tisym("place", INVERTER, "--mirror", "A:Y", "--build", tmp_path)
     assert run.returncode == 1
-    assert "has no mirror image under the pairs A:Y" in run.stderr
+    assert "no mirror image under the pairs A:Y" in run.stderr
 
 
 def test_route_records_no_pairs(tmp_path):

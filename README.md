@@ -28,7 +28,7 @@ The npc layer is the kit's band (y 0.975 to 1.345) across the whole cell, which 
 
 ### place
 
-A device of width W becomes nf equal fingers, nf the least count whose finger fits its row, is 0.42 um or more and lies on the 5 nm grid. A width that no count fits stops with `infeasible fold`, the device, W and the row height. The CP-SAT model orders the fingers of both rows over the gate positions, flips them so that neighbours share diffusion of one net and one height, lets an n and a p finger share a poly line only when they share a gate net, and chooses one poly contact for each run of joined gates. It also holds the x of every gate and column in nm under the pitches above and the pad rule, so it never returns a placement whose pads can't be drawn. It minimises diffusion breaks first, then the cell's right edge, and then, at that width, the number of pads, the pads that sit over another signal net's contact, the nets' spans along the row, and the x of every gate and column, each as a solve of its own. OR-Tools runs with one worker, seed 1 and a deterministic time limit, and a greedy Euler-path ordering is passed as a hint. `place.json` records the x of every gate and column and a legal side for each pad. With mirror pairs (the netlist's `*.MIRROR` line or `--mirror`), each device's fingers take the positions that mirror its partner's about the cell's centre, with their nets read the other way, and the pads of a pair jog in mirrored directions. A device whose nets all map onto themselves must fold into an even number of fingers, and otherwise stops with `lone finger on the axis`; a device with no partner under the pairs stops with `has no mirror image`. Devices are matched to their partners by a search that backtracks; nets that no pair names, such as a stack's inner node, take the image that the matching gives them, and `place.json` records those pairs after the netlist's. A device may be its own image, with its nets its own or with drain and source exchanged. The pad of a gate net that is its own image has its image pad or sits on the axis, and every x of a mirrored placement lies on the 5 nm grid. The model is solved for each span of gate positions from the least that holds a row's fingers up to three more, because the span fixes the axis, so a mirrored placement is reported as not proven optimal. The array is centred in the cell.
+A device of width W becomes nf equal fingers, nf the least count whose finger fits its row, is 0.42 um or more and lies on the 5 nm grid. A width that no count fits stops with `infeasible fold`, the device, W and the row height. The CP-SAT model orders the fingers of both rows over the gate positions, flips them so that neighbours share diffusion of one net and one height, lets an n and a p finger share a poly line only when they share a gate net, and chooses one poly contact for each run of joined gates. It also holds the x of every gate and column in nm under the pitches above and the pad rule, so it never returns a placement whose pads can't be drawn. It minimises diffusion breaks first, then the cell's right edge, and then, at that width, the number of pads, the pads that sit over another signal net's contact, the nets' spans along the row, and the x of every gate and column, each as a solve of its own. OR-Tools runs with one worker, seed 1 and a deterministic time limit, and a greedy Euler-path ordering is passed as a hint. `place.json` records the x of every gate and column and a legal side for each pad. With mirror pairs (the netlist's `*.MIRROR` line or `--mirror`), each device's fingers take the positions that mirror its partner's about the cell's centre, with their nets read the other way, and the pads of a pair jog in mirrored directions. A device whose nets all map onto themselves must fold into an even number of fingers, and otherwise stops with `lone finger on the axis`; devices with no matching under the pairs stop with `the devices have no mirror image`. Devices are matched to their partners by a search that backtracks; nets that no pair names, such as a stack's inner node, take the image that the matching gives them, and `place.json` records those pairs after the netlist's. A device may be its own image, with its nets its own or with drain and source exchanged. The pad of a gate net that is its own image has its image pad or sits on the axis, and every x of a mirrored placement lies on the 5 nm grid. The model is solved for each span of gate positions from the least that holds a row's fingers up to three more, because the span fixes the axis, so a mirrored placement is reported as not proven optimal. The array is centred in the cell.
 
 ### route
 
