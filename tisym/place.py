@@ -140,10 +140,12 @@ def _self_mirrored(device, partner) -> bool:
     return other is device and crossed
 
 
-def _fingers(cell, rules) -> list[Finger]:
+def _fingers(cell, rules, matching=None) -> list[Finger]:
     if not cell.devices:
         raise PlaceError(f"{cell.name}: the cell has no devices")
-    partner = _matching(cell)[0] if cell.mirror else None
+    if cell.mirror and matching is None:
+        matching = _matching(cell)
+    partner = matching[0] if cell.mirror else None
     fingers = []
     for device in cell.devices:
         if _pico(device.l) != _pico(rules.devices["l"]):
@@ -393,8 +395,8 @@ class _Model:
         # every x on the manufacturing grid, which packing no longer pushes them to
         unit = grid.rules.nm(grid.rules.template["grid"])
         for name, x in list(self.X.items()) + [(f"c{c}", v) for c, v in self.C.items()]:
-            steps = model.NewIntVar(0, top // unit + 1, f"grid_{name}")
-            model.Add(x == unit * steps)
+            count = model.NewIntVar(0, top // unit + 1, f"grid_{name}")
+            model.Add(x == unit * count)
         # a pad and its image point in mirrored directions; the pad of a run of a net that is
         # its own image has its image too, or sits on the axis
         for (g, net), contact in self.contact.items():
@@ -402,7 +404,7 @@ class _Model:
             g_image = self.image(g)
             mirrored = [contact]
             if partner == net:
-                has, centre = self.pad[g]
+                centre = self.pad[g][1]
                 on_axis = model.NewBoolVar(f"axis_pad_{g}_{net}")
                 model.Add(2 * centre == twice).OnlyEnforceIf(on_axis)
                 model.AddBoolOr([self.contact[g_image, net], on_axis]).OnlyEnforceIf(contact)
@@ -745,10 +747,10 @@ def _failure(cell, label, solver, status, limit) -> PlaceError:
     )
 
 
-def _images(cell, fingers) -> tuple[dict[int, tuple[int, bool]], dict[str, str]]:
+def _images(fingers, matching) -> tuple[dict[int, tuple[int, bool]], dict[str, str]]:
     """Each finger's mirror partner, and whether the partner's source is the image of its
     source; finger k of a device pairs with finger n - 1 - k of its partner."""
-    partner, net_image = _matching(cell)
+    partner, net_image = matching
     by_device = {}
     for i, finger in enumerate(fingers):
         by_device.setdefault(finger.device, []).append(i)
@@ -761,11 +763,11 @@ def _images(cell, fingers) -> tuple[dict[int, tuple[int, bool]], dict[str, str]]
     return images, net_image
 
 
-def _mirrored_start(cell, fingers, grid, internal, limit, seed):
+def _mirrored_start(cell, fingers, matching, grid, internal, limit, seed):
     """The mirrored model with the fewest breaks and then the least width over the spans
     tried, solved for both: (model, solver, status)."""
     found = (cp_model.OPTIMAL, cp_model.FEASIBLE)
-    images, net_image = _images(cell, fingers)
+    images, net_image = _images(fingers, matching)
     least = max(sum(1 for f in fingers if f.row == row) for row in ROWS)
     tried = []
     for span in range(least, least + MIRROR_SPANS):
@@ -793,14 +795,15 @@ def _mirrored_start(cell, fingers, grid, internal, limit, seed):
 
 def place(cell, rules) -> dict:
     limit, seed = _settings(rules)
-    fingers = _fingers(cell, rules)
+    matching = _matching(cell) if cell.mirror else None
+    fingers = _fingers(cell, rules, matching)
     found = (cp_model.OPTIMAL, cp_model.FEASIBLE)
     grid = Grid(rules)
     internal = _internal(cell, fingers)
 
     if cell.mirror:
         # fewest breaks, then the least width, over the spans that fix the axis
-        model, second, second_status = _mirrored_start(cell, fingers, grid, internal, limit, seed)
+        model, second, second_status = _mirrored_start(cell, fingers, matching, grid, internal, limit, seed)
         first, first_status = second, second_status
         final = second
     else:

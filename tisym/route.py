@@ -523,17 +523,20 @@ class Model:
                 hold(var, self.pin.get((p.image_net(port), image(v))))
 
         xs_track, ys = p.tracks.xs, p.tracks.ys
+        edges_of = {}
+        for (net, layer, u, w), var in self.edge.items():
+            length = abs(xs_track[u[0]] - xs_track[w[0]]) + abs(ys[u[1]] - ys[w[1]])
+            edges_of.setdefault((net, layer), []).append((var, length))
+        vias_of = {}
+        for (net, v), var in self.via.items():
+            vias_of.setdefault(net, []).append(var)
         for a, b in p.pairs:
             for layer in (LI, M1):
-                lengths = []
-                for net, sign in ((a, 1), (b, -1)):
-                    for (n, lay, u, w), var in self.edge.items():
-                        if n == net and lay == layer:
-                            length = abs(xs_track[u[0]] - xs_track[w[0]]) + abs(ys[u[1]] - ys[w[1]])
-                            lengths.append(z3.If(var, sign * length, 0))
+                lengths = [z3.If(var, sign * length, 0) for net, sign in ((a, 1), (b, -1))
+                           for var, length in edges_of.get((net, layer), [])]
                 if lengths:
                     add(z3.Sum(*lengths) == 0)
-            counts = [z3.If(var, 1 if net == a else -1, 0) for (net, v), var in self.via.items() if net in (a, b)]
+            counts = [z3.If(var, sign, 0) for net, sign in ((a, 1), (b, -1)) for var in vias_of.get(net, [])]
             if counts:
                 add(z3.Sum(*counts) == 0)
 
