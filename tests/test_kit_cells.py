@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -7,7 +8,7 @@ from tisym.emit import routed_place
 from tisym.emit.shapes import build
 from tisym.netlist import read_cdl
 from tisym.place import place
-from tisym.route import route
+from tisym.route import RouteError, route
 from tisym.template import Grid
 
 # the kit's own netlists, renamed (tests/fixtures/kit, written by tools/kit_sweep.py)
@@ -23,6 +24,12 @@ def routed(rules, name):
     cell = read_cdl(KIT / f"{name}.cdl")
     placed = place(cell, rules)
     return cell, placed, route(cell, placed, rules)
+
+
+def at_width(rules, name):
+    """The route with no spare site, over every placement that place offers."""
+    solvers = dict(rules.solvers, route={**rules.solvers["route"], "spare_sites": 0})
+    return routed(dataclasses.replace(rules, solvers=solvers), name)
 
 
 def li1_apart(cell, placed, result, rules):
@@ -80,6 +87,34 @@ def test_a21oi_routes(rules):
 def test_mux2i_routes(rules):
     cell, placed, result = routed(rules, "ks_mux2i_1")
     li1_apart(cell, placed, result, rules)
+
+
+@pytest.mark.xfail(strict=True, reason="xor2_1 is unsat at its placed 7 sites in every placement and finds no "
+                                       "route within the route budget; pending row kit:route:xor2_1")
+def test_xor2_routes(rules):
+    cell, placed, result = routed(rules, "ks_xor2_1")
+    li1_apart(cell, placed, result, rules)
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(
+        strict=True, raises=RouteError,
+        reason=f"{name} is unsat at the kit's 4 sites in both of its placements, with the upright pad as a "
+               f"choice; pending row kit:width:{name}"))
+    for name in ("nand3_1", "nor3_1", "a21oi_1")])
+def test_three_input_cells_route_at_four_sites(rules, name):
+    cell, placed, result = at_width(rules, f"ks_{name}")
+    assert placed["width_sites"] == result["width_sites"] == 4
+    li1_apart(cell, placed, result, rules)
+
+
+def test_three_input_cells_name_their_groups(rules):
+    # the unsat core at the kit's width names the rule groups as well as the nets
+    with pytest.raises(RouteError) as error:
+        at_width(rules, "ks_nand3_1")
+    message = str(error.value)
+    assert "placement 2" in message
+    assert "unsat, groups spacing, pads, pins, rows, nets A, B, C, Y" in message
 
 
 def test_a21oi_is_stretched_not_padded(rules):

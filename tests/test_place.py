@@ -481,7 +481,9 @@ def test_record(rules, monkeypatch):
     assert solver["seed"] == rules.solvers["place"]["seed"]
     assert solver["workers"] == 1
     assert solver["max_deterministic_time"] == rules.solvers["place"]["max_deterministic_time"]
-    assert len(solver["deterministic_time"]) == len(solver["branches"]) == len(calls) > 2
+    # the alternatives' solves are recorded apart
+    alternatives = solver["alternatives_deterministic_time"]
+    assert len(solver["deterministic_time"]) == len(solver["branches"]) == len(calls) - len(alternatives) > 2
     assert result["template"] == "hd272"
     assert json.loads(json.dumps(result)) == result
 
@@ -533,7 +535,8 @@ def test_width_step_without_solution(rules, monkeypatch):
     cell = read_cdl(CASES / "place_nand2.cdl")
     result = place(cell, rules)
     check_placement(result, cell, rules)
-    assert len(calls) == len(result["solver"]["branches"]) > 2
+    alternatives = result["solver"]["alternatives_deterministic_time"]
+    assert len(calls) - len(alternatives) == len(result["solver"]["branches"]) > 2
     assert result["solver"]["proven_optimal"] is False
     assert result["objective"]["breaks"] == 0
 

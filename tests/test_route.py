@@ -97,7 +97,7 @@ def test_nand2_route_properties(rules, nand2):
                 continue
             x = routed["pads"][str(gate)]
             assert x in [option[0] for option in options]
-            pads += [v for option_x, v in options if option_x == x]
+            pads += [v for option_x, v, *_ in options if option_x == x]
         start = ("li1", (terminals + pads)[0])
         seen = reach(adjacency, start)
         assert {("li1", t) for t in terminals + pads} <= seen, net
@@ -150,7 +150,7 @@ def test_tiny_rlimit_is_a_clear_error(rules):
     message = str(error.value)
     assert "within the route budget of rlimit 10" in message
     # the budget is spent on the first solve, and no wider cell is tried
-    assert "0 spare, margin" in message and "1 spare" not in message
+    assert "0 spare, placement 1, margin" in message and "1 spare" not in message
 
 
 def test_one_budget_covers_every_width(rules):
@@ -161,8 +161,8 @@ def test_one_budget_covers_every_width(rules):
     with pytest.raises(RouteError) as error:
         route(cell, placed, with_route_settings(rules, rlimit=10**9, feasible_rlimit=1000, spare_sites=1))
     message = str(error.value)
-    assert "0 spare, margin 2: stopped at rlimit" in message
-    assert "1 spare, margin 2: stopped at rlimit" in message
+    assert "0 spare, placement 1, margin 2: stopped at rlimit" in message
+    assert "1 spare, placement 1, margin 2: stopped at rlimit" in message
 
 
 def test_budget_is_shared_between_solves(quick, nand2):
@@ -183,7 +183,7 @@ def test_pins_of_two_ports_keep_room_for_two_mcons(rules):
     solver = z3.Solver(ctx=model.ctx)
     solver.set("rlimit", 20_000_000)
     solver.add(model.constraints)
-    guards = list(model.guard.values())
+    guards = list(model.guard.values()) + list(model.group.values())
 
     def possible(*pins):
         return solver.check(*guards, *pins) == z3.sat
@@ -219,6 +219,8 @@ def whole_model(problem):
     solver = z3.Solver(ctx=model.ctx)
     solver.set("rlimit", 30_000_000)
     solver.add(model.constraints)
+    # every group of rules holds
+    solver.add(*model.group.values())
     return model, solver
 
 

@@ -679,6 +679,84 @@ class _Model:
             starts += row_starts
         self.breaks = sum(starts) - self.rows_used
 
+    def form(self, solver) -> tuple:
+        """The canonical form of a solution: per row, the gate net at each position and the
+        diffusion net at each column, an internal net written as * (R24)."""
+        out = []
+        for row in ROWS:
+            cells = []
+            for g in self.positions:
+                net = next((self.fingers[i].gate for i in self.members[row]
+                            if solver.BooleanValue(self.unflipped[i, g]) or solver.BooleanValue(self.flipped[i, g])),
+                           None)
+                cells.append(net)
+            for c in range(self.first - 1, self.last + 1):
+                cells.append(self._column_net(row, c, solver))
+            out.append(tuple(cells))
+        return tuple(out)
+
+    def _column_net(self, row, c, solver):
+        for i in self.members[row]:
+            f = self.fingers[i]
+            for g, unflipped_net, flipped_net in ((c, f.drain, f.source), (c + 1, f.source, f.drain)):
+                if (i, g) not in self.unflipped:
+                    continue
+                if solver.BooleanValue(self.unflipped[i, g]):
+                    return "*" if unflipped_net in self.internal else unflipped_net
+                if solver.BooleanValue(self.flipped[i, g]):
+                    return "*" if flipped_net in self.internal else flipped_net
+        return None
+
+    def reflected(self, form: tuple) -> tuple:
+        """The form of the same rows read from the right (an unmirrored cell's reflection)."""
+        span = max((k + 1 for row in form for k, net in enumerate(row[:len(self.positions)]) if net), default=0)
+        out = []
+        for row in form:
+            gates, columns = row[:len(self.positions)], row[len(self.positions):]
+            new_gates = [gates[span - 1 - k] if k < span else None for k in range(len(gates))]
+            # column c (index c - first + 1) mirrors column span - c
+            new_columns = [columns[span - k] if k <= span else None for k in range(len(columns))]
+            out.append(tuple(new_gates) + tuple(new_columns))
+        return tuple(out)
+
+    def differs(self, form: tuple):
+        """A no-good: the solution's canonical form is not form."""
+        model = self.model
+        matches = []
+        for row, cells in zip(ROWS, form):
+            gates, columns = cells[:len(self.positions)], cells[len(self.positions):]
+            for g, net in zip(self.positions, gates):
+                if net is None:
+                    matches.append(self.occupied[row, g].Not())
+                    continue
+                here = sum(self.unflipped[i, g] + self.flipped[i, g] for i in self.members[row]
+                           if self.fingers[i].gate == net)
+                lit = model.NewBoolVar(f"form_{row}_{g}_{len(matches)}")
+                model.Add(here == 1).OnlyEnforceIf(lit)
+                model.Add(here == 0).OnlyEnforceIf(lit.Not())
+                matches.append(lit)
+            for c, net in zip(range(self.first - 1, self.last + 1), columns):
+                terms = []
+                for i in self.members[row]:
+                    f = self.fingers[i]
+                    for g, unflipped_net, flipped_net in ((c, f.drain, f.source), (c + 1, f.source, f.drain)):
+                        if (i, g) not in self.unflipped:
+                            continue
+                        for var, there in ((self.unflipped[i, g], unflipped_net), (self.flipped[i, g], flipped_net)):
+                            if net is None or there == net or (net == "*" and there in self.internal):
+                                terms.append(var)
+                lit = model.NewBoolVar(f"form_{row}_c{c}_{len(matches)}")
+                if net is None:
+                    # no diffusion there: neither finger beside the column is placed
+                    model.AddBoolAnd([v.Not() for v in terms]).OnlyEnforceIf(lit)
+                    model.AddBoolOr(terms + [lit]) if terms else model.Add(lit == 1)
+                else:
+                    model.AddBoolOr(terms + [lit.Not()]) if terms else model.Add(lit == 0)
+                    for v in terms:
+                        model.AddImplication(v, lit)
+                matches.append(lit)
+        model.AddBoolOr([lit.Not() for lit in matches])
+
     def hint(self, placed: dict[int, tuple[int, str]], contacts: list[int]):
         model = self.model
         model.ClearHints()
@@ -828,38 +906,19 @@ def place(cell, rules) -> dict:
         else:
             raise _failure(cell, "width", second, second_status, limit)
 
-    # then the fewest pads, the fewest pads over other nets' contacts and the shortest nets
-    # at that width, which let the router join nets on li1
+    breaks = round(final.Value(model.breaks))
     model.model.Add(model.right <= final.Value(model.right))
-    model.hint_solution(final)
-    pads = sum(model.contact.values())
-    fewest, fewest_status = _solve(model, pads, limit, seed)
-    if fewest_status in found:
-        final = fewest
-        model.model.Add(pads <= final.Value(pads))
-    model.hint_solution(final)
-    blocks, blocks_status = _solve(model, model.block_count, limit, seed)
-    if blocks_status in found:
-        final = blocks
-        model.model.Add(model.block_count <= final.Value(model.block_count))
-    model.hint_solution(final)
-    third, third_status = _solve(model, model.span, limit, seed)
-    if third_status in found:
-        final = third
-
-    # then every gate and column as far left as that allows, so that slack ends up on the
-    # right, as in the kit's cells
-    model.model.Add(model.span <= final.Value(model.span))
-    model.hint_solution(final)
-    packing = sum(model.X.values()) + sum(model.C.values())
-    fourth, fourth_status = _solve(model, packing, limit, seed)
-    if fourth_status in found:
-        final = fourth
+    final, ties = _tie_breaks(model, final, limit, seed)
+    fewest, blocks, third, fourth = (solver for solver, _ in ties)
+    fewest_status, blocks_status, third_status, fourth_status = (status for _, status in ties)
+    result = _result(cell, rules, model, final, {})
+    alternatives, stopped, alt_solvers = _alternatives(cell, rules, model, final, result["width_sites"], breaks,
+                                                       limit, seed)
 
     solvers = (first, second, fewest, blocks, third, fourth)
     # a mirrored placement is the best only over the spans tried
     proven = first_status == cp_model.OPTIMAL and second_status == cp_model.OPTIMAL and not cell.mirror
-    return _result(cell, rules, model, final, {
+    result["solver"] = {
         "name": "ortools",
         "version": ortools.__version__,
         "seed": seed,
@@ -874,7 +933,64 @@ def place(cell, rules) -> dict:
         "deterministic_time": [round(s.response_proto.deterministic_time, 3) for s in solvers],
         "branches": [s.NumBranches() for s in solvers],
         "conflicts": [s.NumConflicts() for s in solvers],
-    })
+        "alternatives": len(alternatives),
+        "alternatives_ended": stopped,
+        "alternatives_deterministic_time": [round(s.response_proto.deterministic_time, 3) for s in alt_solvers],
+    }
+    result["alternatives"] = alternatives
+    return result
+
+
+# what an alternative placement records; the rest is the first placement's
+ALTERNATIVE_KEYS = ("width_sites", "objective", "gate_x", "column_x", "pads", "fingers", "gates", "columns")
+
+
+def _tie_breaks(model, final, limit, seed):
+    """At the model's width: the fewest pads, the fewest pads over other nets' contacts and the
+    shortest nets, which let the router join nets on li1, then every gate and column as far
+    left as that allows, so that slack ends up on the right, as in the kit's cells. Returns
+    the last solution and each solve with its status."""
+    found = (cp_model.OPTIMAL, cp_model.FEASIBLE)
+    ties = []
+    packing = sum(model.X.values()) + sum(model.C.values())
+    for term in (sum(model.contact.values()), model.block_count, model.span, packing):
+        if final is not None:
+            model.hint_solution(final)
+        solver, status = _solve(model, term, limit, seed)
+        ties.append((solver, status))
+        if status in found:
+            final = solver
+            model.model.Add(term <= final.Value(term))
+        elif final is None:
+            break
+    return final, ties
+
+
+def _alternatives(cell, rules, first_model, first, width_sites, breaks, limit, seed):
+    """Up to the rule table's count less one more placements of the same breaks and width,
+    each ranked by the tie-break solves and differing from those before it in canonical form
+    (R24). Returns them, why they ended, and their solves."""
+    count = rules.solvers["place"]["alternatives"]
+    forms = [first_model.form(first)]
+    out, solvers = [], []
+    stopped = "count"
+    for _ in range(count - 1):
+        model = _Model(first_model.fingers, first_model.grid, first_model.internal, first_model.mirror)
+        model.model.Add(model.breaks <= breaks)
+        model.model.Add(model.right <= width_sites * first_model.grid.site)
+        for form in forms:
+            model.differs(form)
+            if first_model.mirror is None:
+                model.differs(model.reflected(form))
+        final, ties = _tie_breaks(model, None, limit, seed)
+        solvers += [solver for solver, _ in ties]
+        if final is None:
+            stopped = "none left" if ties[0][1] == cp_model.INFEASIBLE else "limit"
+            break
+        result = _result(cell, rules, model, final, {})
+        out.append({key: result[key] for key in ALTERNATIVE_KEYS})
+        forms.append(model.form(final))
+    return out, stopped, solvers
 
 
 def _internal(cell, fingers) -> set[str]:

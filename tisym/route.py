@@ -7,10 +7,12 @@ import z3
 
 from tisym import TisymError, digest
 from tisym.emit.shapes import diffusion
-from tisym.template import Grid, Tracks, closer, stretched
+from tisym.template import Grid, Tracks, closer, placements, stretched
 from tisym.netlist import SUPPLIES
 
 LI, M1 = "li1", "met1"
+# constraint groups, each under a guard of its own, so that an unsat core names them
+GROUPS = ("spacing", "pads", "pins", "sides", "rows", "mirror")
 
 
 class RouteError(TisymError):
@@ -28,41 +30,65 @@ class Problem:
         self.tracks = Tracks(grid, grid.tracks(place))
         self.columns = range(len(self.tracks.xs))
         self.rows = range(len(self.tracks.ys))
-        self.terminals = {}      # net -> set of li1 nodes under its contact strips
-        self.fixed_edges = {}    # net -> li1 edges drawn by its strips
+        self.terminals = {}      # net -> li1 nodes under its contact strips, short or not
+        self.strip_nodes = {}    # net -> li1 nodes under its contact strips when drawn in full
+        self.fixed_edges = {}    # net -> li1 edges drawn by its strips, short or not
         self.reserved = {}       # li1 node -> nets whose contacts come within li.3 of it
+        self.reserved_short = {} # the same for the contacts' short strips
         self.strips = {}         # net -> li1 boxes of its contacts
+        # contacts that an upright pad may shorten (R25): key -> (net, nodes, edges, reserved)
+        # that only the full strip has
+        self.full_only = {}
+        self.contact_net = {}
+        self.short_strips = {}   # key -> li1 box of the short strip
+        self.full_strips = {}
         column_of = {x: c for c, x in enumerate(self.tracks.xs)}
 
         _, contacts = diffusion(place, grid)
+        _, shorts = diffusion(place, grid, short=True)
         for key, contact in sorted(contacts.items()):
             net, box = contact.net, contact.li1
+            short = shorts[key].li1
+            self.contact_net[key] = net
+            self.full_strips[key], self.short_strips[key] = box, short
             self.strips.setdefault(net, []).append(box)
-            for node in self.near(box, grid.r["li.3"]):
+            near_full = self.near(box, grid.r["li.3"])
+            near_short = set(self.near(short, grid.r["li.3"]))
+            for node in near_full:
                 self.reserved.setdefault(node, set()).add(net)
-            if net in SUPPLIES:
-                continue
+            for node in near_short:
+                self.reserved_short.setdefault(node, set()).add(net)
             c = column_of[contact.x]
             covered = sorted((c, j) for j in self.rows if _covers(box, self.tracks.node(c, j)))
-            if not covered:
+            kept = [v for v in covered if _covers(short, self.tracks.node(*v))]
+            if short != box:
+                edges = [(a, b) for a, b in zip(covered, covered[1:]) if b not in kept or a not in kept]
+                self.full_only[key] = (net, [v for v in covered if v not in kept], edges,
+                                       [v for v in near_full if v not in near_short])
+            if net in SUPPLIES:
+                continue
+            if not kept:
                 raise RouteError(f"{cell.name}: the contact of {net} in {key[0]} column {key[1]} covers no track node")
-            self.terminals.setdefault(net, set()).update(covered)
-            for a, b in zip(covered, covered[1:]):
+            self.terminals.setdefault(net, set()).update(kept)
+            self.strip_nodes.setdefault(net, set()).update(covered)
+            for a, b in zip(kept, kept[1:]):
                 self.fixed_edges.setdefault(net, set()).add((a, b))
-        for net, nodes in sorted(self.terminals.items()):
+        for net, nodes in sorted(self.strip_nodes.items()):
             for node in sorted(nodes):
                 others = sorted(self.reserved.get(node, set()) - {net})
                 if others:
                     raise RouteError(f"{cell.name}: the contacts of {net} and {others[0]} come within li.3 "
                                      f"at li1 node {node}")
 
-        # poly pads: each contacted gate takes one of up to three columns (R15)
+        # poly pads: each contacted gate takes one of up to three columns (R15), with li1 across
+        # the pad or upright (R25); an upright pad shortens the contacts of other nets beside it
         col_x, gate_x = grid.device_x(place)
         present = {g["position"]: g["net"] for g in place["gates"]}
-        self.pad_options = {}    # gate -> [(x, node)]
+        self.pad_options = {}    # gate -> [(x, node, upright, contacts it shortens)]
         self.gate_net = {}
         width_nm = self.width * grid.site
         by_position = {g["position"]: g for g in place["gates"]}
+        space = grid.r["li.3"]
         for g in sorted(present):
             gate = by_position[g]
             if not gate["contact"]:
@@ -73,32 +99,38 @@ class Problem:
             for x in (col_x.get(g - 1), gate_x[g], col_x.get(g)):
                 if x is None or x not in column_of:
                     continue
-                if x < grid.pad_side or x > width_nm - grid.pad_side:
-                    continue
                 if any(other != net and abs(gate_x[h] - x) < grid.pad_gate for h, other in present.items()):
                     continue
-                li = grid.pad_li1(x)
-                if any(closer(li, box, grid.r["li.3"]) for other, boxes in self.strips.items() if other != net
-                       for box in boxes):
-                    continue
-                options.append((x, (column_of[x], grid.pad_row)))
+                for upright in (False, True):
+                    side = grid.upright_side if upright else grid.pad_side
+                    if x < side or x > width_nm - side:
+                        continue
+                    li = grid.pad_li1(x, upright)
+                    others = [key for key, other in self.contact_net.items() if other != net]
+                    if any(closer(li, self.short_strips[key], space) for key in others):
+                        continue
+                    cut = sorted(key for key in others if closer(li, self.full_strips[key], space))
+                    if cut and not upright:
+                        continue
+                    options.append((x, (column_of[x], grid.pad_row), upright, cut))
             if not options:
                 raise RouteError(f"{cell.name}: the poly pad of {net} at gate {g} has no column that keeps "
                                  f"poly.2 from other nets' gates and li.3 from their contacts")
             self.pad_options[g] = options
-        self.pad_near = {}       # (gate, x) -> li1 nodes that other nets may not take beside the pad
+        self.pad_near = {}       # (gate, x, upright) -> li1 nodes that other nets may not take beside the pad
         for g, options in self.pad_options.items():
-            for x, _ in options:
-                self.pad_near[(g, x)] = self.near(grid.pad_li1(x), grid.r["li.3"])
+            for x, _, upright, _ in options:
+                self.pad_near[(g, x, upright)] = self.near(grid.pad_li1(x, upright), space)
         self.pad_conflicts = []
         gates = sorted(self.pad_options)
         for i, g in enumerate(gates):
             for h in gates[i + 1:]:
                 # poly.2 and li.3 hold between two pads whatever their nets
-                for x, _ in self.pad_options[g]:
-                    for y, _ in self.pad_options[h]:
-                        if abs(x - y) < grid.pad_pad:
-                            self.pad_conflicts.append(((g, x), (h, y)))
+                for x, _, up, _ in self.pad_options[g]:
+                    for y, _, other_up, _ in self.pad_options[h]:
+                        if closer(grid.pad_poly(x), grid.pad_poly(y), grid.r["poly.2"]) or \
+                                closer(grid.pad_li1(x, up), grid.pad_li1(y, other_up), space):
+                            self.pad_conflicts.append(((g, x, up), (h, y, other_up)))
 
         self.ports = [p for p in cell.signal_ports]
         self.nets = sorted(set(self.terminals) | set(self.gate_net.values()))
@@ -107,7 +139,7 @@ class Problem:
                 raise RouteError(f"{cell.name}: port {port} reaches no diffusion contact or gate")
         self.pad_nodes = {}      # net -> nodes that a pad of it may take
         for g, options in self.pad_options.items():
-            self.pad_nodes.setdefault(self.gate_net[g], set()).update(v for _, v in options)
+            self.pad_nodes.setdefault(self.gate_net[g], set()).update(v for _, v, _, _ in options)
         self._mirror(place)
 
     def _mirror(self, place):
@@ -129,9 +161,9 @@ class Problem:
                                  f"(x {x} nm has no image)")
         middle = len(xs) // 2
         self.window = {middle - 1, middle, middle + 1} if len(xs) % 2 else {middle - 1, middle}
-        for net, nodes in sorted(self.terminals.items()):
+        for net, nodes in sorted(self.strip_nodes.items()):
             partner = self.image_net(net)
-            if {self.image_node(v) for v in nodes} != self.terminals.get(partner, set()):
+            if {self.image_node(v) for v in nodes} != self.strip_nodes.get(partner, set()):
                 raise RouteError(f"{self.cell.name}: the contacts of {net} are not the mirror image of "
                                  f"those of {partner}")
 
@@ -201,9 +233,11 @@ class Model:
         self.edge = {}   # (net, layer, a, b) -> Bool
         self.via = {}    # (net, (c, j)) -> Bool
         self.pin = {}    # (port, (c, j)) -> Bool
-        self.pads = {}   # (gate, x) -> Bool
+        self.pads = {}   # (gate, x, upright) -> Bool
+        self.short = {}  # contact key -> Bool: the contact's li1 stops short beside an upright pad
         self.dist = {}
         self.guard = {}
+        self.group = {name: z3.Bool(f"group_{name}", self.ctx) for name in GROUPS}
         self.constraints = []
         self.boxes = {net: problem.box(net, margin) for net in problem.nets}
         if problem.pairs:
@@ -228,7 +262,11 @@ class Model:
         p = self.p
         grid, tracks = p.grid, p.tracks
         r = grid.r
-        add = self.constraints.append
+        group = self.group
+
+        def add(expr, *guards):
+            self.constraints.append(z3.Implies(z3.And(*guards), expr) if guards else expr)
+
         # variables are named by net index, since net names may hold any character
         tag = {net: str(i) for i, net in enumerate(p.nets)}
         self.net_of_guard = {}
@@ -250,10 +288,23 @@ class Model:
                             self.edge[(net, layer, (c, j), nb)] = z3.Bool(
                                 f"e_{tag[net]}_{layer}_{c}_{j}_{nb[0]}_{nb[1]}", self.ctx)
 
-        # reserved nodes: contacts and what keeps li.3 from them
+        # reserved nodes: contacts and what keeps li.3 from them, unless only the full strip of
+        # a contact that an upright pad shortens comes there
+        for key in sorted(p.full_only):
+            self.short[key] = z3.Bool(f"short_{key[0]}_{key[1]}", self.ctx)
+        conditional = {}
+        for key, (owner, _, _, nodes) in p.full_only.items():
+            for v in nodes:
+                conditional.setdefault((v, owner), []).append(self.short[key])
         for (net, layer, v), var in self.node.items():
-            if layer == LI and p.reserved.get(v, set()) - {net}:
-                add(z3.Not(var))
+            if layer != LI:
+                continue
+            for owner in sorted(p.reserved.get(v, set()) - {net}):
+                if owner in p.reserved_short.get(v, set()):
+                    add(z3.Not(var), group["rows"])
+                else:
+                    # free only when every strip of the owner that reaches it is short
+                    add(z3.Implies(z3.Not(z3.And(*conditional[(v, owner)])), z3.Not(var)), group["rows"])
 
         # spacing between nets: li.3 on li1, m1.2 on met1 and met1 over mcons; ct.2 between
         # any two mcons, diagonals included
@@ -270,7 +321,7 @@ class Model:
             for na, va in items_a.items():
                 others = [vb for nb, vb in items_b.items() if same_too or nb != na]
                 if others:
-                    add(z3.Implies(va, z3.Not(z3.Or(*others))))
+                    add(z3.Implies(va, z3.Not(z3.Or(*others))), group["spacing"])
 
         for v in positions:
             for w in positions:
@@ -290,7 +341,7 @@ class Model:
             for layer in (LI, M1):
                 vars_ = list(at.get((layer, v), {}).values())
                 if len(vars_) > 1:
-                    add(z3.AtMost(*vars_, 1))
+                    add(z3.AtMost(*vars_, 1), group["spacing"])
 
         # met1 keeps m1.2 from the rails, and half of it from the sides, beyond which the
         # next cell's met1 keeps the other half
@@ -303,12 +354,16 @@ class Model:
 
         for (net, v), var in self.via.items():
             pad = tracks.mcon_pad(*v)
-            if any(closer(pad, rail, r["m1.2"]) for rail in rails) or off_side(pad):
-                add(z3.Not(var))
+            if any(closer(pad, rail, r["m1.2"]) for rail in rails):
+                add(z3.Not(var), group["rows"])
+            if off_side(pad):
+                add(z3.Not(var), group["sides"])
         for (net, layer, v), var in self.node.items():
             box = tracks.m1_node(*v)
-            if layer == M1 and (any(closer(box, rail, r["m1.2"]) for rail in rails) or off_side(box)):
-                add(z3.Not(var))
+            if layer == M1 and any(closer(box, rail, r["m1.2"]) for rail in rails):
+                add(z3.Not(var), group["rows"])
+            if layer == M1 and off_side(box):
+                add(z3.Not(var), group["sides"])
 
         # two nodes of one net too close for li.3 or m1.2 join by their edge, so that no
         # notch is left between them
@@ -318,7 +373,8 @@ class Model:
             space = r["li.3"] if layer == LI else r["m1.2"]
             box = tracks.node if layer == LI else tracks.m1_node
             if closer(box(*a), box(*b), space):
-                add(z3.Implies(z3.And(self.node[(net, layer, a)], self.node[(net, layer, b)]), var))
+                add(z3.Implies(z3.And(self.node[(net, layer, a)], self.node[(net, layer, b)]), var),
+                    group["spacing"])
         # mcons of one net whose met1 comes within m1.2 but does not touch: the met1 between
         # them in their row must be drawn, or they may not both be there
         vias_of = {}
@@ -334,9 +390,9 @@ class Model:
                 if v[1] == w[1]:
                     path = [self.edge.get((net, M1, (c, v[1]), (c + 1, v[1]))) for c in range(v[0], w[0])]
                     if all(e is not None for e in path):
-                        add(z3.Implies(z3.And(var, other_var), z3.And(*path)))
+                        add(z3.Implies(z3.And(var, other_var), z3.And(*path)), group["spacing"])
                         continue
-                add(z3.Not(z3.And(var, other_var)))
+                add(z3.Not(z3.And(var, other_var)), group["spacing"])
 
         # edges and vias need their nodes
         for (net, layer, a, b), var in self.edge.items():
@@ -344,25 +400,31 @@ class Model:
         for (net, v), var in self.via.items():
             add(z3.Implies(var, z3.And(self.node[(net, LI, v)], self.node[(net, M1, v)])))
 
-        # poly pads: one column for each contacted gate, its node taken by the gate's net, and
-        # the nodes beside its wide li1 kept from other nets
+        # poly pads: one column and li1 shape for each contacted gate, its node taken by the
+        # gate's net, the nodes beside its li1 kept from other nets, and the contacts beside an
+        # upright pad short
         pad_at = {}      # (net, node) -> pad literals that take it
+        needs_short = {}
         for g, options in p.pad_options.items():
             net = p.gate_net[g]
             lits = []
-            for x, v in options:
-                lit = z3.Bool(f"pad_{g}_{x}", self.ctx)
-                self.pads[(g, x)] = lit
+            for x, v, upright, cut in options:
+                lit = z3.Bool(f"pad_{g}_{x}{'_upright' if upright else ''}", self.ctx)
+                self.pads[(g, x, upright)] = lit
                 lits.append(lit)
                 add(z3.Implies(lit, self.node[(net, LI, v)]))
                 pad_at.setdefault((net, v), []).append(lit)
-                for w in p.pad_near[(g, x)]:
+                for key in cut:
+                    needs_short.setdefault(key, []).append(lit)
+                for w in p.pad_near[(g, x, upright)]:
                     for other, var in at.get((LI, w), {}).items():
                         if other != net:
-                            add(z3.Implies(lit, z3.Not(var)))
-            add(z3.Implies(self.guard[net], z3.PbEq([(lit, 1) for lit in lits], 1)))
-        for (g, x), (h, y) in p.pad_conflicts:
-            add(z3.Not(z3.And(self.pads[(g, x)], self.pads[(h, y)])))
+                            add(z3.Implies(lit, z3.Not(var)), group["pads"])
+            add(z3.PbEq([(lit, 1) for lit in lits], 1), self.guard[net])
+        for a, b in p.pad_conflicts:
+            add(z3.Not(z3.And(self.pads[a], self.pads[b])), group["pads"])
+        for key, var in self.short.items():
+            add(var == z3.Or(*needs_short.get(key, [self._false()])))
 
         # area: met1 pieces and loose li1 nodes carry a wire; a pad's li1 is as large as li.6 asks
         incident = {}
@@ -370,18 +432,25 @@ class Model:
             incident.setdefault((net, layer, a), []).append(var)
             incident.setdefault((net, layer, b), []).append(var)
         for (net, layer, v), var in self.node.items():
-            if layer == LI and v in p.terminals.get(net, ()):
+            if layer == LI and v in p.strip_nodes.get(net, ()):
                 continue
             enough = incident.get((net, layer, v), []) + (pad_at.get((net, v), []) if layer == LI else [])
             add(z3.Implies(var, z3.Or(*enough) if enough else self._false()))
 
-        # terminals and fixed pieces
+        # terminals and fixed pieces; what only a full strip covers is drawn unless it is short
         for net in p.nets:
             g = self.guard[net]
             for v in p.terminals.get(net, ()):
-                add(z3.Implies(g, self.node[(net, LI, v)]))
+                add(self.node[(net, LI, v)], g)
             for a, b in p.fixed_edges.get(net, ()):
-                add(z3.Implies(g, self.edge[(net, LI, a, b)]))
+                add(self.edge[(net, LI, a, b)], g)
+        for key, (net, nodes, edges, _) in p.full_only.items():
+            if net in SUPPLIES:
+                continue
+            for v in nodes:
+                add(z3.Implies(z3.Not(self.short[key]), self.node[(net, LI, v)]), self.guard[net])
+            for a, b in edges:
+                add(z3.Implies(z3.Not(self.short[key]), self.edge[(net, LI, a, b)]), self.guard[net])
 
         # pins: one li1 node per port; no met1 or mcon of the cell within reach of the mcon that
         # the block router puts there (its widest enclosure m1.5, then m1.2; ct.2 between mcons)
@@ -408,13 +477,13 @@ class Model:
                 met1, mcons = keepouts[v]
                 for w in met1:
                     for m1 in m1_vars.get(w, []):
-                        add(z3.Implies(var, z3.Not(m1)))
+                        add(z3.Implies(var, z3.Not(m1)), group["pins"])
                 for w in mcons:
                     for via in via_vars.get(w, []):
-                        add(z3.Implies(var, z3.Not(via)))
+                        add(z3.Implies(var, z3.Not(via)), group["pins"])
             if not choices:
                 raise RouteError(f"{p.cell.name}: no pin node for {port}")
-            add(z3.Implies(self.guard[port], z3.PbEq([(c, 1) for c in choices], 1)))
+            add(z3.PbEq([(c, 1) for c in choices], 1), self.guard[port], group["pins"])
 
         # pins of two ports keep room for the block router's mcons and their met1 (ct.1 with
         # m1.4 on both sides, then m1.2) along one axis
@@ -427,7 +496,7 @@ class Model:
                 dx = abs(tracks.xs[v[0]] - tracks.xs[w[0]])
                 dy = abs(tracks.ys[v[1]] - tracks.ys[w[1]])
                 if dx < pin_space and dy < pin_space:
-                    add(z3.Not(z3.And(var, other_var)))
+                    add(z3.Not(z3.And(var, other_var)), group["pins"])
 
         # connectivity: each net is a tree, every used node hangs from a parent closer to the root,
         # and every used edge or via is some node's parent link; met1 rings break m1.7
@@ -471,12 +540,12 @@ class Model:
         for used in list(self.edge.values()) + list(self.via.values()):
             add(z3.Implies(used, z3.Or(*parent_of.get(used.get_id(), [self._false()]))))
 
-        self._mirror(add)
+        self._mirror(lambda expr: add(expr, group["mirror"]))
 
         # no stubs: a wire ends only on a terminal, a pad or the pin
         for key, var in self.node.items():
             net, layer, v = key
-            if layer == LI and v in p.terminals.get(net, ()):
+            if layer == LI and v in p.strip_nodes.get(net, ()):
                 continue
             degree = [(used, 1) for used, _ in links.get(key, [])]
             ends = []
@@ -513,10 +582,10 @@ class Model:
         gate_x = {int(k): x for k, x in p.place["gate_x"].items()}
         gate_at = {x: g for g, x in gate_x.items()}
         column_of = {x: c for c, x in enumerate(p.tracks.xs)}
-        for (g, x), var in self.pads.items():
+        for (g, x, upright), var in self.pads.items():
             net = p.gate_net[g]
             if p.image_net(net) != net or p.mirrored((column_of[x], p.grid.pad_row)):
-                hold(var, self.pads.get((gate_at.get(width_nm - gate_x[g]), width_nm - x)))
+                hold(var, self.pads.get((gate_at.get(width_nm - gate_x[g]), width_nm - x, upright)))
         # a port that is its own image has one pin, so it lies in the window
         for (port, v), var in self.pin.items():
             if p.image_net(port) != port or p.mirrored(v):
@@ -590,17 +659,21 @@ class Budget:
         return self.total - self.used
 
 
-def _solve(model: Model, settings: dict, cellname: str, budget: Budget):
+def _solve(model: Model, settings: dict, cellname: str, budget: Budget, feasibility: Budget | None = None):
+    """Find a route, then lower its met1 and wire length. The feasibility check is paid from
+    feasibility (the alternatives' share, for a placement after the first), the optimisation
+    from budget."""
+    feasibility = feasibility or budget
     seed = settings["seed"]
     solver = z3.Solver(ctx=model.ctx)
     solver.set("random_seed", seed)
     solver.add(model.constraints)
-    guards = [model.guard[n] for n in model.p.nets]
-    start = budget.used
+    guards = [model.guard[n] for n in model.p.nets] + [model.group[name] for name in GROUPS]
     stats = {"checks": 0}
+    spent = [0]
 
-    def check(*extra, cap):
-        allowance = min(cap, budget.left)
+    def check(*extra, cap, pay):
+        allowance = min(cap, pay.left)
         if allowance <= 0:
             return z3.unknown
         solver.set("rlimit", allowance)
@@ -609,30 +682,36 @@ def _solve(model: Model, settings: dict, cellname: str, budget: Budget):
         if dog.fired:
             raise RouteError(f"{cellname}: z3 stopped by the watchdog after "
                              f"{settings['watchdog_seconds']} s (rlimit {budget.total})")
-        budget.used = start + _rlimit_count(solver)
+        count = _rlimit_count(solver)
+        pay.used += count - spent[0]
+        spent[0] = count
         stats["checks"] += 1
         return result
 
-    result = check(cap=settings["feasible_rlimit"])
-    stats["rlimit_used"] = budget.used - start
+    result = check(cap=settings["feasible_rlimit"], pay=feasibility)
+    stats["rlimit_used"] = spent[0]
     if result == z3.unsat:
-        core = sorted(model.net_of_guard[c.get_id()] for c in solver.unsat_core())
-        return None, {**stats, "status": "unsat", "conflict": core}
+        core = {c.get_id() for c in solver.unsat_core()}
+        nets = sorted(net for i, net in model.net_of_guard.items() if i in core)
+        groups = [name for name in GROUPS if model.group[name].get_id() in core]
+        return None, {**stats, "status": "unsat", "conflict": nets, "groups": groups}
     if result != z3.sat:
         return None, {**stats, "status": "limit"}
     best = solver.model()
     proven = True
     metal_terms, length_terms = model.metal_terms(), model.length_terms()
+    short_terms = [(var, 1) for var in model.short.values()]
 
-    # met1 and mcons first, since in-cell met1 blocks the block router's tracks, then wire
-    # length, all within the optimisation's share of the budget
+    # met1 and mcons first, since in-cell met1 blocks the block router's tracks, then the
+    # contacts cut short beside upright pads, which lose licons, then wire length, all within
+    # the optimisation's share of the budget
     fixed = []
-    opt_start = budget.used
-    for terms in (metal_terms, length_terms):
+    opt_start = spent[0]
+    for terms in (metal_terms, short_terms, length_terms):
         current = _value(best, terms)
         while current > 0:
-            share = settings["optimise_rlimit"] - (budget.used - opt_start)
-            result = check(*fixed, z3.PbLe(terms, current - 1), cap=share)
+            share = settings["optimise_rlimit"] - (spent[0] - opt_start)
+            result = check(*fixed, z3.PbLe(terms, current - 1), cap=share, pay=budget)
             if result == z3.sat:
                 best = solver.model()
                 current = _value(best, terms)
@@ -642,9 +721,10 @@ def _solve(model: Model, settings: dict, cellname: str, budget: Budget):
             break
         fixed.append(z3.PbLe(terms, current))
     mcons = _value(best, [(v, 1) for v in model.via.values()])
-    stats.update(status="sat", rlimit_used=budget.used - start, proven_minimal=proven,
+    stats.update(status="sat", rlimit_used=spent[0], proven_minimal=proven,
                  wire_length_um=round(_value(best, length_terms) / 100, 2),
-                 mcons=mcons, met1_edges=_value(best, metal_terms) - mcons)
+                 mcons=mcons, met1_edges=_value(best, metal_terms) - mcons,
+                 short_contacts=_value(best, short_terms))
     return best, stats
 
 
@@ -659,35 +739,63 @@ def _rlimit_count(solver):
 def route(cell, place, rules) -> dict:
     """Route the placement, widening the cell by a spare site at a time while no route exists.
 
-    The extra width goes first between pads and the contacts that they block (stretched), and
-    route.json records the x of every gate and column that the route was made on."""
+    At each width the placement's alternatives are tried in turn, each only once z3 has proven
+    the one before it unsat over the whole cell, and within the alternatives' own share of the
+    budget. The extra width goes first between pads and the contacts that they block
+    (stretched), and route.json records which placement routed and the x of every gate and
+    column that the route was made on."""
     settings = rules.solvers["route"]
     margin = settings["box_margin"]
+    share = settings["alternatives_rlimit"]
     budget = Budget(settings["rlimit"])
+    others = Budget(share)
     grid = Grid(rules)
+    options = placements(place)
     attempts = []
     best = None
     for spare in range(settings["spare_sites"] + 1):
-        problem = Problem(cell, stretched(place, spare, grid), rules)
-        for box_margin in (margin, len(problem.columns)):
-            model = Model(problem, box_margin)
-            best, stats = _solve(model, settings, cell.name, budget)
-            attempts.append({"spare_sites": spare, "margin": box_margin, **stats})
-            if best is not None or budget.left <= 0:
+        for index, option in enumerate(options):
+            pay = budget if index == 0 else others
+            try:
+                problem = Problem(cell, stretched(option, spare, grid), rules)
+            except RouteError as err:
+                if index == 0 and len(options) == 1:
+                    raise
+                # a placement that can't be padded or contacted at this width has no route there
+                attempts.append({"spare_sites": spare, "placement": index, "status": "unroutable",
+                                 "reason": str(err), "rlimit_used": 0, "checks": 0})
+                continue
+            for box_margin in (margin, len(problem.columns)):
+                model = Model(problem, box_margin)
+                best, stats = _solve(model, settings, cell.name, budget, pay)
+                attempts.append({"spare_sites": spare, "placement": index, "margin": box_margin, **stats})
+                if best is not None or pay.left <= 0:
+                    break
+            if best is not None:
+                break
+            # the next placement only after an unsat proof over the whole cell
+            last = attempts[-1]
+            if last["status"] != "unsat" or last["margin"] != len(problem.columns) or others.left <= 0:
                 break
         if best is not None or budget.left <= 0:
             break
     if best is None:
         outcomes = []
         for attempt in attempts:
-            where = f"{attempt['spare_sites']} spare, margin {attempt['margin']}"
+            where = f"{attempt['spare_sites']} spare, placement {attempt['placement'] + 1}"
+            if attempt["status"] == "unroutable":
+                outcomes.append(f"{where}: {attempt['reason']}")
+                continue
+            where += f", margin {attempt['margin']}"
             if attempt["status"] == "limit":
                 outcomes.append(f"{where}: stopped at rlimit {attempt['rlimit_used']}")
             else:
-                outcomes.append(f"{where}: unsat, nets {', '.join(attempt.get('conflict') or problem.nets)}")
-        raise RouteError(f"{cell.name}: no route with up to {settings['spare_sites']} spare sites within "
-                         f"the route budget of rlimit {budget.total} (feasibility at most "
-                         f"{settings['feasible_rlimit']} a solve): " + "; ".join(outcomes))
+                outcomes.append(f"{where}: unsat, groups {', '.join(attempt['groups']) or 'none'}, "
+                                f"nets {', '.join(attempt['conflict']) or 'none'}")
+        raise RouteError(f"{cell.name}: no route with up to {settings['spare_sites']} spare sites and "
+                         f"{len(options)} placements within the route budget of rlimit {settings['rlimit']} "
+                         f"(feasibility at most {settings['feasible_rlimit']} a solve, and {share} for the "
+                         f"alternatives): " + "; ".join(outcomes))
 
     def on(var):
         return z3.is_true(best.eval(var, model_completion=True))
@@ -707,9 +815,14 @@ def route(cell, place, rules) -> dict:
         for key in entry:
             entry[key].sort()
         out["nets"][net] = entry
-    for (g, x), var in model.pads.items():
+    upright = []
+    for (g, x, up), var in model.pads.items():
         if on(var):
             out["pads"][str(g)] = x
+            if up:
+                upright.append(g)
+    out["upright_pads"] = sorted(upright)
+    out["short_contacts"] = sorted([list(key) for key, var in model.short.items() if on(var)])
     for (port, v), var in model.pin.items():
         if on(var):
             out["pins"][port] = list(v)
@@ -718,6 +831,8 @@ def route(cell, place, rules) -> dict:
         "template": place["template"],
         "width_sites": problem.width,
         "spare_sites": problem.width - place["width_sites"],
+        "placement": attempts[-1]["placement"],
+        "placements": len(options),
         "mirror": [list(pair) for pair in problem.pairs],
         "window": sorted(problem.window),
         "tracks_x": problem.tracks.xs,
@@ -728,10 +843,12 @@ def route(cell, place, rules) -> dict:
             "name": "z3",
             "version": z3.get_version_string(),
             "seed": settings["seed"],
-            "rlimit": budget.total,
+            "rlimit": settings["rlimit"],
             "feasible_rlimit": settings["feasible_rlimit"],
             "optimise_rlimit": settings["optimise_rlimit"],
-            "rlimit_used": budget.used,
+            "alternatives_rlimit": share,
+            "rlimit_used": budget.used + others.used,
+            "alternatives_rlimit_used": others.used,
             "attempts": attempts,
             "proven_minimal": attempts[-1]["proven_minimal"],
         },

@@ -35,6 +35,9 @@ class Grid:
         self.pad_li_w = nm(p["li1_width"])
         self.pad_reach = nm(p["reach"])
         self.n_li1_top, self.p_li1_bottom = nm(p["n_li1_top"]), nm(p["p_li1_bottom"])
+        self.upright_h = nm(p["upright_li1_height"])
+        self.n_li1_top_upright = nm(p["n_li1_top_upright"])
+        self.p_li1_bottom_upright = nm(p["p_li1_bottom_upright"])
 
         # pitches that the rules give
         half = self.licon // 2
@@ -47,6 +50,7 @@ class Grid:
         self.pad_pad = max(self.pad_w + r["poly.2"], self.pad_li_w + r["li.3"])
         # half of poly.2 and of li.3 across the abutment
         self.pad_side = max(self.pad_w // 2 + (r["poly.2"] + 1) // 2, self.pad_li_w // 2 + (r["li.3"] + 1) // 2)
+        self.upright_side = max(self.pad_w // 2 + (r["poly.2"] + 1) // 2, self.half_li + (r["li.3"] + 1) // 2)
         self.rail_li_low = rules.nm(rules.rails["li1_width"]) // 2 + r["li.3"]
         self.rail_li_high = self.height - self.rail_li_low
         self._check()
@@ -62,10 +66,15 @@ class Grid:
             "pads.reach": (self.pad_reach, self.pad_w // 2 + self.half_gate),
             "pads.n_li1_top": (self.n_li1_top, self.pad_y - half - r["li.3"]),
             "pads.p_li1_bottom": (self.p_li1_bottom, self.pad_y + half + r["li.3"]),
+            "pads.upright_li1_height": (self.upright_h, self.licon + 2 * r["li.5"]),
+            "pads.n_li1_top_upright": (self.n_li1_top_upright, self.pad_y - self.upright_h // 2 - r["li.3"]),
+            "pads.p_li1_bottom_upright": (self.p_li1_bottom_upright, self.pad_y + self.upright_h // 2 + r["li.3"]),
         }
         for name, (given, want) in derived.items():
             if given != want:
                 raise TemplateError(f"{table}: {name} is {given / 1000:g} um, and its rules give {want / 1000:g} um")
+        if self.upright_h * 2 * self.half_li < self.rules.rules["li.6"] * 1e6 - 1:
+            raise TemplateError(f"{table}: upright pad li1 is smaller than li.6")
         if self.pad_y - half - self.n_top < r["licon.14"]:
             raise TemplateError(f"{table}: the pad row is within licon.14 of the n row")
         if self.p_bottom - (self.pad_y + half) < r["licon.9"] + r["psdm.5a"]:
@@ -141,21 +150,24 @@ class Grid:
 
     # diffusion contacts
     def licon_spans(self, row: str, low: int, high: int, outer: bool, supply: bool,
-                    full: bool = False) -> list[tuple[int, int]]:
+                    full: bool = False, short: bool = False) -> list[tuple[int, int]]:
         """Licon y spans of a diffusion contact in a diffusion from low to high.
 
         The ends keep licon.5a from the diffusion, or licon.5c at an outer contact whose side
         keeps only licon.5a (R17). A signal contact's li1 keeps li.3 from its rail's li1 and,
         unless full, ends at the pad row's li1 limit (R16); its licons pack from the rail side.
         A supply contact's li1 runs into its rail, so its licons pack from the other end: from
-        the pad row's li1 limit in the n row, from the diffusion's end in the p row.
+        the pad row's li1 limit in the n row, from the diffusion's end in the p row. A short
+        contact keeps the limits beside an upright pad instead (R25).
         """
         size, pitch = self.licon, self.licon + self.r["licon.2"]
         ends = self.r["licon.5c"] if outer else self.r["licon.5a"]
         enc = self.r["li.5"]
+        n_top = self.n_li1_top_upright if short else self.n_li1_top
+        p_bottom = self.p_li1_bottom_upright if short else self.p_li1_bottom
         spans = []
         if row == "n":
-            top = min(high - ends, self.n_li1_top - enc) if not full else high - ends
+            top = min(high - ends, n_top - enc) if not full else high - ends
             if supply:
                 y = top - size
                 while y >= low + ends:
@@ -167,27 +179,36 @@ class Grid:
                 spans.append((y, y + size))
                 y += pitch
             return spans
-        bottom = max(low + ends, self.p_li1_bottom + enc)
+        bottom = max(low + ends, p_bottom + enc)
         y = high - ends if supply else min(high - ends, self.rail_li_high - enc)
         while y - size >= bottom:
             spans.append((y - size, y))
             y -= pitch
         return sorted(spans)
 
-    def strip_y(self, row: str, licons: list[tuple[int, int]], supply: bool) -> tuple[int, int]:
+    def contact_rows(self, row: str, short: bool = False) -> list[int]:
+        """Rows whose track nodes a contact's li1 covers; a short contact leaves out those that
+        come within li.3 of an upright pad's li1."""
+        if row == "n":
+            return [j for j in self.n_rows() if not short or self.y(j) + self.half_li <= self.n_li1_top_upright]
+        return [j for j in self.p_rows() if not short or self.y(j) - self.half_li >= self.p_li1_bottom_upright]
+
+    def strip_y(self, row: str, licons: list[tuple[int, int]], supply: bool,
+                short: bool = False) -> tuple[int, int]:
         """y span of the li1 over a diffusion contact: its licons, its row's track nodes, and
         for a supply the way into the rail."""
         enc = self.r["li.5"]
         lo = min(a for a, _ in licons) - enc
         hi = max(b for _, b in licons) + enc
+        rows = self.contact_rows(row, short)
         if row == "n":
-            lo = min(lo, self.y(self.n_rows()[0]) - self.half_li)
-            hi = max(hi, self.y(self.n_rows()[-1]) + self.half_li)
+            lo = min(lo, self.y(rows[0]) - self.half_li)
+            hi = max(hi, self.y(rows[-1]) + self.half_li)
             if supply:
                 lo = -self.half_li
         else:
-            lo = min(lo, self.y(self.p_rows()[0]) - self.half_li)
-            hi = max(hi, self.y(self.p_rows()[-1]) + self.half_li)
+            lo = min(lo, self.y(rows[0]) - self.half_li)
+            hi = max(hi, self.y(rows[-1]) + self.half_li)
             if supply:
                 hi = self.height + self.half_li
         return lo, hi
@@ -197,7 +218,10 @@ class Grid:
         return db.Box(x - self.pad_w // 2, self.pad_y - self.pad_h // 2,
                       x + self.pad_w // 2, self.pad_y + self.pad_h // 2)
 
-    def pad_li1(self, x: int) -> db.Box:
+    def pad_li1(self, x: int, upright: bool = False) -> db.Box:
+        if upright:
+            half = self.upright_h // 2
+            return db.Box(x - self.half_li, self.pad_y - half, x + self.half_li, self.pad_y + half)
         half = self.licon // 2
         return db.Box(x - self.pad_li_w // 2, self.pad_y - half, x + self.pad_li_w // 2, self.pad_y + half)
 
@@ -247,6 +271,11 @@ def closer(a: db.Box, b: db.Box, space: int) -> bool:
     """True when two boxes come closer than space: both gaps below it (a square reach)."""
     dx, dy = gap(a, b)
     return dx < space and dy < space
+
+
+def placements(place: dict) -> list[dict]:
+    """The placement and its alternatives (R24), each a whole placement."""
+    return [place] + [dict(place, **alternative) for alternative in place.get("alternatives", [])]
 
 
 def stretched(place: dict, sites: int, grid: Grid) -> dict:

@@ -8,6 +8,7 @@ from tisym import digest
 from tisym.emit.lef import write_lef
 from tisym.emit.mag import write_mag
 from tisym.emit.shapes import EmitError, build
+from tisym.template import placements
 
 HERE = Path(__file__).resolve().parent
 
@@ -54,9 +55,14 @@ def emit(cell, rules, build_dir, views: str = "commit", root: Path | None = None
 
 
 def routed_place(place: dict, route: dict) -> dict:
-    """The placement at the route's width, with the x of every gate and column that the route
-    was made on."""
-    return dict(place, width_sites=route["width_sites"], gate_x=route["gate_x"], column_x=route["column_x"])
+    """The placement that routed (the first or an alternative) at the route's width, with the x
+    of every gate and column that the route was made on."""
+    options = placements(place)
+    index = route.get("placement", 0)
+    if not 0 <= index < len(options):
+        raise EmitError(f"{place['cell']}: route.json names placement {index + 1} of {len(options)}")
+    return dict(options[index], width_sites=route["width_sites"], gate_x=route["gate_x"],
+                column_x=route["column_x"])
 
 
 def magic_command() -> list[str]:

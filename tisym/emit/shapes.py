@@ -57,11 +57,12 @@ def _span(row: str, w: int, grid: Grid) -> tuple[int, int]:
     return grid.p_top - w, grid.p_top
 
 
-def diffusion(place: dict, grid: Grid):
+def diffusion(place: dict, grid: Grid, short=()):
     """Gate, diffusion and contact shapes of both rows.
 
     Returns (shapes, contacts): shapes as (layer, box, net) without the contacts' licons and
-    li1, and contacts keyed by (row, column) with the stack that the router plans with.
+    li1, and contacts keyed by (row, column) with the stack that the router plans with. The
+    contacts in short (keys, or True for all) keep the li1 limits beside an upright pad.
     """
     shapes = []
     contacts = {}
@@ -94,10 +95,11 @@ def diffusion(place: dict, grid: Grid):
                 continue
             outer = not (left and right)
             supply = net == SUPPLY_NETS[row]
-            licons = grid.licon_spans(row, low, high, outer, supply)
+            cut = short is True or (row, c) in short
+            licons = grid.licon_spans(row, low, high, outer, supply, short=cut)
             if not licons:
                 raise EmitError(f"{place['cell']}: no licon fits {row} column {c}")
-            lo, hi = grid.strip_y(row, licons, supply)
+            lo, hi = grid.strip_y(row, licons, supply, short=cut)
             box = db.Box(x - grid.half_li, lo, x + grid.half_li, hi)
             contacts[(row, c)] = Contact(row, c, net, x, low, high, outer, supply, licons, box)
     return shapes, contacts
@@ -168,8 +170,9 @@ def spacing_guard(lay: Layout, grid: Grid):
                             f"x = {box.center().x / 1000:g}, y = {box.center().y / 1000:g} um")
 
 
-def poly(place: dict, grid: Grid, pads: dict[int, int]):
-    """Gate lines, the bars that join a run, and the pads (pads: gate -> pad centre x)."""
+def poly(place: dict, grid: Grid, pads: dict[int, int], upright=()):
+    """Gate lines, the bars that join a run, and the pads (pads: gate -> pad centre x; the
+    gates in upright take upright pad li1)."""
     shapes = []
     _, gate_x = grid.device_x(place)
     endcap = grid.r["poly.8"]
@@ -191,7 +194,7 @@ def poly(place: dict, grid: Grid, pads: dict[int, int]):
             shapes.append(("polycont", grid.pad_licon(pc), gate["net"]))
             shapes.append(("poly", grid.pad_poly(pc), gate["net"]))
             shapes.append(("poly", db.Box(min(pc, x) - hg, yc - hg, max(pc, x) + hg, yc + hg), gate["net"]))
-            shapes.append(("li1", grid.pad_li1(pc), gate["net"]))
+            shapes.append(("li1", grid.pad_li1(pc, g in upright), gate["net"]))
     return shapes
 
 
@@ -230,13 +233,15 @@ def build(cell: Cell, place: dict, route: dict, rules) -> Layout:
             lay.add("mcon", db.Box(x - h, y - h, x + h, y + h), net)
 
     # devices and poly
-    shapes, contacts = diffusion(place, grid)
+    short = {(row, c) for row, c in route.get("short_contacts", [])}
+    shapes, contacts = diffusion(place, grid, short)
     pads = {int(g): x for g, x in route["pads"].items()}
+    upright = {int(g) for g in route.get("upright_pads", [])}
     wanted = {g["position"] for g in place["gates"] if g["contact"]}
     if set(pads) != wanted:
         raise EmitError(f"{cell.name}: the route's poly pads {sorted(pads)} are not the "
                         f"placement's contacts {sorted(wanted)}")
-    drawn = poly(place, grid, pads)
+    drawn = poly(place, grid, pads, upright)
     pad_guard(cell.name, drawn, pads, {g["position"]: g["net"] for g in place["gates"]}, grid)
     shapes += drawn
     for layer, box, net in shapes:
