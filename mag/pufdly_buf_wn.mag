@@ -79,26 +79,26 @@ rect 163 21 193 47
 rect 247 21 277 47
 rect 331 21 361 47
 rect 79 173 109 199
-rect 163 173 193 413
+rect 163 173 193 215
 rect 247 173 277 217
 rect 331 173 361 215
-rect 25 199 69 215
-rect 69 199 109 217
+rect 79 199 163 215
 rect 361 199 415 215
-rect 25 215 35 249
+rect 79 215 109 247
+rect 109 215 119 249
+rect 153 215 193 249
 rect 331 215 361 247
 rect 361 215 371 249
 rect 405 215 415 265
-rect 69 217 163 247
 rect 247 217 331 247
-rect 69 247 79 265
 rect 247 247 277 413
-rect 25 249 69 265
+rect 109 249 193 265
 rect 361 249 405 265
+rect 163 265 193 413
 rect 163 497 193 523
 rect 247 497 277 523
 << polycont >>
-rect 35 215 69 249
+rect 119 215 153 249
 rect 371 215 405 249
 << locali >>
 rect 0 -17 29 17
@@ -107,18 +107,22 @@ rect 155 -17 213 17
 rect 247 -17 305 17
 rect 339 -17 397 17
 rect 431 -17 460 17
-rect 35 17 69 181
+rect 35 17 69 177
 rect 203 17 237 181
-rect 371 17 405 181
-rect 103 51 169 181
-rect 271 51 337 181
-rect 119 181 153 493
-rect 287 181 321 493
-rect 19 215 35 249
-rect 69 215 85 249
-rect 237 215 287 249
+rect 371 17 405 177
+rect 103 51 153 131
+rect 153 51 169 165
+rect 271 51 337 165
+rect 103 131 119 165
+rect 287 165 321 493
+rect 119 199 153 215
+rect 35 215 69 299
+rect 119 215 287 249
 rect 355 215 421 249
-rect 203 283 237 527
+rect 119 249 153 265
+rect 35 299 119 333
+rect 203 299 237 527
+rect 119 333 153 493
 rect 0 527 29 561
 rect 63 527 121 561
 rect 155 527 213 561
@@ -131,8 +135,8 @@ rect 121 -17 155 17
 rect 213 -17 247 17
 rect 305 -17 339 17
 rect 397 -17 431 17
-rect 35 215 69 249
-rect 203 215 237 249
+rect 119 131 153 165
+rect 119 299 153 333
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -140,15 +144,14 @@ rect 305 527 339 561
 rect 397 527 431 561
 << metal1 >>
 rect 0 -48 460 48
-rect 23 209 81 218
-rect 191 209 249 255
-rect 23 218 191 246
-rect 23 246 81 255
+rect 107 125 165 171
+rect 122 171 150 293
+rect 107 293 165 339
 rect 0 496 460 592
 << labels >>
 flabel locali s 371 215 405 249 0 FreeSans 340 0 0 0 A
 port 1 nsew signal input
-flabel locali s 119 351 153 385 0 FreeSans 340 0 0 0 X
+flabel locali s 35 215 69 249 0 FreeSans 340 0 0 0 X
 port 2 nsew signal output
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment

@@ -20,10 +20,22 @@ def rules():
     return rule_table.load("hd272")
 
 
+# routes are made once per module, since several tests read the same cell's route
+ROUTES = {}
+
+
 def routed(rules, name):
-    cell = read_cdl(KIT / f"{name}.cdl")
-    placed = place(cell, rules)
-    return cell, placed, route(cell, placed, rules)
+    key = (name, rules.solvers["route"]["spare_sites"])
+    if key not in ROUTES:
+        cell = read_cdl(KIT / f"{name}.cdl")
+        placed = place(cell, rules)
+        try:
+            ROUTES[key] = (cell, placed, route(cell, placed, rules))
+        except RouteError as err:
+            ROUTES[key] = err
+    if isinstance(ROUTES[key], RouteError):
+        raise ROUTES[key]
+    return ROUTES[key]
 
 
 def at_width(rules, name):
@@ -96,25 +108,27 @@ def test_xor2_routes(rules):
     li1_apart(cell, placed, result, rules)
 
 
-@pytest.mark.parametrize("name", [
-    pytest.param(name, marks=pytest.mark.xfail(
-        strict=True, raises=RouteError,
-        reason=f"{name} is unsat at the kit's 4 sites in both of its placements, with the upright pad as a "
-               f"choice; pending row kit:width:{name}"))
-    for name in ("nand3_1", "nor3_1", "a21oi_1")])
+@pytest.mark.parametrize("name", ["nand3_1", "nor3_1"])
 def test_three_input_cells_route_at_four_sites(rules, name):
     cell, placed, result = at_width(rules, f"ks_{name}")
     assert placed["width_sites"] == result["width_sites"] == 4
     li1_apart(cell, placed, result, rules)
 
 
-def test_three_input_cells_name_their_groups(rules):
-    # the unsat core at the kit's width names the rule groups as well as the nets
+@pytest.mark.xfail(strict=True, raises=RouteError,
+                   reason="a21oi_1 is unsat at the kit's 4 sites in both of its placements; pending row "
+                          "kit:width:a21oi_1")
+def test_a21oi_routes_at_four_sites(rules):
+    cell, placed, result = at_width(rules, "ks_a21oi_1")
+    assert placed["width_sites"] == result["width_sites"] == 4
+
+
+def test_unsat_core_names_groups_and_nets(rules):
     with pytest.raises(RouteError) as error:
-        at_width(rules, "ks_nand3_1")
+        at_width(rules, "ks_a21oi_1")
     message = str(error.value)
     assert "placement 2" in message
-    assert "unsat, groups spacing, pads, pins, rows, nets A, B, C, Y" in message
+    assert "unsat, groups spacing, pads, pins, rows, nets A1, A2, B1, Y, pndA" in message
 
 
 def test_a21oi_is_stretched_not_padded(rules):

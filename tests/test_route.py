@@ -201,16 +201,22 @@ def test_pins_of_two_ports_keep_room_for_two_mcons(rules):
 
 
 def test_pin_keepout_is_local(rules, nand2):
-    # met1 one row from a pin is within m1.5 + m1.2 of its mcon; two rows away, or two
-    # contacted columns away, it is not, so the pin's column stays open to the cell's met1
+    # met1 on the next row out, 0.34 um from a pin, is within m1.5 + m1.2 of its mcon; the pad
+    # row, 0.42 um away, and two contacted columns away are not, so the pin's column stays
+    # open to the cell's met1
     cell, placed, _ = nand2
     problem = Problem(cell, placed, rules)
+    ys = problem.tracks.ys
+    assert (ys[4] - ys[3], ys[3] - ys[2]) == (340, 420)
     c = next(c for c, x in enumerate(problem.tracks.xs) if c >= 2 and c + 2 < len(problem.tracks.xs))
-    met1, mcons = problem.keepout((c, 2))
-    assert {(c, 1), (c, 2), (c, 3), (c - 1, 2), (c + 1, 2)} <= set(met1)
-    assert (c, 0) not in met1 and (c, 4) not in met1
-    assert problem.tracks.xs[c + 2] - problem.tracks.xs[c] < 420 or (c + 2, 2) not in met1
-    assert (c, 2) in mcons and (c + 1, 3) in mcons and (c, 4) not in mcons
+    met1, mcons = problem.keepout((c, 3))
+    assert {(c, 3), (c, 4), (c - 1, 3), (c + 1, 3)} <= set(met1)
+    assert (c, 2) not in met1 and (c, 1) not in met1
+    assert problem.tracks.xs[c + 2] - problem.tracks.xs[c] < 420 or (c + 2, 3) not in met1
+    assert (c, 3) in mcons and (c + 1, 4) in mcons and (c, 1) not in mcons
+    # from the pad row, met1 on the rows beside it is clear
+    met1, _ = problem.keepout((c, 2))
+    assert (c, 1) not in met1 and (c, 3) not in met1 and (c, 2) in met1
 
 
 def whole_model(problem):

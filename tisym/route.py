@@ -708,6 +708,8 @@ def _solve(model: Model, settings: dict, cellname: str, budget: Budget, feasibil
     fixed = []
     opt_start = spent[0]
     for terms in (metal_terms, short_terms, length_terms):
+        if not terms:
+            continue
         current = _value(best, terms)
         while current > 0:
             share = settings["optimise_rlimit"] - (spent[0] - opt_start)
