@@ -115,11 +115,9 @@ rect 153 51 169 165
 rect 271 51 337 165
 rect 103 131 119 165
 rect 287 165 321 493
-rect 119 199 153 215
 rect 35 215 69 299
-rect 119 215 287 249
+rect 103 215 287 249
 rect 355 215 421 249
-rect 119 249 153 265
 rect 35 299 119 333
 rect 203 299 237 527
 rect 119 333 153 493

@@ -188,10 +188,12 @@ def test_pins_of_two_ports_keep_room_for_two_mcons(rules):
     def possible(*pins):
         return solver.check(*guards, *pins) == z3.sat
 
-    # a node where A and Y can each take adjacent rows alone, but not together
+    # a node where A and Y can each take rows 0.34 um apart alone, but not together
+    ys = model.p.tracks.ys
+    room = 2 * rules.nm(rules.rule("m1.4")) + rules.nm(rules.rule("ct.1")) + rules.nm(rules.rule("m1.2"))
     found = False
     for (port, (c, j)), a in sorted(model.pin.items(), key=lambda item: (item[0][1], item[0][0])):
-        if port != "A" or ("Y", (c, j + 1)) not in model.pin:
+        if port != "A" or ("Y", (c, j + 1)) not in model.pin or ys[j + 1] - ys[j] >= room:
             continue
         y = model.pin[("Y", (c, j + 1))]
         if possible(a) and possible(y):

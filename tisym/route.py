@@ -423,8 +423,11 @@ class Model:
             add(z3.PbEq([(lit, 1) for lit in lits], 1), self.guard[net])
         for a, b in p.pad_conflicts:
             add(z3.Not(z3.And(self.pads[a], self.pads[b])), group["pads"])
+        # a signal contact is short only beside an upright pad; a supply contact may also be
+        # short to leave its row to other nets
         for key, var in self.short.items():
-            add(var == z3.Or(*needs_short.get(key, [self._false()])))
+            needs = z3.Or(*needs_short.get(key, [self._false()]))
+            add(z3.Implies(needs, var) if p.contact_net[key] in SUPPLIES else var == needs)
 
         # area: met1 pieces and loose li1 nodes carry a wire; a pad's li1 is as large as li.6 asks
         incident = {}

@@ -158,13 +158,16 @@ class Grid:
         unless full, ends at the pad row's li1 limit (R16); its licons pack from the rail side.
         A supply contact's li1 runs into its rail, so its licons pack from the other end: from
         the pad row's li1 limit in the n row, from the diffusion's end in the p row. A short
-        contact keeps the limits beside an upright pad instead (R25).
+        contact keeps the limits beside an upright pad instead (R25), and a short supply contact
+        in the p row leaves the row nearest the pad row to other nets, as the kit's nand3_1 does.
         """
         size, pitch = self.licon, self.licon + self.r["licon.2"]
         ends = self.r["licon.5c"] if outer else self.r["licon.5a"]
         enc = self.r["li.5"]
         n_top = self.n_li1_top_upright if short else self.n_li1_top
         p_bottom = self.p_li1_bottom_upright if short else self.p_li1_bottom
+        if short and supply and row == "p":
+            p_bottom = self.p_li1_free_bottom
         spans = []
         if row == "n":
             top = min(high - ends, n_top - enc) if not full else high - ends
@@ -186,12 +189,20 @@ class Grid:
             y -= pitch
         return sorted(spans)
 
-    def contact_rows(self, row: str, short: bool = False) -> list[int]:
+    @property
+    def p_li1_free_bottom(self) -> int:
+        """Where a short supply contact's li1 starts in the p row: li.3 above the row nearest
+        the pad row, which it leaves to other nets."""
+        return self.y(self.p_rows()[0]) + self.half_li + self.r["li.3"]
+
+    def contact_rows(self, row: str, short: bool = False, supply: bool = False) -> list[int]:
         """Rows whose track nodes a contact's li1 covers; a short contact leaves out those that
-        come within li.3 of an upright pad's li1."""
+        come within li.3 of an upright pad's li1, and a short supply contact in the p row the
+        row nearest the pad row."""
         if row == "n":
             return [j for j in self.n_rows() if not short or self.y(j) + self.half_li <= self.n_li1_top_upright]
-        return [j for j in self.p_rows() if not short or self.y(j) - self.half_li >= self.p_li1_bottom_upright]
+        bottom = self.p_li1_free_bottom if supply else self.p_li1_bottom_upright
+        return [j for j in self.p_rows() if not short or self.y(j) - self.half_li >= bottom]
 
     def strip_y(self, row: str, licons: list[tuple[int, int]], supply: bool,
                 short: bool = False) -> tuple[int, int]:
@@ -200,7 +211,7 @@ class Grid:
         enc = self.r["li.5"]
         lo = min(a for a, _ in licons) - enc
         hi = max(b for _, b in licons) + enc
-        rows = self.contact_rows(row, short)
+        rows = self.contact_rows(row, short, supply)
         if row == "n":
             lo = min(lo, self.y(rows[0]) - self.half_li)
             hi = max(hi, self.y(rows[-1]) + self.half_li)

@@ -97,6 +97,10 @@ def diffusion(place: dict, grid: Grid, short=()):
             supply = net == SUPPLY_NETS[row]
             cut = short is True or (row, c) in short
             licons = grid.licon_spans(row, low, high, outer, supply, short=cut)
+            if cut and not licons and short is True:
+                # no short form of this contact: it stays whole
+                cut = False
+                licons = grid.licon_spans(row, low, high, outer, supply)
             if not licons:
                 raise EmitError(f"{place['cell']}: no licon fits {row} column {c}")
             lo, hi = grid.strip_y(row, licons, supply, short=cut)
