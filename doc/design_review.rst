@@ -851,9 +851,9 @@ follow.
        and the mirrored stretch never widened the gaps that end on the
        axis.
      - high
-     - Those gaps now grow with the others. The route still fails: an
-       expected failure in ``tests/test_mirror.py`` and pending row
-       ``review:mirror_axis``.
+     - Those gaps now grow with the others. The route failed until the
+       track rows of change 24; it now routes mirrored at 7 sites
+       (``test_axis_inverter_routes`` in ``tests/test_mirror.py``).
    * - M6
      - Under a mirror, packing no longer pushes x onto the 5 nm grid.
      - medium
@@ -889,3 +889,109 @@ follow.
        window, where its keep-out bars the crossing pairs' met1.
      - low
      - Stated in ``route.py``; no failing run yet.
+
+Grid capacity and alternative placements
+----------------------------------------
+
+The third round of the plan's review (R22 to R26) came from the kit-pitch
+router's misses: nand3_1, nor3_1 and a21oi_1 proven unsat at the kit's 4
+sites, xor2_1 and mux2i_1 with no route, and no cross-coupled cell routed
+mirrored. R24 and R25 concern the grid and the placements and are built
+here. R22, R23 and R26 concern the crossing window and stay with pending row
+``review:mirror_crossing`` and the arbiter's issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - ID
+     - Failing case
+     - As built
+     - Covered by
+   * - R24
+     - Four placements with two feasibility solves each would take 240
+       million of a 150 million budget, so a cell that reaches its limit
+       never gets a spare site or an optimisation, and swapping two equal
+       stacks gives a new finger order with the same geometry.
+     - place writes up to three alternatives of the least breaks and width
+       (``solvers.place.alternatives`` = 4 in all), ranked by the
+       tie-break solves and excluded by CP-SAT no-goods on the canonical
+       form (gate and diffusion nets per row, internal nets alike, the
+       reflection of an unmirrored cell the same). route tries the next
+       placement only after an unsat proof over the whole cell, pays its
+       feasibility checks from ``solvers.route.alternatives_rlimit`` (30
+       million, beside the 150 million of ``rlimit``), and ends the
+       alternatives at a width when a check stops at its count.
+     - ``tests/test_alternatives.py`` (one legal placement, the first
+       unsat and the second routed, the count reached and no fifth tried,
+       the share spent, two equal stacks swapped); the kit sweep's route
+       set (``doc/kit_sweep.rst``).
+   * - R25
+     - Three of the pads with li1 0.33 um across and the output's crossing
+       need 1.84 um, the whole of nand3_1's 4 sites; the kit's upright pad
+       li1 needs 1.36 um.
+     - Upright pad li1 (0.17 by 0.33 um, y 0.995 to 1.325) is a pad
+       choice in route, and another net's contact beside it is short (li1
+       ending at 0.825 um in the n row, starting at 1.495 um in the p row).
+       On the track rows of the time it brought no cell to the kit's width,
+       because a node 0.21 um from a pad is within li.3 of either pad
+       shape. What brought nand3_1 and nor3_1 to 4 sites is change 24.
+     - ``tests/test_route_groups.py`` (the limits, an upright pad beside a
+       short contact drawn clean); ``tests/test_kit_cells.py`` (nand3_1
+       and nor3_1 at 4 sites, a21oi_1 as an expected failure).
+
+Building R24 and R25 changed the design in these places. Each was measured on
+the kit sweep's route set (``doc/kit_sweep.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - What changed
+     - Reason
+   * - 24
+     - The track rows are at y = 0.40, 0.74, 1.16, 1.58 and 1.92 um, not
+       0.48, 0.82, 1.16, 1.50 and 1.84. The rows beside the pad row lie li.3
+       from an upright pad's li1, where the kit's contacts end their li1.
+     - On the old rows, met1 beside the pad row came within m1.5 and m1.2
+       of the block router's mcon on a pin in the pad row, so nets that had
+       to cross the pad row found no way past the pins. On the new rows
+       nand3_1 and nor3_1 route at the kit's 4 sites and o21ai_1 at 5 (was
+       6). A sixth row at 2.26 um narrowed no cell and cost 1.3 to 2 times
+       the rlimit.
+   * - 25
+     - A supply contact in the p row may stop its li1 li.3 above the row
+       beside the pad row, with fewer licons, and leave that row to other
+       nets, as the kit's nand3_1 draws its VPWR contact. The route lowers
+       met1 and mcons first, then the number of such short contacts, then
+       wire length; the plan's objective has no middle term.
+     - A short contact loses a licon, so it is taken only where it saves
+       met1 or is needed. nand3_1 routes with 2 met1 edges instead of 6.
+   * - 26
+     - The placer's tie-break solves run with the right edge held to the
+       width in sites, not to the least right edge in nm, so they may use
+       the slack in the last site.
+     - The plan's objective is the least width in sites. The kit's xor2_1
+       then routes at its 7 sites, where it found no route before.
+   * - 27
+     - A pad closer than poly.2 to a gate line of its own net, and apart
+       from it, has the gap filled with poly at the pad's height.
+     - Such a pair leaves a notch above and below the bar that joins them
+       (the kit's xor2_1 at 7 sites, 0.10 um), which emit's spacing guard
+       refuses. ``tests/test_emit.py`` has a gap just under poly.2 and one
+       at it.
+   * - 28
+     - route's constraints sit in groups (spacing, pads, pins, sides, rows,
+       mirror), each under a guard, and the unsat core names the groups
+       with the nets. A placement whose model can't be built (a contact
+       with no track node, a pad with no column, a port with no pin node in
+       its box) counts as a proof and the next is tried.
+     - The plan's capacity bullet asks for the groups. Dropping one group
+       at a time shows which rule stops a cell: a21oi_1 at 4 sites routes
+       without the rows group alone (the li1 kept for contacts).
+
+With these changes, the self-mirrored inverter of ``tscinv.cdl`` (finding M5)
+routes mirrored at 7 sites and the two mirrored inverters of
+``tsinv_pair.cdl`` at 5 (were 6); the cross-coupled latch and the arbiter
+still find no mirrored route.

@@ -7,6 +7,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from tisym import rules as rule_table
+from tisym.emit.shapes import poly
+from tisym.template import Grid
+
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 UNIT = 5
@@ -241,3 +245,23 @@ def test_spacing_guard_is_blind_to_nets():
                 spacing_guard(lay, grid)
         else:
             spacing_guard(lay, grid)
+
+
+@pytest.mark.parametrize("apart, filled", [(200, True), (210, False)])
+def test_pad_beside_a_gate_of_its_net_leaves_no_notch(apart, filled):
+    # gate 2 carries no pad; gate 1's pad is jogged right, its poly apart nm from gate 2's line
+    grid = Grid(rule_table.load("hd272"))
+    pad = 900
+    second = pad + grid.pad_w // 2 + apart + grid.half_gate
+    place = {"gate_x": {"1": pad - 210, "2": second}, "column_x": {},
+             "gates": [{"position": 1, "net": "A"}, {"position": 2, "net": "A"}],
+             "fingers": [{"gate_position": 1, "row": "n"}, {"gate_position": 2, "row": "p"}]}
+    shapes = poly(place, grid, {1: pad})
+    region = db.Region()
+    for layer, box, _ in shapes:
+        if layer == "poly":
+            region.insert(box)
+    assert region.merged().space_check(grid.r["poly.2"]).is_empty()
+    fillers = [box for layer, box, _ in shapes if layer == "poly" and box.height() == grid.pad_h
+               and box.width() > grid.pad_w]
+    assert bool(fillers) == filled

@@ -101,10 +101,10 @@ def test_mux2i_routes(rules):
     li1_apart(cell, placed, result, rules)
 
 
-@pytest.mark.xfail(strict=True, reason="xor2_1 is unsat at its placed 7 sites in every placement and finds no "
-                                       "route within the route budget; pending row kit:route:xor2_1")
-def test_xor2_routes(rules):
+def test_xor2_routes_at_seven_sites(rules):
+    # its pad beside a gate of its own net, 0.1 um apart, has the gap filled
     cell, placed, result = routed(rules, "ks_xor2_1")
+    assert placed["width_sites"] == result["width_sites"] == 7
     li1_apart(cell, placed, result, rules)
 
 

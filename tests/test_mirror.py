@@ -3,6 +3,8 @@ from pathlib import Path
 import pytest
 
 from tisym import rules as rule_table
+from tisym.emit import routed_place
+from tisym.emit.shapes import build
 from tisym.netlist import read_cdl
 from tisym.place import PlaceError, place
 from tisym.route import LI, M1, RouteError, route
@@ -29,6 +31,12 @@ def inverters(rules):
 
 
 @pytest.fixture(scope="module")
+def axis(rules):
+    # the crossbar's C inverter on the axis, between two mirrored inverters
+    return routed(rules, "tscinv")
+
+
+@pytest.fixture(scope="module")
 def enable(rules):
     # Y = NAND(A, E) and Z = NAND(B, E): a shared gate net that is its own image
     return routed(rules, "tsenable")
@@ -52,8 +60,8 @@ def assert_symmetric(placed, grid):
 
 def test_paired_fingers_take_mirrored_positions(rules, inverters):
     _, placed, result = inverters
-    # as wide as two kit inv_1 cells once routed
-    assert (placed["width_sites"], result["width_sites"]) == (3, 6)
+    # one site narrower than two kit inv_1 cells once routed
+    assert (placed["width_sites"], result["width_sites"]) == (3, 5)
     assert_symmetric(placed, Grid(rules))
     fingers = {(f["row"], f["gate_position"]): f for f in placed["fingers"]}
     last = max(g for _, g in fingers)
@@ -142,7 +150,7 @@ def test_stretched_mirrored_placement_stays_symmetric(rules, inverters, sites):
 
 # route
 
-@pytest.mark.parametrize("case", ["inverters", "enable"])
+@pytest.mark.parametrize("case", ["inverters", "enable", "axis"])
 def test_route_outside_the_window_is_its_own_image(request, case):
     _, placed, result = request.getfixturevalue(case)
     columns = len(result["tracks_x"])
@@ -184,7 +192,7 @@ def test_route_outside_the_window_is_its_own_image(request, case):
             assert v[0] in window
 
 
-@pytest.mark.parametrize("case", ["inverters", "enable"])
+@pytest.mark.parametrize("case", ["inverters", "enable", "axis"])
 def test_pairs_have_equal_length_on_each_layer_and_equal_vias(request, case):
     _, _, result = request.getfixturevalue(case)
     xs, ys = result["tracks_x"], result["rows_y"]
@@ -208,11 +216,13 @@ def test_cross_coupled_latch_routes(rules):
     route(cell, place(cell, rules), rules)
 
 
-@pytest.mark.xfail(strict=True, raises=RouteError, reason="a self-mirrored inverter on the axis finds no mirrored "
-                                                          "route; pending row review:mirror_axis")
-def test_axis_inverter_routes(rules):
-    cell = read_cdl(MIRROR / "tscinv.cdl")
-    route(cell, place(cell, rules), rules)
+def test_axis_inverter_routes(rules, axis):
+    # finding M5: the self-mirrored inverter's pad, contacts and pins share the axis
+    cell, placed, result = axis
+    assert (placed["width_sites"], result["width_sites"]) == (5, 7)
+    lay = build(cell, routed_place(placed, result), result, rules)
+    for layer, rule in (("li1", "li.3"), ("met1", "m1.2"), ("poly", "poly.2")):
+        assert lay.region(layer).space_check(rules.nm(rules.rule(rule))).is_empty(), layer
 
 
 @pytest.mark.xfail(strict=True, raises=RouteError, reason="pufarb_sr_wn finds no mirrored route; pending row "

@@ -167,8 +167,14 @@ def test_one_budget_covers_every_width(rules):
 
 def test_budget_is_shared_between_solves(quick, nand2):
     cell, placed, routed = nand2
-    used = sum(a["rlimit_used"] for a in routed["solver"]["attempts"])
-    assert used == routed["solver"]["rlimit_used"] <= routed["solver"]["rlimit"]
+    attempts = routed["solver"]["attempts"]
+    used = sum(a["rlimit_used"] for a in attempts)
+    assert used == routed["solver"]["rlimit_used"]
+    # z3 may run past its count within a check, but no solve starts on a spent budget
+    spent = 0
+    for attempt in attempts:
+        assert spent < routed["solver"]["rlimit"]
+        spent += attempt["rlimit_used"]
     budget = Budget(10)
     budget.used = 10
     model = Model(Problem(cell, placed, quick), 2)

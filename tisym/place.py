@@ -6,7 +6,7 @@ import ortools
 from ortools.sat.python import cp_model
 
 from tisym import TisymError, digest
-from tisym.template import Grid
+from tisym.template import ALTERNATIVE_KEYS, Grid
 
 ROWS = ("n", "p")
 ROW_OF_KIND = {"nfet": "n", "pfet": "p"}
@@ -907,7 +907,8 @@ def place(cell, rules) -> dict:
             raise _failure(cell, "width", second, second_status, limit)
 
     breaks = round(final.Value(model.breaks))
-    model.model.Add(model.right <= final.Value(model.right))
+    # the tie-breaks may use the slack up to the width in sites
+    model.model.Add(model.right <= _result(cell, rules, model, final, {})["width_sites"] * grid.site)
     final, ties = _tie_breaks(model, final, limit, seed)
     fewest, blocks, third, fourth = (solver for solver, _ in ties)
     fewest_status, blocks_status, third_status, fourth_status = (status for _, status in ties)
@@ -939,10 +940,6 @@ def place(cell, rules) -> dict:
     }
     result["alternatives"] = alternatives
     return result
-
-
-# what an alternative placement records; the rest is the first placement's
-ALTERNATIVE_KEYS = ("width_sites", "objective", "gate_x", "column_x", "pads", "fingers", "gates", "columns")
 
 
 def _tie_breaks(model, final, limit, seed):

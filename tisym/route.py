@@ -589,6 +589,11 @@ class Model:
             net = p.gate_net[g]
             if p.image_net(net) != net or p.mirrored((column_of[x], p.grid.pad_row)):
                 hold(var, self.pads.get((gate_at.get(width_nm - gate_x[g]), width_nm - x, upright)))
+        # short contacts in mirrored places
+        column_at = {x: int(c) for c, x in p.place["column_x"].items()}
+        for (row, c), var in self.short.items():
+            image_column = column_at.get(width_nm - p.place["column_x"][str(c)])
+            hold(var, self.short.get((row, image_column)))
         # a port that is its own image has one pin, so it lies in the window
         for (port, v), var in self.pin.items():
             if p.image_net(port) != port or p.mirrored(v):
@@ -771,7 +776,13 @@ def route(cell, place, rules) -> dict:
                                  "reason": str(err), "rlimit_used": 0, "checks": 0})
                 continue
             for box_margin in (margin, len(problem.columns)):
-                model = Model(problem, box_margin)
+                try:
+                    model = Model(problem, box_margin)
+                except RouteError as err:
+                    # a port with no pin node in its box, as unsat as a proof
+                    attempts.append({"spare_sites": spare, "placement": index, "margin": box_margin,
+                                     "status": "unroutable", "reason": str(err), "rlimit_used": 0, "checks": 0})
+                    continue
                 best, stats = _solve(model, settings, cell.name, budget, pay)
                 attempts.append({"spare_sites": spare, "placement": index, "margin": box_margin, **stats})
                 if best is not None or pay.left <= 0:
@@ -780,7 +791,8 @@ def route(cell, place, rules) -> dict:
                 break
             # the next placement only after an unsat proof over the whole cell
             last = attempts[-1]
-            if last["status"] != "unsat" or last["margin"] != len(problem.columns) or others.left <= 0:
+            if last["status"] not in ("unsat", "unroutable") or last["margin"] != len(problem.columns) \
+                    or others.left <= 0:
                 break
         if best is not None or budget.left <= 0:
             break
@@ -788,17 +800,18 @@ def route(cell, place, rules) -> dict:
         outcomes = []
         for attempt in attempts:
             where = f"{attempt['spare_sites']} spare, placement {attempt['placement'] + 1}"
+            if "margin" in attempt:
+                where += f", margin {attempt['margin']}"
             if attempt["status"] == "unroutable":
                 outcomes.append(f"{where}: {attempt['reason']}")
                 continue
-            where += f", margin {attempt['margin']}"
             if attempt["status"] == "limit":
                 outcomes.append(f"{where}: stopped at rlimit {attempt['rlimit_used']}")
             else:
                 outcomes.append(f"{where}: unsat, groups {', '.join(attempt['groups']) or 'none'}, "
                                 f"nets {', '.join(attempt['conflict']) or 'none'}")
         raise RouteError(f"{cell.name}: no route with up to {settings['spare_sites']} spare sites and "
-                         f"{len(options)} placements within the route budget of rlimit {settings['rlimit']} "
+                         f"{len(options)} placement{'s' if len(options) > 1 else ''} within the route budget of rlimit {settings['rlimit']} "
                          f"(feasibility at most {settings['feasible_rlimit']} a solve, and {share} for the "
                          f"alternatives): " + "; ".join(outcomes))
 

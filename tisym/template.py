@@ -284,9 +284,19 @@ def closer(a: db.Box, b: db.Box, space: int) -> bool:
     return dx < space and dy < space
 
 
+# what an alternative placement records; the rest is the first placement's
+ALTERNATIVE_KEYS = ("width_sites", "objective", "gate_x", "column_x", "pads", "fingers", "gates", "columns")
+
+
 def placements(place: dict) -> list[dict]:
     """The placement and its alternatives (R24), each a whole placement."""
-    return [place] + [dict(place, **alternative) for alternative in place.get("alternatives", [])]
+    out = [place]
+    for k, alternative in enumerate(place.get("alternatives", []), start=2):
+        missing = [key for key in ALTERNATIVE_KEYS if key not in alternative]
+        if missing:
+            raise TemplateError(f"{place.get('cell')}: placement {k} lacks {', '.join(missing)}")
+        out.append(dict(place, **alternative))
+    return out
 
 
 def stretched(place: dict, sites: int, grid: Grid) -> dict:

@@ -59,8 +59,9 @@ def routed_place(place: dict, route: dict) -> dict:
     of every gate and column that the route was made on."""
     options = placements(place)
     index = route.get("placement", 0)
-    if not 0 <= index < len(options):
-        raise EmitError(f"{place['cell']}: route.json names placement {index + 1} of {len(options)}")
+    if not isinstance(index, int) or not 0 <= index < len(options):
+        number = index + 1 if isinstance(index, int) else repr(index)
+        raise EmitError(f"{place['cell']}: route.json names placement {number} of {len(options)}")
     return dict(options[index], width_sites=route["width_sites"], gate_x=route["gate_x"],
                 column_x=route["column_x"])
 

@@ -199,6 +199,19 @@ def poly(place: dict, grid: Grid, pads: dict[int, int], upright=()):
             shapes.append(("poly", grid.pad_poly(pc), gate["net"]))
             shapes.append(("poly", db.Box(min(pc, x) - hg, yc - hg, max(pc, x) + hg, yc + hg), gate["net"]))
             shapes.append(("li1", grid.pad_li1(pc, g in upright), gate["net"]))
+
+    # a pad closer than poly.2 to a gate line of its own net, but apart from it, would leave a
+    # notch above and below the bar; the gap is filled at the pad's height
+    space = grid.r["poly.2"]
+    for g, pc in pads.items():
+        pad = grid.pad_poly(pc)
+        for h, gate in gates.items():
+            if gate["net"] != gates[g]["net"]:
+                continue
+            line = db.Box(gate_x[h] - hg, pad.bottom, gate_x[h] + hg, pad.top)
+            apart = max(line.left, pad.left) - min(line.right, pad.right)
+            if 0 < apart < space:
+                shapes.append(("poly", pad + line, gates[g]["net"]))
     return shapes
 
 

@@ -14,29 +14,31 @@ Every number below comes from the rule table `tech/hd272.toml`, where each spaci
 | Outer contact | 0.26 um from the side: half of difftap.3, licon.5a sideways (R17), half a licon |
 | Devices | nfet_01v8 in the lower row, pfet_01v8_hvt in the upper row, L = 0.15 um, fingers of 0.42 um or more |
 | Row heights | n fingers up to 0.65 um from y = 0.235, p fingers up to 1.0 um down from y = 2.485, as in the kit |
-| Poly pads | licon at y 1.075 to 1.245, poly 0.27 by 0.33 um, li1 0.33 by 0.17 um, on the gate or jogged onto the column beside it |
-| Track grid | vertical tracks on every contact and gate position, and every 0.21 um beyond the device array; rows at y = 0.48, 0.82, 1.16 (the pad row), 1.50 and 1.84 |
+| Poly pads | licon at y 1.075 to 1.245, poly 0.27 by 0.33 um, li1 0.33 by 0.17 um across the pad or 0.17 by 0.33 um upright (y 0.995 to 1.325), on the gate or jogged onto the column beside it |
+| Track grid | vertical tracks on every contact and gate position, and every 0.21 um beyond the device array; rows at y = 0.40, 0.74, 1.16 (the pad row), 1.58 and 1.92 |
 | Wells and implants | nwell y 1.305 to 2.91 beyond both sides by 0.19 um, full-width nsdm, psdm and hvtp stripes and the kit's npc band, written as `MASKHINTS_*` properties |
 
 Gates and diffusion contacts alternate along each row, as in the kit's cells. Inside `areaid.standardc` Magic's deck allows 0.05 um from a diffusion contact to a gate ("Diffusion contact to standard cell gate", licon.11), so a contacted pitch is 0.42 um, and gates no longer sit on site edges. The placer chooses the x of every gate and column. The device array starts at the left side and the cell's width is its right end rounded up to whole sites. A nand2 takes 0.26 + 4 x 0.21 + 0.26 = 1.36 um, three sites, as the kit's does.
 
 A poly pad sits on its gate or is jogged onto the diffusion column beside it. Its poly keeps poly.2 (0.21 um) from every other net's gate and from other pads, and its li1 keeps li.3 (0.17 um) from other pads, so two pads are 0.50 um apart or more and a pad is 0.42 um or more from another net's gate. Among gates at 0.42 um pitch, three neighbours of different nets can carry pads (the outer two jogged outwards); a fourth needs more pitch, which the placer gives it (R15). A pad keeps 0.25 um from a side, half of li.3 beyond its li1. The pad row keeps licon.14 (0.19 um) from the n row and licon.9 with psdm.5a (0.235 um) from the p row, so both rows keep the kit's height.
 
-A diffusion contact's li1 under or beside a pad stops li.3 below the pad's li1 (n, at y = 0.905) or starts li.3 above it (p, at y = 1.415) (R16). The router plans with an n signal contact of one licon under 0.17 um li1 from y = 0.255 to 0.905. emit then gives a contact more licons where the li1 they need keeps li.3 from every other net: two licons under li1 0.33 um wide ending at 0.905 as the kit draws them, or two under 0.17 um li1 running to 0.925 away from pads. A p contact takes three licons, or two at an outer column, where its ends keep licon.5c.
+A diffusion contact's li1 under or beside a pad stops li.3 below the pad's li1 (n, at y = 0.905) or starts li.3 above it (p, at y = 1.415) (R16). The pad's li1 may also be upright, 0.17 um wide and 0.33 um tall (li.6's area, with li.5 beyond the licon above and below), as the kit draws its pads (R25). Another net's contact beside an upright pad is then short: its li1 ends at y = 0.825 (n) or starts at 1.495 (p). The track rows beside the pad row (0.74 and 1.58) lie exactly li.3 from an upright pad's li1, so their met1 also keeps out of the block router's keep-out around a pin in the pad row. A supply contact in the p row may also be short, starting its li1 at 1.835 with two licons, and leave the row at 1.58 to other nets, as the kit's nand3_1 draws its VPWR contact. The router plans with an n signal contact of one licon under 0.17 um li1 from y = 0.255 to 0.825. emit then gives a contact more licons where the li1 they need keeps li.3 from every other net: two licons under li1 0.33 um wide ending at 0.905 as the kit draws them, or two under 0.17 um li1 running to 0.925 away from pads. A p contact takes three licons, or two at an outer column, where its ends keep licon.5c.
 
-The npc layer is the kit's band (y 0.975 to 1.345) across the whole cell, which encloses the pads' licons by licon.15 (0.1 um). Sign-off's abutment check takes the kit cells inv_1, nand2_1, dfxtp_1, buf_1, clkbuf_1, decap_3 and dfstp_1. Sign-off does not check licon.9, so the emitter refuses a cell whose psdm comes within 0.11 um of a poly contact, and one whose npc does not enclose a poly contact by 0.1 um. It also refuses a pad whose poly comes within poly.2 of another net's poly, pad, bar or gate, and, before it writes anything, any li1, met1 or poly that comes within li.3, m1.2 or poly.2 of other li1, met1 or poly, whatever the nets, notches included.
+The npc layer is the kit's band (y 0.975 to 1.345) across the whole cell, which encloses the pads' licons by licon.15 (0.1 um). Sign-off's abutment check takes the kit cells inv_1, nand2_1, dfxtp_1, buf_1, clkbuf_1, decap_3 and dfstp_1. Sign-off does not check licon.9, so the emitter refuses a cell whose psdm comes within 0.11 um of a poly contact, and one whose npc does not enclose a poly contact by 0.1 um. Where a pad's poly comes within poly.2 of a gate line of its own net without touching it, the gap is filled at the pad's height, so that no notch is left. It also refuses a pad whose poly comes within poly.2 of another net's poly, pad, bar or gate, and, before it writes anything, any li1, met1 or poly that comes within li.3, m1.2 or poly.2 of other li1, met1 or poly, whatever the nets, notches included.
 
 ### place
 
-A device of width W becomes nf equal fingers, nf the least count whose finger fits its row, is 0.42 um or more and lies on the 5 nm grid. A width that no count fits stops with `infeasible fold`, the device, W and the row height. The CP-SAT model orders the fingers of both rows over the gate positions, flips them so that neighbours share diffusion of one net and one height, lets an n and a p finger share a poly line only when they share a gate net, and chooses one poly contact for each run of joined gates. It also holds the x of every gate and column in nm under the pitches above and the pad rule, so it never returns a placement whose pads can't be drawn. It minimises diffusion breaks first, then the cell's right edge, and then, at that width, the number of pads, the pads that sit over another signal net's contact, the nets' spans along the row, and the x of every gate and column, each as a solve of its own. OR-Tools runs with one worker, seed 1 and a deterministic time limit, and a greedy Euler-path ordering is passed as a hint. `place.json` records the x of every gate and column and a legal side for each pad. With mirror pairs (the netlist's `*.MIRROR` line or `--mirror`), each device's fingers take the positions that mirror its partner's about the cell's centre, with their nets read the other way, and the pads of a pair jog in mirrored directions. A device whose nets all map onto themselves must fold into an even number of fingers, and otherwise stops with `lone finger on the axis`; devices with no matching under the pairs stop with `the devices have no mirror image`. Devices are matched to their partners by a search that backtracks; nets that no pair names, such as a stack's inner node, take the image that the matching gives them, and `place.json` records those pairs after the netlist's. A device may be its own image, with its nets its own or with drain and source exchanged. The pad of a gate net that is its own image has its image pad or sits on the axis, and every x of a mirrored placement lies on the 5 nm grid. The model is solved for each span of gate positions from the least that holds a row's fingers up to three more, because the span fixes the axis, so a mirrored placement is reported as not proven optimal. The array is centred in the cell.
+A device of width W becomes nf equal fingers, nf the least count whose finger fits its row, is 0.42 um or more and lies on the 5 nm grid. A width that no count fits stops with `infeasible fold`, the device, W and the row height. The CP-SAT model orders the fingers of both rows over the gate positions, flips them so that neighbours share diffusion of one net and one height, lets an n and a p finger share a poly line only when they share a gate net, and chooses one poly contact for each run of joined gates. It also holds the x of every gate and column in nm under the pitches above and the pad rule, so it never returns a placement whose pads can't be drawn. It minimises diffusion breaks first, then the cell's right edge, and then, at that width in sites (so that the slack in the last site may be used), the number of pads, the pads that sit over another signal net's contact, the nets' spans along the row, and the x of every gate and column, each as a solve of its own. OR-Tools runs with one worker, seed 1 and a deterministic time limit, and a greedy Euler-path ordering is passed as a hint. `place.json` records the x of every gate and column and a legal side for each pad. With mirror pairs (the netlist's `*.MIRROR` line or `--mirror`), each device's fingers take the positions that mirror its partner's about the cell's centre, with their nets read the other way, and the pads of a pair jog in mirrored directions. A device whose nets all map onto themselves must fold into an even number of fingers, and otherwise stops with `lone finger on the axis`; devices with no matching under the pairs stop with `the devices have no mirror image`. Devices are matched to their partners by a search that backtracks; nets that no pair names, such as a stack's inner node, take the image that the matching gives them, and `place.json` records those pairs after the netlist's. A device may be its own image, with its nets its own or with drain and source exchanged. The pad of a gate net that is its own image has its image pad or sits on the axis, and every x of a mirrored placement lies on the 5 nm grid. The model is solved for each span of gate positions from the least that holds a row's fingers up to three more, because the span fixes the axis, so a mirrored placement is reported as not proven optimal. The array is centred in the cell.
+
+A placement can be optimal and still have no route, so place also writes up to three alternatives (`solvers.place.alternatives` = 4 placements in all) with the same breaks and width in sites, each found by the same tie-break solves (R24). Each differs from those before it in canonical form: per row, the gate net at each position and the diffusion net at each column, with every internal net written alike, and for an unmirrored cell the reflection of both rows counted as the same placement, so that two equal stacks swapped are no new placement. CP-SAT no-goods exclude the forms found so far. `place.json` holds the alternatives under `alternatives`, and its solver record says how many were found and whether the count, a proof that none is left, or the limit ended them.
 
 ### route
 
-Each signal net is a tree of li1 and met1 edges and mcons on the track grid, rooted at one of its contacts. Tracks 0.21 um apart are closer than li1 allows, so a node keeps out every other net's node, contact and pad whose li1 would come within li.3, and the same holds for met1 (m1.2) and for mcons (ct.2, diagonals included). The model gives every used node a parent nearer the root, so no net has islands or rings (a met1 ring breaks m1.7), and a wire ends only on a contact, a pad or the pin. The router picks each pad's column among those that keep poly.2 from other nets' gates, li.3 from their contacts and 0.50 um from every other pad. Every port gets a li1 pin 0.17 um or more from the sides. No met1 of the cell comes within m1.5 and m1.2 of the mcon that the block router would put there, and no mcon within ct.2, but the rest of the pin's column stays open to the cell's met1. Pins of two ports keep room for two such mcons and their met1 (0.37 um along one axis). Each net's variables cover its terminals' columns widened by two tracks. When z3 proves that no route exists in those boxes, the whole cell is tried before the next width.
+Each signal net is a tree of li1 and met1 edges and mcons on the track grid, rooted at one of its contacts. Tracks 0.21 um apart are closer than li1 allows, so a node keeps out every other net's node, contact and pad whose li1 would come within li.3, and the same holds for met1 (m1.2) and for mcons (ct.2, diagonals included). The model gives every used node a parent nearer the root, so no net has islands or rings (a met1 ring breaks m1.7), and a wire ends only on a contact, a pad or the pin. The router picks each pad's column and its li1 (across or upright) among those that keep poly.2 from other nets' gates, li.3 from their contacts and poly.2 and li.3 from every other pad, and an upright pad makes the contacts of other nets beside it short. Every port gets a li1 pin 0.17 um or more from the sides. No met1 of the cell comes within m1.5 and m1.2 of the mcon that the block router would put there, and no mcon within ct.2, but the rest of the pin's column stays open to the cell's met1. Pins of two ports keep room for two such mcons and their met1 (0.37 um along one axis). Each net's variables cover its terminals' columns widened by two tracks. When z3 proves that no route exists in those boxes, the whole cell is tried before the next width.
 
 met1 and mcons keep m1.2 from the rails' met1, so there is no mcon on the lowest row, and half of m1.2 from the sides. Two nodes of one net closer than li.3 or m1.2 on one row use their edge, so that no notch is left between them.
 
-One rlimit count of 150 million covers a cell's whole route: every width tried, the feasibility checks and the optimisation. A feasibility check may use up to 30 million of it, and the optimisation of the route found up to 30 million. A placement with no route at its width is tried again with one more site, up to three. The extra width goes between pads and the contacts that they block, 0.21 um at a time from the left, and what is left stays on the right. `route.json` records every attempt with the count it used, the spare sites and the x of every gate and column that the route was made on, and emit draws the cell from those. The route found is then improved, first in met1 edges and mcons, because in-cell met1 blocks the block router's tracks, then in wire length, and a route found when the count or the share runs out is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. When no width gives a route, the command stops with the budget, the nets of z3's unsat core or the count reached by each attempt. With mirror pairs, every node, edge, mcon, pad and pin of a net outside the crossing window (the two tracks either side of the axis, or the track on the axis and its two neighbours) is the image of its partner's, and the two nets of a pair have equal wire length on each layer and equal mcon counts. A mirrored cell takes its spare width in the stretched gaps of its left half and their images, and what is left on both sides. `route.json` records the pairs and the window.
+One rlimit count of 150 million covers a cell's whole route: every width tried, the feasibility checks and the optimisation. A feasibility check may use up to 30 million of it, and the optimisation of the route found up to 30 million. At each width the placements are tried in turn. The next placement is tried only after z3 has proven the one before it unsat over the whole cell, and the feasibility checks of the alternatives draw on a count of their own (`alternatives_rlimit`, 30 million), so that the spare sites and the optimisation keep theirs. A check that stops at its count ends the alternatives at that width. A placement with no route in any of its forms is tried again with one more site, up to three. The extra width goes between pads and the contacts that they block, 0.21 um at a time from the left, and what is left stays on the right. `route.json` records every attempt with the count it used, the spare sites and the x of every gate and column that the route was made on, and emit draws the cell from those. The route found is then improved, first in met1 edges and mcons, because in-cell met1 blocks the block router's tracks, then in the number of short contacts, which may lose licons, then in wire length, and a route found when the count or the share runs out is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. The model's constraints are grouped (spacing, pads, pins, sides, rows and mirror), each group under a guard of its own, so that z3's unsat core names the groups in conflict as well as the nets. When no width gives a route, the command stops with the budget and, for each attempt, its placement and the groups and nets of the unsat core or the count reached. `route.json` records which placement routed, the upright pads and the short contacts. With mirror pairs, every node, edge, mcon, pad and pin of a net outside the crossing window (the two tracks either side of the axis, or the track on the axis and its two neighbours) is the image of its partner's, and the two nets of a pair have equal wire length on each layer and equal mcon counts. A mirrored cell takes its spare width in the stretched gaps of its left half and their images, and what is left on both sides. `route.json` records the pairs and the window.
 
 ### emit
 
@@ -76,7 +78,7 @@ Small cells route at or near the kit's width. In the kit sweep's route set (`doc
 
 ## Set-up
 
-The machine needs Magic, Netgen, ngspice, KLayout, Icarus Verilog (`iverilog` and `vvp`), GNU make and the sign-off command `signoff` on PATH, and `PDK_ROOT` pointing at a tree holding sky130A. `make setup` makes `.venv` and installs tisym into it with OR-Tools 9.15.6755, z3-solver 5.5.0.0, klayout 0.30.12 and pytest 9.2.0, at exactly these versions, because solver counts and tie-breaks are reproducible only within one build. It therefore needs the package registry (PyPI, or a mirror that pip is set up for). The other tools are not installed by the project.
+The machine needs Magic, Netgen, ngspice, KLayout, Icarus Verilog (`iverilog` and `vvp`), GNU make and the sign-off command `signoff` on PATH, and `PDK_ROOT` pointing at a tree holding sky130A. `make setup` makes `.venv` and installs tisym into it with OR-Tools 9.15.6755, z3-solver 5.5.0.0, klayout 0.30.12, pytest 9.2.0 and pytest-xdist 3.9.0, at exactly these versions, because solver counts and tie-breaks are reproducible only within one build. It therefore needs the package registry (PyPI, or a mirror that pip is set up for). The other tools are not installed by the project.
 
 This revision was built, tested and signed off with these versions, in the kit sweep's route set and in `.ci/run`:
 
@@ -152,7 +154,7 @@ A reason that starts with `tool:` says that sign-off itself can't judge the item
 | `library` | place, route and emit of every cell, with the views in `build/` |
 | `views` | copies `build/mag` and `build/lef` over the committed `mag/` and `lef/` once they are signed off |
 | `pictures` | renders `doc/cells/X.png` from each cell's GDS |
-| `test` | pytest |
+| `test` | pytest on `JOBS` workers (pytest-xdist), each in a temporary folder of its own |
 | `signoff` | `signoff run signoff/tisym.toml` |
 | `check` | test, library, signoff, and the pending list |
 | `benchmark` | writes `doc/benchmark.rst`, the place and route seconds and solver counts of each netlist |
