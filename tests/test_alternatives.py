@@ -116,12 +116,13 @@ class Refusing(tisym.route.Model):
         self.constraints.append(z3.Not(self.group["pins"]))
 
 
-def reordered():
-    """tsbufpd's place.json with its placements in the order second, first, third, written
-    once from place's output: place's second and third placements have no route at 4 sites,
-    and its first has."""
-    cell = read_cdl(ALTERNATIVES / "tsbufpd.cdl")
-    return cell, json.loads((ALTERNATIVES / "tsbufpd_reordered.json").read_text())
+def reordered(rules):
+    """tsbufpd's placements in the order second, first, third: place's second and third have no
+    route at 4 sites, and its first has."""
+    cell, result = placed(rules, ALTERNATIVES / "tsbufpd.cdl")
+    first = {key: result[key] for key in ALTERNATIVE_KEYS}
+    second, third = result["alternatives"]
+    return cell, copy.deepcopy(dict(result, **second, alternatives=[first, third]))
 
 
 def tried(message):
@@ -146,7 +147,7 @@ def test_one_placement_routes_alone(rules):
 
 
 def test_first_placement_unsat_second_routes(rules):
-    cell, given = reordered()
+    cell, given = reordered(rules)
     first, second, _ = placements(given)
     routed = route(cell, given, with_settings(rules, "route", rlimit=QUICK, spare_sites=0))
     assert routed["placement"] == 1 and routed["placements"] == 3
@@ -174,7 +175,7 @@ def test_first_placement_unsat_second_routes(rules):
 
 def test_unroutable_placement_is_skipped(rules):
     # placement 0 with every contact of X taken away can't be contacted, and has no Problem
-    cell, given = reordered()
+    cell, given = reordered(rules)
     for row in ("n", "p"):
         for column in given["columns"][row]:
             column["contact"] = column["contact"] and column["net"] != "X"
@@ -218,7 +219,7 @@ def test_no_fifth_placement_is_tried(rules, monkeypatch):
 
 def test_alternatives_share_runs_out(rules):
     # placement 0 is unsat; the first alternative stops at its share, and the last is not tried
-    cell, given = reordered()
+    cell, given = reordered(rules)
     settings = with_settings(rules, "route", rlimit=QUICK, spare_sites=0, alternatives_rlimit=1000)
     with pytest.raises(RouteError) as error:
         route(cell, given, settings)
