@@ -991,7 +991,95 @@ the kit sweep's route set (``doc/kit_sweep.rst``).
        at a time shows which rule stops a cell: a21oi_1 at 4 sites routes
        without the rows group alone (the li1 kept for contacts).
 
+   * - 29
+     - A poly pad may sit by any gate of the run that its bar joins, on the
+       gate or on a column beside it, not only by the gate that the placer
+       gave the contact.
+     - With change 26 the placer may hand the contact to another gate of a
+       run, and ``tsnand2_fold`` then routed with 5 mcons and 18 met1 edges
+       instead of 3 and 8 (finding G1 below, G3). route's choice over the
+       run gives 3 and 8 again.
+   * - 30
+     - A mirrored cell's reflection counts as the same placement too.
+     - Read from the right, a symmetric placement is its own image with the
+       pairs' nets exchanged, and its route is the mirror image, so it can't
+       route where the first could not (finding G2).
+   * - 31
+     - The placements after the first go straight to the check over the
+       whole cell, and only a supply contact in the p row may be short
+       without an upright pad beside it.
+     - An alternative is tried for a proof, and a check in the search boxes
+       proves nothing over the cell (G6). A short VGND contact frees no row
+       and loses a licon (G5).
+
 With these changes, the self-mirrored inverter of ``tscinv.cdl`` (finding M5)
 routes mirrored at 7 sites and the two mirrored inverters of
 ``tsinv_pair.cdl`` at 5 (were 6); the cross-coupled latch and the arbiter
 still find no mirrored route.
+
+A reviewer who had no part in changes 24 to 28 worked cases against them with
+the plan, the code and both decks, routed the kit's netlists and the mirrored
+cases in a scratch copy, and ran sign-off's drc, lvs and abutment on ten of
+the routed cells (upright pads and short supply contacts among them). The
+findings and what was done with them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - Id
+     - Case
+     - Severity
+     - Done
+   * - G1
+     - An upright pad 0.04 um from li1 of its own net on the next column
+       (``tsorder.cdl`` routed at 7 sites) leaves a notch above and below
+       their join that fails li.3; emit's guard refused it.
+     - high
+     - emit fills the gap at the pad's height. ``tests/test_emit.py`` has a
+       gap of 0.04 um and one of li.3.
+   * - G2
+     - Every mirrored test cell got its own image as an alternative, and
+       route spent the alternatives' count proving the image unsat again.
+     - medium
+     - Change 30. ``tests/test_alternatives.py`` checks that the two
+       mirrored inverters have no alternative.
+   * - G3
+     - With change 26 the placer moved A's pad of ``tsnand2_fold`` to
+       another gate of its run, and the route took 5 mcons and 18 met1
+       edges where it had 3 and 8.
+     - medium
+     - Change 29.
+   * - G4
+     - pytest took 12 minutes on two workers, against 5.6 before the
+       change, on a loaded machine: the expected failures of the arbiter,
+       the latch and mux2i_1 now reach their counts instead of proving
+       unsat early, and the placer's alternatives triple its time.
+     - medium
+     - Not mended. The expected failures must run; pending row
+       ``review:pytest_time`` gives the time measured in CI's log.
+   * - G5
+     - A short VGND contact frees no row and loses a licon, but the route
+       could keep it when its optimisation stops at the count.
+     - low
+     - Change 31.
+   * - G6
+     - An alternative's check in the search boxes can spend the whole
+       alternatives' count without a proof.
+     - low
+     - Change 31.
+   * - G7
+     - The canonical form writes every internal net alike, where the issue
+       asks for internal nets renamed by position. Two split internal nets
+       could then be taken for each other; no case was found.
+     - low
+     - Not mended. An internal net that is drawn uncontacted lies in one
+       column, so writing it alike there names it by its position.
+   * - G8
+     - The plan lacks the new rows, the short supply contacts and the
+       objective's middle term, and ``doc/benchmark.rst`` and the README's
+       figures were from an older commit.
+     - low
+     - The README, ``doc/benchmark.rst`` and ``doc/kit_sweep.rst`` were
+       made again at the commit they name. The plan's text is not the
+       project's to change; changes 24 to 31 stand here.

@@ -78,27 +78,27 @@ rect 79 21 109 47
 rect 163 21 193 47
 rect 247 21 277 47
 rect 331 21 361 47
-rect 79 173 109 199
-rect 163 173 193 215
+rect 79 173 109 217
+rect 163 173 193 199
 rect 247 173 277 217
 rect 331 173 361 215
-rect 79 199 163 215
+rect 151 199 205 215
 rect 361 199 415 215
-rect 79 215 109 247
-rect 109 215 119 249
-rect 153 215 193 249
+rect 151 215 161 249
+rect 195 215 205 265
 rect 331 215 361 247
 rect 361 215 371 249
 rect 405 215 415 265
+rect 79 217 151 247
 rect 247 217 331 247
 rect 247 247 277 413
-rect 109 249 193 265
+rect 151 249 195 265
 rect 361 249 405 265
 rect 163 265 193 413
 rect 163 497 193 523
 rect 247 497 277 523
 << polycont >>
-rect 119 215 153 249
+rect 161 215 195 249
 rect 371 215 405 249
 << locali >>
 rect 0 -17 29 17
@@ -115,10 +115,10 @@ rect 153 51 169 165
 rect 271 51 337 165
 rect 103 131 119 165
 rect 287 165 321 493
-rect 35 215 69 299
-rect 103 215 287 249
+rect 145 215 287 249
 rect 355 215 421 249
-rect 35 299 119 333
+rect 77 249 111 299
+rect 77 299 153 333
 rect 203 299 237 527
 rect 119 333 153 493
 rect 0 527 29 561
@@ -134,7 +134,7 @@ rect 213 -17 247 17
 rect 305 -17 339 17
 rect 397 -17 431 17
 rect 119 131 153 165
-rect 119 299 153 333
+rect 77 215 111 249
 rect 29 527 63 561
 rect 121 527 155 561
 rect 213 527 247 561
@@ -143,13 +143,14 @@ rect 397 527 431 561
 << metal1 >>
 rect 0 -48 460 48
 rect 107 125 165 171
-rect 122 171 150 293
-rect 107 293 165 339
+rect 80 134 107 171
+rect 80 171 108 209
+rect 65 209 123 255
 rect 0 496 460 592
 << labels >>
 flabel locali s 371 215 405 249 0 FreeSans 340 0 0 0 A
 port 1 nsew signal input
-flabel locali s 35 215 69 249 0 FreeSans 340 0 0 0 X
+flabel locali s 119 367 153 401 0 FreeSans 340 0 0 0 X
 port 2 nsew signal output
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment

@@ -158,7 +158,7 @@ def test_first_placement_unsat_second_routes(rules):
     columns = len(Grid(rules).tracks(first))
     margin = rules.solvers["route"]["box_margin"]
     assert [(a["placement"], a["margin"], a["status"]) for a in attempts] == [
-        (0, margin, "unsat"), (0, columns, "unsat"), (1, margin, "sat")]
+        (0, margin, "unsat"), (0, columns, "unsat"), (1, columns, "sat")]
     assert all(a["groups"] and a["conflict"] for a in attempts[:2])
 
     # the alternative's feasibility check is paid from its own share
@@ -214,7 +214,8 @@ def test_no_fifth_placement_is_tried(rules, monkeypatch):
     assert "unsat, groups pins, nets none" in message
 
     # every placement over its boxes and then the whole cell, and no more
-    assert tried(message) == [(0, index) for index in range(4) for _ in range(2)]
+    # the first placement in its search boxes and over the whole cell, the others over the whole cell
+    assert tried(message) == [(0, 0), (0, 0), (0, 1), (0, 2), (0, 3)]
 
 
 def test_alternatives_share_runs_out(rules):
@@ -225,7 +226,7 @@ def test_alternatives_share_runs_out(rules):
         route(cell, given, settings)
     message = str(error.value)
     assert tried(message) == [(0, 0), (0, 0), (0, 1)]
-    assert re.search(r"0 spare, placement 2, margin 2: stopped at rlimit \d+$", message)
+    assert re.search(r"0 spare, placement 2, margin \d+: stopped at rlimit \d+$", message)
     assert "and 3 placements" in message and "1000 for the alternatives" in message
 
 
@@ -308,3 +309,10 @@ def test_alternative_without_fingers_is_refused(rules):
               "gate_x": garbled["alternatives"][0]["gate_x"], "column_x": garbled["alternatives"][0]["column_x"]}
     with pytest.raises(TisymError, match="tsinv_1: placement 2 lacks fingers"):
         routed_place(garbled, routed)
+
+
+def test_mirrored_image_is_no_new_placement(rules):
+    # finding G2: the two mirrored inverters' only other placement is their image
+    _, result = placed(rules, CASES / "mirror" / "tsinv_pair.cdl")
+    assert result["alternatives"] == []
+    assert result["solver"]["alternatives_ended"] == "none left"

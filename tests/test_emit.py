@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from tisym import rules as rule_table
-from tisym.emit.shapes import poly
+from tisym.emit.shapes import Layout, poly, upright_gaps
 from tisym.template import Grid
 
 ROOT = Path(__file__).parent.parent
@@ -265,3 +265,18 @@ def test_pad_beside_a_gate_of_its_net_leaves_no_notch(apart, filled):
     fillers = [box for layer, box, _ in shapes if layer == "poly" and box.height() == grid.pad_h
                and box.width() > grid.pad_w]
     assert bool(fillers) == filled
+
+
+@pytest.mark.parametrize("apart, filled", [(40, True), (170, False)])
+def test_upright_pad_beside_its_own_wire_leaves_no_notch(apart, filled):
+    # the wire on the pad row is its own net's, apart nm right of the upright pad's li1
+    grid = Grid(rule_table.load("hd272"))
+    lay = Layout("tsgap", 2000, grid.height)
+    pad = grid.pad_li1(800, True)
+    lay.add("li1", pad, "A")
+    lay.add("li1", db.Box(pad.right + apart, 1075, pad.right + apart + 170, 1665), "A")
+    fills = upright_gaps(lay, grid, {1: 800}, {1}, {1: "A"})
+    assert [net for net, _ in fills] == (["A"] if filled else [])
+    for net, box in fills:
+        lay.add("li1", box, net)
+    assert lay.region("li1").space_check(grid.r["li.3"]).is_empty()

@@ -1,5 +1,4 @@
 import dataclasses
-import json
 import re
 from pathlib import Path
 
@@ -53,9 +52,9 @@ def apart(lay, rules):
 def some_placements(rules):
     """Placements with signal and supply contacts in both rows, at 3 and 4 sites."""
     cell = read_cdl(CASES / "tsinv_1.cdl")
-    given = json.loads((ALTERNATIVES / "tsbufpd_reordered.json").read_text())
+    other = read_cdl(ALTERNATIVES / "tsbufpd.cdl")
     return [(cell, option) for option in placements(place(cell, rules))] + \
-        [(read_cdl(ALTERNATIVES / "tsbufpd.cdl"), option) for option in placements(given)]
+        [(other, option) for option in placements(place(other, rules))]
 
 
 def test_unsat_core_names_groups_and_nets(rules):

@@ -975,10 +975,11 @@ def _alternatives(cell, rules, first_model, first, width_sites, breaks, limit, s
         model = _Model(first_model.fingers, first_model.grid, first_model.internal, first_model.mirror)
         model.model.Add(model.breaks <= breaks)
         model.model.Add(model.right <= width_sites * first_model.grid.site)
+        # a reflection is the same placement; for a mirrored cell it is the image with the pairs'
+        # nets exchanged, whose route is the mirror image
         for form in forms:
             model.differs(form)
-            if first_model.mirror is None:
-                model.differs(model.reflected(form))
+            model.differs(model.reflected(form))
         final, ties = _tie_breaks(model, None, limit, seed)
         solvers += [solver for solver, _ in ties]
         if final is None:

@@ -95,9 +95,16 @@ class Problem:
                 continue
             net = gate["net"]
             self.gate_net[g] = net
+            # the pad may sit by any gate of the run that its bar joins
+            run = [g]
+            while run[0] - 1 in present and present[run[0] - 1] == net:
+                run.insert(0, run[0] - 1)
+            while run[-1] + 1 in present and present[run[-1] + 1] == net:
+                run.append(run[-1] + 1)
+            spots = sorted({x for h in run for x in (col_x.get(h - 1), gate_x[h], col_x.get(h)) if x is not None})
             options = []
-            for x in (col_x.get(g - 1), gate_x[g], col_x.get(g)):
-                if x is None or x not in column_of:
+            for x in spots:
+                if x not in column_of:
                     continue
                 if any(other != net and abs(gate_x[h] - x) < grid.pad_gate for h, other in present.items()):
                     continue
@@ -423,11 +430,12 @@ class Model:
             add(z3.PbEq([(lit, 1) for lit in lits], 1), self.guard[net])
         for a, b in p.pad_conflicts:
             add(z3.Not(z3.And(self.pads[a], self.pads[b])), group["pads"])
-        # a signal contact is short only beside an upright pad; a supply contact may also be
-        # short to leave its row to other nets
+        # a contact is short only beside an upright pad, but a supply contact in the p row may
+        # also be short to leave its row to other nets
         for key, var in self.short.items():
             needs = z3.Or(*needs_short.get(key, [self._false()]))
-            add(z3.Implies(needs, var) if p.contact_net[key] in SUPPLIES else var == needs)
+            free = p.contact_net[key] in SUPPLIES and key[0] == "p"
+            add(z3.Implies(needs, var) if free else var == needs)
 
         # area: met1 pieces and loose li1 nodes carry a wire; a pad's li1 is as large as li.6 asks
         incident = {}
@@ -775,7 +783,8 @@ def route(cell, place, rules) -> dict:
                 attempts.append({"spare_sites": spare, "placement": index, "status": "unroutable",
                                  "reason": str(err), "rlimit_used": 0, "checks": 0})
                 continue
-            for box_margin in (margin, len(problem.columns)):
+            # an alternative is there for a proof, so it goes straight to the whole cell
+            for box_margin in (margin, len(problem.columns)) if index == 0 else (len(problem.columns),):
                 try:
                     model = Model(problem, box_margin)
                 except RouteError as err:

@@ -215,6 +215,25 @@ def poly(place: dict, grid: Grid, pads: dict[int, int], upright=()):
     return shapes
 
 
+def upright_gaps(lay: Layout, grid: Grid, pads: dict[int, int], upright,
+                 nets: dict[int, str]) -> list[tuple[str, db.Box]]:
+    """li1 that fills the gap between an upright pad and li1 of its own net beside it, closer
+    than li.3, at the pad's height, where a notch would be left above and below their join."""
+    space = grid.r["li.3"]
+    fills = []
+    for g in sorted(upright):
+        pad = grid.pad_li1(pads[g], True)
+        for shape in lay.nets.get(nets[g], {}).get("li1", db.Region()).each():
+            wire = shape.bbox()
+            if wire.bottom >= pad.top or wire.top <= pad.bottom:
+                continue
+            if 0 < wire.left - pad.right < space:
+                fills.append((nets[g], db.Box(pad.right, pad.bottom, wire.left, pad.top)))
+            elif 0 < pad.left - wire.right < space:
+                fills.append((nets[g], db.Box(wire.right, pad.bottom, pad.left, pad.top)))
+    return fills
+
+
 def pad_guard(name: str, shapes, pads: dict[int, int], nets: dict[int, str], grid: Grid):
     """poly.2 between a pad and every other net's poly: pads, bars and gate lines."""
     space = grid.r["poly.2"]
@@ -276,6 +295,9 @@ def build(cell: Cell, place: dict, route: dict, rules) -> Layout:
             lay.add("mcon", tracks.mcon(c, j), net)
             lay.add("met1", tracks.mcon_pad(c, j), net)
             lay.add("li1", tracks.node(c, j), net)
+
+    for net, box in upright_gaps(lay, grid, pads, upright, {g["position"]: g["net"] for g in place["gates"]}):
+        lay.add("li1", box, net)
 
     # diffusion contacts, with more licons where their li1 has room
     li1 = lay.region("li1")
