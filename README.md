@@ -30,15 +30,15 @@ The npc layer is the kit's band (y 0.975 to 1.345) across the whole cell, which 
 
 A device of width W becomes nf equal fingers, nf the least count whose finger fits its row, is 0.42 um or more and lies on the 5 nm grid. A width that no count fits stops with `infeasible fold`, the device, W and the row height. The CP-SAT model orders the fingers of both rows over the gate positions, flips them so that neighbours share diffusion of one net and one height, lets an n and a p finger share a poly line only when they share a gate net, and chooses one poly contact for each run of joined gates. It also holds the x of every gate and column in nm under the pitches above and the pad rule, so it never returns a placement whose pads can't be drawn. It minimises diffusion breaks first, then the cell's right edge, and then, at that width in sites (so that the slack in the last site may be used), the number of pads, the pads that sit over another signal net's contact, the nets' spans along the row, and the x of every gate and column, each as a solve of its own. OR-Tools runs with one worker, seed 1 and a deterministic time limit, and a greedy Euler-path ordering is passed as a hint. `place.json` records the x of every gate and column and a legal side for each pad. With mirror pairs (the netlist's `*.MIRROR` line or `--mirror`), each device's fingers take the positions that mirror its partner's about the cell's centre, with their nets read the other way, and the pads of a pair jog in mirrored directions. A device whose nets all map onto themselves must fold into an even number of fingers, and otherwise stops with `lone finger on the axis`; devices with no matching under the pairs stop with `the devices have no mirror image`. Devices are matched to their partners by a search that backtracks; nets that no pair names, such as a stack's inner node, take the image that the matching gives them, and `place.json` records those pairs after the netlist's. A device may be its own image, with its nets its own or with drain and source exchanged. The pad of a gate net that is its own image has its image pad or sits on the axis, and every x of a mirrored placement lies on the 5 nm grid. The model is solved for each span of gate positions from the least that holds a row's fingers up to three more, because the span fixes the axis, so a mirrored placement is reported as not proven optimal. The array is centred in the cell.
 
-A placement can be optimal and still have no route, so place also writes up to three alternatives (`solvers.place.alternatives` = 4 placements in all) with the same breaks and width in sites, each found by the same tie-break solves (R24). Each differs from those before it in canonical form: per row, the gate net at each position and the diffusion net at each column, with every internal net written alike, and for an unmirrored cell the reflection of both rows counted as the same placement, so that two equal stacks swapped are no new placement. CP-SAT no-goods exclude the forms found so far. `place.json` holds the alternatives under `alternatives`, and its solver record says how many were found and whether the count, a proof that none is left, or the limit ended them.
+A placement can be optimal and still have no route, so place also writes up to three alternatives (`solvers.place.alternatives` = 4 placements in all) with the same breaks and width in sites, each found by the same tie-break solves (R24). Each differs from those before it in canonical form: per row, the gate net at each position and the diffusion net at each column, with every internal net written alike, and the reflection of both rows counted as the same placement, so that two equal stacks swapped are no new placement. For a mirrored cell the reflection is its own image with the pairs' nets exchanged, whose route is the mirror image. CP-SAT no-goods exclude the forms found so far. `place.json` holds the alternatives under `alternatives`, and its solver record says how many were found and whether the count, a proof that none is left, or the limit ended them.
 
 ### route
 
-Each signal net is a tree of li1 and met1 edges and mcons on the track grid, rooted at one of its contacts. Tracks 0.21 um apart are closer than li1 allows, so a node keeps out every other net's node, contact and pad whose li1 would come within li.3, and the same holds for met1 (m1.2) and for mcons (ct.2, diagonals included). The model gives every used node a parent nearer the root, so no net has islands or rings (a met1 ring breaks m1.7), and a wire ends only on a contact, a pad or the pin. The router picks each pad's column and its li1 (across or upright) among those that keep poly.2 from other nets' gates, li.3 from their contacts and poly.2 and li.3 from every other pad, and an upright pad makes the contacts of other nets beside it short. Every port gets a li1 pin 0.17 um or more from the sides. No met1 of the cell comes within m1.5 and m1.2 of the mcon that the block router would put there, and no mcon within ct.2, but the rest of the pin's column stays open to the cell's met1. Pins of two ports keep room for two such mcons and their met1 (0.37 um along one axis). Each net's variables cover its terminals' columns widened by two tracks. When z3 proves that no route exists in those boxes, the whole cell is tried before the next width.
+Each signal net is a tree of li1 and met1 edges and mcons on the track grid, rooted at one of its contacts. Tracks 0.21 um apart are closer than li1 allows, so a node keeps out every other net's node, contact and pad whose li1 would come within li.3, and the same holds for met1 (m1.2) and for mcons (ct.2, diagonals included). The model gives every used node a parent nearer the root, so no net has islands or rings (a met1 ring breaks m1.7), and a wire ends only on a contact, a pad or the pin. The router picks each pad's column, by any gate of the run that the pad's bar joins, and its li1 (across or upright) among those that keep poly.2 from other nets' gates, li.3 from their contacts and poly.2 and li.3 from every other pad, and an upright pad makes the contacts of other nets beside it short. Every port gets a li1 pin 0.17 um or more from the sides. No met1 of the cell comes within m1.5 and m1.2 of the mcon that the block router would put there, and no mcon within ct.2, but the rest of the pin's column stays open to the cell's met1. Pins of two ports keep room for two such mcons and their met1 (0.37 um along one axis). Each net's variables cover its terminals' columns widened by two tracks. When z3 proves that no route exists in those boxes, the whole cell is tried before the next width.
 
 met1 and mcons keep m1.2 from the rails' met1, so there is no mcon on the lowest row, and half of m1.2 from the sides. Two nodes of one net closer than li.3 or m1.2 on one row use their edge, so that no notch is left between them.
 
-One rlimit count of 150 million covers a cell's whole route: every width tried, the feasibility checks and the optimisation. A feasibility check may use up to 30 million of it, and the optimisation of the route found up to 30 million. At each width the placements are tried in turn. The next placement is tried only after z3 has proven the one before it unsat over the whole cell, and the feasibility checks of the alternatives draw on a count of their own (`alternatives_rlimit`, 30 million), so that the spare sites and the optimisation keep theirs. A check that stops at its count ends the alternatives at that width. A placement with no route in any of its forms is tried again with one more site, up to three. The extra width goes between pads and the contacts that they block, 0.21 um at a time from the left, and what is left stays on the right. `route.json` records every attempt with the count it used, the spare sites and the x of every gate and column that the route was made on, and emit draws the cell from those. The route found is then improved, first in met1 edges and mcons, because in-cell met1 blocks the block router's tracks, then in the number of short contacts, which may lose licons, then in wire length, and a route found when the count or the share runs out is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. The model's constraints are grouped (spacing, pads, pins, sides, rows and mirror), each group under a guard of its own, so that z3's unsat core names the groups in conflict as well as the nets. When no width gives a route, the command stops with the budget and, for each attempt, its placement and the groups and nets of the unsat core or the count reached. `route.json` records which placement routed, the upright pads and the short contacts. With mirror pairs, every node, edge, mcon, pad and pin of a net outside the crossing window (the two tracks either side of the axis, or the track on the axis and its two neighbours) is the image of its partner's, and the two nets of a pair have equal wire length on each layer and equal mcon counts. A mirrored cell takes its spare width in the stretched gaps of its left half and their images, and what is left on both sides. `route.json` records the pairs and the window.
+One rlimit count of 150 million covers a cell's whole route: every width tried, the feasibility checks and the optimisation. A feasibility check may use up to 30 million of it, and the optimisation of the route found up to 30 million. At each width the placements are tried in turn. The next placement is tried only after z3 has proven the one before it unsat over the whole cell, and it is checked over the whole cell at once, with no search boxes. The feasibility checks of the alternatives draw on a count of their own (`alternatives_rlimit`, 30 million), so that the spare sites and the optimisation keep theirs. A check that stops at its count ends the alternatives at that width. When no placement routes at a width, the cell is tried again with one more site, up to three. The extra width goes between pads and the contacts that they block, 0.21 um at a time from the left, and what is left stays on the right. `route.json` records every attempt with the count it used, the spare sites and the x of every gate and column that the route was made on, and emit draws the cell from those. The route found is then improved, first in met1 edges and mcons, because in-cell met1 blocks the block router's tracks, then in the number of short contacts, which may lose licons, then in wire length, and a route found when the count or the share runs out is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. The model's constraints are grouped (spacing, pads, pins, sides, rows and mirror), each group under a guard of its own, so that z3's unsat core names the groups in conflict as well as the nets. When no width gives a route, the command stops with the budget and, for each attempt, its placement and the groups and nets of the unsat core or the count reached. `route.json` records which placement routed, the upright pads and the short contacts. With mirror pairs, every node, edge, mcon, pad and pin of a net outside the crossing window (the two tracks either side of the axis, or the track on the axis and its two neighbours) is the image of its partner's, the two nets of a pair have equal wire length on each layer and equal mcon counts, and short contacts come in mirrored places. A mirrored cell takes its spare width in the stretched gaps of its left half and their images, and what is left on both sides. `route.json` records the pairs and the window.
 
 ### emit
 
@@ -74,7 +74,7 @@ The pictures are generated by `make pictures` (`tools/pictures.py`), which rende
 
 ### What routes today
 
-Small cells route at or near the kit's width. In the kit sweep's route set (`doc/kit_sweep.rst`, run at commit 20e7ee0), inv_1, inv_2, nand2_1 and nor2_1 routed at the kit's 3 sites on li1 alone, or2_1 and and2_1 at the kit's 5, nand3_1, nor3_1, a21oi_1 and buf_2 one site wider than the kit's, and o21ai_1 two sites wider; all eleven passed sign-off's drawn checks. The median width ratio of the routed cells is 1.00. xor2_1 and mux2i_1 stopped with "no route with up to 3 spare sites within the route budget" after about 150 to 175 s, and transmission-gate cells, such as a mux or the crossbar, are not built (pending rows `kit:route:*` and `review:route_encoding`). Of the mirrored test cells (`tests/cases/mirror/`), two inverters route at 6 sites, two kit inv_1 cells, and two NAND2 gates with a shared enable at 9; a cross-coupled latch, the arbiter and a self-mirrored inverter on the axis find no mirrored route (pending rows `review:mirror_crossing`, `review:mirror_axis` and `brief:cell:pufarb_sr_wn`). Probes of mux2i_1 and of the latch found the pins' keep-outs to be what stops them as often as the mirror (the rows give the figures).
+Most small cells route at the kit's width. In the kit sweep's route set (`doc/kit_sweep.rst`, run at commit 0b20bc5), inv_1, inv_2, nand2_1 and nor2_1 route at the kit's 3 sites on li1 alone, nand3_1 and nor3_1 at the kit's 4, or2_1 and and2_1 at the kit's 5 and xor2_1 at the kit's 7, and o21ai_1, a21oi_1 and buf_2 one site wider than the kit's; all twelve pass sign-off's drawn checks. The median width ratio of the thirteen, with mux2i_1 counted as a miss, is 1.00. mux2i_1 places at 9 sites with seven pads and finds no route within the route budget (pending row `kit:route:mux2i_1`), and transmission-gate cells, such as a mux or the crossbar, are not built (pending row `review:route_encoding`). Of the mirrored test cells (`tests/cases/mirror/`), two inverters route at 5 sites, one fewer than two kit inv_1 cells, two NAND2 gates with a shared enable at 9, and the crossbar's C inverter on the axis between two mirrored inverters at 7; the cross-coupled latch and the arbiter find no mirrored route (pending rows `review:mirror_crossing` and `brief:cell:pufarb_sr_wn`).
 
 ## Set-up
 
