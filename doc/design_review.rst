@@ -956,10 +956,13 @@ the kit sweep's route set (``doc/kit_sweep.rst``).
        from an upright pad's li1, where the kit's contacts end their li1.
      - On the old rows, met1 beside the pad row came within m1.5 and m1.2
        of the block router's mcon on a pin in the pad row, so nets that had
-       to cross the pad row found no way past the pins. On the new rows
-       nand3_1 and nor3_1 route at the kit's 4 sites and o21ai_1 at 5 (was
-       6). A sixth row at 2.26 um narrowed no cell and cost 1.3 to 2 times
-       the rlimit.
+       to cross the pad row found no way past the pins. Routed with
+       ``tools/row_sets.py`` from a clean clone at ccad2d0, the new rows
+       brought nand3_1 and nor3_1 from 5 sites to the kit's 4 and o21ai_1
+       from 6 to 5. In the row-set run at 0b20bc5 (``doc/kit_sweep.rst``)
+       they bring nor3_1 to 4 sites and xor2_1 to a route at 7, where the
+       old rows give 5 and none, and a sixth row at 2.26 um narrows no cell
+       and costs 1.30 to 2.39 times the rlimit.
    * - 25
      - A supply contact in the p row may stop its li1 li.3 above the row
        beside the pad row, with fewer licons, and leave that row to other
@@ -967,7 +970,9 @@ the kit sweep's route set (``doc/kit_sweep.rst``).
        met1 and mcons first, then the number of such short contacts, then
        wire length; the plan's objective has no middle term.
      - A short contact loses a licon, so it is taken only where it saves
-       met1 or is needed. nand3_1 routes with 2 met1 edges instead of 6.
+       met1 or is needed. nand3_1 routed at 4 sites with 6 met1 edges and 3
+       mcons at ccad2d0, before this change, and routes with 2 and 2 at
+       0b20bc5.
    * - 26
      - The placer's tie-break solves run with the right edge held to the
        width in sites, not to the least right edge in nm, so they may use

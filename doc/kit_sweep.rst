@@ -49,83 +49,207 @@ Route set
 ---------
 
 Thirteen small combinational cells are taken on through route and emit with
-``tools/kit_sweep.py --route --jobs 4 --prefix ks_`` and the cell names. The
-run below was made at commit 20e7ee0 from a clean clone, on the kit-pitch
-template. Eleven cells routed and two stopped with "no route with up to 3 spare
-sites within the route budget". The eleven routed cells, renamed, passed
-sign-off's drc, abutment, lvs, lef and original checks (signoff 1.6c with
-``--only`` and a configuration of their own, outside the repository). Widths are
-in sites of 0.46 um, and a routed width above the placed one holds spare sites
-put between pads and the contacts that they block. The route seconds are
-wall-clock seconds of the whole route step over every width tried, four cells at
-a time on an 8-core machine that was running other work.
+``tools/kit_sweep.py --route``. The run below was made at commit 0b20bc5 from a
+clean clone, with the packages that ``pyproject.toml`` pins, by this command
+from the clone's root::
 
-========= ==== ====== ====== ===== ========= ==========================
-Cell      Kit  Placed Routed Ratio Route (s) Outcome
-========= ==== ====== ====== ===== ========= ==========================
-inv_1     3    3      3      1.00  0.8       routed, li1 only
-inv_2     3    3      3      1.00  1.4       routed, li1 only
-nand2_1   3    3      3      1.00  1.8       routed, li1 only
-nor2_1    3    3      3      1.00  1.6       routed, li1 only
-nand3_1   4    4      5      1.25  4.6       routed with 1 spare site
-or2_1     5    5      5      1.00  1.6       routed
-o21ai_1   4    5      6      1.50  12.3      routed with 1 spare site
-buf_2     4    5      5      1.25  1.9       routed, li1 only
-nor3_1    4    4      5      1.25  9.3       routed with 1 spare site
-and2_1    5    5      5      1.00  2.1       routed
-a21oi_1   4    4      5      1.25  9.3       routed with 1 spare site
-xor2_1    7    7      .      .     153.8     no route, unsat then limit
-mux2i_1   8    9      .      .     174.4     no route, limit
-========= ==== ====== ====== ===== ========= ==========================
+    OMP_NUM_THREADS=1 .venv/bin/python tools/kit_sweep.py --route --jobs 4 \
+        --prefix ks_ --work WORK inv_1 inv_2 nand2_1 nor2_1 nand3_1 or2_1 \
+        o21ai_1 buf_2 nor3_1 and2_1 a21oi_1 xor2_1 mux2i_1
 
-The median width ratio of the eleven routed cells is 1.00, and five of them are
-wider than the kit's. Counting the two cells with no route as misses, the median
-of all thirteen is 1.25. "unsat" means that z3 proved that no route exists in
-the search boxes, and "limit" that a feasibility check reached its share of 30
-million of the rlimit count. xor2_1 has no route at its placed width or one site
-wider and reaches the limit at the wider ones; mux2i_1 reaches it at 9, 10 and
-11 sites, and the budget ends there. mux2i_1 places with no diffusion break at 9 sites,
-where its n and p gates of one net can't share a column, so seven of its gates
-take pads; the kit's mux2i_1 has breaks, bends its poly between the rows and
-has four pads. Cells wider than the kit's lose a site where the kit's layout
-puts a pad between columns, bends a gate, or has a route on li1 that our grid
-can't draw in the pad row, or where it shares diffusion between fingers of
-different heights: buf_2's input inverter has 0.42 and 0.64 um fingers beside
-the driver's 0.65 and 1.0 um ones, and the placer lets only fingers of one
-height share a column, so it places buf_2 with two breaks. The pitch that such
-a junction needs (0.475 um, R18 of the plan's review) comes with the
-transmission-gate cells. At commit 728c1c3, before finding K1 of
-``doc/design_review.rst``, nand3_1 and nor3_1 routed at the kit's 4 sites with
-mcons on the lowest row, and their met1 failed m1.2 against the ground rail.
-Every miss is on the pending list.
+The run took 2 minutes 59 seconds of wall-clock time, four cells at a time, on
+an 8-core machine that was running no other work (no other process above 1 per
+cent of a core, and a load average of 0.8 when it started). Twelve cells
+routed. mux2i_1 stopped with "no route with up to 3 spare sites and 1 placement
+within the route budget".
+
+Widths are in sites of 0.46 um. The kit's width is the FIXED_BBOX of the kit
+cell's ``.mag`` view. A routed width above the placed one holds spare sites put
+between pads and the contacts that they block. The Placement column gives the
+placement that routed, counted from 1 as route's messages count them
+(``placement`` in ``route.json`` counts from 0), and the number of placements
+that the placer gave. The rlimit column is the whole route's count
+(``solver.rlimit_used``), and the Alternatives column the part of it that the
+placements after the first used (``solver.alternatives_rlimit_used``), out of
+their own share of 30 million on top of the route budget of 150 million. The
+Met1, mcons column gives the met1 edges and the mcons of the route that was
+kept (the last entry of ``solver.attempts`` in ``route.json``). The route
+seconds are wall-clock seconds of the whole route step over every width and
+placement tried.
+
+========= ==== ====== ====== ===== ========= ========= ============ =========== ========= ========================================
+Cell      Kit  Placed Routed Ratio Placement rlimit    Alternatives Met1, mcons Route (s) Outcome
+========= ==== ====== ====== ===== ========= ========= ============ =========== ========= ========================================
+inv_1     3    3      3      1.00  1 of 4    191369    0            0, 0        1.6       routed, li1 only
+inv_2     3    3      3      1.00  1 of 4    325051    0            0, 0        1.9       routed, li1 only
+nand2_1   3    3      3      1.00  1 of 2    548517    0            0, 0        2.8       routed, li1 only
+nor2_1    3    3      3      1.00  1 of 2    521493    0            0, 0        2.8       routed, li1 only
+nand3_1   4    4      4      1.00  1 of 2    1352474   0            2, 2        4.7       routed
+or2_1     5    5      5      1.00  1 of 4    1303891   0            0, 0        3.4       routed, li1 only
+o21ai_1   4    5      5      1.25  1 of 4    2378371   0            4, 2        5.4       routed
+buf_2     4    5      5      1.25  1 of 4    849585    0            0, 0        2.2       routed, li1 only
+nor3_1    4    4      4      1.00  1 of 2    3607905   0            6, 3        5.6       routed
+and2_1    5    5      5      1.00  1 of 4    1153088   0            0, 0        3.6       routed, li1 only
+a21oi_1   4    4      5      1.25  1 of 2    5056007   1413033      0, 0        21.1      routed with 1 spare site, li1 only
+xor2_1    7    7      7      1.00  1 of 4    23984983  0            35, 9       28.7      routed
+mux2i_1   8    9      none   miss  none of 1 150141555 0            none        143.5     no route, limit
+========= ==== ====== ====== ===== ========= ========= ============ =========== ========= ========================================
+
+Every routed cell routed on its first placement. The placements after the
+first go straight to the check over the whole cell, and a21oi_1 tried its
+second placement there at its placed 4 sites before the spare site. The other
+eleven routed in the search boxes of their first placement at their placed
+width. Every route that was kept is proven minimal (``solver.proven_minimal``).
+Five cells use upright pads, nand2_1 and nand3_1 on their A gate, o21ai_1 on
+A1, and or2_1 and and2_1 on A and B. Five cells have short contacts, all of
+them VPWR contacts in the p row, one in nand3_1, or2_1 and a21oi_1 and two in
+and2_1 and xor2_1. Only a supply contact in the p row may be short with no
+upright pad beside it, and so leave the row beside the pad row to other nets.
+a21oi_1 and xor2_1 have no upright pad, and their short contacts are of this
+kind. mux2i_1 used the whole route budget and nothing of the alternatives'
+share, since the placer gave it one placement. Its rlimit count is the sum of
+the five checks in its message, since a route that fails writes no
+``route.json``.
+
+The median width ratio of the twelve routed cells is 1.00, and three of them
+(o21ai_1, buf_2 and a21oi_1) are wider than the kit's. Counting mux2i_1, which
+has no route, as a miss that sorts above every ratio, the median of all
+thirteen is 1.00 as well, since nine of the thirteen route at the kit's width.
+The run at 20e7ee0 routed nand3_1 and nor3_1 at 5 sites, o21ai_1 at 6 and
+xor2_1 not at all, and the other eight of its eleven routed cells at the widths
+above, and it gave medians of 1.00 for the routed cells and 1.25 for all
+thirteen.
+
+Sign-off
+~~~~~~~~
+
+The twelve routed cells, under their ``ks_`` names, passed sign-off's drc,
+abutment, lvs, lef and original checks. Each was run with signoff 1.6c and
+``--only drc,abutment,lvs,lef,original`` on a copy of ``signoff/cell.toml`` in a
+folder of its own outside the repository, four cells at a time, in 61 seconds
+of wall-clock time. That folder held the sweep's netlist as ``cells/X.cdl`` and
+the built ``build/mag/X.mag`` and ``build/lef/X.lef``. Every run ended with
+SIGNOFF PARTIAL and "5 passed", since the other checks were left out, and no
+item failed. The drc check found no violation in any cell, and the abutment
+check none on the 15 side-by-side junctions of each cell. The lvs check matched
+every cell's devices, ports and port order. The lef check found no metal
+outside a PIN or OBS, every pin, and a macro as wide as the routed cell. The
+original check found each cell different from all 1170 kit cells. The drc check
+noted that density rules run only on cells with ``density = true`` and that
+antenna rules are not run.
+
+Misses and wider cells
+~~~~~~~~~~~~~~~~~~~~~~
+
+"unsat" means that z3 proved that no route exists, in the search boxes (margin
+2) or over the whole cell, and "limit" that a check reached its share of the
+rlimit count. The route names the constraint groups and the nets of each unsat
+core. The groups are spacing (li.3, m1.2 and ct.2 between nets), pads (the li1
+kept free beside a poly pad, and pads that exclude each other), pins (one pin
+node a port and the room kept around it for the block router's mcons), sides
+(met1 and mcons kept from the cell's sides) and rows (the li1 reserved for
+contacts, and met1 kept from the rails).
+
+xor2_1 routes at the kit's 7 sites on the first of its four placements, with 35
+met1 edges and 9 mcons. Its placement changed with commit 664fc64, whose
+tie-break solves run at the width in sites and so may use the slack in the last
+site. The same commit has emit fill the gap between a pad and a gate line of
+its own net closer than poly.2, and ``doc/design_review.rst`` (its change 27)
+gives the kit's xor2_1 at 7 sites as a cell with such a gap (0.10 um).
+
+mux2i_1 places at 9 sites, one more than the kit's 8, so no route was tried at
+the kit's width and the run gives no unsat core there. At 9 and 10 sites both of
+its checks reached the limit, and at 11 the budget ended in the first check. It
+places with no diffusion break, with the n and p gates of A0, A1 and Sb in
+different columns, so that seven of its eight gates take pads.
+
+a21oi_1 is unsat at the kit's 4 sites in both of its placements, with the
+groups spacing, pads, pins and rows and the nets A1, A2, B1, Y and pndA. Its
+first placement is unsat in the search boxes and over the whole cell, and its
+second over the whole cell. It routes with one spare site on its first
+placement. o21ai_1 places with one diffusion break at 5 sites, one more than
+the kit's, and routes there. buf_2 places with two breaks at 5 sites, since its
+input inverter's fingers (0.42 and 0.64 um) differ in height from the driver's
+(0.65 and 1.0 um) and the placer lets only fingers of one height share a
+column. Each miss and each cell wider than the kit's has a row in
+``signoff/pending`` (``kit:route:X`` and ``kit:width:X``).
 
 Row set
 -------
 
-The plan left the number of track rows to measurement. ``tools/row_sets.py``
-routed twelve cells of the kit with five rows (y = 0.48, 0.82, 1.16, 1.50 and
-1.84 um) and with a sixth at 2.18 um, the highest that keeps li.3 from the
-VPWR rail's li1. The run was made at commit 20e7ee0 from a clean clone, four
-processes at a time. The rlimit count is the whole route's.
+The template's track rows lie at y = 0.40, 0.74, 1.16, 1.58 and 1.92 um, with
+the pad row at 1.16 um. The rows beside the pad row lie li.3 from an upright
+pad's li1, so that the li1 of the row at 0.74 um ends at 0.825 um and that of
+the row at 1.58 um starts at 1.495 um, which are the kit's contact li1 limits.
+Met1 on these rows then keeps clear of the mcon that the block router puts on a
+pin in the pad row, whose keep-out reaches m1.5 + m1.2 = 0.20 um from the mcon.
+Met1 on the rows at 0.74 and 1.58 um ends 0.265 um from that mcon. The earlier
+rows beside the pad row, at 0.82 and 1.50 um, lay 0.34 um from it, and their
+met1 came within 0.185 um of the mcon, inside the keep-out. The outer rows lie
+li.1 + li.3 (0.34 um) further out.
 
-=========== ======= ====== ====== ====== ========== ==========
-Cell        Placed  Routed Routed mcons, met1 edges rlimit
-                    (5)    (6)    (5 / 6)           (5 / 6)
-=========== ======= ====== ====== ================= ==========
-inv_1       3       3      3      0, 0 / 0, 0       108069 / 127532
-inv_2       3       3      3      0, 0 / 0, 0       143518 / 169171
-nand2_1     3       3      3      0, 0 / 0, 0       273431 / 333766
-nor2_1      3       3      3      0, 0 / 0, 0       297564 / 368575
-buf_2       5       5      5      0, 0 / 0, 0       279686 / 345247
-or2_1       5       5      5      2, 3 / 2, 3       801721 / 978843
-nand3_1     4       5      5      2, 4 / 2, 4       1782423 / 2435078
-nor3_1      4       5      5      2, 9 / 2, 2       5330403 / 13759839
-and2_1      5       5      5      2, 5 / 2, 5       608710 / 907529
-o21ai_1     5       6      6      2, 4 / 2, 4       4942057 / 10811460
-nand4_1     5       6      6      2, 4 / 2, 4       3946536 / 5216161
-a21oi_1     4       5      5      2, 4 / 2, 4       1895715 / 2693880
-=========== ======= ====== ====== ================= ==========
+``tools/row_sets.py`` routed thirteen cells of the kit with three row sets. Set
+A is the earlier five rows (0.48, 0.82, 1.16, 1.50 and 1.84 um), set B the
+template's five, and set C those of B with a sixth row at 2.26 um, li.1 + li.3
+above the row at 1.92 um. The run was made at commit 0b20bc5 from the same clean
+clone, one process for each cell and four at a time, with this command::
 
-The sixth row made no cell narrower and added no mcon. It saved met1 edges on
-one cell (nor3_1, 2 against 9) and took 1.2 to 2.6 times the rlimit count on
-every cell. The template keeps five rows.
+    OMP_NUM_THREADS=1 .venv/bin/python tools/row_sets.py \
+        --rows 0.48,0.82,1.16,1.5,1.84 --rows 0.4,0.74,1.16,1.58,1.92 \
+        --rows 0.4,0.74,1.16,1.58,1.92,2.26 tests/fixtures/kit/ks_X.cdl
+
+It took 5 minutes 11 seconds of wall-clock time on the same machine, which was
+running no other work, with a load average of 1.3 left from the route set when
+it started. xor2_1 took 311 seconds of it, 195 of them in its route on set A.
+Each cell is placed once and routed once with each set. The rlimit count is the
+whole route's, and the met1 edges and mcons are those of the route that was
+kept. Widths are in sites of 0.46 um.
+
+========= ==== ====== ========== ===================== ======== ======== ========
+Cell      Kit  Placed Routed     Met1, mcons           rlimit   rlimit   rlimit
+                      A, B, C    A / B / C             A        B        C
+========= ==== ====== ========== ===================== ======== ======== ========
+inv_1     3    3      3, 3, 3    0, 0 / 0, 0 / 0, 0    225169   191369   393004
+inv_2     3    3      3, 3, 3    0, 0 / 0, 0 / 0, 0    348994   325051   604056
+nand2_1   3    3      3, 3, 3    0, 0 / 0, 0 / 0, 0    602328   548517   714465
+nor2_1    3    3      3, 3, 3    0, 0 / 0, 0 / 0, 0    544866   521493   870255
+buf_2     4    5      5, 5, 5    0, 0 / 0, 0 / 0, 0    814372   849585   1549360
+or2_1     5    5      5, 5, 5    0, 0 / 0, 0 / 0, 0    1031241  1303891  2201797
+nand3_1   4    4      4, 4, 4    4, 2 / 2, 2 / 2, 2    3698403  1352474  1874515
+nor3_1    4    4      5, 4, 4    4, 2 / 6, 3 / 6, 3    12022968 3607905  8504183
+and2_1    5    5      5, 5, 5    0, 0 / 0, 0 / 0, 0    1313973  1153088  1829325
+o21ai_1   4    5      5, 5, 5    4, 2 / 4, 2 / 4, 2    2532170  2378371  3822240
+nand4_1   5    5      5, 5, 5    4, 2 / 2, 2 / 2, 2    3205486  2930624  4197209
+a21oi_1   4    4      5, 5, 5    0, 0 / 0, 0 / 0, 0    3362730  5056007  7238840
+xor2_1    7    7      none, 7, 7 none / 35, 9 / 35, 9  none     23984983 57266903
+========= ==== ====== ========== ===================== ======== ======== ========
+
+Set B brings nor3_1 to the kit's 4 sites, where set A takes 5, and routes
+xor2_1 at the kit's 7 sites, where set A finds no route. Every other cell routes
+at the same width on all three sets. Ten of the thirteen cells route at the
+kit's width on sets B and C, and eight on set A. buf_2, o21ai_1 and a21oi_1 take
+5 sites against the kit's 4 on every set. Set B also saves two met1 edges on
+nand3_1 and nand4_1 against set A. On set B the twelve cells of the route set
+route as above, with the same rlimit counts. Set B took less rlimit than set A
+on nine of the twelve cells that route on both, and more on buf_2, or2_1 and
+a21oi_1. The sixth row of set C made no cell narrower and changed no cell's
+met1 edges or mcons. It took 1.30 to 2.39 times the rlimit count of set B, the
+most on xor2_1, whose route took 68.3 seconds on set C against 32.8 on set B.
+The template keeps set B.
+
+``tools/row_sets.py`` cuts a message at 60 characters, so xor2_1 was routed
+once more on set A alone, at the same commit, for the whole message. At 7 sites
+its first placement was unsat in the search boxes and over the whole cell, and
+its second and third over the whole cell, with the groups spacing, pads, pins
+and rows and the nets A, B, X, inor and pmid. The check of the fourth over the
+whole cell used up what was left of the alternatives' share. At 8 sites the
+first placement was unsat in both checks, with the sides group as well, and
+with the share spent no other placement was tried. At 9 and 10 sites both
+checks of the first placement reached the limit, and route tries no more than
+three spare sites.
+
+At commit ccad2d0, before a supply contact could be short with no upright pad
+beside it, set A took 5 sites for nand3_1 and 6 for o21ai_1, and set B 4 and 5
+(a check of these two cells alone). A run at 20e7ee0 routed the twelve cells
+other than xor2_1 on set A and with a sixth row at 2.18 um, where the sixth row
+made no cell narrower, added no mcon and took 1.2 to 2.6 times the rlimit count.
