@@ -35,7 +35,6 @@ class Problem:
         self.fixed_edges = {}    # net -> li1 edges drawn by its strips, short or not
         self.reserved = {}       # li1 node -> nets whose contacts come within li.3 of it
         self.reserved_short = {} # the same for the contacts' short strips
-        self.strips = {}         # net -> li1 boxes of its contacts
         # contacts that an upright pad may shorten (R25): key -> (net, nodes, edges, reserved)
         # that only the full strip has
         self.full_only = {}
@@ -51,7 +50,6 @@ class Problem:
             short = shorts[key].li1
             self.contact_net[key] = net
             self.full_strips[key], self.short_strips[key] = box, short
-            self.strips.setdefault(net, []).append(box)
             near_full = self.near(box, grid.r["li.3"])
             near_short = set(self.near(short, grid.r["li.3"]))
             for node in near_full:
@@ -80,8 +78,9 @@ class Problem:
                     raise RouteError(f"{cell.name}: the contacts of {net} and {others[0]} come within li.3 "
                                      f"at li1 node {node}")
 
-        # poly pads: each contacted gate takes one of up to three columns (R15), with li1 across
-        # the pad or upright (R25); an upright pad shortens the contacts of other nets beside it
+        # poly pads: each contacted gate takes a column by a gate of its run (R15), with li1
+        # across the pad or upright (R25); an upright pad shortens the contacts of other nets
+        # beside it
         col_x, gate_x = grid.device_x(place)
         present = {g["position"]: g["net"] for g in place["gates"]}
         self.pad_options = {}    # gate -> [(x, node, upright, contacts it shortens)]
@@ -102,6 +101,7 @@ class Problem:
             while run[-1] + 1 in present and present[run[-1] + 1] == net:
                 run.append(run[-1] + 1)
             spots = sorted({x for h in run for x in (col_x.get(h - 1), gate_x[h], col_x.get(h)) if x is not None})
+            others = [key for key, other in self.contact_net.items() if other != net]
             options = []
             for x in spots:
                 if x not in column_of:
@@ -113,7 +113,6 @@ class Problem:
                     if x < side or x > width_nm - side:
                         continue
                     li = grid.pad_li1(x, upright)
-                    others = [key for key, other in self.contact_net.items() if other != net]
                     if any(closer(li, self.short_strips[key], space) for key in others):
                         continue
                     cut = sorted(key for key in others if closer(li, self.full_strips[key], space))
