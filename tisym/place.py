@@ -708,7 +708,7 @@ class _Model:
         return None
 
     def reflected(self, form: tuple) -> tuple:
-        """The form of the same rows read from the right (an unmirrored cell's reflection)."""
+        """The form of the same rows read from the right."""
         span = max((k + 1 for row in form for k, net in enumerate(row[:len(self.positions)]) if net), default=0)
         out = []
         for row in form:

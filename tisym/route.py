@@ -240,7 +240,7 @@ class Model:
         self.via = {}    # (net, (c, j)) -> Bool
         self.pin = {}    # (port, (c, j)) -> Bool
         self.pads = {}   # (gate, x, upright) -> Bool
-        self.short = {}  # contact key -> Bool: the contact's li1 stops short beside an upright pad
+        self.short = {}  # contact key -> Bool: the contact's li1 stops short
         self.dist = {}
         self.guard = {}
         self.group = {name: z3.Bool(f"group_{name}", self.ctx) for name in GROUPS}
@@ -718,8 +718,8 @@ def _solve(model: Model, settings: dict, cellname: str, budget: Budget, feasibil
     short_terms = [(var, 1) for var in model.short.values()]
 
     # met1 and mcons first, since in-cell met1 blocks the block router's tracks, then the
-    # contacts cut short beside upright pads, which lose licons, then wire length, all within
-    # the optimisation's share of the budget
+    # short contacts, which lose licons, then wire length, all within the optimisation's share
+    # of the budget
     fixed = []
     opt_start = spent[0]
     for terms in (metal_terms, short_terms, length_terms):
