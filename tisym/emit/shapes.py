@@ -273,12 +273,13 @@ def build(cell: Cell, place: dict, route: dict, rules) -> Layout:
     shapes, contacts = diffusion(place, grid, short)
     pads = {int(g): x for g, x in route["pads"].items()}
     upright = {int(g) for g in route.get("upright_pads", [])}
+    gate_net = {g["position"]: g["net"] for g in place["gates"]}
     wanted = {g["position"] for g in place["gates"] if g["contact"]}
     if set(pads) != wanted:
         raise EmitError(f"{cell.name}: the route's poly pads {sorted(pads)} are not the "
                         f"placement's contacts {sorted(wanted)}")
     drawn = poly(place, grid, pads, upright)
-    pad_guard(cell.name, drawn, pads, {g["position"]: g["net"] for g in place["gates"]}, grid)
+    pad_guard(cell.name, drawn, pads, gate_net, grid)
     shapes += drawn
     for layer, box, net in shapes:
         lay.add(layer, box, net)
@@ -296,7 +297,7 @@ def build(cell: Cell, place: dict, route: dict, rules) -> Layout:
             lay.add("met1", tracks.mcon_pad(c, j), net)
             lay.add("li1", tracks.node(c, j), net)
 
-    for net, box in upright_gaps(lay, grid, pads, upright, {g["position"]: g["net"] for g in place["gates"]}):
+    for net, box in upright_gaps(lay, grid, pads, upright, gate_net):
         lay.add("li1", box, net)
 
     # diffusion contacts, with more licons where their li1 has room
