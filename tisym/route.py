@@ -819,7 +819,8 @@ def route(cell, place, rules) -> dict:
                 outcomes.append(f"{where}: unsat, groups {', '.join(attempt['groups']) or 'none'}, "
                                 f"nets {', '.join(attempt['conflict']) or 'none'}")
         raise RouteError(f"{cell.name}: no route with up to {settings['spare_sites']} spare sites and "
-                         f"{len(options)} placement{'s' if len(options) > 1 else ''} within the route budget of rlimit {settings['rlimit']} "
+                         f"{len(options)} placement{'s' if len(options) > 1 else ''} within the route budget "
+                         f"of rlimit {settings['rlimit']} "
                          f"(feasibility at most {settings['feasible_rlimit']} a solve, and {share} for the "
                          f"alternatives): " + "; ".join(outcomes))
 

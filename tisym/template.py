@@ -49,8 +49,9 @@ class Grid:
         self.pad_gate = self.pad_w // 2 + r["poly.2"] + self.half_gate  # pad centre to another net's gate
         self.pad_pad = max(self.pad_w + r["poly.2"], self.pad_li_w + r["li.3"])
         # half of poly.2 and of li.3 across the abutment, for li1 across the pad and upright
-        self.pad_side, self.upright_side = (max(self.pad_w // 2 + (r["poly.2"] + 1) // 2, half_li1 + (r["li.3"] + 1) // 2)
-                                            for half_li1 in (self.pad_li_w // 2, self.half_li))
+        self.pad_side, self.upright_side = (
+            max(self.pad_w // 2 + (r["poly.2"] + 1) // 2, half_li1 + (r["li.3"] + 1) // 2)
+            for half_li1 in (self.pad_li_w // 2, self.half_li))
         self.rail_li_low = rules.nm(rules.rails["li1_width"]) // 2 + r["li.3"]
         self.rail_li_high = self.height - self.rail_li_low
         self._check()
