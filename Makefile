@@ -59,7 +59,7 @@ kit-edges:
 	$(PYTHON) tech/read_kit_edges.py
 
 test:
-	$(call TIMED,$(PYTHON) -m pytest -q -n $(JOBS) tests,pytest)
+	$(call TIMED,$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests,pytest)
 
 signoff: cells
 	$(call TIMED,signoff run signoff/tisym.toml,signoff)

@@ -13,7 +13,7 @@ from tisym import TisymError, rules as rule_table
 from tisym.emit import routed_place
 from tisym.emit.shapes import EmitError, build
 from tisym.netlist import read_cdl
-from tisym.place import ALTERNATIVE_KEYS, _Model, _fingers, _internal, place
+from tisym.place import ALTERNATIVE_KEYS, _Model, _fingers, _internal, _weights, place
 from tisym.route import RouteError, route
 from tisym.template import Grid, placements
 
@@ -316,3 +316,41 @@ def test_mirrored_image_is_no_new_placement(rules):
     _, result = placed(rules, CASES / "mirror" / "tsinv_pair.cdl")
     assert result["alternatives"] == []
     assert result["solver"]["alternatives_ended"] == "none left"
+
+
+def test_weights_rank_each_term_above_all_after_it():
+    # greatest values 2, 3 and 4: the weights are 20, 5 and 1
+    weights = _weights([2, 3, 4])
+    assert weights == [20, 5, 1]
+
+    def value(terms):
+        return sum(w * t for w, t in zip(weights, terms))
+
+    # one more of an earlier term outweighs the greatest of every later one, in both orders
+    assert value([1, 0, 0]) > value([0, 3, 4])
+    assert value([0, 1, 0]) > value([0, 0, 4])
+    assert value([0, 3, 4]) < value([1, 0, 0])
+    # and a weight one short of that would tie, which the greatest values rule out
+    assert weights[0] - 1 == value([0, 3, 4])
+
+
+def test_one_weighted_solve_ranks_as_the_chain(rules):
+    # the alternatives' one solve and the chain of tie-break solves reach the same term values
+    # on models held to the placement's breaks and width
+    from tisym.place import _ranked, _tie_breaks
+    cell, result = placed(rules, ALTERNATIVES / "tsstacks.cdl")
+    limit, seed = rules.solvers["place"]["max_deterministic_time"], rules.solvers["place"]["seed"]
+    fingers = _fingers(cell, rules)
+    values = []
+    for solve in ("chain", "weighted"):
+        model = _Model(fingers, Grid(rules), _internal(cell, fingers))
+        model.model.Add(model.breaks <= result["objective"]["breaks"])
+        model.model.Add(model.right <= result["width_sites"] * Grid(rules).site)
+        if solve == "chain":
+            final, _ = _tie_breaks(model, None, limit, seed)
+        else:
+            final, _ = _ranked(model, limit, seed)
+        packing = sum(model.X.values()) + sum(model.C.values())
+        values.append([final.Value(term) for term in (sum(model.contact.values()), model.block_count,
+                                                      model.span, packing)])
+    assert values[0] == values[1]

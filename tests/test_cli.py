@@ -1,5 +1,6 @@
 import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -32,14 +33,32 @@ def snapshot(folder: Path) -> dict:
     return {p.relative_to(folder).as_posix(): p.read_bytes() for p in sorted(folder.rglob("*")) if p.is_file()}
 
 
+# the inverter and the narrow cell are placed and routed once for the module, and each test
+# that reads them takes a copy of its own
+@pytest.fixture(scope="module")
+def routed_builds(tmp_path_factory):
+    builds = {}
+    for netlist in (INVERTER, NARROW):
+        builds[netlist] = tmp_path_factory.mktemp("routed")
+        place_and_route(netlist, builds[netlist])
+    return builds
+
+
+def copy_build(routed_builds, netlist, build: Path, route=True) -> Path:
+    shutil.copytree(routed_builds[netlist], build, dirs_exist_ok=True)
+    if not route:
+        for path in build.glob("*/route.json"):
+            path.unlink()
+    return build
+
+
 @pytest.fixture
-def committed(tmp_path):
+def committed(tmp_path, routed_builds):
     root = tmp_path / "root"
     for folder, text in (("mag", "magic\ntech sky130A\n"), ("lef", "VERSION 5.7 ;\n")):
         (root / folder).mkdir(parents=True)
         (root / folder / f"tsinv_1.{folder}").write_text(text)
-    build = tmp_path / "build"
-    place_and_route(INVERTER, build)
+    build = copy_build(routed_builds, INVERTER, tmp_path / "build")
     (build / "gds").mkdir()
     (build / "gds" / "tsinv_1.gds").write_bytes(b"old gds")
     return root, build
@@ -150,16 +169,16 @@ def test_route_refuses_a_placement_of_another_netlist(tmp_path):
     assert not (tmp_path / "tsstale" / "route.json").exists()
 
 
-def test_emit_refuses_a_placement_of_another_netlist(tmp_path):
-    place_and_route(NARROW, tmp_path)
+def test_emit_refuses_a_placement_of_another_netlist(tmp_path, routed_builds):
+    copy_build(routed_builds, NARROW, tmp_path)
     run = tisym("emit", WIDE, "--views", "build", "--build", tmp_path)
     assert run.returncode == 1
     assert "placement is stale, run tisym place" in run.stderr
     assert not (tmp_path / "mag").exists() and not (tmp_path / "gds").exists()
 
 
-def test_emit_refuses_a_route_of_an_older_placement(tmp_path):
-    place_and_route(NARROW, tmp_path)
+def test_emit_refuses_a_route_of_an_older_placement(tmp_path, routed_builds):
+    copy_build(routed_builds, NARROW, tmp_path)
     ok(tisym("place", WIDE, "--build", tmp_path))
     run = tisym("emit", WIDE, "--views", "build", "--build", tmp_path)
     assert run.returncode == 1
@@ -168,8 +187,8 @@ def test_emit_refuses_a_route_of_an_older_placement(tmp_path):
 
 
 @pytest.mark.parametrize("change", ["rules", "code", "missing"])
-def test_route_refuses_a_placement_of_another_rule_table(tmp_path, change):
-    ok(tisym("place", INVERTER, "--build", tmp_path))
+def test_route_refuses_a_placement_of_another_rule_table(tmp_path, routed_builds, change):
+    copy_build(routed_builds, INVERTER, tmp_path, route=False)
     path = tmp_path / "tsinv_1" / "place.json"
     result = json.loads(path.read_text())
     if change == "missing":
@@ -194,8 +213,8 @@ def test_place_and_route_record_their_digests(tmp_path):
 
 # fault 3: mirror pairs that the placement was not made with
 
-def test_route_refuses_pairs_that_the_placement_lacks(tmp_path):
-    ok(tisym("place", INVERTER, "--build", tmp_path))
+def test_route_refuses_pairs_that_the_placement_lacks(tmp_path, routed_builds):
+    copy_build(routed_builds, INVERTER, tmp_path, route=False)
     run = tisym("route", INVERTER, "--mirror", "A:Y", "--build", tmp_path)
     assert run.returncode == 1
     assert "placement is stale" in run.stderr
@@ -208,8 +227,8 @@ def test_route_with_pairs_needs_a_placement(tmp_path):
     assert "no placement" in run.stderr
 
 
-def test_emit_refuses_pairs_that_the_route_lacks(tmp_path):
-    place_and_route(INVERTER, tmp_path)
+def test_emit_refuses_pairs_that_the_route_lacks(tmp_path, routed_builds):
+    copy_build(routed_builds, INVERTER, tmp_path)
     run = tisym("emit", INVERTER, "--mirror", "A:Y", "--views", "build", "--build", tmp_path)
     assert run.returncode == 1
     assert "stale" in run.stderr
@@ -222,8 +241,8 @@ def test_place_refuses_a_pair_with_no_mirror_image(tmp_path):
     assert "no mirror image under the pairs A:Y" in run.stderr
 
 
-def test_route_records_no_pairs(tmp_path):
-    place_and_route(INVERTER, tmp_path)
+def test_route_records_no_pairs(tmp_path, routed_builds):
+    copy_build(routed_builds, INVERTER, tmp_path)
     assert json.loads((tmp_path / "tsinv_1" / "route.json").read_text())["mirror"] == []
 
 

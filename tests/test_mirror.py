@@ -77,9 +77,15 @@ def test_paired_fingers_take_mirrored_positions(rules, inverters):
             (img(finger["right"]), img(finger["gate"]), img(finger["left"]))
 
 
-def test_arbiter_places_mirrored_with_its_stack_nodes_paired(rules):
+@pytest.fixture(scope="module")
+def arbiter(rules):
+    # placed once for the module, since the placement and the route tests read the same one
     cell = read_cdl(ROOT / "cells" / "pufarb_sr_wn.cdl")
-    placed = place(cell, rules)
+    return cell, place(cell, rules)
+
+
+def test_arbiter_places_mirrored_with_its_stack_nodes_paired(rules, arbiter):
+    _, placed = arbiter
     assert_symmetric(placed, Grid(rules))
     assert (placed["width_sites"], placed["objective"]["breaks"], len(placed["pads"])) == (13, 2, 8)
     assert placed["mirror"][:3] == [["S", "R"], ["Q", "QB"], ["a", "b"]]
@@ -227,6 +233,6 @@ def test_axis_inverter_routes(rules, axis):
 
 @pytest.mark.xfail(strict=True, raises=RouteError, reason="pufarb_sr_wn finds no mirrored route; pending row "
                                                           "brief:cell:pufarb_sr_wn")
-def test_arbiter_routes(rules):
-    cell = read_cdl(ROOT / "cells" / "pufarb_sr_wn.cdl")
-    route(cell, place(cell, rules), rules)
+def test_arbiter_routes(rules, arbiter):
+    cell, placed = arbiter
+    route(cell, placed, rules)

@@ -11,7 +11,7 @@ from tisym.template import Grid, closer, stretched
 from tisym.netlist import read_cdl
 from tisym.place import place
 from tisym.emit import routed_place
-from tisym.route import Budget, Model, Problem, RouteError, _solve, route
+from tisym.route import Budget, Model, Problem, RouteError, Terms, _solve, route
 
 CASES = Path(__file__).parent / "cases"
 CELLS = Path(__file__).parent.parent / "cells"
@@ -330,3 +330,34 @@ def test_nodes_of_one_net_on_neighbouring_columns_join(rules, nand2):
             assert solver.check(*both, z3.Not(model.edge[(net, "li1", a, b)])) == z3.unsat
             found += 1
     assert found == 3
+
+
+def test_terms_are_z3s_own():
+    # the model's terms are made through z3's C interface; each must be the term that z3's
+    # Python functions and operators make, argument order and numerals included
+    ctx = z3.Context()
+    t = Terms(ctx)
+    a, b, c = (z3.Bool(name, ctx) for name in "abc")
+    d, e = z3.Int("d", ctx), z3.Int("e", ctx)
+    pairs = [
+        (t.And(a, b, c), z3.And(a, b, c)),
+        (t.And(a), z3.And(a)),
+        (t.Or(b, a), z3.Or(b, a)),
+        (t.Not(a), z3.Not(a)),
+        (t.Implies(a, b), z3.Implies(a, b)),
+        (t.Eq(a, b), a == b),
+        (t.Eq(d, 0), d == 0),
+        (t.Ge(d, 0), d >= 0),
+        (t.Le(d, 7), d <= 7),
+        (t.Lt(e, d), e < d),
+        (t.PbEq([(a, 1), (b, 2)], 1), z3.PbEq([(a, 1), (b, 2)], 1)),
+        (t.PbGe([(a, 1), (b, 1), (c, 1)], 2), z3.PbGe([(a, 1), (b, 1), (c, 1)], 2)),
+        (t.AtMost([a, b, c], 1), z3.AtMost(a, b, c, 1)),
+        (t.PbEq([(a, 5), (b, -5)], 0), z3.PbEq([(a, 5), (b, -5)], 0)),
+    ]
+    for ours, theirs in pairs:
+        assert ours.eq(theirs), (ours, theirs)
+    # and a term that differs is told apart: the order of arguments and the sense count
+    assert not t.Or(a, b).eq(z3.Or(b, a))
+    assert not t.Lt(d, e).eq(e < d)
+    assert not t.PbEq([(a, 5), (b, -5)], 0).eq(z3.PbEq([(a, -5), (b, 5)], 0))

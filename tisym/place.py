@@ -503,7 +503,7 @@ class _Model:
         """x of every gate and column in nm, the poly pads, and the cell's right edge."""
         model, grid = self.model, self.grid
         positions = self.positions
-        top = grid.break_pitch * (self.last + 2) + 2 * grid.edge
+        self.top = top = grid.break_pitch * (self.last + 2) + 2 * grid.edge
         self.X = {g: model.NewIntVar(0, top, f"x_{g}") for g in positions}
         columns = range(self.first - 1, self.last + 1)
         self.C = {c: model.NewIntVar(0, top, f"c_{c}") for c in columns}
@@ -963,6 +963,28 @@ def _tie_breaks(model, final, limit, seed):
     return final, ties
 
 
+def _weights(greatest: list[int]) -> list[int]:
+    """Weights of terms in rank order, given the greatest value of each: each weight is above
+    the greatest weighted sum of the terms after it."""
+    weights, weight = [], 1
+    for most in reversed(greatest):
+        weights.insert(0, weight)
+        weight *= most + 1
+    return weights
+
+
+def _ranked(model, limit, seed):
+    """One solve of the tie-break terms in their order (fewest pads, fewest blocked pads,
+    shortest nets, packed), weighted so that it ranks as the chain of _tie_breaks ranks, with
+    one presolve where the chain has four. Returns the solve and its status."""
+    packing = sum(model.X.values()) + sum(model.C.values())
+    terms = [sum(model.contact.values()), model.block_count, model.span, packing]
+    greatest = [len(model.contact), len(model.blocked), len(model.spans) * (2 * model.last + 2),
+                model.top * (len(model.X) + len(model.C))]
+    objective = sum(weight * term for weight, term in zip(_weights(greatest), terms))
+    return _solve(model, objective, limit, seed)
+
+
 def _alternatives(cell, rules, first_model, first, width_sites, breaks, limit, seed):
     """Up to the rule table's count less one more placements of the same breaks and width,
     each ranked by the tie-break solves and differing from those before it in canonical form
@@ -980,10 +1002,10 @@ def _alternatives(cell, rules, first_model, first, width_sites, breaks, limit, s
         for form in forms:
             model.differs(form)
             model.differs(model.reflected(form))
-        final, ties = _tie_breaks(model, None, limit, seed)
-        solvers += [solver for solver, _ in ties]
-        if final is None:
-            stopped = "none left" if ties[0][1] == cp_model.INFEASIBLE else "limit"
+        final, status = _ranked(model, limit, seed)
+        solvers.append(final)
+        if status not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            stopped = "none left" if status == cp_model.INFEASIBLE else "limit"
             break
         result = _result(cell, rules, model, final, {})
         out.append({key: result[key] for key in ALTERNATIVE_KEYS})

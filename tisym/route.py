@@ -1,3 +1,4 @@
+import ctypes
 import json
 import threading
 from pathlib import Path
@@ -226,6 +227,74 @@ class Problem:
         return out
 
 
+class Terms:
+    """z3 terms made through z3's C interface: the same terms that z3's Python functions and
+    operators make (tests/test_route.py compares them), without their coercions and checks,
+    which made the model's build take three to four times as long."""
+
+    def __init__(self, ctx):
+        self.ctx = ctx
+        self.ref = ctx.ref()
+        self.int_sort = z3.IntSort(ctx).ast
+
+    def _bool(self, ast):
+        return z3.BoolRef(ast, self.ctx)
+
+    @staticmethod
+    def _array(args):
+        array = (z3.Ast * len(args))()
+        for i, arg in enumerate(args):
+            array[i] = arg.as_ast()
+        return array
+
+    def _int(self, value):
+        return z3.IntNumRef(z3.Z3_mk_numeral(self.ref, str(value), self.int_sort), self.ctx)
+
+    def And(self, *args):
+        return self._bool(z3.Z3_mk_and(self.ref, len(args), self._array(args)))
+
+    def Or(self, *args):
+        return self._bool(z3.Z3_mk_or(self.ref, len(args), self._array(args)))
+
+    def Not(self, a):
+        return self._bool(z3.Z3_mk_not(self.ref, a.as_ast()))
+
+    def Implies(self, a, b):
+        return self._bool(z3.Z3_mk_implies(self.ref, a.as_ast(), b.as_ast()))
+
+    def Eq(self, a, b):
+        """a == b, with an int b made a numeral as z3's operator makes it."""
+        b = self._int(b) if isinstance(b, int) else b
+        return self._bool(z3.Z3_mk_eq(self.ref, a.as_ast(), b.as_ast()))
+
+    # a numeral is held in a name until z3 has made the term, since z3 frees it with its
+    # Python object
+    def Ge(self, a, value: int):
+        b = self._int(value)
+        return self._bool(z3.Z3_mk_ge(self.ref, a.as_ast(), b.as_ast()))
+
+    def Le(self, a, value: int):
+        b = self._int(value)
+        return self._bool(z3.Z3_mk_le(self.ref, a.as_ast(), b.as_ast()))
+
+    def Lt(self, a, b):
+        return self._bool(z3.Z3_mk_lt(self.ref, a.as_ast(), b.as_ast()))
+
+    def _pb(self, make, terms, k):
+        lits = [lit for lit, _ in terms]
+        coeffs = (ctypes.c_int * len(terms))(*[coeff for _, coeff in terms])
+        return self._bool(make(self.ref, len(lits), self._array(lits), coeffs, k))
+
+    def PbEq(self, terms, k: int):
+        return self._pb(z3.Z3_mk_pbeq, terms, k)
+
+    def PbGe(self, terms, k: int):
+        return self._pb(z3.Z3_mk_pbge, terms, k)
+
+    def AtMost(self, args, k: int):
+        return self._bool(z3.Z3_mk_atmost(self.ref, len(args), self._array(args), k))
+
+
 def _covers(outer, inner):
     return (outer.left <= inner.left and outer.right >= inner.right
             and outer.bottom <= inner.bottom and outer.top >= inner.top)
@@ -266,12 +335,13 @@ class Model:
 
     def _build(self):
         p = self.p
+        t = Terms(self.ctx)
         grid, tracks = p.grid, p.tracks
         r = grid.r
         group = self.group
 
         def add(expr, *guards):
-            self.constraints.append(z3.Implies(z3.And(*guards), expr) if guards else expr)
+            self.constraints.append(t.Implies(t.And(*guards), expr) if guards else expr)
 
         # variables are named by net index, since net names may hold any character
         tag = {net: str(i) for i, net in enumerate(p.nets)}
@@ -307,10 +377,10 @@ class Model:
                 continue
             for owner in sorted(p.reserved.get(v, set()) - {net}):
                 if owner in p.reserved_short.get(v, set()):
-                    add(z3.Not(var), group["rows"])
+                    add(t.Not(var), group["rows"])
                 else:
                     # free only when every strip of the owner that reaches it is short
-                    add(z3.Implies(z3.Not(z3.And(*conditional[(v, owner)])), z3.Not(var)), group["rows"])
+                    add(t.Implies(t.Not(t.And(*conditional[(v, owner)])), t.Not(var)), group["rows"])
 
         # spacing between nets: li.3 on li1, m1.2 on met1 and met1 over mcons; ct.2 between
         # any two mcons, diagonals included
@@ -327,7 +397,7 @@ class Model:
             for na, va in items_a.items():
                 others = [vb for nb, vb in items_b.items() if same_too or nb != na]
                 if others:
-                    add(z3.Implies(va, z3.Not(z3.Or(*others))), group["spacing"])
+                    add(t.Implies(va, t.Not(t.Or(*others))), group["spacing"])
 
         for v in positions:
             for w in positions:
@@ -347,7 +417,7 @@ class Model:
             for layer in (LI, M1):
                 vars_ = list(at.get((layer, v), {}).values())
                 if len(vars_) > 1:
-                    add(z3.AtMost(*vars_, 1), group["spacing"])
+                    add(t.AtMost(vars_, 1), group["spacing"])
 
         # met1 keeps m1.2 from the rails, and half of it from the sides, beyond which the
         # next cell's met1 keeps the other half
@@ -361,15 +431,15 @@ class Model:
         for (net, v), var in self.via.items():
             pad = tracks.mcon_pad(*v)
             if any(closer(pad, rail, r["m1.2"]) for rail in rails):
-                add(z3.Not(var), group["rows"])
+                add(t.Not(var), group["rows"])
             if off_side(pad):
-                add(z3.Not(var), group["sides"])
+                add(t.Not(var), group["sides"])
         for (net, layer, v), var in self.node.items():
             box = tracks.m1_node(*v)
             if layer == M1 and any(closer(box, rail, r["m1.2"]) for rail in rails):
-                add(z3.Not(var), group["rows"])
+                add(t.Not(var), group["rows"])
             if layer == M1 and off_side(box):
-                add(z3.Not(var), group["sides"])
+                add(t.Not(var), group["sides"])
 
         # two nodes of one net too close for li.3 or m1.2 join by their edge, so that no
         # notch is left between them
@@ -379,7 +449,7 @@ class Model:
             space = r["li.3"] if layer == LI else r["m1.2"]
             box = tracks.node if layer == LI else tracks.m1_node
             if closer(box(*a), box(*b), space):
-                add(z3.Implies(z3.And(self.node[(net, layer, a)], self.node[(net, layer, b)]), var),
+                add(t.Implies(t.And(self.node[(net, layer, a)], self.node[(net, layer, b)]), var),
                     group["spacing"])
         # mcons of one net whose met1 comes within m1.2 but does not touch: the met1 between
         # them in their row must be drawn, or they may not both be there
@@ -396,15 +466,15 @@ class Model:
                 if v[1] == w[1]:
                     path = [self.edge.get((net, M1, (c, v[1]), (c + 1, v[1]))) for c in range(v[0], w[0])]
                     if all(e is not None for e in path):
-                        add(z3.Implies(z3.And(var, other_var), z3.And(*path)), group["spacing"])
+                        add(t.Implies(t.And(var, other_var), t.And(*path)), group["spacing"])
                         continue
-                add(z3.Not(z3.And(var, other_var)), group["spacing"])
+                add(t.Not(t.And(var, other_var)), group["spacing"])
 
         # edges and vias need their nodes
         for (net, layer, a, b), var in self.edge.items():
-            add(z3.Implies(var, z3.And(self.node[(net, layer, a)], self.node[(net, layer, b)])))
+            add(t.Implies(var, t.And(self.node[(net, layer, a)], self.node[(net, layer, b)])))
         for (net, v), var in self.via.items():
-            add(z3.Implies(var, z3.And(self.node[(net, LI, v)], self.node[(net, M1, v)])))
+            add(t.Implies(var, t.And(self.node[(net, LI, v)], self.node[(net, M1, v)])))
 
         # poly pads: one column and li1 shape for each contacted gate, its node taken by the
         # gate's net, the nodes beside its li1 kept from other nets, and the contacts beside an
@@ -418,23 +488,23 @@ class Model:
                 lit = z3.Bool(f"pad_{g}_{x}{'_upright' if upright else ''}", self.ctx)
                 self.pads[(g, x, upright)] = lit
                 lits.append(lit)
-                add(z3.Implies(lit, self.node[(net, LI, v)]))
+                add(t.Implies(lit, self.node[(net, LI, v)]))
                 pad_at.setdefault((net, v), []).append(lit)
                 for key in cut:
                     needs_short.setdefault(key, []).append(lit)
                 for w in p.pad_near[(g, x, upright)]:
                     for other, var in at.get((LI, w), {}).items():
                         if other != net:
-                            add(z3.Implies(lit, z3.Not(var)), group["pads"])
-            add(z3.PbEq([(lit, 1) for lit in lits], 1), self.guard[net])
+                            add(t.Implies(lit, t.Not(var)), group["pads"])
+            add(t.PbEq([(lit, 1) for lit in lits], 1), self.guard[net])
         for a, b in p.pad_conflicts:
-            add(z3.Not(z3.And(self.pads[a], self.pads[b])), group["pads"])
+            add(t.Not(t.And(self.pads[a], self.pads[b])), group["pads"])
         # a contact is short only beside an upright pad, but a supply contact in the p row may
         # also be short to leave its row to other nets
         for key, var in self.short.items():
-            needs = z3.Or(*needs_short.get(key, [self._false()]))
+            needs = t.Or(*needs_short.get(key, [self._false()]))
             free = p.contact_net[key] in SUPPLIES and key[0] == "p"
-            add(z3.Implies(needs, var) if free else var == needs)
+            add(t.Implies(needs, var) if free else t.Eq(var, needs))
 
         # area: met1 pieces and loose li1 nodes carry a wire; a pad's li1 is as large as li.6 asks
         incident = {}
@@ -445,7 +515,7 @@ class Model:
             if layer == LI and v in p.strip_nodes.get(net, ()):
                 continue
             enough = incident.get((net, layer, v), []) + (pad_at.get((net, v), []) if layer == LI else [])
-            add(z3.Implies(var, z3.Or(*enough) if enough else self._false()))
+            add(t.Implies(var, t.Or(*enough) if enough else self._false()))
 
         # terminals and fixed pieces; what only a full strip covers is drawn unless it is short
         for net in p.nets:
@@ -458,9 +528,9 @@ class Model:
             if net in SUPPLIES:
                 continue
             for v in nodes:
-                add(z3.Implies(z3.Not(self.short[key]), self.node[(net, LI, v)]), self.guard[net])
+                add(t.Implies(t.Not(self.short[key]), self.node[(net, LI, v)]), self.guard[net])
             for a, b in edges:
-                add(z3.Implies(z3.Not(self.short[key]), self.edge[(net, LI, a, b)]), self.guard[net])
+                add(t.Implies(t.Not(self.short[key]), self.edge[(net, LI, a, b)]), self.guard[net])
 
         # pins: one li1 node per port; no met1 or mcon of the cell within reach of the mcon that
         # the block router puts there (its widest enclosure m1.5, then m1.2; ct.2 between mcons)
@@ -481,19 +551,19 @@ class Model:
                 var = z3.Bool(f"pin_{tag[port]}_{v[0]}_{v[1]}", self.ctx)
                 self.pin[(port, v)] = var
                 choices.append(var)
-                add(z3.Implies(var, self.node[(port, LI, v)]))
+                add(t.Implies(var, self.node[(port, LI, v)]))
                 if v not in keepouts:
                     keepouts[v] = p.keepout(v)
                 met1, mcons = keepouts[v]
                 for w in met1:
                     for m1 in m1_vars.get(w, []):
-                        add(z3.Implies(var, z3.Not(m1)), group["pins"])
+                        add(t.Implies(var, t.Not(m1)), group["pins"])
                 for w in mcons:
                     for via in via_vars.get(w, []):
-                        add(z3.Implies(var, z3.Not(via)), group["pins"])
+                        add(t.Implies(var, t.Not(via)), group["pins"])
             if not choices:
                 raise RouteError(f"{p.cell.name}: no pin node for {port}")
-            add(z3.PbEq([(c, 1) for c in choices], 1), self.guard[port], group["pins"])
+            add(t.PbEq([(c, 1) for c in choices], 1), self.guard[port], group["pins"])
 
         # pins of two ports keep room for the block router's mcons and their met1 (ct.1 with
         # m1.4 on both sides, then m1.2) along one axis
@@ -506,7 +576,7 @@ class Model:
                 dx = abs(tracks.xs[v[0]] - tracks.xs[w[0]])
                 dy = abs(tracks.ys[v[1]] - tracks.ys[w[1]])
                 if dx < pin_space and dy < pin_space:
-                    add(z3.Not(z3.And(var, other_var)), group["pins"])
+                    add(t.Not(t.And(var, other_var)), group["pins"])
 
         # connectivity: each net is a tree, every used node hangs from a parent closer to the root,
         # and every used edge or via is some node's parent link; met1 rings break m1.7
@@ -526,29 +596,29 @@ class Model:
                 roots = {(net, LI, v): z3.Bool(f"root_{tag[net]}_{v[0]}_{v[1]}", self.ctx)
                          for v in sorted(p.pad_nodes.get(net, ()))}
                 for key, root in roots.items():
-                    add(z3.Implies(root, z3.Or(*pad_at.get((net, key[2]), [self._false()]))))
-                add(z3.Implies(self.guard[net], z3.PbEq([(root, 1) for root in roots.values()], 1)))
+                    add(t.Implies(root, t.Or(*pad_at.get((net, key[2]), [self._false()]))))
+                add(t.Implies(self.guard[net], t.PbEq([(root, 1) for root in roots.values()], 1)))
             limit = 2 * len(list(self._nodes(net)))
             for key, var in self.node.items():
                 if key[0] != net:
                     continue
                 d = self.dist[key]
-                add(z3.And(d >= 0, d <= limit))
+                add(t.And(t.Ge(d, 0), t.Le(d, limit)))
                 is_root = roots.get(key, self._false())
                 if key in roots:
-                    add(z3.Implies(is_root, z3.And(var, d == 0)))
+                    add(t.Implies(is_root, t.And(var, t.Eq(d, 0))))
                 choices = []
                 for used, other in links.get(key, []):
                     choice = z3.Bool(f"p_{used}_{key[1]}_{key[2][0]}_{key[2][1]}", self.ctx)
-                    add(z3.Implies(choice, z3.And(used, var, z3.Not(is_root), self.dist[other] < d)))
+                    add(t.Implies(choice, t.And(used, var, t.Not(is_root), t.Lt(self.dist[other], d))))
                     parent_of.setdefault(used.get_id(), []).append(choice)
                     choices.append(choice)
                 if choices:
-                    add(z3.Implies(z3.And(var, z3.Not(is_root)), z3.PbEq([(c, 1) for c in choices], 1)))
+                    add(t.Implies(t.And(var, t.Not(is_root)), t.PbEq([(c, 1) for c in choices], 1)))
                 else:
-                    add(z3.Implies(var, is_root))
+                    add(t.Implies(var, is_root))
         for used in list(self.edge.values()) + list(self.via.values()):
-            add(z3.Implies(used, z3.Or(*parent_of.get(used.get_id(), [self._false()]))))
+            add(t.Implies(used, t.Or(*parent_of.get(used.get_id(), [self._false()]))))
 
         self._mirror(lambda expr: add(expr, group["mirror"]))
 
@@ -563,8 +633,8 @@ class Model:
                 if (net, v) in self.pin:
                     ends.append(self.pin[(net, v)])
                 ends += pad_at.get((net, v), [])
-            grown = z3.PbGe(degree, 2) if len(degree) >= 2 else self._false()
-            add(z3.Implies(var, z3.Or(grown, *ends)))
+            grown = t.PbGe(degree, 2) if len(degree) >= 2 else self._false()
+            add(t.Implies(var, t.Or(grown, *ends)))
 
     def _mirror(self, add):
         """Each net's nodes, edges, vias, pads and pin outside the crossing window are the image
@@ -572,10 +642,11 @@ class Model:
         p = self.p
         if not p.pairs:
             return
+        t = Terms(self.ctx)
         image = p.image_node
 
         def hold(var, other):
-            add(var == other if other is not None else z3.Not(var))
+            add(t.Eq(var, other) if other is not None else t.Not(var))
 
         for (net, layer, v), var in self.node.items():
             if p.mirrored(v):
@@ -614,15 +685,16 @@ class Model:
         vias_of = {}
         for (net, v), var in self.via.items():
             vias_of.setdefault(net, []).append(var)
+        # as pseudo-Boolean sums, which z3 takes more cheaply than the same sums over Int
         for a, b in p.pairs:
             for layer in (LI, M1):
-                lengths = [z3.If(var, sign * length, 0) for net, sign in ((a, 1), (b, -1))
+                lengths = [(var, sign * length) for net, sign in ((a, 1), (b, -1))
                            for var, length in edges_of.get((net, layer), [])]
                 if lengths:
-                    add(z3.Sum(*lengths) == 0)
-            counts = [z3.If(var, sign, 0) for net, sign in ((a, 1), (b, -1)) for var in vias_of.get(net, [])]
+                    add(t.PbEq(lengths, 0))
+            counts = [(var, sign) for net, sign in ((a, 1), (b, -1)) for var in vias_of.get(net, [])]
             if counts:
-                add(z3.Sum(*counts) == 0)
+                add(t.PbEq(counts, 0))
 
     def length_terms(self):
         """Edges weighted by their length in 10 nm."""
@@ -682,7 +754,9 @@ def _solve(model: Model, settings: dict, cellname: str, budget: Budget, feasibil
     seed = settings["seed"]
     solver = z3.Solver(ctx=model.ctx)
     solver.set("random_seed", seed)
-    solver.add(model.constraints)
+    # each constraint is a Boolean term, asserted as Solver.add asserts it, without its checks
+    for constraint in model.constraints:
+        z3.Z3_solver_assert(model.ctx.ref(), solver.solver, constraint.as_ast())
     guards = [model.guard[n] for n in model.p.nets] + [model.group[name] for name in GROUPS]
     stats = {"checks": 0}
     spent = [0]
