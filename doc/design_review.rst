@@ -1088,3 +1088,75 @@ findings and what was done with them follow.
      - The README, ``doc/benchmark.rst`` and ``doc/kit_sweep.rst`` were
        made again at the commit they name. The plan's text is not the
        project's to change; changes 24 to 31 stand here.
+
+Route budget and pytest's time
+------------------------------
+
+Finding G4 left pytest at 364 to 612 s on two workers in CI's log, against its
+line of 3 minutes on 2 cores. Most of that time went to the three expected
+failures (the arbiter, the cross-coupled latch and mux2i_1), each of which
+spends the whole route count, and to building the route model in Python. The
+changes below were measured outside the repository on the working tree
+between e31a8d2 and e363a9d, one cell at a time with one thread, on an 8-core
+machine whose speed varied by up to half between runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - What changed
+     - Reason
+   * - 32
+     - One route count of 40 million, not 150 million, with up to 20
+       million a feasibility check, not 30, and 20 million for the
+       alternatives, not 30. The optimisation keeps its 30 million, within
+       what is left of the count.
+     - A route that finds nothing spends its whole count, and the plan's
+       budget lines (pytest 3 minutes and 8 minutes for place, route, emit
+       and extract of 8 cells, both on 2 cores) hold no room for three
+       such routes of 1 to 2 minutes each. The largest check that ended
+       sat or unsat in the kit sweep's route set and in pytest's routed
+       cells used 9.8 million (xor2_1) and the largest whole route 24.0
+       million (xor2_1), so every cell that routed before routes the same
+       way. The arbiter now tries only its placed 13 sites, where two checks
+       stop at their count; with 150 million the checks at 14 and 15 sites
+       stopped at their counts too. mux2i_1 likewise tries only 9 sites.
+       The latch still reaches three spare sites, because its first six
+       checks end unsat. The count is to be measured again when the
+       crossbar and the arbiter route (plan, "CI and budgets").
+   * - 33
+     - Each alternative placement comes from one CP-SAT solve of the
+       tie-break terms, each weighted above the greatest weighted sum of
+       the terms after it, not from the chain of four solves.
+     - The chain presolved the model four times for each alternative, and
+       presolve took most of a solve's time (1.1 s of 1.6 s in xor2_1's
+       first solve). The weighted solve ranks as the chain ranks;
+       among placements of equal rank it may pick another than the chain
+       would. ``tests/test_alternatives.py`` checks the weights and that
+       the two reach the same term values on one cell.
+   * - 34
+     - The route model's terms are made through z3's C interface, and its
+       constraints asserted one by one, instead of through z3's Python
+       functions and operators.
+     - The Python functions' coercions and checks made the build take 3 to
+       4 times as long: 2.5 to 6.4 s a model for xor2_1 against 0.8 to 1.9
+       s now. The terms are the same, so the routes are the same: the
+       constraints' text of six cells at two widths and two margins each
+       was the same, and so was the route (``route.json`` without its
+       solver record) of xor2_1, a21oi_1, nand3_1, pufdly_buf_wn, tscinv
+       and tsenable. ``tests/test_route.py`` compares each kind of term
+       with z3's own.
+   * - 35
+     - A mirrored pair's equal wire length on each layer and equal mcon
+       count are pseudo-Boolean equalities, not sums of Int terms.
+     - z3 takes them more cheaply: the latch's failing route took 30 s
+       against 42 s, and tscinv, tsenable and the two inverters route at
+       the same widths as before. Their routes may differ.
+   * - 36
+     - pytest gives each worker whole test files (``--dist loadfile``),
+       ``tests/test_cli.py`` places and routes its two cells once and gives
+       each test a copy, and ``tests/test_mirror.py`` and
+       ``tests/test_route.py`` place the arbiter and the buffer once.
+     - A module's cached placements and routes were made again on the other
+       worker when its tests were split between workers.

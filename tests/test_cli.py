@@ -201,8 +201,9 @@ def test_route_refuses_a_placement_of_another_rule_table(tmp_path, routed_builds
     assert "placement is stale, run tisym place" in run.stderr
 
 
-def test_place_and_route_record_their_digests(tmp_path):
-    place_and_route(INVERTER, tmp_path)
+def test_place_and_route_record_their_digests(tmp_path, routed_builds):
+    # the module's inverter was placed and routed by the two commands
+    copy_build(routed_builds, INVERTER, tmp_path)
     place = json.loads((tmp_path / "tsinv_1" / "place.json").read_text())
     route = json.loads((tmp_path / "tsinv_1" / "route.json").read_text())
     assert set(place["digest"]) == {"netlist", "rules", "code"}

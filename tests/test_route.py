@@ -142,9 +142,14 @@ def test_buffer_route_records_its_solver(quick):
     assert solver["proven_minimal"] == last["proven_minimal"]
 
 
-def test_tiny_rlimit_is_a_clear_error(rules):
+@pytest.fixture(scope="module")
+def buffer(rules):
     cell = read_cdl(CELLS / "pufdly_buf_wn.cdl")
-    placed = place(cell, rules)
+    return cell, place(cell, rules)
+
+
+def test_tiny_rlimit_is_a_clear_error(rules, buffer):
+    cell, placed = buffer
     with pytest.raises(RouteError, match=r"pufdly_buf_wn: no route") as error:
         route(cell, placed, with_route_settings(rules, rlimit=10))
     message = str(error.value)
@@ -153,11 +158,10 @@ def test_tiny_rlimit_is_a_clear_error(rules):
     assert "0 spare, placement 1, margin" in message and "1 spare" not in message
 
 
-def test_one_budget_covers_every_width(rules):
+def test_one_budget_covers_every_width(rules, buffer):
     # feasibility is capped per solve, so a cell with no route at its placed width goes on to
     # wider cells; every solve draws on the one budget
-    cell = read_cdl(CELLS / "pufdly_buf_wn.cdl")
-    placed = place(cell, rules)
+    cell, placed = buffer
     with pytest.raises(RouteError) as error:
         route(cell, placed, with_route_settings(rules, rlimit=10**9, feasible_rlimit=1000, spare_sites=1))
     message = str(error.value)

@@ -30,7 +30,7 @@ The npc layer is the kit's band (y 0.975 to 1.345) across the whole cell, which 
 
 A device of width W becomes nf equal fingers, nf the least count whose finger fits its row, is 0.42 um or more and lies on the 5 nm grid. A width that no count fits stops with `infeasible fold`, the device, W and the row height. The CP-SAT model orders the fingers of both rows over the gate positions, flips them so that neighbours share diffusion of one net and one height, lets an n and a p finger share a poly line only when they share a gate net, and chooses one poly contact for each run of joined gates. It also holds the x of every gate and column in nm under the pitches above and the pad rule, so it never returns a placement whose pads can't be drawn. It minimises diffusion breaks first, then the cell's right edge, and then, at that width in sites (so that the slack in the last site may be used), the number of pads, the pads that sit over another signal net's contact, the nets' spans along the row, and the x of every gate and column, each as a solve of its own. OR-Tools runs with one worker, seed 1 and a deterministic time limit, and a greedy Euler-path ordering is passed as a hint. `place.json` records the x of every gate and column and a legal side for each pad. With mirror pairs (the netlist's `*.MIRROR` line or `--mirror`), each device's fingers take the positions that mirror its partner's about the cell's centre, with their nets read the other way, and the pads of a pair jog in mirrored directions. A device whose nets all map onto themselves must fold into an even number of fingers, and otherwise stops with `lone finger on the axis`; devices with no matching under the pairs stop with `the devices have no mirror image`. Devices are matched to their partners by a search that backtracks; nets that no pair names, such as a stack's inner node, take the image that the matching gives them, and `place.json` records those pairs after the netlist's. A device may be its own image, with its nets its own or with drain and source exchanged. The pad of a gate net that is its own image has its image pad or sits on the axis, and every x of a mirrored placement lies on the 5 nm grid. The model is solved for each span of gate positions from the least that holds a row's fingers up to three more, because the span fixes the axis, so a mirrored placement is reported as not proven optimal. The array is centred in the cell.
 
-A placement can be optimal and still have no route, so place also writes up to three alternatives (`solvers.place.alternatives` = 4 placements in all) with the same breaks and width in sites, each found by the same tie-break solves (R24). Each differs from those before it in canonical form: per row, the gate net at each position and the diffusion net at each column, with every internal net written alike, and the reflection of both rows counted as the same placement, so that two equal stacks swapped are no new placement. For a mirrored cell the reflection is its own image with the pairs' nets exchanged, whose route is the mirror image. CP-SAT no-goods exclude the forms found so far. `place.json` holds the alternatives under `alternatives`, and its solver record says how many were found and whether the count, a proof that none is left, or the limit ended them.
+A placement can be optimal and still have no route, so place also writes up to three alternatives (`solvers.place.alternatives` = 4 placements in all) with the same breaks and width in sites, each found by one solve of the tie-break terms, weighted so that they rank in the order of the first placement's tie-break solves (R24). Each differs from those before it in canonical form: per row, the gate net at each position and the diffusion net at each column, with every internal net written alike, and the reflection of both rows counted as the same placement, so that two equal stacks swapped are no new placement. For a mirrored cell the reflection is its own image with the pairs' nets exchanged, whose route is the mirror image. CP-SAT no-goods exclude the forms found so far. `place.json` holds the alternatives under `alternatives`, and its solver record says how many were found and whether the count, a proof that none is left, or the limit ended them.
 
 ### route
 
@@ -38,7 +38,7 @@ Each signal net is a tree of li1 and met1 edges and mcons on the track grid, roo
 
 met1 and mcons keep m1.2 from the rails' met1, so there is no mcon on the lowest row, and half of m1.2 from the sides. Two nodes of one net closer than li.3 or m1.2 on one row use their edge, so that no notch is left between them.
 
-One rlimit count of 150 million covers a cell's whole route: every width tried, the feasibility checks and the optimisation. A feasibility check may use up to 30 million of it, and the optimisation of the route found up to 30 million. At each width the placements are tried in turn. The next placement is tried only after z3 has proven the one before it unsat over the whole cell, and it is checked over the whole cell at once, with no search boxes. The feasibility checks of the alternatives draw on a count of their own (`alternatives_rlimit`, 30 million), so that the spare sites and the optimisation keep theirs. A check that stops at its count ends the alternatives at that width. When no placement routes at a width, the cell is tried again with one more site, up to three. The extra width goes between pads and the contacts that they block, 0.21 um at a time from the left, and what is left stays on the right. `route.json` records every attempt with the count it used, the spare sites and the x of every gate and column that the route was made on, and emit draws the cell from those. The route found is then improved, first in met1 edges and mcons, because in-cell met1 blocks the block router's tracks, then in the number of short contacts, which may lose licons, then in wire length, and a route found when the count or the share runs out is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. The model's constraints are grouped (spacing, pads, pins, sides, rows and mirror), each group under a guard of its own, so that z3's unsat core names the groups in conflict as well as the nets. When no width gives a route, the command stops with the budget and, for each attempt, its placement and the groups and nets of the unsat core or the count reached. `route.json` records which placement routed, the upright pads and the short contacts. With mirror pairs, every node, edge, mcon, pad and pin of a net outside the crossing window (the two tracks either side of the axis, or the track on the axis and its two neighbours) is the image of its partner's, the two nets of a pair have equal wire length on each layer and equal mcon counts, and short contacts come in mirrored places. A mirrored cell takes its spare width in the stretched gaps of its left half and their images, and what is left on both sides. `route.json` records the pairs and the window.
+One rlimit count of 40 million covers a cell's whole route: every width tried, the feasibility checks and the optimisation. A feasibility check may use up to 20 million of it, and the optimisation of the route found up to 30 million of what is left. A route that finds nothing spends the whole count, so the count is sized to CI's budget lines, with room over the largest route found (change 32 in `doc/design_review.rst`). At each width the placements are tried in turn. The next placement is tried only after z3 has proven the one before it unsat over the whole cell, and it is checked over the whole cell at once, with no search boxes. The feasibility checks of the alternatives draw on a count of their own (`alternatives_rlimit`, 20 million), so that the spare sites and the optimisation keep theirs. A check that stops at its count ends the alternatives at that width. When no placement routes at a width, the cell is tried again with one more site, up to three. The extra width goes between pads and the contacts that they block, 0.21 um at a time from the left, and what is left stays on the right. `route.json` records every attempt with the count it used, the spare sites and the x of every gate and column that the route was made on, and emit draws the cell from those. The route found is then improved, first in met1 edges and mcons, because in-cell met1 blocks the block router's tracks, then in the number of short contacts, which may lose licons, then in wire length, and a route found when the count or the share runs out is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. The model's constraints are grouped (spacing, pads, pins, sides, rows and mirror), each group under a guard of its own, so that z3's unsat core names the groups in conflict as well as the nets. When no width gives a route, the command stops with the budget and, for each attempt, its placement and the groups and nets of the unsat core or the count reached. `route.json` records which placement routed, the upright pads and the short contacts. With mirror pairs, every node, edge, mcon, pad and pin of a net outside the crossing window (the two tracks either side of the axis, or the track on the axis and its two neighbours) is the image of its partner's, the two nets of a pair have equal wire length on each layer and equal mcon counts, and short contacts come in mirrored places. A mirrored cell takes its spare width in the stretched gaps of its left half and their images, and what is left on both sides. `route.json` records the pairs and the window.
 
 ### emit
 
@@ -154,7 +154,7 @@ A reason that starts with `tool:` says that sign-off itself can't judge the item
 | `library` | place, route and emit of every cell, with the views in `build/` |
 | `views` | copies `build/mag` and `build/lef` over the committed `mag/` and `lef/` once they are signed off |
 | `pictures` | renders `doc/cells/X.png` from each cell's GDS |
-| `test` | pytest on `JOBS` workers (pytest-xdist), each in a temporary folder of its own |
+| `test` | pytest on `JOBS` workers (pytest-xdist), a test file to a worker, each worker in a temporary folder of its own |
 | `signoff` | `signoff run signoff/tisym.toml` |
 | `check` | test, library, signoff, and the pending list |
 | `benchmark` | writes `doc/benchmark.rst`, the place and route seconds and solver counts of each netlist |
