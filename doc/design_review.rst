@@ -1061,8 +1061,10 @@ findings and what was done with them follow.
        the latch and mux2i_1 now reach their counts instead of proving
        unsat early, and the placer's alternatives triple its time.
      - medium
-     - Not mended. The expected failures must run; pending row
-       ``review:pytest_time`` gives the time measured in CI's log.
+     - Changes 32 to 36 ("Route budget and pytest's time" below) cut it
+       to about 3 minutes 15 seconds, still over the line. The expected
+       failures must run; pending row ``review:pytest_time`` gives the
+       time measured in CI's log.
    * - G5
      - A short VGND contact frees no row and loses a licon, but the route
        could keep it when its optimisation stops at the count.
@@ -1108,23 +1110,24 @@ machine whose speed varied by up to half between runs.
      - What changed
      - Reason
    * - 32
-     - One route count of 40 million, not 150 million, with up to 20
-       million a feasibility check, not 30, and 20 million for the
+     - One route count of 60 million, not 150 million, with up to 25
+       million a feasibility check, not 30, and 25 million for the
        alternatives, not 30. The optimisation keeps its 30 million, within
        what is left of the count.
-     - A route that finds nothing spends its whole count, and the plan's
-       budget lines (pytest 3 minutes and 8 minutes for place, route, emit
-       and extract of 8 cells, both on 2 cores) hold no room for three
-       such routes of 1 to 2 minutes each. The largest check that ended
-       sat or unsat in the kit sweep's route set and in pytest's routed
-       cells used 9.8 million (xor2_1) and the largest whole route 24.0
-       million (xor2_1), so every cell that routed before routes the same
-       way. The arbiter now tries only its placed 13 sites, where two checks
-       stop at their count; with 150 million the checks at 14 and 15 sites
-       stopped at their counts too. mux2i_1 likewise tries only 9 sites.
-       The latch still reaches three spare sites, because its first six
-       checks end unsat. The count is to be measured again when the
-       crossbar and the arbiter route (plan, "CI and budgets").
+     - A route whose checks reach their caps spends its whole count, and
+       the plan's budget lines (pytest 3 minutes and 8 minutes for place,
+       route, emit and extract of 8 cells, both on 2 cores) hold no room
+       for three such routes of 1 to 2 minutes each. The count stays above
+       what the project's cases need (B1 and B3 below): the largest check
+       that ended sat or unsat is the cross-coupled latch's at 8 sites
+       (22.4 million), its proof over all four widths takes 51.1 million,
+       and the largest route, the symmetry bench's mirrored latch, 44.4
+       million to be proven minimal. Every cell that routed before routes
+       at the same width. The arbiter and mux2i_1, whose checks reach their
+       caps, now try their placed width and part of the next (the arbiter
+       none of its three alternatives), where 150 million took them two
+       widths further. The count is to be measured again when the crossbar
+       and the arbiter route (plan, "CI and budgets").
    * - 33
      - Each alternative placement comes from one CP-SAT solve of the
        tie-break terms, each weighted above the greatest weighted sum of
@@ -1160,3 +1163,88 @@ machine whose speed varied by up to half between runs.
        ``tests/test_route.py`` place the arbiter and the buffer once.
      - A module's cached placements and routes were made again on the other
        worker when its tests were split between workers.
+
+A reviewer who had no part in the change worked cases against e363a9d, which
+had a count of 40 million with 20 million a check, in a scratch copy: place
+and route of 40 netlists at e363a9d and at e31a8d2 with each check's count
+logged, the route model's constraint text of nine cells at both commits, the
+weighted solve against the chain after each of its 88 solves, 600 random
+pseudo-Boolean cases against the Int sums and a brute-force answer, and
+pytest on two workers. Emit, extraction, sign-off and the kit sweep were not
+run. The findings and what was done with them follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - Id
+     - Case
+     - Severity
+     - Done
+   * - B1
+     - With the pseudo-Boolean sums the cross-coupled latch
+       (``tslatch.cdl``) is unsat at all four widths, but its two checks
+       at 8 sites take 21.1 and 22.4 million, past a cap of 20 million and
+       a count of 40 million. The rule table's basis (twice the largest
+       check that ended) held only for the Int sums.
+     - medium
+     - Change 32 now gives 25 million a check and a count of 60 million,
+       and the latch's expected failure ends with an unsat proof at every
+       width.
+   * - B2
+     - With the count at twice the cap, a cell whose checks reach their
+       cap spends the count at its first width: the arbiter never tries
+       a spare site or its alternatives, while the error still says "up
+       to 3 spare sites and 4 placements". The arbiter's pending row said
+       its checks at 14 and 15 sites stopped at their caps under 150
+       million; at 15 sites one check ran and stopped at 2.9 million when
+       the count ran out.
+     - medium
+     - The error now says how many spare sites and placements it reached,
+       and ``tests/test_route.py`` holds it. The README says the widths
+       are tried while the count lasts. The arbiter's pending row is
+       mended. The count still gives the arbiter only one width and a
+       half; the arbiter's issue measures it again.
+   * - B3
+     - The symmetry bench's mirrored latch (``tests/cases/symmetry/
+       latch.cdl``) routes at 40 million but not proven minimal, with a
+       short contact and 8.08 um of wire, where 44.4 million prove 0 short
+       contacts and 7.40 um.
+     - low
+     - Change 32's count of 60 million covers it.
+   * - B4
+     - pytest on two workers took 267 and 240 s with ``--dist loadfile``
+       and 214 and 193 s with xdist's default, on a machine shared with
+       other work.
+     - medium
+     - Runs on two cores held to pytest alone (``taskset``) gave 196 s with
+       loadfile and 210 s with the default, so loadfile stays. pytest is
+       still over its line; pending row ``review:pytest_time``.
+   * - B5
+     - The README and rule table cited change 32 before it was written,
+       and "a route that finds nothing spends the whole count" is false of
+       ``tsequal.cdl``, which proves every width unsat in 11.4 million.
+     - low
+     - The words are now "a route whose checks reach their caps".
+   * - B6
+     - At deterministic time limits of 0.12 to 0.17 s the weighted solve
+       of the arbiter's first alternative ends with nothing where the
+       chain returns a placement; both reach the optimum at 0.19 s.
+     - low
+     - Not mended: the rule table's 20 s leaves about 100 times that.
+   * - B7
+     - ``Terms`` passed pseudo-Boolean coefficients and bounds through C
+       ints, so one past 2^31 - 1 wrapped to a negative value where z3's
+       own functions refuse it.
+     - low
+     - ``Terms`` refuses them; ``tests/test_route.py`` has the greatest
+       one that passes and three just past it.
+   * - B8
+     - The symmetry bench's latch routes mirrored at 8 sites with both
+       latch nodes through the crossing window, and without the
+       equal-length and equal-mcon sums at 7 sites with unequal lengths,
+       so the sums decide its width. Pending row ``review:mirror_crossing``
+       said no such case existed (finding M7).
+     - low
+     - The pending row now names the case. No test routes it yet, since
+       its route takes 44 million; it stays with the arbiter's issue.

@@ -154,8 +154,9 @@ def test_tiny_rlimit_is_a_clear_error(rules, buffer):
         route(cell, placed, with_route_settings(rules, rlimit=10))
     message = str(error.value)
     assert "within the route budget of rlimit 10" in message
-    # the budget is spent on the first solve, and no wider cell is tried
+    # the budget is spent on the first solve, and no wider cell is tried, which the message says
     assert "0 spare, placement 1, margin" in message and "1 spare" not in message
+    assert "which reached 0 spare sites and 1 placement:" in message
 
 
 def test_one_budget_covers_every_width(rules, buffer):
@@ -365,3 +366,11 @@ def test_terms_are_z3s_own():
     assert not t.Or(a, b).eq(z3.Or(b, a))
     assert not t.Lt(d, e).eq(e < d)
     assert not t.PbEq([(a, 5), (b, -5)], 0).eq(z3.PbEq([(a, -5), (b, 5)], 0))
+    # a coefficient or bound just past a C int is refused, as z3's own functions refuse it,
+    # and the greatest is taken
+    assert t.PbEq([(a, 2**31 - 1)], 2**31 - 1).eq(z3.PbEq([(a, 2**31 - 1)], 2**31 - 1))
+    for terms, k in (([(a, 2**31)], 0), ([(a, 1)], 2**31), ([(a, -2**31 - 1)], 0)):
+        with pytest.raises(RouteError, match="beyond a C int"):
+            t.PbGe(terms, k)
+    with pytest.raises(RouteError, match="beyond a C unsigned int"):
+        t.AtMost([a, b], 2**31)

@@ -281,6 +281,9 @@ class Terms:
         return self._bool(z3.Z3_mk_lt(self.ref, a.as_ast(), b.as_ast()))
 
     def _pb(self, make, terms, k):
+        # ctypes would wrap a number past a C int where z3's own PbEq refuses it
+        if any(not -2**31 <= n < 2**31 for n in [k] + [coeff for _, coeff in terms]):
+            raise RouteError(f"pseudo-Boolean coefficient or bound beyond a C int: {k}, {terms}")
         lits = [lit for lit, _ in terms]
         coeffs = (ctypes.c_int * len(terms))(*[coeff for _, coeff in terms])
         return self._bool(make(self.ref, len(lits), self._array(lits), coeffs, k))
@@ -292,6 +295,8 @@ class Terms:
         return self._pb(z3.Z3_mk_pbge, terms, k)
 
     def AtMost(self, args, k: int):
+        if not 0 <= k < 2**31:
+            raise RouteError(f"at-most bound beyond a C unsigned int: {k}")
         return self._bool(z3.Z3_mk_atmost(self.ref, len(args), self._array(args), k))
 
 
@@ -892,11 +897,15 @@ def route(cell, place, rules) -> dict:
             else:
                 outcomes.append(f"{where}: unsat, groups {', '.join(attempt['groups']) or 'none'}, "
                                 f"nets {', '.join(attempt['conflict']) or 'none'}")
+        # the budget may end before every width and placement is tried
+        reached = max(attempt["spare_sites"] for attempt in attempts)
+        tried = max(attempt["placement"] for attempt in attempts) + 1
         raise RouteError(f"{cell.name}: no route with up to {settings['spare_sites']} spare sites and "
                          f"{len(options)} placement{'s' if len(options) > 1 else ''} within the route budget "
                          f"of rlimit {settings['rlimit']} "
                          f"(feasibility at most {settings['feasible_rlimit']} a solve, and {share} for the "
-                         f"alternatives): " + "; ".join(outcomes))
+                         f"alternatives), which reached {reached} spare site{'' if reached == 1 else 's'} "
+                         f"and {tried} placement{'' if tried == 1 else 's'}: " + "; ".join(outcomes))
 
     def on(var):
         return z3.is_true(best.eval(var, model_completion=True))

@@ -38,7 +38,7 @@ Each signal net is a tree of li1 and met1 edges and mcons on the track grid, roo
 
 met1 and mcons keep m1.2 from the rails' met1, so there is no mcon on the lowest row, and half of m1.2 from the sides. Two nodes of one net closer than li.3 or m1.2 on one row use their edge, so that no notch is left between them.
 
-One rlimit count of 40 million covers a cell's whole route: every width tried, the feasibility checks and the optimisation. A feasibility check may use up to 20 million of it, and the optimisation of the route found up to 30 million of what is left. A route that finds nothing spends the whole count, so the count is sized to CI's budget lines, with room over the largest route found (change 32 in `doc/design_review.rst`). At each width the placements are tried in turn. The next placement is tried only after z3 has proven the one before it unsat over the whole cell, and it is checked over the whole cell at once, with no search boxes. The feasibility checks of the alternatives draw on a count of their own (`alternatives_rlimit`, 20 million), so that the spare sites and the optimisation keep theirs. A check that stops at its count ends the alternatives at that width. When no placement routes at a width, the cell is tried again with one more site, up to three. The extra width goes between pads and the contacts that they block, 0.21 um at a time from the left, and what is left stays on the right. `route.json` records every attempt with the count it used, the spare sites and the x of every gate and column that the route was made on, and emit draws the cell from those. The route found is then improved, first in met1 edges and mcons, because in-cell met1 blocks the block router's tracks, then in the number of short contacts, which may lose licons, then in wire length, and a route found when the count or the share runs out is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. The model's constraints are grouped (spacing, pads, pins, sides, rows and mirror), each group under a guard of its own, so that z3's unsat core names the groups in conflict as well as the nets. When no width gives a route, the command stops with the budget and, for each attempt, its placement and the groups and nets of the unsat core or the count reached. `route.json` records which placement routed, the upright pads and the short contacts. With mirror pairs, every node, edge, mcon, pad and pin of a net outside the crossing window (the two tracks either side of the axis, or the track on the axis and its two neighbours) is the image of its partner's, the two nets of a pair have equal wire length on each layer and equal mcon counts, and short contacts come in mirrored places. A mirrored cell takes its spare width in the stretched gaps of its left half and their images, and what is left on both sides. `route.json` records the pairs and the window.
+One rlimit count of 60 million covers a cell's whole route: every width tried, the feasibility checks and the optimisation. A feasibility check may use up to 25 million of it, and the optimisation of the route found up to 30 million of what is left. A route whose checks reach their caps spends the whole count, so the count is sized to CI's budget lines, above what the project's cases need (change 32 in `doc/design_review.rst`). At each width the placements are tried in turn. The next placement is tried only after z3 has proven the one before it unsat over the whole cell, and it is checked over the whole cell at once, with no search boxes. The feasibility checks of the alternatives draw on a count of their own (`alternatives_rlimit`, 25 million), so that the spare sites and the optimisation keep theirs. A check that stops at its count ends the alternatives at that width. When no placement routes at a width, the cell is tried again with one more site, up to three, while the count lasts; the error says how far it got. The extra width goes between pads and the contacts that they block, 0.21 um at a time from the left, and what is left stays on the right. `route.json` records every attempt with the count it used, the spare sites and the x of every gate and column that the route was made on, and emit draws the cell from those. The route found is then improved, first in met1 edges and mcons, because in-cell met1 blocks the block router's tracks, then in the number of short contacts, which may lose licons, then in wire length, and a route found when the count or the share runs out is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. The model's constraints are grouped (spacing, pads, pins, sides, rows and mirror), each group under a guard of its own, so that z3's unsat core names the groups in conflict as well as the nets. When no width gives a route, the command stops with the budget and, for each attempt, its placement and the groups and nets of the unsat core or the count reached. `route.json` records which placement routed, the upright pads and the short contacts. With mirror pairs, every node, edge, mcon, pad and pin of a net outside the crossing window (the two tracks either side of the axis, or the track on the axis and its two neighbours) is the image of its partner's, the two nets of a pair have equal wire length on each layer and equal mcon counts, and short contacts come in mirrored places. A mirrored cell takes its spare width in the stretched gaps of its left half and their images, and what is left on both sides. `route.json` records the pairs and the window.
 
 ### emit
 
