@@ -18,12 +18,13 @@ def _placed_rules(cell, build):
 
 
 def cmd_place(args):
-    from tisym.place import write_place
-
     if args.solver != "ortools":
         raise TisymError(f"unknown solver {args.solver} (ortools only)")
     cell = _cell(args)
     rules = rule_table.load(args.template)
+    # the solver's packages load only once the arguments hold, so that a refusal is quick
+    from tisym.place import write_place
+
     path = write_place(cell, rules, args.build)
     result = json.loads(path.read_text())
     solver = result["solver"]
@@ -32,12 +33,13 @@ def cmd_place(args):
 
 
 def cmd_route(args):
-    from tisym.route import write_route
-
     if args.solver != "z3":
         raise TisymError(f"unknown solver {args.solver} (z3 only)")
     cell = _cell(args)
-    path = write_route(cell, _placed_rules(cell, args.build), args.build)
+    rules = _placed_rules(cell, args.build)
+    from tisym.route import write_route
+
+    path = write_route(cell, rules, args.build)
     result = json.loads(path.read_text())
     last = result["solver"]["attempts"][-1]
     print(f"{cell.name}: routed, {last['wire_length_um']} um of wire, {last['mcons']} mcons, "
