@@ -49,7 +49,7 @@ Route set
 ---------
 
 Thirteen small combinational cells are taken on through route and emit with
-``tools/kit_sweep.py --route``. The run below was made at commit d4f9306 from a
+``tools/kit_sweep.py --route``. The run below was made at commit 7435cb9 from a
 clean clone, with the packages that ``pyproject.toml`` pins, by this command
 from the clone's root::
 
@@ -57,16 +57,15 @@ from the clone's root::
         --prefix ks_ --work WORK inv_1 inv_2 nand2_1 nor2_1 nand3_1 or2_1 \
         o21ai_1 buf_2 nor3_1 and2_1 a21oi_1 xor2_1 mux2i_1
 
-The run took 1 minute 3 seconds of wall-clock time, four cells at a time, on
-an 8-core machine on which three other single-thread solver runs went on (a
-load average of 3.5 when it started), so its seconds are high by an unknown
-amount. Twelve cells routed. mux2i_1 stopped with "no route with up to 3 spare
-sites and 1 placement within the route budget of rlimit 40000000". The same
-route set at 0b20bc5, with the route count of 150 million and the
-alternatives' tie-break solves chained, gave the same widths, placements and
-rlimit counts for the twelve routed cells; its route seconds were 1.3 to 2.8
-times those below, on a machine with no other work, and mux2i_1 took 143.5 s
-there.
+The run took 1 minute 0 seconds of wall-clock time, four cells at a time, on
+an 8-core machine that was running no other work (a load average of 1.4 when
+it started, from a pytest run that had just ended). Twelve cells routed.
+mux2i_1 stopped with "no route with up to 3 spare sites and 1 placement within
+the route budget of rlimit 60000000". The same route set at 0b20bc5, with the
+route count of 150 million and the alternatives' tie-break solves chained, and
+at d4f9306, with a count of 40 million, gave the same widths, placements and
+rlimit counts for the twelve routed cells. The route seconds at 0b20bc5 were
+1.5 to 3.2 times those below, and mux2i_1 took 143.5 s there.
 
 Widths are in sites of 0.46 um. The kit's width is the FIXED_BBOX of the kit
 cell's ``.mag`` view. A routed width above the placed one holds spare sites put
@@ -76,7 +75,7 @@ placement that routed, counted from 1 as route's messages count them
 that the placer gave. The rlimit column is the whole route's count
 (``solver.rlimit_used``), and the Alternatives column the part of it that the
 placements after the first used (``solver.alternatives_rlimit_used``), out of
-their own share of 20 million on top of the route budget of 40 million. The
+their own share of 25 million on top of the route budget of 60 million. The
 Met1, mcons column gives the met1 edges and the mcons of the route that was
 kept (the last entry of ``solver.attempts`` in ``route.json``). The route
 seconds are wall-clock seconds of the whole route step over every width and
@@ -86,18 +85,18 @@ placement tried.
 Cell      Kit  Placed Routed Ratio Placement rlimit    Alternatives Met1, mcons Route (s) Outcome
 ========= ==== ====== ====== ===== ========= ========= ============ =========== ========= ========================================
 inv_1     3    3      3      1.00  1 of 4    191369    0            0, 0        0.9       routed, li1 only
-inv_2     3    3      3      1.00  1 of 4    325051    0            0, 0        1.3       routed, li1 only
-nand2_1   3    3      3      1.00  1 of 2    548517    0            0, 0        1.0       routed, li1 only
+inv_2     3    3      3      1.00  1 of 4    325051    0            0, 0        0.7       routed, li1 only
+nand2_1   3    3      3      1.00  1 of 2    548517    0            0, 0        0.9       routed, li1 only
 nor2_1    3    3      3      1.00  1 of 2    521493    0            0, 0        1.2       routed, li1 only
-nand3_1   4    4      4      1.00  1 of 2    1352474   0            2, 2        2.0       routed
-or2_1     5    5      5      1.00  1 of 4    1303891   0            0, 0        1.7       routed, li1 only
-o21ai_1   4    5      5      1.25  1 of 4    2378371   0            4, 2        3.0       routed
-buf_2     4    5      5      1.25  1 of 4    849585    0            0, 0        1.6       routed, li1 only
+nand3_1   4    4      4      1.00  1 of 2    1352474   0            2, 2        1.9       routed
+or2_1     5    5      5      1.00  1 of 4    1303891   0            0, 0        1.9       routed, li1 only
+o21ai_1   4    5      5      1.25  1 of 4    2378371   0            4, 2        2.6       routed
+buf_2     4    5      5      1.25  1 of 4    849585    0            0, 0        1.5       routed, li1 only
 nor3_1    4    4      4      1.00  1 of 2    3607905   0            6, 3        3.1       routed
 and2_1    5    5      5      1.00  1 of 4    1153088   0            0, 0        1.7       routed, li1 only
-a21oi_1   4    4      5      1.25  1 of 2    5056007   1413033      0, 0        7.6       routed with 1 spare site, li1 only
-xor2_1    7    7      7      1.00  1 of 4    23984983  0            35, 9       22.6      routed
-mux2i_1   8    9      none   miss  none of 1 40217686  0            none        37.2      no route, limit
+a21oi_1   4    4      5      1.25  1 of 2    5056007   1413033      0, 0        6.5       routed with 1 spare site, li1 only
+xor2_1    7    7      7      1.00  1 of 4    23984983  0            35, 9       16.5      routed
+mux2i_1   8    9      none   miss  none of 1 60149221  0            none        37.7      no route, limit
 ========= ==== ====== ====== ===== ========= ========= ============ =========== ========= ========================================
 
 Every routed cell routed on its first placement. The placements after the
@@ -112,9 +111,9 @@ and2_1 and xor2_1. Only a supply contact in the p row may be short with no
 upright pad beside it, and so leave the row beside the pad row to other nets.
 a21oi_1 and xor2_1 have no upright pad, and their short contacts are of this
 kind. mux2i_1 used the whole route budget, in its two checks at its placed 9
-sites, and nothing of the alternatives' share, since the placer gave it one
-placement. Its rlimit count is the sum of the two checks in its message, since
-a route that fails writes no ``route.json``.
+sites and the first at 10, and nothing of the alternatives' share, since the
+placer gave it one placement. Its rlimit count is the sum of the three checks
+in its message, since a route that fails writes no ``route.json``.
 
 The median width ratio of the twelve routed cells is 1.00, and three of them
 (o21ai_1, buf_2 and a21oi_1) are wider than the kit's. Counting mux2i_1, which
@@ -131,8 +130,8 @@ Sign-off
 The twelve routed cells, under their ``ks_`` names, passed sign-off's drc,
 abutment, lvs, lef and original checks. Each was run with signoff 1.6c and
 ``--only drc,abutment,lvs,lef,original`` on a copy of ``signoff/cell.toml`` in a
-folder of its own outside the repository, four cells at a time, in 70 seconds
-of wall-clock time, on the views of the run at d4f9306. That folder held the sweep's netlist as ``cells/X.cdl`` and
+folder of its own outside the repository, four cells at a time, in 43 seconds
+of wall-clock time, on the views of the run at 7435cb9. That folder held the sweep's netlist as ``cells/X.cdl`` and
 the built ``build/mag/X.mag`` and ``build/lef/X.lef``. Every run ended with
 SIGNOFF PARTIAL and "5 passed", since the other checks were left out, and no
 item failed. The drc check found no violation in any cell, and the abutment
@@ -164,8 +163,8 @@ gives the kit's xor2_1 at 7 sites as a cell with such a gap (0.10 um).
 
 mux2i_1 places at 9 sites, one more than the kit's 8, so no route was tried at
 the kit's width and the run gives no unsat core there. At 9 sites both of its
-checks reached their count of 20 million, which ended the budget of 40 million
-(at 0b20bc5, with 150 million, both checks at 9 and 10 sites reached their
+checks reached their count of 25 million, and the first at 10 sites the 9.8
+million left of the budget of 60 million (at 0b20bc5, with 150 million, both checks at 9 and 10 sites reached their
 count of 30 million and the budget ended in the first check at 11). It
 places with no diffusion break, with the n and p gates of A0, A1 and Sb in
 different columns, so that seven of its eight gates take pads.
