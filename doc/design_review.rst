@@ -1063,7 +1063,7 @@ findings and what was done with them follow.
      - medium
      - Changes 32 to 36 ("Route budget and pytest's time" below) cut it
        to 187 s in CI's log at e363a9d (a count of 40 million, with other
-       work running) and 213 to 235 s at b25b5ca and 45d7718 (60 million), and to 196 to 231
+       work running) and 213 to 323 s at b25b5ca, 45d7718 and 58604f5 (60 million, the same tests), and to 196 to 231
        s held to two cores, still over the line. The expected
        failures must run; pending row ``review:pytest_time`` gives the
        time measured in CI's log.
