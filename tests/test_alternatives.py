@@ -337,7 +337,7 @@ def test_weights_rank_each_term_above_all_after_it():
 def test_one_weighted_solve_ranks_as_the_chain(rules):
     # the alternatives' one solve and the chain of tie-break solves reach the same term values
     # on models held to the placement's breaks and width
-    from tisym.place import _ranked, _tie_breaks
+    from tisym.place import _ranked, _tie_breaks, _tie_terms
     cell, result = placed(rules, ALTERNATIVES / "tsstacks.cdl")
     limit, seed = rules.solvers["place"]["max_deterministic_time"], rules.solvers["place"]["seed"]
     fingers = _fingers(cell, rules)
@@ -350,7 +350,5 @@ def test_one_weighted_solve_ranks_as_the_chain(rules):
             final, _ = _tie_breaks(model, None, limit, seed)
         else:
             final, _ = _ranked(model, limit, seed)
-        packing = sum(model.X.values()) + sum(model.C.values())
-        values.append([final.Value(term) for term in (sum(model.contact.values()), model.block_count,
-                                                      model.span, packing)])
+        values.append([final.Value(term) for term in _tie_terms(model)])
     assert values[0] == values[1]

@@ -942,15 +942,21 @@ def place(cell, rules) -> dict:
     return result
 
 
+def _tie_terms(model) -> list:
+    """The tie-break terms in rank order: the fewest pads, the fewest pads over other nets'
+    contacts and the shortest nets, which let the router join nets on li1, then every gate and
+    column as far left as that allows, so that slack ends up on the right, as in the kit's
+    cells."""
+    packing = sum(model.X.values()) + sum(model.C.values())
+    return [sum(model.contact.values()), model.block_count, model.span, packing]
+
+
 def _tie_breaks(model, final, limit, seed):
-    """At the model's width: the fewest pads, the fewest pads over other nets' contacts and the
-    shortest nets, which let the router join nets on li1, then every gate and column as far
-    left as that allows, so that slack ends up on the right, as in the kit's cells. Returns
-    the last solution and each solve with its status."""
+    """At the model's width, each tie-break term lowered in turn and then held. Returns the
+    last solution and each solve with its status."""
     found = (cp_model.OPTIMAL, cp_model.FEASIBLE)
     ties = []
-    packing = sum(model.X.values()) + sum(model.C.values())
-    for term in (sum(model.contact.values()), model.block_count, model.span, packing):
+    for term in _tie_terms(model):
         if final is not None:
             model.hint_solution(final)
         solver, status = _solve(model, term, limit, seed)
@@ -977,18 +983,17 @@ def _ranked(model, limit, seed):
     """One solve of the tie-break terms in their order (fewest pads, fewest blocked pads,
     shortest nets, packed), weighted so that it ranks as the chain of _tie_breaks ranks, with
     one presolve where the chain has four. Returns the solve and its status."""
-    packing = sum(model.X.values()) + sum(model.C.values())
-    terms = [sum(model.contact.values()), model.block_count, model.span, packing]
+    # the greatest value of each term of _tie_terms
     greatest = [len(model.contact), len(model.blocked), len(model.spans) * (2 * model.last + 2),
                 model.top * (len(model.X) + len(model.C))]
-    objective = sum(weight * term for weight, term in zip(_weights(greatest), terms))
+    objective = sum(weight * term for weight, term in zip(_weights(greatest), _tie_terms(model)))
     return _solve(model, objective, limit, seed)
 
 
 def _alternatives(cell, rules, first_model, first, width_sites, breaks, limit, seed):
     """Up to the rule table's count less one more placements of the same breaks and width,
-    each ranked by the tie-break solves and differing from those before it in canonical form
-    (R24). Returns them, why they ended, and their solves."""
+    each ranked by one weighted solve of the tie-break terms and differing from those before it
+    in canonical form (R24). Returns them, why they ended, and their solves."""
     count = rules.solvers["place"]["alternatives"]
     forms = [first_model.form(first)]
     out, solvers = [], []

@@ -317,6 +317,7 @@ class Model:
         self.short = {}  # contact key -> Bool: the contact's li1 stops short
         self.dist = {}
         self.guard = {}
+        self.terms = Terms(self.ctx)
         self.group = {name: z3.Bool(f"group_{name}", self.ctx) for name in GROUPS}
         self.constraints = []
         self.boxes = {net: problem.box(net, margin) for net in problem.nets}
@@ -340,7 +341,7 @@ class Model:
 
     def _build(self):
         p = self.p
-        t = Terms(self.ctx)
+        t = self.terms
         grid, tracks = p.grid, p.tracks
         r = grid.r
         group = self.group
@@ -647,7 +648,7 @@ class Model:
         p = self.p
         if not p.pairs:
             return
-        t = Terms(self.ctx)
+        t = self.terms
         image = p.image_node
 
         def hold(var, other):
