@@ -5,7 +5,11 @@ BUILD    := build
 JOBS     ?= 2
 PYTHON   ?= $(CURDIR)/.venv/bin/python
 TISYM    := $(PYTHON) -m tisym.cli
+SIGNOFF  ?= signoff
 SOURCES  := $(wildcard tisym/*.py tisym/emit/*.py tisym/emit/*.tcl)
+CHAR_SOURCES := $(wildcard tisym/char/*.py) tech/char/sky130.toml
+CORNERS  := tt,ss
+LIBS     := tisym__tt_025C_1v80 tisym__ss_100C_1v60
 export PATH := $(dir $(PYTHON)):$(PATH)
 DRAWN    := signoff run signoff/tisym.toml --only drc,abutment,lvs,pex,lef,original
 export OMP_NUM_THREADS := 1
@@ -20,7 +24,7 @@ TIMED = @start=$$(date +%s); $(1); status=$$?; \
 
 .SECONDARY:
 
-.PHONY: all setup library cells views pictures test signoff check pending benchmark kit-edges clean
+.PHONY: all setup library cells char models views pictures test signoff check pending benchmark kit-edges kit-compare clean
 
 all: library
 
@@ -28,9 +32,11 @@ setup:
 	python3 -m venv .venv
 	PIP_CACHE_DIR=$(CURDIR)/$(BUILD)/pip-cache .venv/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
 
-library: cells
+library: cells char
 
 cells: $(foreach c,$(CELLS),$(BUILD)/gds/$(c).gds)
+
+char: $(foreach l,$(LIBS),$(BUILD)/lib/$(l).lib) $(foreach c,$(CELLS),$(BUILD)/verilog/$(c).v)
 
 # the recipe only names a missing file, which make would otherwise report as a missing rule
 tech/$(TEMPLATE)_kit.toml:
@@ -44,6 +50,28 @@ $(BUILD)/%/route.json: cells/%.cdl $(BUILD)/%/place.json $(SOURCES)
 
 $(BUILD)/gds/%.gds: cells/%.cdl $(BUILD)/%/route.json $(SOURCES)
 	$(call TIMED,$(TISYM) emit $< --views build --build $(BUILD),emit $*)
+
+# char reads the netlist that sign-off extracts, so that both simulate the same one
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds
+	$(SIGNOFF) extract signoff/tisym.toml $* --out $(BUILD)/signoff/extract.$* --to $(BUILD)/extracted
+
+$(BUILD)/char/%/done: cells/%.cdl $(BUILD)/extracted/%.spice $(CHAR_SOURCES)
+	$(call TIMED,$(TISYM) char $< --corners $(CORNERS) --build $(BUILD) && mkdir -p $(@D) && touch $@,char $*)
+
+$(foreach l,$(LIBS),$(BUILD)/lib/$(l).lib) &: $(foreach c,$(CELLS),$(BUILD)/char/$(c)/done)
+	$(TISYM) liberty --corners $(CORNERS) --build $(BUILD) $(CELLS)
+
+$(BUILD)/verilog/%.v: cells/%.v $(BUILD)/lib/tisym__tt_025C_1v80.lib tools/specify.py
+	$(PYTHON) tools/specify.py --liberty $(BUILD)/lib/tisym__tt_025C_1v80.lib --out $@ $<
+
+# copy the built Liberty and Verilog over the committed ones
+models: char
+	cp $(foreach l,$(LIBS),$(BUILD)/lib/$(l).lib) lib/
+	cp $(foreach c,$(CELLS),$(BUILD)/verilog/$(c).v) verilog/
+
+kit-compare:
+	$(PYTHON) tools/kit_compare.py --out doc/kit_compare.rst --pair pufdly_buf_wn:sky130_fd_sc_hd__buf_1 \
+		--corner tt=lib/tisym__tt_025C_1v80.lib --corner ss=lib/tisym__ss_100C_1v60.lib
 
 # copy the built views over the committed ones once their drawn checks pass
 views: cells
@@ -61,7 +89,7 @@ kit-edges:
 test:
 	$(call TIMED,$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile tests,pytest)
 
-signoff: cells
+signoff: cells char
 	$(call TIMED,signoff run signoff/tisym.toml,signoff)
 
 pending:
@@ -72,6 +100,8 @@ check:
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory -j$(JOBS) cells || status=1; fi; \
+	if [ $$status -eq 0 ]; then start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) char || status=1; \
+		echo "time: char, all cells $$(( $$(date +%s) - start )) s (line 900 s)"; fi; \
 	if [ $$status -eq 0 ]; then $(MAKE) --no-print-directory signoff || status=1; fi; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

@@ -297,7 +297,7 @@ def test_make_names_missing_kit_edges(tmp_path):
 
 
 def test_make_forced_rebuild_passes_the_rule_table(tmp_path):
-    run = make("-B", f"BUILD={tmp_path}", "PYTHON=true", "library")
+    run = make("-B", f"BUILD={tmp_path}", "PYTHON=true", "SIGNOFF=true", "library")
     assert run.returncode == 0, run.stderr
     assert "does not exist" not in run.stderr
 
@@ -324,9 +324,10 @@ def test_one_prefix(tmp_path, args):
 
 def test_char_takes_build(tmp_path):
     run = tisym("char", INVERTER, "--corners", "tt,ss", "--build", tmp_path)
-    assert run.returncode == 2
+    assert run.returncode == 1
     assert "unrecognized" not in run.stderr
-    assert run.stderr == "tisym char: characterisation is not built yet\n"
+    assert run.stderr.startswith(f"tisym char: {tmp_path}/extracted/tsinv_1.spice: no extracted netlist")
+    assert not (tmp_path / "char").exists()
 
 
 def test_a_table_without_its_sections_is_refused(tmp_path):

@@ -55,9 +55,44 @@ def cmd_emit(args):
     print(f"{cell.name}: " + ", ".join(str(p) for p in out.values()))
 
 
+def _corners(text, settings):
+    corners = [name for name in text.split(",") if name]
+    unknown = [name for name in corners if name not in settings["corners"]]
+    if not corners or unknown:
+        raise TisymError(f"corners {text!r}: {', '.join(unknown) or 'none given'} "
+                         f"(known: {', '.join(settings['corners'])})")
+    return corners
+
+
 def cmd_char(args):
-    print("tisym char: characterisation is not built yet", file=sys.stderr)
-    return 2
+    from tisym.char import characterise, load_settings
+
+    settings = load_settings()
+    for corner in _corners(args.corners, settings):
+        path = characterise(args.netlist, corner, args.build, settings)
+        result = json.loads(path.read_text())
+        print(f"{result['cell']}: {corner}, {result['points']} points in {result['seconds']} s -> {path}")
+
+
+def cmd_liberty(args):
+    from tisym.char import load_settings
+    from tisym.char.liberty import lef_area, library
+
+    settings = load_settings()
+    command = f"tisym liberty --corners {args.corners} " + " ".join(args.cells)
+    out = args.build / "lib"
+    out.mkdir(parents=True, exist_ok=True)
+    for corner in _corners(args.corners, settings):
+        cells = []
+        for name in args.cells:
+            path = args.build / "char" / name / f"{corner}.json"
+            if not path.is_file():
+                raise TisymError(f"{path} is missing; run tisym char on {name} first")
+            cells.append((json.loads(path.read_text()), lef_area(args.build / "lef" / f"{name}.lef")))
+        text = library(corner, settings["corners"][corner], cells, command)
+        target = out / f"{settings['corners'][corner]['library']}.lib"
+        target.write_text(text)
+        print(f"{corner}: {len(cells)} cells -> {target}")
 
 
 def main(argv=None):
@@ -86,11 +121,17 @@ def main(argv=None):
                    help="commit: mag/ and lef/; build: build/mag/ and build/lef/")
     p.set_defaults(func=cmd_emit)
 
-    p = sub.add_parser("char", help="characterise (not built yet)")
+    p = sub.add_parser("char", help="characterise the extracted netlist at each corner")
     p.add_argument("netlist", type=Path)
     p.add_argument("--build", default="build", type=Path, help="build folder (default build)")
     p.add_argument("--corners", default="tt,ss")
     p.set_defaults(func=cmd_char)
+
+    p = sub.add_parser("liberty", help="write one Liberty library per corner from the cells' char results")
+    p.add_argument("cells", nargs="+")
+    p.add_argument("--build", default="build", type=Path, help="build folder (default build)")
+    p.add_argument("--corners", default="tt,ss")
+    p.set_defaults(func=cmd_liberty)
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,283 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from tisym.char import characterise
+from tisym.char.liberty import library
+from tisym.char.sim import (Arc, CharError, Extracted, Point, arcs, evaluate, figures, function, load_settings,
+                            read_extracted, run_ngspice, truth_table)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "char"
+BUFFER = ROOT / "cells" / "pufdly_buf_wn.cdl"
+
+
+def netlist(*devices, name="t"):
+    return Extracted(name, [], list(devices), Path("t.spice"))
+
+
+INVERTER = [("nfet", "Y", "A", "VGND"), ("pfet", "Y", "A", "VPWR")]
+NAND2 = [("nfet", "Y", "A", "n1"), ("nfet", "n1", "B", "VGND"),
+         ("pfet", "Y", "A", "VPWR"), ("pfet", "Y", "B", "VPWR")]
+
+
+# extracted netlist
+
+def test_missing_netlist_is_refused(tmp_path):
+    with pytest.raises(CharError, match="no extracted netlist; signoff extract writes it"):
+        read_extracted(tmp_path / "none.spice", "none")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("second_subckt", "a second .subckt"),
+    ("no_ends", "no .ends"),
+    ("unknown_model", "no kit transistor model"),
+    ("unknown_card", "unexpected card R0"),
+    ("other_name", "subcircuit tsother where tsbuf was expected"),
+    ("no_device", "no transistor"),
+    ("short_capacitor", "a capacitor card needs two nodes and a value"),
+])
+def test_garbled_netlist_is_refused(case, message):
+    with pytest.raises(CharError, match=message):
+        read_extracted(CASES / f"{case}.spice", "tsbuf")
+
+
+def test_clean_netlist_reads():
+    found = read_extracted(CASES / "tsbuf.spice", "tsbuf")
+    assert found.ports == ["A", "X", "VGND", "VNB", "VPB", "VPWR"]
+    assert len(found.devices) == 4
+
+
+def test_ports_must_match_the_schematic(tmp_path):
+    (tmp_path / "extracted").mkdir()
+    text = (CASES / "tsbuf.spice").read_text().replace("tsbuf A X", "tsbuf X A")
+    (tmp_path / "extracted" / "tsbuf.spice").write_text(text)
+    with pytest.raises(CharError, match="ports X A VGND VNB VPB VPWR where the schematic has A X"):
+        characterise(CASES / "tsbuf.cdl", "tt", tmp_path, index=([0.1], [0.001]))
+    assert not (tmp_path / "char").exists()
+
+
+# logic
+
+def test_switch_level_values():
+    values = evaluate(netlist(*NAND2), {"A": 1, "B": 1})
+    assert (values["Y"], values["n1"]) == (0, 0)
+    values = evaluate(netlist(*NAND2), {"A": 1, "B": 0})
+    assert values["Y"] == 1
+
+
+def test_a_fight_between_rails_is_refused():
+    fight = netlist(*INVERTER, ("nfet", "Y", "A", "VPWR"), name="fight")
+    with pytest.raises(CharError, match="fight: Y is driven to neither rail or to both at A=1"):
+        truth_table(fight, ["A"], ["Y"])
+    floating = netlist(("nfet", "Y", "A", "VGND"), name="floating")
+    with pytest.raises(CharError, match="floating: Y is driven to neither rail or to both at A=0"):
+        truth_table(floating, ["A"], ["Y"])
+
+
+def test_nand_arcs_and_function():
+    table = truth_table(netlist(*NAND2), ["A", "B"], ["Y"])
+    found = arcs(table, ["A", "B"], ["Y"])
+    assert [(a.related, a.sense, a.sides) for a in found] == [
+        ("A", "negative_unate", [{"B": 1}]), ("B", "negative_unate", [{"A": 1}])]
+    assert function(table, ["A", "B"], "Y") == "(!A&!B) | (!A&B) | (A&!B)"
+
+
+def test_buffer_function():
+    buffer = INVERTER + [("nfet", "X", "Y", "VGND"), ("pfet", "X", "Y", "VPWR")]
+    table = truth_table(netlist(*buffer), ["A"], ["X"])
+    assert function(table, ["A"], "X") == "(A)"
+    assert [(a.sense, a.sides) for a in arcs(table, ["A"], ["X"])] == [("positive_unate", [{}])]
+
+
+def test_non_unate_arc_is_refused():
+    table = {(0, 0): {"Y": 0}, (0, 1): {"Y": 1}, (1, 0): {"Y": 1}, (1, 1): {"Y": 0}}
+    with pytest.raises(CharError, match="A to Y is not unate"):
+        arcs(table, ["A", "B"], ["Y"])
+
+
+# figures from printed values
+
+RUN = {"drive_kohm": 60, "settle_tau": 5, "settle_min_ns": 0.5, "settled_pct": 2, "step_min_ps": 1,
+       "step_max_ps": 10, "capacitance_point": [0, 0]}
+CORNER = {"vdd": 1.8}
+
+
+def printed(tag="p0_0_0_0", d1=0.1e-9, d2=0.2e-9, final=(1.8, 0.0), energy=(-20e-15, -5e-15)):
+    values = {"s0_vpwr": -1e-12, "s0_vpb": 0.0, "s0_x": 0.0, "s1_vpwr": -3e-12, "s1_vpb": 0.0, "s1_x": 1.8}
+    values.update({f"{tag}_d1": d1, f"{tag}_d2": d2, f"{tag}_t1": 0.05e-9, f"{tag}_t2": 0.04e-9,
+                   f"{tag}_e1": energy[0], f"{tag}_e2": energy[1], f"{tag}_b1": 0.0, f"{tag}_b2": 0.0,
+                   f"{tag}_q1": -3.6e-15, f"{tag}_q2": 3.24e-15,
+                   f"{tag}_v1": final[0], f"{tag}_v2": final[1]})
+    return values
+
+
+def buffer_figures(values, points=None, sides=None):
+    table = {(0,): {"X": 0}, (1,): {"X": 1}}
+    arc = Arc("A", "X", "positive_unate", sides or [{}])
+    points = points or [Point(0, 0, 0, 0, ramp=0.5, settle=1.0, step=0.001)]
+    return figures(values, CORNER, RUN, ["A"], ["X"], [(0,), (1,)], table, [arc], points, [0.3], [0.01])
+
+
+def test_figures_by_hand():
+    result = buffer_figures(printed())
+    arc = result["arcs"][0]
+    assert arc["cell_rise"] == [[pytest.approx(0.1)]]
+    assert arc["cell_fall"] == [[pytest.approx(0.2)]]
+    assert arc["rise_transition"] == [[pytest.approx(0.05)]]
+    # 1.8 V x 20 fC from the supply, less 2 pW for 1.5 ns and 10 fF x (1.8 V)^2 for the load
+    assert arc["rise_power"] == [[pytest.approx((1.8 * 20e-15 - 2e-12 * 1.5e-9 - 10e-15 * 1.8 ** 2) * 1e12)]]
+    assert arc["fall_power"] == [[pytest.approx((1.8 * 5e-15 - 2e-12 * 1.5e-9) * 1e12)]]
+    assert result["pins"]["A"] == {"rise_capacitance": pytest.approx(0.002), "fall_capacitance": pytest.approx(0.0018)}
+    assert [row["nw"] for row in result["leakage"]] == [pytest.approx(1.8e-3), pytest.approx(5.4e-3)]
+
+
+@pytest.mark.parametrize("final, ok", [((1.8 - 0.035, 0.0), True), ((1.8 - 0.037, 0.0), False),
+                                       ((1.8, 0.035), True), ((1.8, 0.037), False)])
+def test_output_must_settle_within_two_percent(final, ok):
+    if ok:
+        buffer_figures(printed(final=final))
+    else:
+        with pytest.raises(CharError, match="short of its rail"):
+            buffer_figures(printed(final=final))
+
+
+def test_output_level_must_match_the_function():
+    values = printed()
+    values["s1_x"] = 1.5
+    with pytest.raises(CharError, match="X is at 1.500 V at A=1, where the switch-level function gives 1"):
+        buffer_figures(values)
+
+
+@pytest.mark.parametrize("first, second", [(0.1e-9, 0.3e-9), (0.3e-9, 0.1e-9)])
+def test_slowest_side_state_stands(first, second):
+    points = [Point(0, 0, 0, 0, 0.5, 1.0, 0.001), Point(0, 1, 0, 0, 0.5, 1.0, 0.001)]
+    values = {**printed("p0_0_0_0", d1=first), **printed("p0_1_0_0", d1=second)}
+    result = buffer_figures(values, points, sides=[{"B": 0}, {"B": 1}])
+    assert result["arcs"][0]["cell_rise"] == [[pytest.approx(0.3)]]
+
+
+# ngspice runs
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_failing_ngspice_stops(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: no such model' >&2\nexit 1\n")
+    with pytest.raises(CharError, match="ngspice exited with 1 .*Error: no such model"):
+        run_ngspice("* deck\n.end\n", tmp_path / "run", ["d1"], timeout=30)
+
+
+def test_missing_measurement_stops(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'd1 = 1.0e-10'\necho 'meas tran d2 failed!'\n")
+    with pytest.raises(CharError, match="ngspice gave no value for d2 .*failed"):
+        run_ngspice("* deck\n.end\n", tmp_path / "run", ["d1", "d2"], timeout=30)
+
+
+def test_failing_ngspice_writes_no_liberty(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "exit 1\n")
+    (tmp_path / "extracted").mkdir()
+    shutil.copy(CASES / "tsbuf.spice", tmp_path / "extracted")
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/nonexistent"))
+    with pytest.raises(CharError, match="ngspice exited with 1"):
+        characterise(CASES / "tsbuf.cdl", "tt", tmp_path, index=([0.1], [0.001]))
+    assert not (tmp_path / "char" / "tsbuf" / "tt.json").exists()
+    run = subprocess.run([sys.executable, "-m", "tisym.cli", "liberty", "tsbuf", "--build", str(tmp_path)],
+                         capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode == 1
+    assert "tt.json is missing; run tisym char on tsbuf first" in run.stderr
+    assert not (tmp_path / "lib").exists() or not list((tmp_path / "lib").iterdir())
+
+
+def test_settings_need_their_sections(tmp_path):
+    path = tmp_path / "char.toml"
+    path.write_text("[corners.tt]\nprocess = \"tt\"\n[nearest]\n[run]\n")
+    with pytest.raises(CharError, match="corner tt lacks vdd, temp, library, kit"):
+        load_settings(path)
+    with pytest.raises(CharError, match="cannot read"):
+        load_settings(tmp_path / "none.toml")
+
+
+# one table point against a second simulation
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("extract")
+    config = folder / "extract.toml"
+    config.write_text('include = "signoff/tisym.limits.toml"\nname = "charcheck"\n[library]\n'
+                      'cells = ["pufdly_buf_wn"]\nlayout = "mag/{cell}.mag"\nschematic = "cells/{cell}.cdl"\n')
+    run = subprocess.run(["signoff", "extract", str(config), "pufdly_buf_wn", "--out", str(folder / "out"),
+                          "--to", str(folder / "build" / "extracted")], capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder / "build"
+
+
+SLEW, LOAD = 0.1224745, 0.0080627
+
+
+def second_simulation(netlist, folder):
+    """A plain deck of its own: one ramp up and one down, measured at 50 % and 20 to 80 %."""
+    root = os.environ["PDK_ROOT"]
+    ramp = SLEW / 0.6
+    up, down = 0.5, 3.5
+    deck = f"""* second simulation of pufdly_buf_wn
+.lib "{root}/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include "{netlist}"
+.temp 25
+vpwr vpwr 0 1.8
+vpb vpb 0 1.8
+vgnd vgnd 0 0
+va a 0 pwl(0 0 {up}n 0 {up + ramp}n 1.8 {down}n 1.8 {down + ramp}n 0)
+xdut a x vgnd vgnd vpb vpwr pufdly_buf_wn
+cload x 0 {LOAD}p
+.tran 0.2p 6.5n
+.meas tran rise trig v(a) val=0.9 rise=1 targ v(x) val=0.9 rise=1
+.meas tran fall trig v(a) val=0.9 fall=1 targ v(x) val=0.9 fall=1
+.meas tran slew trig v(x) val=0.36 rise=1 targ v(x) val=1.44 rise=1
+.end
+"""
+    (folder / "second.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    run = subprocess.run(["ngspice", "-b", "second.sp"], capture_output=True, text=True, cwd=folder,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    found = dict(re.findall(r"^(rise|fall|slew)\s*=\s*(\S+)", run.stdout, re.M))
+    assert set(found) == {"rise", "fall", "slew"}, run.stdout[-2000:]
+    return {key: float(value) * 1e9 for key, value in found.items()}
+
+
+@pytest.fixture(scope="module")
+def characterised(extracted):
+    return json.loads(characterise(BUFFER, "tt", extracted, index=([SLEW], [LOAD])).read_text())
+
+
+def test_one_point_against_a_second_simulation(characterised, extracted, tmp_path):
+    arc = characterised["arcs"][0]
+    second = second_simulation(extracted / "extracted" / "pufdly_buf_wn.spice", tmp_path)
+    # rise and fall differ by a third here, so a swap fails as surely as a factor of 2
+    assert abs(second["rise"] - second["fall"]) > 0.2 * second["fall"]
+    assert arc["cell_rise"][0][0] == pytest.approx(second["rise"], rel=0.01)
+    assert arc["cell_fall"][0][0] == pytest.approx(second["fall"], rel=0.01)
+    assert arc["rise_transition"][0][0] == pytest.approx(second["slew"], rel=0.01)
+
+
+def test_liberty_of_one_cell(characterised):
+    result = characterised
+    settings = load_settings()
+    text = library("tt", settings["corners"]["tt"], [(result, 6.256)], "tisym liberty")
+    assert text.startswith("/* generated by tisym liberty")
+    assert 'library ("tisym__tt_025C_1v80")' in text
+    assert 'function : "(A)";' in text and 'timing_sense : "positive_unate";' in text
+    with pytest.raises(CharError, match="characterised at tt, not ss"):
+        library("ss", settings["corners"]["ss"], [(result, 6.256)], "tisym liberty")
