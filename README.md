@@ -54,6 +54,21 @@ emit checks Magic, `PDK_ROOT` and the kit's Magic start-up file before it writes
 
 ngspice takes several seconds (6 to 9 s on an 8-core machine) to load the kit's models in each process, so every bench and characterisation runs all points of one cell and corner in one ngspice session, looping with `alter` and `tran`, with `OMP_NUM_THREADS=1`.
 
+### char
+
+`tisym char cells/X.cdl --corners tt,ss` characterises the netlist that `signoff extract` writes for the cell (`build/extracted/X.spice`), which is the one that sign-off's arcs check simulates again, with the kit's models from `libs.tech/combined/sky130.lib.spice`. The corners are those of the specification:
+
+| Corner | Process | VDD | Temperature | Library |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 25 C | `lib/tisym__tt_025C_1v80.lib` |
+| ss | ss | 1.60 V | 100 C | `lib/tisym__ss_100C_1v60.lib` |
+
+The function of each output comes from a switch-level evaluation of the extracted transistors for every input state, and the same states are simulated at their operating point, which gives the leakage of each state and must give the output levels that the evaluation found. An input has an arc to an output where the output follows it in some state of the other inputs, and a table point is simulated in every such state, the slowest standing for the arc. A non-unate arc, a cell with feedback and a pin that is neither input nor output stop char, so the arbiter's statetable is not built yet. The tables are 7 by 7 on the index of the nearest kit cell at the same corner (`tech/char/sky130.toml`, for example sky130_fd_sc_hd__buf_1 for the delay buffer). Each point drives the input with a straight ramp, up and then down, whose 20 to 80 % time is the table's slew, and measures delay at 50 % and slew from 20 to 80 %, as the kit's Liberty states. The settling time after each edge is five times a 60 kohm drive into the point's load, at least 0.5 ns, and the maximum time step is a tenth of the ramp, between 1 and 10 ps. An output that has not come within 2 % of its rail by the end of an edge stops char. Pin capacitance is the charge from the input source over the swing, at the fourth slew and the smallest load. The energy of an edge is what the supplies deliver, less the leakage over the edge's window, and less the load's CV2 for a rising output, so that rise plus fall is the internal energy as sign-off measures it. A failed ngspice run, a missing or garbled extracted netlist and a measurement that ngspice does not print stop char with an error, and no result is written.
+
+`tisym liberty --corners tt,ss CELL...` writes one library per corner into `build/lib/` in the kit's header conventions (units, thresholds, operating conditions, voltage maps), with the area from the cell's LEF. `tools/specify.py` copies each Verilog model from `cells/` into `build/verilog/` with `specify` delays taken from the middle of the tt tables, and `make models` copies both over the committed `lib/` and `verilog/`. For pufdly_buf_wn, char simulates 49 points at each corner. `tests/test_char.py` compares one table point with a second simulation of its own.
+
+`doc/kit_compare.rst` (`make kit-compare`, `tools/kit_compare.py`) sets the buffer beside sky130_fd_sc_hd__buf_1, reading both from their Liberty files. At tt its rise delay at the middle point is 233 ps against 144 ps, because the buffer's pfets keep Wp = 0.42 um while its nfets are 1.26 um wide. The fall delay is within 30 % of buf_1's there, and shorter at the largest load. Its input capacitance is 1.46 times buf_1's. Its leakage is 14 pW at tt against the kit's 1.2 pW. That figure is taken at ngspice's default gmin, as sign-off takes it, and sign-off's arcs check finds 4.4 pW at a gmin of 1e-15 S.
+
 ## Cells
 
 | Cell | Function | Devices | Width | Nearest kit cell | Layout |
@@ -110,7 +125,8 @@ Run the tests, rebuild every cell from source, sign off and print the pending li
 | `tisym place cells/X.cdl --template hd272 --solver ortools` | netlist, rule table | `build/X/place.json` |
 | `tisym route cells/X.cdl --solver z3 [--mirror A:B,...]` | netlist, placement | `build/X/route.json` |
 | `tisym emit cells/X.cdl [--views build]` | netlist, placement, route | `mag/X.mag`, `lef/X.lef` (with `--views build`: `build/mag/`, `build/lef/`), `build/gds/X.gds` |
-| `tisym char cells/X.cdl --corners tt,ss` | | not built yet, exits with status 2 |
+| `tisym char cells/X.cdl --corners tt,ss` | netlist, `build/extracted/X.spice`, the kit's models and Liberty | `build/char/X/CORNER.json` |
+| `tisym liberty --corners tt,ss X...` | `build/char/X/CORNER.json`, `build/lef/X.lef` | `build/lib/tisym__CORNER.lib` |
 
 Every command takes `--build DIR` (default `build`). A template is the name of a rule table in `tech/` (`hd272` for `tech/hd272.toml`), and a path is refused. Errors are one line, prefixed with the command (`tisym place: ...`), and exit with status 1. A netlist names its ports in the order A..., outputs, VGND VNB VPB VPWR, with a `*.PININFO` line and, for a mirrored cell, a `*.MIRROR` line. The reader also takes the kit's own CDL (bare device names, `m`, `mult`, `+` continuation lines). A missing file, an unknown device, a size with no unit, a floating net or a port that touches no device stops it with the line number, and nothing is written.
 
@@ -130,7 +146,7 @@ Every command takes `--build DIR` (default `build`). A template is the name of a
        signoff run signoff/cell.toml --only drc,lvs,lef,original -D cell=X
 
    Its last line is SIGNOFF PARTIAL, which is never a sign-off. It only says that the checks named were run and passed.
-5. Add X to `CELLS` in the Makefile and to `library.cells` in `signoff/tisym.toml`. Run `make library signoff` for the whole sign-off with abutment against the kit's cells, then `make views` and `make pictures`, and commit `cells/X.*`, `mag/X.mag`, `lef/X.lef` and `doc/cells/X.png`.
+5. Add X to `CELLS` in the Makefile and to `library.cells` in `signoff/tisym.toml`, and its nearest kit cell to `[nearest]` in `tech/char/sky130.toml`. Run `make library signoff` for the whole sign-off with abutment against the kit's cells, then `make views`, `make models` and `make pictures`, and commit `cells/X.*`, `mag/X.mag`, `lef/X.lef`, `lib/*.lib`, `verilog/X.v` and `doc/cells/X.png`.
 6. Every item that still fails gets a row in `signoff/pending` with its reason, and the cell's `brief:cell:X` row is narrowed to what is left.
 
 ## Pending list
@@ -151,12 +167,15 @@ A reason that starts with `tool:` says that sign-off itself can't judge the item
 | Target | Does |
 |---|---|
 | `setup` | makes `.venv` and installs the pinned packages |
-| `library` | place, route and emit of every cell, with the views in `build/` |
+| `library` | place, route and emit of every cell, with the views in `build/`, then `char` |
+| `char` | extraction by `signoff extract`, char of every cell at tt and ss, the Liberty files and the Verilog models with `specify` delays, in `build/` |
+| `models` | copies `build/lib` and `build/verilog` over the committed `lib/` and `verilog/` |
+| `kit-compare` | writes `doc/kit_compare.rst` from the committed Liberty files |
 | `views` | copies `build/mag` and `build/lef` over the committed `mag/` and `lef/` once they are signed off |
 | `pictures` | renders `doc/cells/X.png` from each cell's GDS |
 | `test` | pytest on `JOBS` workers (pytest-xdist), a test file to a worker, each worker in a temporary folder of its own |
 | `signoff` | `signoff run signoff/tisym.toml` |
-| `check` | test, library, signoff, and the pending list |
+| `check` | test, library, char (its time printed against its 15-minute line), signoff, and the pending list |
 | `benchmark` | writes `doc/benchmark.rst`, the place and route seconds and solver counts of each netlist |
 | `kit-edges` | rewrites `tech/hd272_kit.toml` from the kit's GDS |
 
@@ -164,11 +183,11 @@ A reason that starts with `tool:` says that sign-off itself can't judge the item
 
 | Path | Contents |
 |---|---|
-| `tisym/` | `netlist.py`, `rules.py`, `place.py`, `route.py`, `digest.py`, `emit/`, `cli.py` |
-| `tech/` | the rule table and the kit-edge reader |
+| `tisym/` | `netlist.py`, `rules.py`, `place.py`, `route.py`, `digest.py`, `emit/`, `char/`, `cli.py` |
+| `tech/` | the rule table, the kit-edge reader and `char/sky130.toml` (corners and nearest kit cells) |
 | `cells/` | CDL schematics and Verilog models |
-| `mag/`, `lef/` | committed views, equal to the rebuilt ones |
+| `mag/`, `lef/`, `lib/`, `verilog/` | committed views, Liberty and Verilog with `specify`, equal to the rebuilt ones |
 | `signoff/` | `tisym.toml`, the locked `tisym.limits.toml`, `pending`, and `cell.toml` for one cell on its own |
 | `tests/` | pytest, `cases/` (inputs written here), `fixtures/`, `faults/` |
-| `tools/` | the benchmark, the kit sweep and the cell pictures |
-| `doc/` | `design_review.rst`, `benchmark.rst`, `kit_sweep.rst`, `cells/` (pictures) |
+| `tools/` | the benchmark, the kit sweep, the cell pictures, `specify.py` and `kit_compare.py` |
+| `doc/` | `design_review.rst`, `benchmark.rst`, `kit_sweep.rst`, `kit_compare.rst`, `cells/` (pictures) |
