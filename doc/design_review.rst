@@ -159,9 +159,11 @@ Findings
      - One process per cell and corner loops over every point with
        ``alter`` and ``tran``. Stop time and maximum step follow from slew
        and load, and ngspice runs with ``OMP_NUM_THREADS=1``.
-     - Not built yet, on the pending list.
-     - Not covered yet. Planned as char's time in CI's log and sign-off's
-       arc check.
+     - Built as planned (``tisym/char/``, "Characterisation" below).
+     - char's time in CI's log, 73 s for both corners against 15 minutes
+       at 1952b24. Sign-off's arcs check passes for pufdly_buf_wn at tt
+       and ss, and ``tests/test_char.py`` compares one table point with a
+       second simulation of its own.
    * - R13
      - The Δt20 % sweep over two arbiters, two corners and two edge rates
        with a 1 ps noise step takes about two hours on two cores, or gets
@@ -1250,3 +1252,137 @@ run. The findings and what was done with them follow.
      - low
      - The pending row now names the case. No test routes it yet, since
        its route takes 44 million; it stays with the arbiter's issue.
+
+Characterisation
+----------------
+
+``tisym char`` follows the plan's char section and R12. Building it settled
+the points below, which the plan leaves open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - Change
+     - What changed
+     - Reason
+   * - 37
+     - Each output's function comes from a switch-level evaluation of the
+       extracted transistors in every input state. The operating point of
+       each state, which gives its leakage, must put the outputs where the
+       evaluation does.
+     - The Liberty function and arcs then describe the netlist that is
+       simulated, and sign-off's logic check still compares them with the
+       Verilog model written by hand.
+   * - 38
+     - An input has one arc for each sense in which an output follows it,
+       each with the states of the other inputs that give that sense. The
+       slowest state stands for the arc, separately for delay, slew and
+       energy. A related pin with two senses has one internal_power group
+       with the larger energy of the two.
+     - The kit's mux2_1 writes its select as two timing groups without
+       ``when``, one positive and one negative. Sign-off asks for the
+       slowest side state that a timing group allows.
+   * - 39
+     - The settling time after an edge is five times a 60 kohm drive into
+       the load, at least 0.5 ns. The maximum step is a tenth of the input
+       ramp or of a 2 kohm drive into the load, whichever is shorter,
+       between 1 and 10 ps. Every output must be within 2 % of the level
+       that the function gives at the end of each edge, and the outputs
+       that the arc does not move take the smallest load.
+     - A point whose edge has not ended would be measured wrong without an
+       error. With a step bound by the input ramp alone, the fall slew at
+       122 ps and 8.1 fF was 1.8 % above a 0.2 ps simulation.
+   * - 40
+     - The energy of an edge is the supplies' energy less the leakage over
+       the edge's window, less the load's CV2 when the output rises.
+     - Rise plus fall is then the internal energy that sign-off's arcs
+       check measures. The kit splits the CV2 between the two edges
+       instead, so only the sum compares with the kit.
+   * - 41
+     - ``cells/X.v`` stays the model written by hand. ``tools/specify.py``
+       writes ``build/verilog/X.v`` with the specify delays, which
+       sign-off reads, and ``verilog/X.v`` is its committed copy under a
+       ``[[rebuilt]]`` pair.
+     - The specify delays follow the Liberty, which follows the layout,
+       so they are generated and never edited.
+   * - 42
+     - Inputs and outputs take the kit's transition limit of 1.5 ns at both
+       corners. An output's max_capacitance is the load at which its
+       slowest edge, from an input within the limit, reaches it.
+     - The kit writes 1.5 ns at tt and ss and derives max_capacitance so
+       (0.0815 pF for buf_1 at ss). The largest table slew, first written
+       here, would have let the block flow accept 10 ns edges.
+
+A reviewer who had no part in the change worked cases against 1952b24 with
+the plan, the code, sign-off's description of its models checks and seven
+ngspice probes outside the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - ID
+     - Failing case
+     - Severity
+     - Answer
+   * - C1
+     - In a cell with two outputs, the output that an arc does not move
+       kept the load of the last point, up to 130 fF, and was not checked
+       for settling. With the buffer's inner node as a second output, the
+       supply energy of a point moved from 9.8 to 49.1 fJ.
+     - medium
+     - Mended by change 39. ``tests/test_char.py`` holds a second output
+       0.1 V off its level, which stops char.
+   * - C2
+     - A negative delay stopped char. The buffer with Wn = 2.52 or 3.36 um,
+       candidates of the Wn study, crosses its switching point before the
+       input's 50 % on the 5 ns ramp at ss (-10.6 and -68.3 ps).
+     - medium
+     - Mended: a delay may be negative, and a slew of zero or less still
+       stops char. Tested on printed values.
+   * - C3
+     - The tie cell pufconb_1 has no input. The switch-level evaluation
+       leaves its gate-tied nets undriven, and char finds no arc.
+     - medium
+     - Not mended. Pending row ``brief:char:tie``.
+   * - C4
+     - A 10 ps step at slow inputs and light loads put the fall slew at
+       122 ps and 0.5 fF 4.9 % above a 0.5 ps simulation.
+     - low
+     - Mended by change 39. The second simulation now also compares the
+       fall slew within 1 %, which the old step missed.
+   * - C5
+     - The outputs' max_transition was the largest slew in the tables
+       (10.8 ns at ss) and max_capacitance the last load.
+     - low
+     - Mended by change 42.
+   * - C6
+     - Most of the reported leakage is the current of ngspice's gmin (14.2
+       pW at tt, 4.4 pW at a gmin of 1e-15 S), and the kit comparison gave
+       its ratio of 12 without a word.
+     - low
+     - The comparison's text and the README say so. The figure stays at
+       the default gmin, at which sign-off judges it.
+   * - C7
+     - The fall slew, the energies and the input charge were compared with
+       no simulation, so a slew measured on the wrong edge or a charge
+       integrated on the wrong source passed pytest. No test runs a deck
+       with two inputs.
+     - low
+     - The second simulation now compares both slews, the energy of both
+       edges and the input charge. A deck with two inputs is not run in
+       pytest, since no drawn cell has two inputs; the switch-level cases
+       of a NAND2 and a transmission-gate mux cover the side states.
+   * - C8
+     - An aborted simulation was not treated as a failure, and
+       ``doc/kit_compare.rst`` could go stale after ``make models``.
+     - low
+     - ngspice's "simulation(s) aborted" and "timestep too small" stop
+       char. A failed operating point was not forced, so that case is not
+       tested. ``tests/test_kit_compare.py`` regenerates the comparison
+       from the committed Liberty and compares it with the document.
+
+The reviewer also noted that the side states multiply the points of an arc,
+which the char line's basis (46 tables) does not count. The line is to be
+measured again when a cell with side states is drawn.

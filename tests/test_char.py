@@ -1,5 +1,6 @@
 import json
 import os
+from itertools import product
 import re
 import shutil
 import subprocess
@@ -9,9 +10,9 @@ from pathlib import Path
 import pytest
 
 from tisym.char import characterise
-from tisym.char.liberty import library
+from tisym.char.liberty import library, max_capacitance
 from tisym.char.sim import (Arc, CharError, Extracted, Point, arcs, evaluate, figures, function, load_settings,
-                            read_extracted, run_ngspice, truth_table)
+                            plan, read_extracted, run_ngspice, truth_table)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "char"
@@ -96,25 +97,38 @@ def test_buffer_function():
     assert [(a.sense, a.sides) for a in arcs(table, ["A"], ["X"])] == [("positive_unate", [{}])]
 
 
-def test_non_unate_arc_is_refused():
-    table = {(0, 0): {"Y": 0}, (0, 1): {"Y": 1}, (1, 0): {"Y": 1}, (1, 1): {"Y": 0}}
-    with pytest.raises(CharError, match="A to Y is not unate"):
-        arcs(table, ["A", "B"], ["Y"])
+MUX = [("nfet", "a0b", "A0", "VGND"), ("pfet", "a0b", "A0", "VPWR"),
+       ("nfet", "a1b", "A1", "VGND"), ("pfet", "a1b", "A1", "VPWR"),
+       ("nfet", "sb", "S", "VGND"), ("pfet", "sb", "S", "VPWR"),
+       ("nfet", "m", "sb", "a0b"), ("pfet", "m", "S", "a0b"),
+       ("nfet", "m", "S", "a1b"), ("pfet", "m", "sb", "a1b"),
+       ("nfet", "X", "m", "VGND"), ("pfet", "X", "m", "VPWR")]
+
+
+def test_transmission_gate_mux_takes_a_timing_group_for_each_sense_of_its_select():
+    inputs = ["A0", "A1", "S"]
+    table = truth_table(netlist(*MUX), inputs, ["X"])
+    assert all(result["X"] == (state[1] if state[2] else state[0]) for state, result in table.items())
+    found = [(a.related, a.sense, a.sides) for a in arcs(table, inputs, ["X"])]
+    assert found == [("A0", "positive_unate", [{"A1": 0, "S": 0}, {"A1": 1, "S": 0}]),
+                     ("A1", "positive_unate", [{"A0": 0, "S": 1}, {"A0": 1, "S": 1}]),
+                     ("S", "positive_unate", [{"A0": 0, "A1": 1}]),
+                     ("S", "negative_unate", [{"A0": 1, "A1": 0}])]
 
 
 # figures from printed values
 
-RUN = {"drive_kohm": 60, "settle_tau": 5, "settle_min_ns": 0.5, "settled_pct": 2, "step_min_ps": 1,
+RUN = {"drive_kohm": 60, "step_kohm": 2, "max_transition_ns": 1.5, "settle_tau": 5, "settle_min_ns": 0.5, "settled_pct": 2, "step_min_ps": 1,
        "step_max_ps": 10, "capacitance_point": [0, 0]}
 CORNER = {"vdd": 1.8}
 
 
-def printed(tag="p0_0_0_0", d1=0.1e-9, d2=0.2e-9, final=(1.8, 0.0), energy=(-20e-15, -5e-15)):
+def printed(tag="p0_0_0_0", d1=0.1e-9, d2=0.2e-9, t1=0.05e-9, final=(1.8, 0.0), energy=(-20e-15, -5e-15)):
     values = {"s0_vpwr": -1e-12, "s0_vpb": 0.0, "s0_x": 0.0, "s1_vpwr": -3e-12, "s1_vpb": 0.0, "s1_x": 1.8}
-    values.update({f"{tag}_d1": d1, f"{tag}_d2": d2, f"{tag}_t1": 0.05e-9, f"{tag}_t2": 0.04e-9,
+    values.update({f"{tag}_d1": d1, f"{tag}_d2": d2, f"{tag}_t1": t1, f"{tag}_t2": 0.04e-9,
                    f"{tag}_e1": energy[0], f"{tag}_e2": energy[1], f"{tag}_b1": 0.0, f"{tag}_b2": 0.0,
                    f"{tag}_q1": -3.6e-15, f"{tag}_q2": 3.24e-15,
-                   f"{tag}_v1": final[0], f"{tag}_v2": final[1]})
+                   f"{tag}_v1_x": final[0], f"{tag}_v2_x": final[1]})
     return values
 
 
@@ -144,8 +158,33 @@ def test_output_must_settle_within_two_percent(final, ok):
     if ok:
         buffer_figures(printed(final=final))
     else:
-        with pytest.raises(CharError, match="short of its rail"):
+        with pytest.raises(CharError, match="X ends at .* V, short of"):
             buffer_figures(printed(final=final))
+
+
+def test_negative_delay_stands_and_negative_slew_stops():
+    result = buffer_figures(printed(d1=-0.01e-9))
+    assert result["arcs"][0]["cell_rise"] == [[pytest.approx(-0.01)]]
+    with pytest.raises(CharError, match="a rise slew of -0.001 ns"):
+        buffer_figures(printed(t1=-0.001e-9))
+
+
+def test_an_output_that_the_arc_does_not_move_must_hold_its_level():
+    # two buffers side by side: A moves X, B holds Y at 1.8 V
+    table = {state: {"X": state[0], "Y": state[1]} for state in product((0, 1), repeat=2)}
+    arc = Arc("A", "X", "positive_unate", [{"B": 1}])
+    values = printed()
+    for k, (a, b) in enumerate(product((0, 1), repeat=2)):
+        values.update({f"s{k}_x": 1.8 * a, f"s{k}_y": 1.8 * b, f"s{k}_vpwr": -1e-12, f"s{k}_vpb": 0.0})
+    values.update({"p0_0_0_0_v1_y": 1.8, "p0_0_0_0_v2_y": 1.7})
+    states = list(product((0, 1), repeat=2))
+    point = [Point(0, 0, 0, 0, 0.5, 1.0, 0.001)]
+    with pytest.raises(CharError, match="Y ends at 1.700 V, short of 1.8 V"):
+        figures(values, CORNER, RUN, ["A", "B"], ["X", "Y"], states, table, [arc], point, [0.3], [0.01])
+    # held, the run gets as far as B, which has no arc here
+    values["p0_0_0_0_v2_y"] = 1.8
+    with pytest.raises(CharError, match="no arc starts at B"):
+        figures(values, CORNER, RUN, ["A", "B"], ["X", "Y"], states, table, [arc], point, [0.3], [0.01])
 
 
 def test_output_level_must_match_the_function():
@@ -161,6 +200,18 @@ def test_slowest_side_state_stands(first, second):
     values = {**printed("p0_0_0_0", d1=first), **printed("p0_1_0_0", d1=second)}
     result = buffer_figures(values, points, sides=[{"B": 0}, {"B": 1}])
     assert result["arcs"][0]["cell_rise"] == [[pytest.approx(0.3)]]
+
+
+def test_step_and_settling_follow_slew_and_load():
+    arc = Arc("A", "X", "positive_unate", [{}])
+    points = plan([arc], [0.006, 0.3], [0.0005, 0.01, 0.13], RUN)
+    by = {(p.slew, p.load): p for p in points}
+    # a 10 ps ramp into 0.5 fF wants 0.1 ps and gets the 1 ps floor; 0.5 ns into 130 fF gets the
+    # 10 ps ceiling; 0.5 ns into 10 fF takes a tenth of 2 kohm x 10 fF
+    assert [round(by[k].step * 1000, 6) for k in ((0, 0), (1, 2), (1, 1))] == [1.0, 10.0, 2.0]
+    assert by[(1, 2)].ramp == pytest.approx(0.5)
+    assert [by[(0, 0)].settle, by[(1, 2)].settle] == [0.5, pytest.approx(5 * 60 * 0.13)]
+    assert by[(1, 2)].stop == pytest.approx(0.1 + 2 * (0.5 + 39.0))
 
 
 # ngspice runs
@@ -184,6 +235,13 @@ def test_missing_measurement_stops(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "echo 'd1 = 1.0e-10'\necho 'meas tran d2 failed!'\n")
     with pytest.raises(CharError, match="ngspice gave no value for d2 .*failed"):
         run_ngspice("* deck\n.end\n", tmp_path / "run", ["d1", "d2"], timeout=30)
+
+
+def test_aborted_simulation_stops(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'd1 = 1.0e-10'\necho 'doAnalyses: TRAN:  Timestep too small'\n"
+                                        "echo 'simulation(s) aborted'\n")
+    with pytest.raises(CharError, match="ngspice aborted a simulation"):
+        run_ngspice("* deck\n.end\n", tmp_path / "run", ["d1"], timeout=30)
 
 
 def test_failing_ngspice_writes_no_liberty(tmp_path, monkeypatch):
@@ -246,15 +304,27 @@ cload x 0 {LOAD}p
 .meas tran rise trig v(a) val=0.9 rise=1 targ v(x) val=0.9 rise=1
 .meas tran fall trig v(a) val=0.9 fall=1 targ v(x) val=0.9 fall=1
 .meas tran slew trig v(x) val=0.36 rise=1 targ v(x) val=1.44 rise=1
+.meas tran fallslew trig v(x) val=1.44 fall=1 targ v(x) val=0.36 fall=1
+.meas tran pwrup integ i(vpwr) from=0.4n to=3.4n
+.meas tran wellup integ i(vpb) from=0.4n to=3.4n
+.meas tran pwrdown integ i(vpwr) from=3.4n to=6.4n
+.meas tran welldown integ i(vpb) from=3.4n to=6.4n
+.meas tran chargeup integ i(va) from=0.4n to=3.4n
 .end
 """
     (folder / "second.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     run = subprocess.run(["ngspice", "-b", "second.sp"], capture_output=True, text=True, cwd=folder,
                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    found = dict(re.findall(r"^(rise|fall|slew)\s*=\s*(\S+)", run.stdout, re.M))
-    assert set(found) == {"rise", "fall", "slew"}, run.stdout[-2000:]
-    return {key: float(value) * 1e9 for key, value in found.items()}
+    found = {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.M)}
+    names = {"rise", "fall", "slew", "fallslew", "pwrup", "wellup", "pwrdown", "welldown", "chargeup"}
+    assert names <= set(found), run.stdout[-2000:]
+    # ns, pJ from the supplies less the load's CV2 on the rising output, pF
+    return {"rise": found["rise"] * 1e9, "fall": found["fall"] * 1e9, "slew": found["slew"] * 1e9,
+            "fallslew": found["fallslew"] * 1e9,
+            "energy_up": (-1.8 * (found["pwrup"] + found["wellup"]) - LOAD * 1e-12 * 1.8 ** 2) * 1e12,
+            "energy_down": -1.8 * (found["pwrdown"] + found["welldown"]) * 1e12,
+            "capacitance": -found["chargeup"] / 1.8 * 1e12}
 
 
 @pytest.fixture(scope="module")
@@ -270,14 +340,61 @@ def test_one_point_against_a_second_simulation(characterised, extracted, tmp_pat
     assert arc["cell_rise"][0][0] == pytest.approx(second["rise"], rel=0.01)
     assert arc["cell_fall"][0][0] == pytest.approx(second["fall"], rel=0.01)
     assert arc["rise_transition"][0][0] == pytest.approx(second["slew"], rel=0.01)
+    assert arc["fall_transition"][0][0] == pytest.approx(second["fallslew"], rel=0.01)
+    # a swapped edge or a lost CV2 moves each energy by more than its whole value
+    assert arc["rise_power"][0][0] == pytest.approx(second["energy_up"], rel=0.02)
+    assert arc["fall_power"][0][0] == pytest.approx(second["energy_down"], rel=0.02)
+    assert abs(second["energy_up"] - second["energy_down"]) > 0.2 * second["energy_down"]
+    assert characterised["pins"]["A"]["rise_capacitance"] == pytest.approx(second["capacitance"], rel=0.02)
 
 
 def test_liberty_of_one_cell(characterised):
     result = characterised
     settings = load_settings()
-    text = library("tt", settings["corners"]["tt"], [(result, 6.256)], "tisym liberty")
+    text = library("tt", settings["corners"]["tt"], [(result, 6.256)], "tisym liberty", 1.5)
     assert text.startswith("/* generated by tisym liberty")
     assert 'library ("tisym__tt_025C_1v80")' in text
     assert 'function : "(A)";' in text and 'timing_sense : "positive_unate";' in text
     with pytest.raises(CharError, match="characterised at tt, not ss"):
-        library("ss", settings["corners"]["ss"], [(result, 6.256)], "tisym liberty")
+        library("ss", settings["corners"]["ss"], [(result, 6.256)], "tisym liberty", 1.5)
+
+
+def slews(rise, fall):
+    return {"rise_transition": [rise], "fall_transition": [fall]}
+
+
+@pytest.mark.parametrize("rise, fall", [([0.5, 1.0, 2.0], [0.2, 0.4, 0.8]), ([0.2, 0.4, 0.8], [0.5, 1.0, 2.0])])
+def test_max_capacitance_takes_the_slower_edge(rise, fall):
+    result = {"cell": "t", "index_1": [0.1], "index_2": [0.01, 0.02, 0.04]}
+    # the slower edge reaches 1.5 ns halfway from 0.02 to 0.04 pF, whichever edge it is
+    assert max_capacitance(result, [slews(rise, fall)], 1.5) == pytest.approx(0.03)
+    assert max_capacitance(result, [slews(rise, fall)], 2.0) == pytest.approx(0.04)
+    with pytest.raises(CharError, match="takes 0.5 ns at the smallest load, beyond the transition limit of 0.49 ns"):
+        max_capacitance(result, [slews(rise, fall)], 0.49)
+
+
+def test_max_capacitance_leaves_out_inputs_slower_than_the_limit():
+    result = {"cell": "t", "index_1": [0.1, 5.0], "index_2": [0.01, 0.02]}
+    arc = {"rise_transition": [[0.5, 1.0], [3.0, 3.5]], "fall_transition": [[0.5, 1.0], [3.0, 3.5]]}
+    assert max_capacitance(result, [arc], 1.5) == pytest.approx(0.02)
+
+
+def mux_result(first, second):
+    tables = {name: [[0.1]] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    arc = {"related": "S", "output": "X", "sides": [], **tables}
+    return {"cell": "tsmux", "corner": "tt", "index_1": [0.1], "index_2": [0.01], "inputs": ["S"],
+            "outputs": ["X"], "functions": {"X": "(S)"}, "pins": {"S": {"rise_capacitance": 0.002,
+                                                                        "fall_capacitance": 0.002}},
+            "leakage": [{"state": {"S": 0}, "nw": 1.0}, {"state": {"S": 1}, "nw": 1.0}],
+            "arcs": [{**arc, "sense": "positive_unate", "rise_power": [[first]], "fall_power": [[0.001]]},
+                     {**arc, "sense": "negative_unate", "rise_power": [[second]], "fall_power": [[0.001]]}]}
+
+
+@pytest.mark.parametrize("first, second", [(0.003, 0.005), (0.005, 0.003)])
+def test_select_writes_one_power_group_with_the_larger_energy(first, second):
+    text = library("tt", load_settings()["corners"]["tt"], [(mux_result(first, second), 1.0)], "t", 1.5)
+    assert text.count("internal_power ()") == 1
+    assert text.count("timing ()") == 2
+    assert 'timing_sense : "positive_unate";' in text and 'timing_sense : "negative_unate";' in text
+    power = text[text.index("rise_power"):]
+    assert 'values("0.0050000000");' in power[:power.index("}")]

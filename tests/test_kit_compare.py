@@ -118,3 +118,15 @@ def test_other_corner_is_refused(tmp_path):
     # the made-up library is at 1.8 V, the kit's ss corner at 1.6 V
     with pytest.raises(kit_compare.CompareError, match="nom_voltage 1.8 where .*ss_100C_1v60.lib has 1.6"):
         kit_compare.compare("ss", OURS, kit_compare.kit_liberty("ss"), "tc_buf", KIT_CELL)
+
+
+def test_committed_comparison_is_current():
+    # the figures of doc/kit_compare.rst are those of the committed Liberty files
+    doc = ROOT / "doc" / "kit_compare.rst"
+    run = subprocess.run([sys.executable, str(ROOT / "tools" / "kit_compare.py"), "--allow-dirty",
+                          "--pair", "pufdly_buf_wn:sky130_fd_sc_hd__buf_1",
+                          "--corner", f"tt={ROOT / 'lib' / 'tisym__tt_025C_1v80.lib'}",
+                          "--corner", f"ss={ROOT / 'lib' / 'tisym__ss_100C_1v60.lib'}"],
+                         capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode == 0, run.stderr
+    assert run.stdout.splitlines()[1:] == doc.read_text().splitlines()[1:]

@@ -58,3 +58,18 @@ def test_two_modules_are_refused(tmp_path):
     run, out = specify(tmp_path, source=source)
     assert run.returncode == 1 and "exactly one module" in run.stderr
     assert not out.exists()
+
+
+def test_select_with_both_senses_takes_the_larger_delays(tmp_path):
+    text = LIBERTY.read_text()
+    start = text.index("            timing () {")
+    end = text.index("            }", text.index('timing_type : "combinational";', start)) + len("            }")
+    group = text[start:end]
+    # a second group for A, negative, slower on rise and faster on fall than the first
+    other = group.replace('"positive_unate"', '"negative_unate"').replace("0.1800000000", "0.2500000000") \
+        .replace("0.1500000000", "0.1000000000")
+    liberty = tmp_path / "select.lib"
+    liberty.write_text(text[:end] + "\n" + other + text[end:])
+    run, out = specify(tmp_path, liberty)
+    assert run.returncode == 0, run.stderr
+    assert "        (A => X) = (0.250, 0.150);\n" in out.read_text()

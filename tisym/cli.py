@@ -89,7 +89,7 @@ def cmd_liberty(args):
             if not path.is_file():
                 raise TisymError(f"{path} is missing; run tisym char on {name} first")
             cells.append((json.loads(path.read_text()), lef_area(args.build / "lef" / f"{name}.lef")))
-        text = library(corner, settings["corners"][corner], cells, command)
+        text = library(corner, settings["corners"][corner], cells, command, settings["run"]["max_transition_ns"])
         target = out / f"{settings['corners'][corner]['library']}.lib"
         target.write_text(text)
         print(f"{corner}: {len(cells)} cells -> {target}")

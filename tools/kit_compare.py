@@ -185,7 +185,9 @@ def render(comparisons: list[Comparison], command: str, version: str) -> str:
            "points of our cell's own delay table index (the first, middle and last entry of input slew and "
            "output load) and are interpolated in the kit's tables where the kit's index differs. Energy per "
            "transition is the mean of the rise and fall internal power of the output at the middle point. "
-           "Leakage is the cell leakage power. The ratio is ours over the kit's. The two libraries of a "
+           "Leakage is the cell leakage power, which tisym char takes at ngspice's default gmin, as sign-off's "
+           "arcs check does, so that it holds the current of gmin's conductances as well. The ratio is ours "
+           "over the kit's. The two libraries of a "
            "corner must agree in nominal voltage, temperature and measurement thresholds, or no document "
            "is written.")]
     pairs = []

@@ -25,20 +25,27 @@ def specify(liberty: Path, source: Path) -> str:
     name = modules[0]
     cell = libread.read_cell(liberty, name)
 
-    # delays at the middle of each table
+    # delays at the middle of each table; a select's two senses take the larger of each
     lines = ["    specify"]
     for pin in cell.pins:
         if cell.pin(pin).direction != "output":
             continue
+        paths = {}
         for group in cell.group.find("pin", pin).all("timing"):
-            related = group.attribute("related_pin")
-            timing = cell.timing(pin, related)
-            sense = timing.timing_sense
-            if sense not in ARROW:
-                raise TisymError(f"{liberty}: {related} to {pin} of {name} is {sense}")
-            rise, fall = timing.cell_rise, timing.cell_fall
-            i, j = len(rise.index_1) // 2, len(rise.index_2) // 2
-            lines.append(f"        ({related} {ARROW[sense]} {pin}) = ({rise.values[i][j]:.3f}, {fall.values[i][j]:.3f});")
+            timing = libread.Timing(group, cell, cell.units.time)
+            if timing.timing_sense not in ARROW:
+                raise TisymError(f"{liberty}: {group.attribute('related_pin')} to {pin} of {name} is "
+                                 f"{timing.timing_sense}")
+            paths.setdefault(group.attribute("related_pin"), []).append(timing)
+        for related, timings in paths.items():
+            senses = {timing.timing_sense for timing in timings}
+            arrow = ARROW[senses.pop()] if len(senses) == 1 else "=>"
+            delays = []
+            for kind in ("cell_rise", "cell_fall"):
+                tables = [getattr(timing, kind) for timing in timings]
+                i, j = len(tables[0].index_1) // 2, len(tables[0].index_2) // 2
+                delays.append(max(table.values[i][j] for table in tables))
+            lines.append(f"        ({related} {arrow} {pin}) = ({delays[0]:.3f}, {delays[1]:.3f});")
     if len(lines) == 1:
         raise TisymError(f"{liberty}: cell {name} has no timing arc")
     lines.append("    endspecify")

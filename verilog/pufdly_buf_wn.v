@@ -28,7 +28,7 @@ module pufdly_buf_wn (
     buf buf0 (X, A);
 
     specify
-        (A +=> X) = (0.233, 0.189);
+        (A +=> X) = (0.233, 0.190);
     endspecify
 
 endmodule

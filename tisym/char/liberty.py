@@ -42,7 +42,25 @@ def _table(out, indent, name, template, index_1, index_2, values):
     out.append(f"{pad}}}")
 
 
-def library(corner_name: str, corner: dict, cells: list[tuple[dict, float]], command: str) -> str:
+def max_capacitance(result: dict, arcs: list[dict], limit: float) -> float:
+    """The load at which the slowest output edge from an input within the limit reaches the limit,
+    interpolated between the table's loads."""
+    index_1, index_2 = result["index_1"], result["index_2"]
+    rows = [i for i, slew in enumerate(index_1) if slew <= limit * (1 + 1e-6)]
+    worst = [max(arc[name][i][j] for arc in arcs for name in ("rise_transition", "fall_transition") for i in rows)
+             for j in range(len(index_2))]
+    if worst[0] > limit:
+        raise CharError(f"{result['cell']}: an output edge takes {worst[0]:g} ns at the smallest load, "
+                        f"beyond the transition limit of {limit:g} ns")
+    for j in range(1, len(index_2)):
+        if worst[j] > limit:
+            share = (limit - worst[j - 1]) / (worst[j] - worst[j - 1])
+            return index_2[j - 1] + share * (index_2[j] - index_2[j - 1])
+    return index_2[-1]
+
+
+def library(corner_name: str, corner: dict, cells: list[tuple[dict, float]], command: str,
+            max_transition: float) -> str:
     """One Liberty library of the characterised cells at a corner: (char result, area) each."""
     if not cells:
         raise CharError(f"no cell to write at corner {corner_name}")
@@ -70,7 +88,7 @@ def library(corner_name: str, corner: dict, cells: list[tuple[dict, float]], com
            "    default_fanout_load : 1.0000000000;",
            "    default_inout_pin_cap : 0.0000000000;",
            "    default_input_pin_cap : 0.0000000000;",
-           "    default_max_transition : 1.5000000000;",
+           f"    default_max_transition : {_f(max_transition)};",
            "    default_output_pin_cap : 0.0000000000;",
            "    default_leakage_power_density : 0.0000000000;",
            f"    default_operating_conditions : \"{conditions}\";",
@@ -137,7 +155,7 @@ def library(corner_name: str, corner: dict, cells: list[tuple[dict, float]], com
                     f"            capacitance : {_f((caps['rise_capacitance'] + caps['fall_capacitance']) / 2)};",
                     "            direction : \"input\";",
                     f"            fall_capacitance : {_f(caps['fall_capacitance'])};",
-                    f"            max_transition : {_f(result['index_1'][-1])};",
+                    f"            max_transition : {_f(max_transition)};",
                     "            related_ground_pin : \"VGND\";",
                     "            related_power_pin : \"VPWR\";",
                     f"            rise_capacitance : {_f(caps['rise_capacitance'])};",
@@ -147,15 +165,17 @@ def library(corner_name: str, corner: dict, cells: list[tuple[dict, float]], com
             out += [f"        pin (\"{pin}\") {{",
                     "            direction : \"output\";",
                     f"            function : \"{result['functions'][pin]}\";"]
-            for arc in arcs:
-                out += ["            internal_power () {", f"                related_pin : \"{arc['related']}\";"]
+            # one internal_power group for each related pin, the larger energy of its senses
+            for related in dict.fromkeys(arc["related"] for arc in arcs):
+                group = [arc for arc in arcs if arc["related"] == related]
+                out += ["            internal_power () {", f"                related_pin : \"{related}\";"]
                 for name in ("fall_power", "rise_power"):
-                    _table(out, 16, name, power, result["index_1"], result["index_2"], arc[name])
+                    values = [[max(arc[name][i][j] for arc in group) for j in range(size[1])]
+                              for i in range(size[0])]
+                    _table(out, 16, name, power, result["index_1"], result["index_2"], values)
                 out.append("            }")
-            slews = [v for arc in arcs for name in ("rise_transition", "fall_transition")
-                     for row in arc[name] for v in row]
-            out += [f"            max_capacitance : {_f(result['index_2'][-1])};",
-                    f"            max_transition : {_f(max(slews))};",
+            out += [f"            max_capacitance : {_f(max_capacitance(result, arcs, max_transition))};",
+                    f"            max_transition : {_f(max_transition)};",
                     "            power_down_function : \"(!VPWR + VGND)\";",
                     "            related_ground_pin : \"VGND\";",
                     "            related_power_pin : \"VPWR\";"]

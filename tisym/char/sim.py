@@ -13,7 +13,7 @@ from tisym.netlist import MODELS, SUPPLIES
 ROOT = Path(__file__).resolve().parents[2]
 SETTINGS = ROOT / "tech" / "char" / "sky130.toml"
 RUN_KEYS = ("drive_kohm", "settle_tau", "settle_min_ns", "settled_pct", "step_min_ps", "step_max_ps",
-            "capacitance_point")
+            "capacitance_point", "max_transition_ns", "step_kohm")
 CORNER_KEYS = ("process", "vdd", "temp", "library", "kit")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)", re.I)
@@ -155,22 +155,23 @@ class Arc:
 
 
 def arcs(table, inputs: list[str], outputs: list[str]) -> list[Arc]:
+    """Each input to each output that follows it, once for each sense in which it does, as the
+    kit writes a select's two timing groups."""
     found = []
     for out in outputs:
         for k, pin in enumerate(inputs):
-            senses, sides = set(), []
+            sides = {"positive_unate": [], "negative_unate": []}
             for state, result in table.items():
                 if state[k]:
                     continue
                 high = state[:k] + (1,) + state[k + 1:]
                 low_out, high_out = result[out], table[high][out]
                 if low_out != high_out:
-                    senses.add("positive_unate" if high_out else "negative_unate")
-                    sides.append({p: v for j, (p, v) in enumerate(zip(inputs, state)) if j != k})
-            if len(senses) > 1:
-                raise CharError(f"{pin} to {out} is not unate; non-unate arcs are not characterised")
-            if senses:
-                found.append(Arc(pin, out, senses.pop(), sides))
+                    side = {p: v for j, (p, v) in enumerate(zip(inputs, state)) if j != k}
+                    sides["positive_unate" if high_out else "negative_unate"].append(side)
+            for sense, states in sides.items():
+                if states:
+                    found.append(Arc(pin, out, sense, states))
     return found
 
 
@@ -226,8 +227,10 @@ def plan(arc_list, index_1, index_2, run) -> list[Point]:
         for s in range(len(arc.sides)):
             for i, slew in enumerate(index_1):
                 ramp = slew / 0.6
-                step = min(max(ramp * 1000 / 10, run["step_min_ps"]), run["step_max_ps"]) / 1000
                 for j, load in enumerate(index_2):
+                    # a tenth of the faster of the input ramp and a strong drive into the load
+                    fastest = min(ramp, run["step_kohm"] * load)
+                    step = min(max(fastest * 1000 / 10, run["step_min_ps"]), run["step_max_ps"]) / 1000
                     settle = max(run["settle_min_ns"], run["settle_tau"] * run["drive_kohm"] * load)
                     points.append(Point(a, s, i, j, ramp, settle, step))
     return points
@@ -284,7 +287,9 @@ def deck(netlist: Extracted, corner: dict, pdk_root: str, inputs, outputs, state
         for pin, level in side.items():
             hold(pin, level)
         inp, out = _node(arc.related), _node(arc.output)
-        lines.append(f"alter cl_{out} = {_num(index_2[point.load] * 1e-12)}")
+        for pin in outputs:
+            load = index_2[point.load] if pin == arc.output else index_2[0]
+            lines.append(f"alter cl_{_node(pin)} = {_num(load * 1e-12)}")
         lines.append(f"alter @vin_{inp}[pulse] = [ 0 {vdd} {_num(point.start * 1e-9)} {_num(point.ramp * 1e-9)} "
                      f"{_num(point.ramp * 1e-9)} {_num(point.settle * 1e-9)} {_num(4 * point.stop * 1e-9)} ]")
         lines.append(f"tran {_num(point.step * 1e-9)} {_num(point.stop * 1e-9)} 0 {_num(point.step * 1e-9)}")
@@ -302,8 +307,9 @@ def deck(netlist: Extracted, corner: dict, pdk_root: str, inputs, outputs, state
                 f"e{n} integ i(vvpwr) from={_num(begin * 1e-9)} to={_num(end * 1e-9)}",
                 f"b{n} integ i(vvpb) from={_num(begin * 1e-9)} to={_num(end * 1e-9)}",
                 f"q{n} integ i(vin_{inp}) from={_num(begin * 1e-9)} to={_num(end * 1e-9)}",
-                f"v{n} find v({out}) at={_num((end - point.step) * 1e-9)}",
             ]
+            measures += [f"v{n}_{_node(pin)} find v({_node(pin)}) at={_num((end - point.step) * 1e-9)}"
+                         for pin in outputs]
             for measure in measures:
                 lines.append(f"meas tran {t}_{measure}")
                 names.append(f"{t}_{measure.split()[0]}")
@@ -327,6 +333,8 @@ def run_ngspice(text: str, folder: Path, names: list[str], timeout: float) -> di
     (folder / "ngspice.log").write_text(log)
     if done.returncode:
         raise CharError(f"ngspice exited with {done.returncode} in {folder}: {_tail(log)}")
+    if re.search(r"simulation\(s\) aborted|timestep too small", log, re.I):
+        raise CharError(f"ngspice aborted a simulation in {folder}: {_tail(log)}")
     values = {}
     for line in done.stdout.splitlines():
         match = VALUE.match(line)
@@ -343,7 +351,7 @@ def run_ngspice(text: str, folder: Path, names: list[str], timeout: float) -> di
 
 
 def _tail(log: str) -> str:
-    lines = [line for line in log.splitlines() if re.search(r"error|fail|warning", line, re.I)]
+    lines = [line for line in log.splitlines() if re.search(r"error|fail|warning|abort|too small", line, re.I)]
     return " / ".join(lines[-3:]) or "no error line"
 
 
@@ -375,14 +383,18 @@ def figures(values, corner, run, inputs, outputs, states, table, arc_list, point
             t = point.tag
             load = index_2[point.load] * 1e-12
             rises_first = arc.sense == "positive_unate"
+            side = arc.sides[point.side]
             for n, window in ((1, point.second - point.start), (2, point.stop - point.second)):
                 rising = rises_first if n == 1 else not rises_first
-                final = values[f"{t}_v{n}"]
-                target = vdd if rising else 0.0
-                if abs(final - target) > run["settled_pct"] / 100 * vdd:
-                    raise CharError(f"{arc.output} ends at {final:.3f} V, short of its rail, after "
-                                    f"{point.settle:g} ns at slew {index_1[point.slew]:g} ns and load "
-                                    f"{index_2[point.load]:g} pF; raise drive_kohm or settle_tau")
+                state = tuple(side[pin] if pin != arc.related else int(n == 1) for pin in inputs)
+                for pin in outputs:
+                    final = values[f"{t}_v{n}_{_node(pin)}"]
+                    target = vdd * table[state][pin]
+                    if abs(final - target) > run["settled_pct"] / 100 * vdd:
+                        raise CharError(f"{pin} ends at {final:.3f} V, short of {target:g} V, after "
+                                        f"{point.settle:g} ns at slew {index_1[point.slew]:g} ns and load "
+                                        f"{index_2[point.load]:g} pF on {arc.related} to {arc.output}; "
+                                        f"raise drive_kohm or settle_tau")
                 delay = values[f"{t}_d{n}"] * 1e9
                 slew = values[f"{t}_t{n}"] * 1e9
                 joules = -vdd * (values[f"{t}_e{n}"] + values[f"{t}_b{n}"]) - mean_leak * window * 1e-9
@@ -394,9 +406,10 @@ def figures(values, corner, run, inputs, outputs, states, table, arc_list, point
                 for name, value in zip(cells, (delay, slew, joules * 1e12)):
                     old = tables[name][point.slew][point.load]
                     tables[name][point.slew][point.load] = value if old is None else max(old, value)
-                if delay <= 0 or slew <= 0:
-                    raise CharError(f"{arc.related} to {arc.output}: a {kind} delay of {delay:g} ns or slew of "
-                                    f"{slew:g} ns at slew {index_1[point.slew]:g} ns, load {index_2[point.load]:g} pF")
+                # a delay may be negative where a slow ramp crosses the switching point before 50 %
+                if slew <= 0:
+                    raise CharError(f"{arc.related} to {arc.output}: a {kind} slew of {slew:g} ns at slew "
+                                    f"{index_1[point.slew]:g} ns, load {index_2[point.load]:g} pF")
             i, j = (min(k, len(index) - 1) for k, index in zip(run["capacitance_point"], (index_1, index_2)))
             if point.side == 0 and point.slew == i and point.load == j:
                 rise = -values[f"{t}_q1"] / vdd * 1e12

@@ -63,9 +63,9 @@ ngspice takes several seconds (6 to 9 s on an 8-core machine) to load the kit's 
 | tt | tt | 1.80 V | 25 C | `lib/tisym__tt_025C_1v80.lib` |
 | ss | ss | 1.60 V | 100 C | `lib/tisym__ss_100C_1v60.lib` |
 
-The function of each output comes from a switch-level evaluation of the extracted transistors for every input state, and the same states are simulated at their operating point, which gives the leakage of each state and must give the output levels that the evaluation found. An input has an arc to an output where the output follows it in some state of the other inputs, and a table point is simulated in every such state, the slowest standing for the arc. A non-unate arc, a cell with feedback and a pin that is neither input nor output stop char, so the arbiter's statetable is not built yet. The tables are 7 by 7 on the index of the nearest kit cell at the same corner (`tech/char/sky130.toml`, for example sky130_fd_sc_hd__buf_1 for the delay buffer). Each point drives the input with a straight ramp, up and then down, whose 20 to 80 % time is the table's slew, and measures delay at 50 % and slew from 20 to 80 %, as the kit's Liberty states. The settling time after each edge is five times a 60 kohm drive into the point's load, at least 0.5 ns, and the maximum time step is a tenth of the ramp, between 1 and 10 ps. An output that has not come within 2 % of its rail by the end of an edge stops char. Pin capacitance is the charge from the input source over the swing, at the fourth slew and the smallest load. The energy of an edge is what the supplies deliver, less the leakage over the edge's window, and less the load's CV2 for a rising output, so that rise plus fall is the internal energy as sign-off measures it. A failed ngspice run, a missing or garbled extracted netlist and a measurement that ngspice does not print stop char with an error, and no result is written.
+The function of each output comes from a switch-level evaluation of the extracted transistors for every input state, and the same states are simulated at their operating point, which gives the leakage of each state and must give the output levels that the evaluation found. An input has an arc to an output where the output follows it in some state of the other inputs, one arc for each sense in which it does, as the kit writes the two timing groups of a mux's select. A table point is simulated in every such state, and the slowest state stands for the arc, taken separately for delay, slew and energy. A cell with feedback, a cell with no input (the tie cell) and a pin that is neither input nor output stop char, so the arbiter's statetable is not built yet. The tables are 7 by 7 on the index of the nearest kit cell at the same corner (`tech/char/sky130.toml`, for example sky130_fd_sc_hd__buf_1 for the delay buffer). Each point drives the input with a straight ramp, up and then down, whose 20 to 80 % time is the table's slew, and measures delay at 50 % and slew from 20 to 80 %, as the kit's Liberty states. Outputs that the arc does not move take the smallest load. The settling time after each edge is five times a 60 kohm drive into the point's load, at least 0.5 ns, and the maximum time step is a tenth of the ramp or of a 2 kohm drive into the load, whichever is shorter, between 1 and 10 ps. Every output that has not come within 2 % of the level that the function gives by the end of an edge stops char. A delay may be negative, where a slow ramp crosses the switching point before its 50 % point. Pin capacitance is the charge from the input source over the swing, at the fourth slew and the smallest load. The energy of an edge is what the supplies deliver, less the leakage over the edge's window, and less the load's CV2 for a rising output, so that rise plus fall is the internal energy as sign-off measures it. A failed or aborted ngspice run, a missing or garbled extracted netlist and a measurement that ngspice does not print stop char with an error, and no result is written.
 
-`tisym liberty --corners tt,ss CELL...` writes one library per corner into `build/lib/` in the kit's header conventions (units, thresholds, operating conditions, voltage maps), with the area from the cell's LEF. `tools/specify.py` copies each Verilog model from `cells/` into `build/verilog/` with `specify` delays taken from the middle of the tt tables, and `make models` copies both over the committed `lib/` and `verilog/`. For pufdly_buf_wn, char simulates 49 points at each corner. `tests/test_char.py` compares one table point with a second simulation of its own.
+`tisym liberty --corners tt,ss CELL...` writes one library per corner into `build/lib/` in the kit's header conventions (units, thresholds, operating conditions, voltage maps), with the area from the cell's LEF. Inputs and outputs take the kit's transition limit of 1.5 ns at both corners, and an output's max_capacitance is the load at which its slowest edge, from an input within that limit, reaches it. A related pin with two senses has one internal_power group, with the larger energy of the two. `tools/specify.py` copies each Verilog model from `cells/` into `build/verilog/` with `specify` delays taken from the middle of the tt tables (the larger of a select's two senses, on a path with no polarity), and `make models` copies both over the committed `lib/` and `verilog/`. For pufdly_buf_wn, char simulates 49 points at each corner. `tests/test_char.py` compares one table point (delays, slews, the energy of both edges and the input charge) with a second simulation of its own.
 
 `doc/kit_compare.rst` (`make kit-compare`, `tools/kit_compare.py`) sets the buffer beside sky130_fd_sc_hd__buf_1, reading both from their Liberty files. At tt its rise delay at the middle point is 233 ps against 144 ps, because the buffer's pfets keep Wp = 0.42 um while its nfets are 1.26 um wide. The fall delay is within 30 % of buf_1's there, and shorter at the largest load. Its input capacitance is 1.46 times buf_1's. Its leakage is 14 pW at tt against the kit's 1.2 pW. That figure is taken at ngspice's default gmin, as sign-off takes it, and sign-off's arcs check finds 4.4 pW at a gmin of 1e-15 S.
 
