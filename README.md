@@ -67,7 +67,7 @@ The function of each output comes from a switch-level evaluation of the extracte
 
 `tisym liberty --corners tt,ss CELL...` writes one library per corner into `build/lib/` in the kit's header conventions (units, thresholds, operating conditions, voltage maps), with the area from the cell's LEF. Inputs and outputs take the kit's transition limit of 1.5 ns at both corners, and an output's max_capacitance is the load at which its slowest edge, from an input within that limit, reaches it. A related pin with two senses has one internal_power group, with the larger energy of the two. `tools/specify.py` copies each Verilog model from `cells/` into `build/verilog/` with `specify` delays taken from the middle of the tt tables (the larger of a select's two senses, on a path with no polarity), and `make models` copies both over the committed `lib/` and `verilog/`. For pufdly_buf_wn, char simulates 49 points at each corner. `tests/test_char.py` compares one table point (delays, slews, the energy of both edges and the input charge) with a second simulation of its own.
 
-`doc/kit_compare.rst` (`make kit-compare`, `tools/kit_compare.py`) sets the buffer beside sky130_fd_sc_hd__buf_1, reading both from their Liberty files. At tt its rise delay at the middle point is 233 ps against 144 ps, because the buffer's pfets keep Wp = 0.42 um while its nfets are 1.26 um wide. The fall delay is within 30 % of buf_1's there, and shorter at the largest load. Its input capacitance is 1.46 times buf_1's. Its leakage is 14 pW at tt against the kit's 1.2 pW. That figure is taken at ngspice's default gmin, as sign-off takes it, and sign-off's arcs check finds 4.4 pW at a gmin of 1e-15 S.
+`doc/kit_compare.rst` (`make kit-compare`, `tools/kit_compare.py`) sets the buffer beside sky130_fd_sc_hd__buf_1, reading both from their Liberty files (the Liberty of a4a9f5c). At tt its rise delay at the middle point is 233 ps against 144 ps, because the buffer's pfets keep Wp = 0.42 um while its nfets are 1.26 um wide. The fall delay is within 30 % of buf_1's there, and shorter at the largest load. Its input capacitance is 1.46 times buf_1's. Its leakage is 14 pW at tt against the kit's 1.2 pW. That figure is taken at ngspice's default gmin, as sign-off takes it, and sign-off's arcs check finds 4.4 pW at a gmin of 1e-15 S.
 
 ## Cells
 
