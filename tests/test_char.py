@@ -49,6 +49,14 @@ def test_garbled_netlist_is_refused(case, message):
         read_extracted(CASES / f"{case}.spice", "tsbuf")
 
 
+def test_garbled_netlist_writes_no_result(tmp_path):
+    (tmp_path / "extracted").mkdir()
+    shutil.copy(CASES / "no_ends.spice", tmp_path / "extracted" / "tsbuf.spice")
+    with pytest.raises(CharError, match="no .ends"):
+        characterise(CASES / "tsbuf.cdl", "tt", tmp_path, index=([0.1], [0.001]))
+    assert not (tmp_path / "char").exists()
+
+
 def test_clean_netlist_reads():
     found = read_extracted(CASES / "tsbuf.spice", "tsbuf")
     assert found.ports == ["A", "X", "VGND", "VNB", "VPB", "VPWR"]
