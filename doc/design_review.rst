@@ -1273,7 +1273,7 @@ the points below, which the plan leaves open.
        evaluation does.
      - The Liberty function and arcs then describe the netlist that is
        simulated, and sign-off's logic check still compares them with the
-       Verilog model written by hand.
+       Verilog model, which is written as a source.
    * - 38
      - An input has one arc for each sense in which an output follows it,
        each with the states of the other inputs that give that sense. The
@@ -1300,7 +1300,7 @@ the points below, which the plan leaves open.
        check measures. The kit splits the CV2 between the two edges
        instead, so only the sum compares with the kit.
    * - 41
-     - ``cells/X.v`` stays the model written by hand. ``tools/specify.py``
+     - ``cells/X.v`` stays the model written as a source. ``tools/specify.py``
        writes ``build/verilog/X.v`` with the specify delays, which
        sign-off reads, and ``verilog/X.v`` is its committed copy under a
        ``[[rebuilt]]`` pair.

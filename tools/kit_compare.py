@@ -11,11 +11,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tisym.char import libread  # noqa: E402
+from tisym.char import KIT_LIB, libread, load_settings  # noqa: E402
 from tisym.char.libread import LibertyError  # noqa: E402
 
 KIT_LIBRARY = "sky130_fd_sc_hd"
-KIT_CORNERS = {"tt": "tt_025C_1v80", "ss": "ss_100C_1v60"}
+KIT_CORNERS = {name: corner["kit"] for name, corner in load_settings()["corners"].items()}
 WATCHED = ("tisym", "cells", "lib", "tech")
 THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
               "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -67,8 +67,8 @@ def kit_liberty(corner: str) -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise CompareError("PDK_ROOT is not set")
-    name = KIT_CORNERS.get(corner, corner)
-    return Path(root) / "sky130A" / "libs.ref" / KIT_LIBRARY / "lib" / f"{KIT_LIBRARY}__{name}.lib"
+    name = KIT_CORNERS.get(corner, f"{KIT_LIBRARY}__{corner}")
+    return Path(root) / KIT_LIB / f"{name}.lib"
 
 
 def clamp(index: list[float], x: float) -> float:
