@@ -126,7 +126,7 @@ Run the tests, rebuild every cell from source, sign off and print the pending li
 | `tisym route cells/X.cdl --solver z3 [--mirror A:B,...]` | netlist, placement | `build/X/route.json` |
 | `tisym emit cells/X.cdl [--views build]` | netlist, placement, route | `mag/X.mag`, `lef/X.lef` (with `--views build`: `build/mag/`, `build/lef/`), `build/gds/X.gds` |
 | `tisym char cells/X.cdl --corners tt,ss` | netlist, `build/extracted/X.spice`, the kit's models and Liberty | `build/char/X/CORNER.json` |
-| `tisym liberty --corners tt,ss X...` | `build/char/X/CORNER.json`, `build/lef/X.lef` | `build/lib/tisym__CORNER.lib` |
+| `tisym liberty --corners tt,ss X...` | `build/char/X/CORNER.json`, `build/lef/X.lef` | one library per corner, `build/lib/tisym__tt_025C_1v80.lib` and `build/lib/tisym__ss_100C_1v60.lib` |
 
 Every command takes `--build DIR` (default `build`). A template is the name of a rule table in `tech/` (`hd272` for `tech/hd272.toml`), and a path is refused. Errors are one line, prefixed with the command (`tisym place: ...`), and exit with status 1. A netlist names its ports in the order A..., outputs, VGND VNB VPB VPWR, with a `*.PININFO` line and, for a mirrored cell, a `*.MIRROR` line. The reader also takes the kit's own CDL (bare device names, `m`, `mult`, `+` continuation lines). A missing file, an unknown device, a size with no unit, a floating net or a port that touches no device stops it with the line number, and nothing is written.
 
@@ -175,7 +175,7 @@ A reason that starts with `tool:` says that sign-off itself can't judge the item
 | `pictures` | renders `doc/cells/X.png` from each cell's GDS |
 | `test` | pytest on `JOBS` workers (pytest-xdist), a test file to a worker, each worker in a temporary folder of its own |
 | `signoff` | `signoff run signoff/tisym.toml` |
-| `check` | test, library, char (its time printed against its 15-minute line), signoff, and the pending list |
+| `check` | test, place, route and emit of every cell, char (its time printed against its 15-minute line), signoff, and the pending list |
 | `benchmark` | writes `doc/benchmark.rst`, the place and route seconds and solver counts of each netlist |
 | `kit-edges` | rewrites `tech/hd272_kit.toml` from the kit's GDS |
 
