@@ -302,6 +302,7 @@ def second_simulation(netlist, folder):
 .lib "{root}/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "{netlist}"
 .temp 25
+.option gmin=1e-15
 vpwr vpwr 0 1.8
 vpb vpb 0 1.8
 vgnd vgnd 0 0
@@ -354,6 +355,59 @@ def test_one_point_against_a_second_simulation(characterised, extracted, tmp_pat
     assert arc["fall_power"][0][0] == pytest.approx(second["energy_down"], rel=0.02)
     assert abs(second["energy_up"] - second["energy_down"]) > 0.2 * second["energy_down"]
     assert characterised["pins"]["A"]["rise_capacitance"] == pytest.approx(second["capacitance"], rel=0.02)
+
+
+def second_leakage(netlist, folder, gmin):
+    """Supply power of the buffer with A low and with A high, from operating points of a deck of its own."""
+    root = os.environ["PDK_ROOT"]
+    deck = f"""* second leakage of pufdly_buf_wn
+.lib "{root}/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include "{netlist}"
+.temp 25
+.option gmin={gmin}
+vpwr vpwr 0 1.8
+vpb vpb 0 1.8
+vgnd vgnd 0 0
+va a 0 dc 0
+xdut a x vgnd vgnd vpb vpwr pufdly_buf_wn
+.control
+op
+let low = -1.8 * (i(vpwr) + i(vpb))
+print low
+alter va dc = 1.8
+op
+let high = -1.8 * (i(vpwr) + i(vpb))
+print high
+.endc
+.end
+"""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "leak.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    run = subprocess.run(["ngspice", "-b", "leak.sp"], capture_output=True, text=True, cwd=folder,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    found = {key: float(value) for key, value in re.findall(r"^(low|high)\s*=\s*(\S+)", run.stdout, re.M)}
+    assert set(found) == {"low", "high"}, run.stdout[-2000:]
+    return {0: found["low"] * 1e9, 1: found["high"] * 1e9}
+
+
+def test_leakage_against_a_second_simulation_at_the_settings_gmin(characterised, extracted, tmp_path):
+    netlist = extracted / "extracted" / "pufdly_buf_wn.spice"
+    gmin = load_settings()["run"]["gmin"]
+    second = second_leakage(netlist, tmp_path / "set", gmin)
+    for entry in characterised["leakage"]:
+        assert entry["nw"] == pytest.approx(second[entry["state"]["A"]], rel=0.02)
+    # at ngspice's default gmin the cell seems to leak about three times as much
+    default = second_leakage(netlist, tmp_path / "default", 1e-12)
+    assert all(default[k] > 2 * second[k] for k in second)
+
+
+def test_settings_need_gmin(tmp_path):
+    text = (ROOT / "tech" / "char" / "sky130.toml").read_text()
+    path = tmp_path / "char.toml"
+    path.write_text(re.sub(r"(?m)^gmin = .*$", "", text))
+    with pytest.raises(CharError, match=r"\[run\] lacks gmin"):
+        load_settings(path)
 
 
 def test_liberty_of_one_cell(characterised):

@@ -60,7 +60,8 @@ def characterise(cdl, corner_name: str, build, settings=None, index=None) -> Pat
 
     states = list(table)
     points = plan(arc_list, index_1, index_2, settings["run"])
-    text, names = deck(netlist, corner, root, inputs, outputs, states, arc_list, points, index_2)
+    text, names = deck(netlist, corner, root, inputs, outputs, states, arc_list, points, index_2,
+                       settings["run"]["gmin"])
     folder = build / "char" / cell.name / corner_name
     output = build / "char" / cell.name / f"{corner_name}.json"
     output.unlink(missing_ok=True)

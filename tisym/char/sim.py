@@ -13,7 +13,7 @@ from tisym.netlist import MODELS, SUPPLIES
 ROOT = Path(__file__).resolve().parents[2]
 SETTINGS = ROOT / "tech" / "char" / "sky130.toml"
 RUN_KEYS = ("drive_kohm", "settle_tau", "settle_min_ns", "settled_pct", "step_min_ps", "step_max_ps",
-            "capacitance_point", "max_transition_ns", "step_kohm")
+            "capacitance_point", "max_transition_ns", "step_kohm", "gmin")
 CORNER_KEYS = ("process", "vdd", "temp", "library", "kit")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 VALUE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)", re.I)
@@ -245,7 +245,7 @@ def _num(value: float) -> str:
 
 
 def deck(netlist: Extracted, corner: dict, pdk_root: str, inputs, outputs, states, arc_list, points,
-         index_2) -> tuple[str, list[str]]:
+         index_2, gmin: float) -> tuple[str, list[str]]:
     """The whole deck of one cell at one corner, and the names of the values that it prints."""
     vdd = corner["vdd"]
     names = []
@@ -253,6 +253,7 @@ def deck(netlist: Extracted, corner: dict, pdk_root: str, inputs, outputs, state
              f".lib \"{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice\" {corner['process']}",
              f".include \"{netlist.path.resolve()}\"",
              f".temp {corner['temp']}",
+             f".option gmin={_num(gmin)}",
              f"vvpwr vpwr 0 {vdd}", f"vvpb vpb 0 {vdd}", "vvgnd vgnd 0 0", "vvnb vnb 0 0"]
     for pin in inputs:
         lines.append(f"vin_{_node(pin)} {_node(pin)} 0 pulse(0 0 0 1p 1p 1n 2n)")
