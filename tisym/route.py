@@ -457,8 +457,9 @@ class Model:
             if closer(box(*a), box(*b), space):
                 add(t.Implies(t.And(self.node[(net, layer, a)], self.node[(net, layer, b)]), var),
                     group["spacing"])
-        # mcons of one net whose met1 comes within m1.2 but does not touch: the met1 between
-        # them in their row must be drawn, or they may not both be there
+        # an mcon's met1 is wider and taller than a wire, so met1 of its own net beside it that
+        # comes within m1.2 without touching it leaves a gap or a notch: two such mcons may not
+        # both be there, even when a wire joins them, since the wire is narrower than both
         vias_of = {}
         for (net, v), var in self.via.items():
             vias_of.setdefault(net, []).append((v, var))
@@ -467,14 +468,30 @@ class Model:
                 if w <= v or abs(tracks.xs[w[0]] - tracks.xs[v[0]]) > 800:
                     continue
                 a, b = tracks.mcon_pad(*v), tracks.mcon_pad(*w)
-                if not closer(a, b, r["m1.2"]) or a.touches(b):
+                if closer(a, b, r["m1.2"]) and not a.touches(b):
+                    add(t.Not(t.And(var, other_var)), group["spacing"])
+        # and a met1 node beside an mcon within m1.2 of its met1: the node is joined to the mcon
+        # by their edge and carries no wire up or down, whose side would face the mcon's met1
+        # across the notch, unless an mcon of its own there makes one shape of both
+        vertical = {}
+        for (net, layer, a, b), var in self.edge.items():
+            if layer == M1 and a[1] != b[1]:
+                vertical.setdefault((net, a), []).append(var)
+                vertical.setdefault((net, b), []).append(var)
+        for (net, v), var in self.via.items():
+            pad = tracks.mcon_pad(*v)
+            for (c, j) in self._nodes(net):
+                w = (c, j)
+                if w == v or abs(tracks.xs[c] - tracks.xs[v[0]]) > 800:
                     continue
-                if v[1] == w[1]:
-                    path = [self.edge.get((net, M1, (c, v[1]), (c + 1, v[1]))) for c in range(v[0], w[0])]
-                    if all(e is not None for e in path):
-                        add(t.Implies(t.And(var, other_var), t.And(*path)), group["spacing"])
-                        continue
-                add(t.Not(t.And(var, other_var)), group["spacing"])
+                node = tracks.m1_node(*w)
+                if not closer(pad, node, r["m1.2"]) or pad.touches(node):
+                    continue
+                merged = self.via[(net, w)] if pad.touches(tracks.mcon_pad(*w)) else self._false()
+                joined = self.edge.get((net, M1, min(v, w), max(v, w)), self._false())
+                add(t.Implies(t.And(var, self.node[(net, M1, w)]), t.Or(merged, joined)), group["spacing"])
+                for wire in vertical.get((net, w), []):
+                    add(t.Implies(t.And(var, wire), merged), group["spacing"])
 
         # edges and vias need their nodes
         for (net, layer, a, b), var in self.edge.items():
