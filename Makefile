@@ -69,9 +69,14 @@ models: char
 	cp $(foreach l,$(LIBS),$(BUILD)/lib/$(l).lib) lib/
 	cp $(foreach c,$(CELLS),$(BUILD)/verilog/$(c).v) verilog/
 
+# the kit cell is extracted and characterised as ours are, in a build folder of its own
 kit-compare:
-	$(PYTHON) tools/kit_compare.py --out doc/kit_compare.rst --pair pufdly_buf_wn:sky130_fd_sc_hd__buf_1 \
-		--corner tt=lib/tisym__tt_025C_1v80.lib --corner ss=lib/tisym__ss_100C_1v60.lib
+	$(call TIMED,$(SIGNOFF) extract signoff/tisym.toml sky130_fd_sc_hd__buf_1 --out $(BUILD)/kit/signoff \
+		--to $(BUILD)/kit/extracted \
+	&& $(PYTHON) tools/kit_compare.py char --build $(BUILD)/kit --corners $(CORNERS) sky130_fd_sc_hd__buf_1 \
+	&& $(PYTHON) tools/kit_compare.py write --out doc/kit_compare.rst --kit-build $(BUILD)/kit \
+		--pair pufdly_buf_wn:sky130_fd_sc_hd__buf_1 \
+		--corner tt=lib/tisym__tt_025C_1v80.lib --corner ss=lib/tisym__ss_100C_1v60.lib,kit-compare)
 
 # copy the built views over the committed ones once their drawn checks pass
 views: cells
