@@ -158,8 +158,8 @@ xor2_1 routes at the kit's 7 sites on the first of its four placements, with 35
 met1 edges and 9 mcons. Its placement changed with commit 664fc64, whose
 tie-break solves run at the width in sites and so may use the slack in the last
 site. The same commit has emit fill the gap between a pad and a gate line of
-its own net closer than poly.2, and ``doc/design_review.rst`` (its change 27)
-gives the kit's xor2_1 at 7 sites as a cell with such a gap (0.10 um).
+its own net closer than poly.2, and the kit's xor2_1 at 7 sites has such a gap
+(0.10 um).
 
 mux2i_1 places at 9 sites, one more than the kit's 8, so no route was tried at
 the kit's width and the run gives no unsat core there. At 9 sites both of its
@@ -173,12 +173,15 @@ a21oi_1 is unsat at the kit's 4 sites in both of its placements, with the
 groups spacing, pads, pins and rows and the nets A1, A2, B1, Y and pndA. Its
 first placement is unsat in the search boxes and over the whole cell, and its
 second over the whole cell. It routes with one spare site on its first
-placement. o21ai_1 places with one diffusion break at 5 sites, one more than
-the kit's, and routes there. buf_2 places with two breaks at 5 sites, since its
-input inverter's fingers (0.42 and 0.64 um) differ in height from the driver's
-(0.65 and 1.0 um) and the placer lets only fingers of one height share a
-column. Each miss and each cell wider than the kit's has a row in
-``signoff/pending`` (``kit:route:X`` and ``kit:width:X``).
+placement. A run at 4f65c0e outside the repository checked both placements over
+the whole cell at 4 sites with one constraint group left out at a time. Each
+routes without the rows group or without the pins group, and stays unsat
+without any one of the others. o21ai_1 places with one diffusion break at 5
+sites, one more than the kit's, and routes there. buf_2 places with two breaks
+at 5 sites, since its input inverter's fingers (0.42 and 0.64 um) differ in
+height from the driver's (0.65 and 1.0 um) and the placer lets only fingers of
+one height share a column. Each miss and each cell wider than the kit's has a
+row in ``signoff/pending`` (``kit:route:X`` and ``kit:width:X``).
 
 Row set
 -------
@@ -256,6 +259,8 @@ three spare sites.
 
 At commit ccad2d0, before a supply contact could be short with no upright pad
 beside it, set A took 5 sites for nand3_1 and 6 for o21ai_1, and set B 4 and 5
-(a check of these two cells alone). A run at 20e7ee0 routed the twelve cells
-other than xor2_1 on set A and with a sixth row at 2.18 um, where the sixth row
-made no cell narrower, added no mcon and took 1.2 to 2.6 times the rlimit count.
+(a check of these two cells alone). nand3_1 routed there with 6 met1 edges and
+3 mcons, where with its short VPWR contact it takes 2 and 2 on set B above. A
+run at 20e7ee0 routed the twelve cells other than xor2_1 on set A and with a
+sixth row at 2.18 um, where the sixth row made no cell narrower, added no mcon
+and took 1.2 to 2.6 times the rlimit count.

@@ -28,21 +28,23 @@ The npc layer is the kit's band (y 0.975 to 1.345) across the whole cell, which 
 
 ### place
 
-A device of width W becomes nf equal fingers, nf the least count whose finger fits its row, is 0.42 um or more and lies on the 5 nm grid. A width that no count fits stops with `infeasible fold`, the device, W and the row height. The CP-SAT model orders the fingers of both rows over the gate positions, flips them so that neighbours share diffusion of one net and one height, lets an n and a p finger share a poly line only when they share a gate net, and chooses one poly contact for each run of joined gates. It also holds the x of every gate and column in nm under the pitches above and the pad rule, so it never returns a placement whose pads can't be drawn. It minimises diffusion breaks first, then the cell's right edge, and then, at that width in sites (so that the slack in the last site may be used), the number of pads, the pads that sit over another signal net's contact, the nets' spans along the row, and the x of every gate and column, each as a solve of its own. OR-Tools runs with one worker, seed 1 and a deterministic time limit, and a greedy Euler-path ordering is passed as a hint. `place.json` records the x of every gate and column and a legal side for each pad. With mirror pairs (the netlist's `*.MIRROR` line or `--mirror`), each device's fingers take the positions that mirror its partner's about the cell's centre, with their nets read the other way, and the pads of a pair jog in mirrored directions. A device whose nets all map onto themselves must fold into an even number of fingers, and otherwise stops with `lone finger on the axis`; devices with no matching under the pairs stop with `the devices have no mirror image`. Devices are matched to their partners by a search that backtracks; nets that no pair names, such as a stack's inner node, take the image that the matching gives them, and `place.json` records those pairs after the netlist's. A device may be its own image, with its nets its own or with drain and source exchanged. The pad of a gate net that is its own image has its image pad or sits on the axis, and every x of a mirrored placement lies on the 5 nm grid. The model is solved for each span of gate positions from the least that holds a row's fingers up to three more, because the span fixes the axis, so a mirrored placement is reported as not proven optimal. The array is centred in the cell.
+A device of width W becomes nf equal fingers, nf the least count whose finger fits its row, is 0.42 um or more and lies on the 5 nm grid. A width that no count fits stops with `infeasible fold`, the device, W and the row height. The CP-SAT model orders the fingers of both rows over the gate positions, flips them so that neighbours share diffusion of one net and one height, lets an n and a p finger share a poly line only when they share a gate net, and chooses one poly contact for each run of joined gates. It also holds the x of every gate and column in nm under the pitches above and the pad rule, so it never returns a placement whose pads can't be drawn. It minimises diffusion breaks first, then the cell's right edge, and then, at that width in sites (so that the slack in the last site may be used), the number of pads, the pads that sit over another signal net's contact, the nets' spans along the row, and the x of every gate and column, each as a solve of its own. The pad terms come before the packing because, among placements of equal width, one whose pads sit over the output's contacts can leave the router no li1 to join the nets on, and then no route at that width. OR-Tools runs with one worker, seed 1 and a deterministic time limit, and a greedy Euler-path ordering is passed as a hint. `place.json` records the x of every gate and column and a legal side for each pad. With mirror pairs (the netlist's `*.MIRROR` line or `--mirror`), each device's fingers take the positions that mirror its partner's about the cell's centre, with their nets read the other way, and the pads of a pair jog in mirrored directions. A device whose nets all map onto themselves must fold into an even number of fingers, and otherwise stops with `lone finger on the axis`; devices with no matching under the pairs stop with `the devices have no mirror image`. Devices are matched to their partners by a search that backtracks; nets that no pair names, such as a stack's inner node, take the image that the matching gives them, and `place.json` records those pairs after the netlist's. Inner nodes are left to the matching rather than declared, because every declared net needs a capacitor of its own in the symmetry bench, and an uncontacted shared diffusion has none. A device may be its own image, with its nets its own or with drain and source exchanged. The pad of a gate net that is its own image has its image pad or sits on the axis, and every x of a mirrored placement lies on the 5 nm grid. The model is solved for each span of gate positions from the least that holds a row's fingers up to three more, because the span fixes the axis and, with it, the image of every position, which keeps the mirror a set of linear equalities. Only those spans are tried, so a mirrored placement is reported as not proven optimal. The array is centred in the cell. A series stack folded into several fingers draws its inner node in more than one column, which the route must then join, so a wide stack is written as parallel stacks of one finger each, whose inner nodes are each one uncontacted shared diffusion (the arbiter's NAND nfets are two stacks of 0.63 um).
 
-A placement can be optimal and still have no route, so place also writes up to three alternatives (`solvers.place.alternatives` = 4 placements in all) with the same breaks and width in sites, each found by one solve of the tie-break terms, weighted so that they rank in the order of the first placement's tie-break solves (R24). Each differs from those before it in canonical form: per row, the gate net at each position and the diffusion net at each column, with every internal net written alike, and the reflection of both rows counted as the same placement, so that two equal stacks swapped are no new placement. For a mirrored cell the reflection is its own image with the pairs' nets exchanged, whose route is the mirror image. CP-SAT no-goods exclude the forms found so far. `place.json` holds the alternatives under `alternatives`, and its solver record says how many were found and whether the count, a proof that none is left, or the limit ended them.
+A placement can be optimal and still have no route, so place also writes up to three alternatives (`solvers.place.alternatives` = 4 placements in all) with the same breaks and width in sites, each found by one solve of the tie-break terms, weighted so that they rank in the order of the first placement's tie-break solves (R24). One weighted solve takes the place of the chain of solves because presolve takes most of each solve's time. Each differs from those before it in canonical form: per row, the gate net at each position and the diffusion net at each column, with every internal net written alike, and the reflection of both rows counted as the same placement, so that two equal stacks swapped are no new placement. For a mirrored cell the reflection is its own image with the pairs' nets exchanged, whose route is the mirror image. CP-SAT no-goods exclude the forms found so far. `place.json` holds the alternatives under `alternatives`, and its solver record says how many were found and whether the count, a proof that none is left, or the limit ended them.
 
 ### route
 
-Each signal net is a tree of li1 and met1 edges and mcons on the track grid, rooted at one of its contacts. Tracks 0.21 um apart are closer than li1 allows, so a node keeps out every other net's node, contact and pad whose li1 would come within li.3, and the same holds for met1 (m1.2) and for mcons (ct.2, diagonals included). The model gives every used node a parent nearer the root, so no net has islands or rings (a met1 ring breaks m1.7), and a wire ends only on a contact, a pad or the pin. The router picks each pad's column, by any gate of the run that the pad's bar joins, and its li1 (across or upright) among those that keep poly.2 from other nets' gates, li.3 from their contacts and poly.2 and li.3 from every other pad, and an upright pad makes the contacts of other nets beside it short. Every port gets a li1 pin 0.17 um or more from the sides. No met1 of the cell comes within m1.5 and m1.2 of the mcon that the block router would put there, and no mcon within ct.2, but the rest of the pin's column stays open to the cell's met1. Pins of two ports keep room for two such mcons and their met1 (0.37 um along one axis). Each net's variables cover its terminals' columns widened by two tracks. When z3 proves that no route exists in those boxes, the whole cell is tried before the next width.
+Each signal net is a tree of li1 and met1 edges and mcons on the track grid, rooted at one of its contacts. Tracks 0.21 um apart are closer than li1 allows, so a node keeps out every other net's node, contact and pad whose li1 would come within li.3, and the same holds for met1 (m1.2) and for mcons (ct.2, diagonals included). The model gives every used node a parent nearer the root, so no net has islands or rings (a met1 ring breaks m1.7), and a wire ends only on a contact, a pad or the pin. The router picks each pad's column, by any gate of the run that the pad's bar joins, and its li1 (across or upright) among those that keep poly.2 from other nets' gates, li.3 from their contacts and poly.2 and li.3 from every other pad, and an upright pad makes the contacts of other nets beside it short. No other contact is short except a supply contact in the p row, which may be short to leave the row beside the pad row to other nets. A short VGND contact would free no row and lose a licon. Every port gets a li1 pin 0.17 um or more from the sides. No met1 of the cell comes within m1.5 and m1.2 of the mcon that the block router would put there, and no mcon within ct.2, but the rest of the pin's column stays open to the cell's met1. Pins of two ports keep room for two such mcons and their met1 (0.37 um along one axis). Each net's variables cover its terminals' columns widened by two tracks. When the check in those boxes finds no route, because z3 proves that none exists or the check reaches its cap, the whole cell is tried before the next width. The grid has five track rows. A sixth was measured and left out, because it makes no cell narrower and costs more of the count (Kit netlist sweep, Row set).
 
-met1 and mcons keep m1.2 from the rails' met1, so there is no mcon on the lowest row, and half of m1.2 from the sides. Two nodes of one net closer than li.3 or m1.2 on one row use their edge, so that no notch is left between them.
+met1 and mcons keep m1.2 from the rails' met1, so there is no mcon on the lowest row, and half of m1.2 from the sides. Two nodes of one net closer than li.3 or m1.2 on one row use their edge, so that no notch is left between them. An mcon's met1 (0.29 by 0.23 um, m1.5 across the columns and m1.4 along them) is wider and taller than a wire, so the same holds around it in its own net: two mcons whose met1 comes within m1.2 without touching may not both be there, even joined by a wire, and a met1 node within m1.2 of an mcon's met1 is joined to the mcon by their edge and carries no wire up or down, whose side would face the mcon's met1 across a notch, unless an mcon of its own there touches it (row A1).
 
-One rlimit count of 60 million covers a cell's whole route: every width tried, the feasibility checks and the optimisation. A feasibility check may use up to 25 million of it, and the optimisation of the route found up to 30 million of what is left. A route whose checks reach their caps spends the whole count, so the count is sized to CI's budget lines, above what the project's cases need (change 32 in `doc/design_review.rst`). At each width the placements are tried in turn. The next placement is tried only after z3 has proven the one before it unsat over the whole cell, and it is checked over the whole cell at once, with no search boxes. The feasibility checks of the alternatives draw on a count of their own (`alternatives_rlimit`, 25 million), so that the spare sites and the optimisation keep theirs. A check that stops at its count ends the alternatives at that width. When no placement routes at a width, the cell is tried again with one more site, up to three, while the count lasts; the error says how far it got. The extra width goes between pads and the contacts that they block, 0.21 um at a time from the left, and what is left stays on the right. `route.json` records every attempt with the count it used, the spare sites and the x of every gate and column that the route was made on, and emit draws the cell from those. The route found is then improved, first in met1 edges and mcons, because in-cell met1 blocks the block router's tracks, then in the number of short contacts, which may lose licons, then in wire length, and a route found when the count or the share runs out is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. The model's constraints are grouped (spacing, pads, pins, sides, rows and mirror), each group under a guard of its own, so that z3's unsat core names the groups in conflict as well as the nets. When no width gives a route, the command stops with the budget and, for each attempt, its placement and the groups and nets of the unsat core or the count reached. `route.json` records which placement routed, the upright pads and the short contacts. With mirror pairs, every node, edge, mcon, pad and pin of a net outside the crossing window (the two tracks either side of the axis, or the track on the axis and its two neighbours) is the image of its partner's, the two nets of a pair have equal wire length on each layer and equal mcon counts, and short contacts come in mirrored places. A mirrored cell takes its spare width in the stretched gaps of its left half and their images, and what is left on both sides. `route.json` records the pairs and the window.
+One rlimit count of 60 million covers a cell's whole route: every width tried, the feasibility checks and the optimisation. A feasibility check may use up to 25 million of it, and the optimisation of the route found up to 30 million of what is left. A route whose checks reach their caps spends the whole count, so the count is sized to CI's budget lines, above what the project's cases need (Design review, rows B1 and B3). At each width the placements are tried in turn. The next placement is tried only after z3 has proven the one before it unsat over the whole cell, and it is checked over the whole cell at once, with no search boxes, since it is tried for a proof and a check in the boxes proves nothing over the cell. The feasibility checks of the alternatives draw on a count of their own (`alternatives_rlimit`, 25 million), so that the spare sites and the optimisation keep theirs. A check that stops at its count ends the alternatives at that width. A placement whose pads or contacts can't be drawn at a width, or whose port has no pin node in its search box, counts as proven to have no route there, and the next is tried. A cell with only one placement stops with that error. When no placement routes at a width, the cell is tried again with one more site, up to three, while the count lasts; the error says how far it got. The extra width goes between pads and the contacts that they block, 0.21 um at a time from the left, and what is left stays on the right, because width at the sides only adds tracks where no net needs them. `route.json` records every attempt with the count it used, the spare sites and the x of every gate and column that the route was made on, and emit draws the cell from those. The route found is then improved, first in met1 edges and mcons, because in-cell met1 blocks the block router's tracks, then in the number of short contacts, which may lose licons, then in wire length, and a route found when the count or the share runs out is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. The model's terms are made through z3's C interface and asserted one by one, because the coercions and checks of z3's Python functions and operators make the same model take several times as long to build (`tests/test_route.py` compares each kind of term with z3's own). The constraints are grouped (spacing, pads, pins, sides, rows and mirror), each group under a guard of its own, so that z3's unsat core names the groups in conflict as well as the nets. When no width gives a route, the command stops with the budget and, for each attempt, its placement and the groups and nets of the unsat core or the count reached. `route.json` records which placement routed, the upright pads and the short contacts. With mirror pairs, every node, edge, mcon, pad and pin of a net outside the crossing window (the two tracks either side of the axis, or the track on the axis and its two neighbours) is the image of its partner's, the two nets of a pair have equal wire length on each layer and equal mcon counts, written as pseudo-Boolean equalities, which z3 takes more cheaply than sums of integers, and short contacts come in mirrored places. The window holds the track on the axis where there is one, such as over a shared contact on the axis, because both nets of a crossing pair must pass it. A mirrored cell takes its spare width in the stretched gaps of its left half and their images, and what is left on both sides, so that the axis stays on the cell's centre. `route.json` records the pairs and the window.
 
 ### emit
 
 The emitter draws the devices as `scnmos` and `scpmoshvt` with their diffusion, contacts and poly, adds the routes and rails, and labels the ports in the netlist's order (signals on li1, VPB on nwell, VNB on pwell, VGND and VPWR on met1 with `abutment`). The .mag has `FIXED_BBOX` and a timestamp of 0, so a rebuild is byte-identical. The LEF reads the same geometry: a PIN for every port with all li1 and met1 of its net, the rails as supply pins, and OBS over the rest. `tisym/emit/write_gds.tcl` has Magic write the GDS from the .mag.
+
+emit chooses each contact's licons after the route, checked against all the drawn li1 whatever its net. A choice in the route model would change which nodes a contact blocks, and choosing afterwards gives the same stacks. psdm starts at the kit's edge or licon.9 above the pads' licons, whichever is higher. npc that the pads need beyond the kit's band stays npc.2 inside the sides, because kit cells such as buf_1 and dfstp_1 draw npc to their sides above the band. The pads of hd272 need none.
 
 emit checks Magic, `PDK_ROOT` and the kit's Magic start-up file before it writes anything. It writes the .mag, the LEF and the GDS into a folder of its own under `build/X/` first, and only when Magic has written the GDS are all three copied beside their targets and renamed into place. A failed emit therefore leaves the committed views and the last GDS unchanged, and two emits of one cell at once do not share files.
 
@@ -63,11 +65,11 @@ ngspice takes several seconds (6 to 9 s on an 8-core machine) to load the kit's 
 | tt | tt | 1.80 V | 25 C | `lib/tisym__tt_025C_1v80.lib` |
 | ss | ss | 1.60 V | 100 C | `lib/tisym__ss_100C_1v60.lib` |
 
-The function of each output comes from a switch-level evaluation of the extracted transistors for every input state, and the same states are simulated at their operating point, which gives the leakage of each state and must give the output levels that the evaluation found. An input has an arc to an output where the output follows it in some state of the other inputs, one arc for each sense in which it does, as the kit writes the two timing groups of a mux's select. A table point is simulated in every such state, and the slowest state stands for the arc, taken separately for delay, slew and energy. A cell with feedback, a cell with no input (the tie cell) and a pin that is neither input nor output stop char, so the arbiter's statetable is not built yet. The tables are 7 by 7 on the index of the nearest kit cell at the same corner (`tech/char/sky130.toml`, for example sky130_fd_sc_hd__buf_1 for the delay buffer). Each point drives the input with a straight ramp, up and then down, whose 20 to 80 % time is the table's slew, and measures delay at 50 % and slew from 20 to 80 %, as the kit's Liberty states. Outputs that the arc does not move take the smallest load. The settling time after each edge is five times a 60 kohm drive into the point's load, at least 0.5 ns, and the maximum time step is a tenth of the ramp or of a 2 kohm drive into the load, whichever is shorter, between 1 and 10 ps. Every output that has not come within 2 % of the level that the function gives by the end of an edge stops char. A delay may be negative, where a slow ramp crosses the switching point before its 50 % point. Pin capacitance is the charge from the input source over the swing, at the fourth slew and the smallest load. The energy of an edge is what the supplies deliver, less the leakage over the edge's window, and less the load's CV2 for a rising output, so that rise plus fall is the internal energy as sign-off measures it. A failed or aborted ngspice run, a missing or garbled extracted netlist and a measurement that ngspice does not print stop char with an error, and no result is written.
+The function of each output comes from a switch-level evaluation of the extracted transistors for every input state, and the same states are simulated at their operating point, which gives the leakage of each state and must give the output levels that the evaluation found. The Liberty function and arcs then describe the netlist that is simulated, while sign-off's logic check compares them with the Verilog model, which is written as a source. An input has an arc to an output where the output follows it in some state of the other inputs, one arc for each sense in which it does, as the kit writes the two timing groups of a mux's select. A table point is simulated in every such state, and the slowest state stands for the arc, taken separately for delay, slew and energy, because sign-off asks for the slowest side state that a timing group allows. A cell with feedback, a cell with no input (the tie cell) and a pin that is neither input nor output stop char, so the arbiter's statetable is not built yet. The tables are 7 by 7 on the index of the nearest kit cell at the same corner (`tech/char/sky130.toml`, for example sky130_fd_sc_hd__buf_1 for the delay buffer). Each point drives the input with a straight ramp, up and then down, whose 20 to 80 % time is the table's slew, and measures delay at 50 % and slew from 20 to 80 %, as the kit's Liberty states. Outputs that the arc does not move take the smallest load. The settling time after each edge is five times a 60 kohm drive into the point's load, at least 0.5 ns, and the maximum time step is a tenth of the ramp or of a 2 kohm drive into the load, whichever is shorter, between 1 and 10 ps. Every output that has not come within 2 % of the level that the function gives by the end of an edge stops char, since a point whose edge has not ended would otherwise be measured wrong without an error. A delay may be negative, where a slow ramp crosses the switching point before its 50 % point. Pin capacitance is the charge from the input source over the swing, at the fourth slew and the smallest load. The energy of an edge is what the supplies deliver, less the leakage over the edge's window, and less the load's CV2 for a rising output, so that rise plus fall is the internal energy as sign-off measures it. The kit splits the CV2 between the two edges instead, so only the sum compares with the kit. Every deck runs at gmin = 1e-15 S (`[run] gmin`), where ngspice's default of 1e-12 S would put more current through the cell's nodes than the cell leaks, and sign-off's `[spice]` options take the same value, so that its arcs check judges the leakage at the gmin at which char took it. A failed or aborted ngspice run, a missing or garbled extracted netlist and a measurement that ngspice does not print stop char with an error, and no result is written.
 
-`tisym liberty --corners tt,ss CELL...` writes one library per corner into `build/lib/` in the kit's header conventions (units, thresholds, operating conditions, voltage maps), with the area from the cell's LEF. Inputs and outputs take the kit's transition limit of 1.5 ns at both corners, and an output's max_capacitance is the load at which its slowest edge, from an input within that limit, reaches it. A related pin with two senses has one internal_power group, with the larger energy of the two. `tools/specify.py` copies each Verilog model from `cells/` into `build/verilog/` with `specify` delays taken from the middle of the tt tables (the larger of a select's two senses, on a path with no polarity), and `make models` copies both over the committed `lib/` and `verilog/`. For pufdly_buf_wn, char simulates 49 points at each corner. `tests/test_char.py` compares one table point (delays, slews, the energy of both edges and the input charge) with a second simulation of its own.
+`tisym liberty --corners tt,ss CELL...` writes one library per corner into `build/lib/` in the kit's header conventions (units, thresholds, operating conditions, voltage maps), with the area from the cell's LEF. Inputs and outputs take the kit's transition limit of 1.5 ns at both corners, and an output's max_capacitance is the load at which its slowest edge, from an input within that limit, reaches it, as the kit derives it. The largest output slew of the tables would let the block flow accept edges of about 10 ns. A related pin with two senses has one internal_power group, with the larger energy of the two. `tools/specify.py` copies each Verilog model from `cells/` into `build/verilog/` with `specify` delays taken from the middle of the tt tables (the larger of a select's two senses, on a path with no polarity), and `make models` copies both over the committed `lib/` and `verilog/`. The specify delays follow the Liberty, which follows the layout, so they are generated and never edited, and `cells/X.v` stays the model written as a source. For pufdly_buf_wn, char simulates 49 points at each corner. `tests/test_char.py` compares one table point (delays, slews, the energy of both edges and the input charge) with a second simulation of its own.
 
-`doc/kit_compare.rst` (`make kit-compare`, `tools/kit_compare.py`) sets the buffer beside sky130_fd_sc_hd__buf_1, reading both from their Liberty files (the Liberty of a4a9f5c). At tt its rise delay at the middle point is 233 ps against 144 ps, because the buffer's pfets keep Wp = 0.42 um while its nfets are 1.26 um wide. The fall delay is within 30 % of buf_1's there, and shorter at the largest load. Its input capacitance is 1.46 times buf_1's. Its leakage is 14 pW at tt against the kit's 1.2 pW. That figure is taken at ngspice's default gmin, as sign-off takes it, and sign-off's arcs check finds 4.4 pW at a gmin of 1e-15 S.
+`doc/kit_compare.rst` (`make kit-compare`, `tools/kit_compare.py`) sets the buffer beside sky130_fd_sc_hd__buf_1 characterised by tisym char like for like. The target has `signoff extract` write buf_1's netlist from the kit's layout into `build/kit/`, cuts buf_1's subcircuit out of the kit's CDL for its ports and pin directions, and characterises it at tt and ss on its own Liberty index, with the models, driver, thresholds and gmin of our cells, before it writes the document. The buffer's figures are read from the committed Liberty. The kit's own Liberty, whose origin is unknown, stands in a column of its own, since its figures do not come back on buf_1's extracted netlist. Energy is compared as the sum of an arc's rise and fall energy, because the kit's Liberty takes half of the load's CV2 from each edge where tisym char takes all of it from the rising edge, and a sum that changes with the load by more than a tenth of V2 per unit load stops the comparison. tisym char takes every simulation of both cells, leakage included, at gmin = 1e-15 S (`[run] gmin` in `tech/char/sky130.toml`), which the tool reads back from the kit cell's deck; at which gmin the kit's Liberty was taken is unknown. `tests/test_kit_char.py` compares one table point of buf_1 by tisym char (both delays, the energy of both edges and the leakage of both states) with a second simulation of its own. The target is not part of `make check`.
 
 ## Cells
 
@@ -78,7 +80,7 @@ The function of each output comes from a switch-level evaluation of the extracte
 
 The buffer is 2 sites wider than buf_1. Each inverter's 1.26 um nfet folds into two fingers in the 0.65 um n row, so the cell has four gates where buf_1 has two. Wn = 1.26 um stands until the Wn study sets it.
 
-The arbiter's netlist (`cells/pufarb_sr_wn.cdl`) and Verilog model (`cells/pufarb_sr_wn.v`, tested against the arbiter's senses with Icarus Verilog in `tests/test_arbiter_model.py`) are built. It places mirrored at 13 sites, where two nand2_1 take 6: each NAND's nfets take four fingers, the output inverters add two gates, and the inverters' 0.42 um fingers may not share diffusion with the 0.63 um stack fingers, which costs two breaks. It finds no mirrored route yet, so it has no layout or sign-off entry (pending rows `brief:cell:pufarb_sr_wn` and `review:mirror_crossing`; "Mirrored place and route" in `doc/design_review.rst`). The other cells of the library are on the pending list.
+The arbiter's netlist (`cells/pufarb_sr_wn.cdl`) and Verilog model (`cells/pufarb_sr_wn.v`, tested against the arbiter's senses with Icarus Verilog in `tests/test_arbiter_model.py`) are built. It places mirrored at 13 sites, where two nand2_1 take 6: each NAND's nfets take four fingers, the output inverters add two gates, and the inverters' 0.42 um fingers may not share diffusion with the 0.63 um stack fingers, which costs two breaks. It finds no mirrored route yet, so it has no layout or sign-off entry (pending rows `brief:cell:pufarb_sr_wn` and `review:mirror_crossing`, and rows R27 and B2 of the design review). The other cells of the library are on the pending list.
 
 The mirror-net symmetry bench (`python3 -m tisym.puf.symmetry CELL`, a sign-off `[[bench]]` named `symmetry_CELL`) reads the pairs from the cell's `*.MIRROR` line and the capacitors from `$SIGNOFF_NETLIST` only. For each declared net it sums every capacitor that touches it, prints each pair and its difference as a share of the larger, lists the pairs over the specification's limit (read from the spec row in `signoff/tisym.limits.toml`) and prints `worst_pct`. A declared net with no capacitor, or a netlist it cannot read, fails the bench.
 
@@ -170,7 +172,7 @@ A reason that starts with `tool:` says that sign-off itself can't judge the item
 | `library` | place, route and emit of every cell, with the views in `build/`, then `char` |
 | `char` | extraction by `signoff extract`, char of every cell at tt and ss, the Liberty files and the Verilog models with `specify` delays, in `build/` |
 | `models` | copies `build/lib` and `build/verilog` over the committed `lib/` and `verilog/` |
-| `kit-compare` | writes `doc/kit_compare.rst` from the committed Liberty files |
+| `kit-compare` | extracts and characterises the kit's nearest cells into `build/kit/`, then writes `doc/kit_compare.rst` beside the committed Liberty files |
 | `views` | copies `build/mag` and `build/lef` over the committed `mag/` and `lef/` once they are signed off |
 | `pictures` | renders `doc/cells/X.png` from each cell's GDS |
 | `test` | pytest on `JOBS` workers (pytest-xdist), a test file to a worker, each worker in a temporary folder of its own |
