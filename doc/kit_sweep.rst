@@ -48,24 +48,23 @@ Place took 31.7 s per cell at the median and 190 s at the most (mux4_1).
 Route set
 ---------
 
-Thirteen small combinational cells are taken on through route and emit with
-``tools/kit_sweep.py --route``. The run below was made at commit 7435cb9 from a
-clean clone, with the packages that ``pyproject.toml`` pins, by this command
-from the clone's root::
+Sixteen small combinational cells are taken on through route and emit with
+``tools/kit_sweep.py --route``: thirteen that route at or near the kit's width,
+and a21bo_1, nand4bb_1 and nor4bb_1, whose routes emit refused at 4f65c0e for a
+notch between an mcon's met1 and a wire of its own net (design review, row
+A1). The run below was made at commit 404abaf, with no uncommitted changes and
+the packages that ``pyproject.toml`` pins, by this command from the
+repository's root::
 
     OMP_NUM_THREADS=1 .venv/bin/python tools/kit_sweep.py --route --jobs 4 \
         --prefix ks_ --work WORK inv_1 inv_2 nand2_1 nor2_1 nand3_1 or2_1 \
-        o21ai_1 buf_2 nor3_1 and2_1 a21oi_1 xor2_1 mux2i_1
+        o21ai_1 buf_2 nor3_1 and2_1 a21oi_1 xor2_1 mux2i_1 a21bo_1 \
+        nand4bb_1 nor4bb_1
 
-The run took 1 minute 0 seconds of wall-clock time, four cells at a time, on
-an 8-core machine that was running no other work (a load average of 1.4 when
-it started, from a pytest run that had just ended). Twelve cells routed.
+The run took about 4 minutes of wall-clock time, four cells at a time, on an
+8-core machine that was running other work beside it. Fifteen cells routed.
 mux2i_1 stopped with "no route with up to 3 spare sites and 1 placement within
-the route budget of rlimit 60000000". The same route set at 0b20bc5, with the
-route count of 150 million and the alternatives' tie-break solves chained, and
-at d4f9306, with a count of 40 million, gave the same widths, placements and
-rlimit counts for the twelve routed cells. The route seconds at 0b20bc5 were
-1.5 to 3.2 times those below, and mux2i_1 took 143.5 s there.
+the route budget of rlimit 60000000".
 
 Widths are in sites of 0.46 um. The kit's width is the FIXED_BBOX of the kit
 cell's ``.mag`` view. A routed width above the placed one holds spare sites put
@@ -84,63 +83,62 @@ placement tried.
 ========= ==== ====== ====== ===== ========= ========= ============ =========== ========= ========================================
 Cell      Kit  Placed Routed Ratio Placement rlimit    Alternatives Met1, mcons Route (s) Outcome
 ========= ==== ====== ====== ===== ========= ========= ============ =========== ========= ========================================
-inv_1     3    3      3      1.00  1 of 4    191369    0            0, 0        0.9       routed, li1 only
-inv_2     3    3      3      1.00  1 of 4    325051    0            0, 0        0.7       routed, li1 only
-nand2_1   3    3      3      1.00  1 of 2    548517    0            0, 0        0.9       routed, li1 only
-nor2_1    3    3      3      1.00  1 of 2    521493    0            0, 0        1.2       routed, li1 only
-nand3_1   4    4      4      1.00  1 of 2    1352474   0            2, 2        1.9       routed
-or2_1     5    5      5      1.00  1 of 4    1303891   0            0, 0        1.9       routed, li1 only
-o21ai_1   4    5      5      1.25  1 of 4    2378371   0            4, 2        2.6       routed
-buf_2     4    5      5      1.25  1 of 4    849585    0            0, 0        1.5       routed, li1 only
-nor3_1    4    4      4      1.00  1 of 2    3607905   0            6, 3        3.1       routed
-and2_1    5    5      5      1.00  1 of 4    1153088   0            0, 0        1.7       routed, li1 only
-a21oi_1   4    4      5      1.25  1 of 2    5056007   1413033      0, 0        6.5       routed with 1 spare site, li1 only
-xor2_1    7    7      7      1.00  1 of 4    23984983  0            35, 9       16.5      routed
-mux2i_1   8    9      none   miss  none of 1 60149221  0            none        37.7      no route, limit
+inv_1     3    3      3      1.00  1 of 4    236502    0            0, 0        1.3       routed, li1 only
+inv_2     3    3      3      1.00  1 of 4    409433    0            0, 0        1.4       routed, li1 only
+nand2_1   3    3      3      1.00  1 of 2    688268    0            0, 0        2.3       routed, li1 only
+nor2_1    3    3      3      1.00  1 of 2    492019    0            0, 0        1.7       routed, li1 only
+nand3_1   4    4      4      1.00  1 of 2    1356752   0            2, 2        3.3       routed
+or2_1     5    5      5      1.00  1 of 4    1488242   0            0, 0        3.0       routed, li1 only
+o21ai_1   4    5      5      1.25  1 of 4    2123235   0            4, 2        3.6       routed
+buf_2     4    5      5      1.25  1 of 4    856360    0            0, 0        1.7       routed, li1 only
+nor3_1    4    4      4      1.00  1 of 2    3368800   0            6, 3        4.4       routed
+and2_1    5    5      5      1.00  1 of 4    1250813   0            0, 0        2.8       routed, li1 only
+a21oi_1   4    4      5      1.25  1 of 2    4528226   1183525      0, 0        8.9       routed with 1 spare site, li1 only
+xor2_1    7    7      7      1.00  1 of 4    17909607  0            35, 9       21.6      routed
+mux2i_1   8    9      none   miss  none of 1 60150851  0            none        68.0      no route, limit
+a21bo_1   8    9      9      1.12  1 of 4    34937193  0            10, 3       40.2      routed, not proven minimal
+nand4bb_1 9    8      8      0.89  1 of 4    41286413  0            17, 7       51.8      routed, not proven minimal
+nor4bb_1  8    8      9      1.12  1 of 4    75706110  25270857     18, 9       103.9     routed with 1 spare site, not proven minimal
 ========= ==== ====== ====== ===== ========= ========= ============ =========== ========= ========================================
 
 Every routed cell routed on its first placement. The placements after the
-first go straight to the check over the whole cell, and a21oi_1 tried its
-second placement there at its placed 4 sites before the spare site. The other
-eleven routed in the search boxes of their first placement at their placed
-width. Every route that was kept is proven minimal (``solver.proven_minimal``).
-Five cells use upright pads, nand2_1 and nand3_1 on their A gate, o21ai_1 on
-A1, and or2_1 and and2_1 on A and B. Five cells have short contacts, all of
-them VPWR contacts in the p row, one in nand3_1, or2_1 and a21oi_1 and two in
-and2_1 and xor2_1. Only a supply contact in the p row may be short with no
-upright pad beside it, and so leave the row beside the pad row to other nets.
-a21oi_1 and xor2_1 have no upright pad, and their short contacts are of this
-kind. mux2i_1 used the whole route budget, in its two checks at its placed 9
-sites and the first at 10, and nothing of the alternatives' share, since the
-placer gave it one placement. Its rlimit count is the sum of the three checks
-in its message, since a route that fails writes no ``route.json``.
+first go straight to the check over the whole cell. a21oi_1 tried its second
+placement there at its placed 4 sites before the spare site, and nor4bb_1 its
+second at its placed 8 sites, where that check reached the alternatives' count
+of 25 million. The other thirteen routed in the search boxes of their first
+placement at their placed width. The routes of the first twelve are proven
+minimal (``solver.proven_minimal``), and those of a21bo_1, nand4bb_1 and
+nor4bb_1 are not, since their optimisation reached its share of the count.
+Nine cells use upright pads: nand2_1 and nand3_1 on A, o21ai_1 on B1, nor3_1
+on C, or2_1 and and2_1 on A and B, a21bo_1 on A1 and B1_N, nand4bb_1 on five
+gates and nor4bb_1 on four. The VPWR contacts in the p row that are short with
+no upright pad beside them (one in nand3_1, or2_1 and a21oi_1, two in and2_1
+and xor2_1) leave the row beside the pad row to other nets. mux2i_1 used the
+whole route budget, in its two checks at its placed 9 sites and the first at
+10, and nothing of the alternatives' share, since the placer gave it one
+placement. Its rlimit count is the sum of the three checks in its message,
+since a route that fails writes no ``route.json``.
 
-The median width ratio of the twelve routed cells is 1.00, and three of them
-(o21ai_1, buf_2 and a21oi_1) are wider than the kit's. Counting mux2i_1, which
-has no route, as a miss that sorts above every ratio, the median of all
-thirteen is 1.00 as well, since nine of the thirteen route at the kit's width.
-The run at 20e7ee0 routed nand3_1 and nor3_1 at 5 sites, o21ai_1 at 6 and
-xor2_1 not at all, and the other eight of its eleven routed cells at the widths
-above, and it gave medians of 1.00 for the routed cells and 1.25 for all
-thirteen.
+The median width ratio of the fifteen routed cells is 1.00. Five of them
+(o21ai_1, buf_2, a21oi_1, a21bo_1 and nor4bb_1) are wider than the kit's, and
+nand4bb_1 is one site narrower. Counting mux2i_1, which has no route, as a miss
+that sorts above every ratio, the median of all sixteen is 1.00 as well. The
+first thirteen route at the same widths as in the run at 7435cb9, before the
+mcon rule of row A1. Their rlimit counts differ, and o21ai_1 takes its upright
+pad on B1 where it took it on A1, and nor3_1 one on C where it took none.
 
 Sign-off
 ~~~~~~~~
 
-The twelve routed cells, under their ``ks_`` names, passed sign-off's drc,
-abutment, lvs, lef and original checks. Each was run with signoff 1.6c and
-``--only drc,abutment,lvs,lef,original`` on a copy of ``signoff/cell.toml`` in a
-folder of its own outside the repository, four cells at a time, in 43 seconds
-of wall-clock time, on the views of the run at 7435cb9. That folder held the sweep's netlist as ``cells/X.cdl`` and
-the built ``build/mag/X.mag`` and ``build/lef/X.lef``. Every run ended with
-SIGNOFF PARTIAL and "5 passed", since the other checks were left out, and no
-item failed. The drc check found no violation in any cell, and the abutment
-check none on the 15 side-by-side junctions of each cell. The lvs check matched
-every cell's devices, ports and port order. The lef check found no metal
-outside a PIN or OBS, every pin, and a macro as wide as the routed cell. The
-original check found each cell different from all 1170 kit cells. The drc check
-noted that density rules run only on cells with ``density = true`` and that
-antenna rules are not run.
+The fifteen routed cells, under their ``ks_`` names, passed sign-off's drc,
+abutment, lvs, lef and original checks, run with signoff 1.6c and ``--only
+drc,abutment,lvs,lef,original`` on one configuration of the fifteen outside the
+repository, with the kit cells of ``signoff/tisym.toml``'s ``abuts`` list, on
+the views of the run at 404abaf. It ended with SIGNOFF PARTIAL and "5 passed",
+since the other checks were left out, and no item failed. The abutment check
+laid 500 of the 885 side-by-side junctions. The drc check noted that density
+rules run only on cells with ``density = true`` and that antenna rules are not
+run.
 
 Misses and wider cells
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -164,8 +162,7 @@ its own net closer than poly.2, and the kit's xor2_1 at 7 sites has such a gap
 mux2i_1 places at 9 sites, one more than the kit's 8, so no route was tried at
 the kit's width and the run gives no unsat core there. At 9 sites both of its
 checks reached their count of 25 million, and the first at 10 sites the 9.8
-million left of the budget of 60 million (at 0b20bc5, with 150 million, both checks at 9 and 10 sites reached their
-count of 30 million and the budget ended in the first check at 11). It
+million left of the budget of 60 million. It
 places with no diffusion break, with the n and p gates of A0, A1 and Sb in
 different columns, so that seven of its eight gates take pads.
 
@@ -182,6 +179,15 @@ at 5 sites, since its input inverter's fingers (0.42 and 0.64 um) differ in
 height from the driver's (0.65 and 1.0 um) and the placer lets only fingers of
 one height share a column. Each miss and each cell wider than the kit's has a
 row in ``signoff/pending`` (``kit:route:X`` and ``kit:width:X``).
+
+a21bo_1 places with three diffusion breaks at 9 sites, one more than the
+kit's, because its input inverter's 0.42 um fingers may not share a column
+with the 0.65 and 1.0 um fingers beside them, as in buf_2. nor4bb_1 places at
+the kit's 8 sites. Its first placement is unsat there in the search boxes and
+over the whole cell, with the groups spacing, pads, pins and rows and all
+seven nets, and the check of its second reached the alternatives' count. It
+routes with one spare site. Its route at 8 sites at 4f65c0e was the one that
+emit refused for the notch of row A1.
 
 Row set
 -------
