@@ -1,4 +1,6 @@
 import os
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -12,3 +14,15 @@ def kit_cdl() -> Path:
     path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "cdl" / "sky130_fd_sc_hd.cdl"
     assert path.is_file(), f"{path} is missing"
     return path
+
+
+def run_deck(folder: Path, deck: str, names: set[str]) -> dict[str, float]:
+    """The values that a plain ngspice deck prints as NAME = VALUE; every one of names must be there."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], capture_output=True, text=True, cwd=folder,
+                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    found = {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.M)}
+    assert run.returncode == 0 and names <= set(found), run.stdout[-2000:] + run.stderr[-2000:]
+    return found

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from conftest import run_deck
 
 from tisym.char import characterise
 from tisym.char.liberty import library, max_capacitance
@@ -321,13 +322,8 @@ cload x 0 {LOAD}p
 .meas tran chargeup integ i(va) from=0.4n to=3.4n
 .end
 """
-    (folder / "second.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    run = subprocess.run(["ngspice", "-b", "second.sp"], capture_output=True, text=True, cwd=folder,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"))
-    found = {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.M)}
-    names = {"rise", "fall", "slew", "fallslew", "pwrup", "wellup", "pwrdown", "welldown", "chargeup"}
-    assert names <= set(found), run.stdout[-2000:]
+    found = run_deck(folder, deck, {"rise", "fall", "slew", "fallslew", "pwrup", "wellup", "pwrdown", "welldown",
+                                    "chargeup"})
     # ns, pJ from the supplies less the load's CV2 on the rising output, pF
     return {"rise": found["rise"] * 1e9, "fall": found["fall"] * 1e9, "slew": found["slew"] * 1e9,
             "fallslew": found["fallslew"] * 1e9,
@@ -381,13 +377,7 @@ print high
 .endc
 .end
 """
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "leak.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    run = subprocess.run(["ngspice", "-b", "leak.sp"], capture_output=True, text=True, cwd=folder,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"))
-    found = {key: float(value) for key, value in re.findall(r"^(low|high)\s*=\s*(\S+)", run.stdout, re.M)}
-    assert set(found) == {"low", "high"}, run.stdout[-2000:]
+    found = run_deck(folder, deck, {"low", "high"})
     return {0: found["low"] * 1e9, 1: found["high"] * 1e9}
 
 

@@ -1,11 +1,11 @@
 import json
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from conftest import run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
@@ -70,13 +70,7 @@ meas tran welldown integ i(vpb) from=3.4n to=6.4n
 .endc
 .end
 """
-    (folder / "second.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    run = subprocess.run(["ngspice", "-b", "second.sp"], capture_output=True, text=True, cwd=folder,
-                         env=dict(os.environ, OMP_NUM_THREADS="1"))
-    found = {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.M)}
-    names = {"leaklow", "leakhigh", "rise", "fall", "pwrup", "wellup", "pwrdown", "welldown"}
-    assert run.returncode == 0 and names <= set(found), run.stdout[-2000:] + run.stderr[-2000:]
+    found = run_deck(folder, deck, {"leaklow", "leakhigh", "rise", "fall", "pwrup", "wellup", "pwrdown", "welldown"})
     # ns, pJ from the supplies less the load's CV2 on the rising output, nW
     return {"rise": found["rise"] * 1e9, "fall": found["fall"] * 1e9,
             "energy_up": (-1.8 * (found["pwrup"] + found["wellup"]) - LOAD * 1e-12 * 1.8 ** 2) * 1e12,
