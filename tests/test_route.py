@@ -3,11 +3,12 @@ import json
 from collections import defaultdict
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 import z3
 
 from tisym import TisymError, rules as rule_table
-from tisym.template import Grid, closer, stretched
+from tisym.template import Grid, Tracks, closer, stretched
 from tisym.netlist import read_cdl
 from tisym.place import place
 from tisym.emit import routed_place
@@ -374,3 +375,96 @@ def test_terms_are_z3s_own():
             t.PbGe(terms, k)
     with pytest.raises(RouteError, match="beyond a C unsigned int"):
         t.AtMost([a, b], 2**31)
+
+
+# an mcon's met1 (0.29 by 0.23 um) beside met1 of its own net
+
+def mcon_met1(tracks, vias, edges, fills=True):
+    region = db.Region()
+    for v in vias:
+        region.insert(tracks.mcon_pad(*v))
+    for a, b in edges:
+        region.insert(tracks.m1_edge(a, b))
+    if fills:
+        for box in tracks.mcon_fills(vias, edges):
+            region.insert(box)
+    return region.merged()
+
+
+@pytest.mark.parametrize("step, filled", [(210, False), (290, True), (354, True), (356, False), (420, False)])
+@pytest.mark.parametrize("side", [1, -1])
+def test_a_wire_turning_beside_an_mcon_takes_a_fill(rules, step, filled, side):
+    # the mcon's met1 reaches 0.145 um across the column, a wire 0.07 um, so a wire that turns
+    # up between 0.215 and 0.355 um away leaves a notch above the join
+    tracks = Tracks(Grid(rules), [1000, 1000 + side * step] if side > 0 else [1000 + side * step, 1000])
+    mcon, turn = ((0, 1), (1, 1)) if side > 0 else ((1, 1), (0, 1))
+    edges = [tuple(sorted((mcon, turn))), (turn, (turn[0], 2))]
+    assert len(tracks.mcon_fills([mcon], edges)) == filled
+    space = rules.nm(rules.rule("m1.2"))
+    assert mcon_met1(tracks, [mcon], edges).space_check(space).is_empty()
+    if filled:
+        assert not mcon_met1(tracks, [mcon], edges, fills=False).space_check(space).is_empty()
+
+
+@pytest.mark.parametrize("step, filled", [(420, True), (425, True), (431, False), (290, False)])
+def test_two_mcons_joined_in_their_row_take_a_fill(rules, step, filled):
+    tracks = Tracks(Grid(rules), [1000, 1000 + step // 2, 1000 + step])
+    vias, edges = [(0, 1), (2, 1)], [((0, 1), (1, 1)), ((1, 1), (2, 1))]
+    assert len(tracks.mcon_fills(vias, edges)) == filled
+    assert len(tracks.mcon_fills(list(reversed(vias)), edges)) == filled
+    assert mcon_met1(tracks, vias, edges).space_check(rules.nm(rules.rule("m1.2"))).is_empty()
+
+
+@pytest.fixture(scope="module")
+def o21ai(rules):
+    cell = read_cdl(KIT / "ks_o21ai_1.cdl")
+    return cell, place(cell, rules)
+
+
+def test_met1_beside_an_mcon_of_its_own_net_is_joined(rules, o21ai):
+    # o21ai_1 has a gap of 0.31 um between two tracks
+    cell, placed = o21ai
+    model, solver = whole_model(Problem(cell, placed, rules))
+    assert model.fills
+    tried = 0
+    for net, v, w, box, _ in model.fills:
+        key = (net, "met1", min(v, w), max(v, w))
+        if key not in model.edge or tried == 2:
+            continue
+        there = [model.via[(net, v)], model.node[(net, "met1", w)]]
+        if solver.check(*there) == z3.sat:
+            assert solver.check(*there, z3.Not(model.edge[key])) == z3.unsat
+            tried += 1
+    assert tried
+
+
+def test_li1_beside_a_contact_end_of_its_own_net_is_refused(rules):
+    # buf_2's p contacts of three licons start their li1 at 1.455 um, 0.04 um under their node's;
+    # a wire that leaves the contact sideways and turns down on the next column faces that end
+    cell = read_cdl(KIT / "ks_buf_2.cdl")
+    placed = place(cell, rules)
+    problem = Problem(cell, placed, rules)
+    model, solver = whole_model(problem)
+    tracks, space = problem.tracks, rules.nm(rules.rule("li.3"))
+    found = 0
+    for key, net in sorted(problem.contact_net.items()):
+        strip = problem.full_strips[key]
+        drawn = [z3.Not(model.short[key])] if key in model.short else []
+        lowest = min((j for c in problem.columns for j in problem.rows
+                      if (net, "li1", (c, j)) in model.node and strip.left <= tracks.xs[c] <= strip.right
+                      and strip.bottom <= tracks.ys[j] <= strip.top), default=None)
+        if key[0] != "p" or lowest is None or tracks.node(0, lowest).bottom <= strip.bottom:
+            continue
+        for (edge_net, layer, a, b), var in sorted(model.edge.items(), key=lambda item: item[0]):
+            box = tracks.li_edge(a, b)
+            if edge_net != net or layer != "li1" or a[0] != b[0] or not box.bottom < strip.bottom < box.top:
+                continue
+            if 0 < max(box.left, strip.left) - min(box.right, strip.right) < space:
+                # the wire may leave the contact on the row above, but may not turn down there
+                column = (min(a[0], b[0]), lowest)
+                contact = min(c for c in problem.columns if strip.left <= tracks.xs[c] <= strip.right)
+                join = (net, "li1", min((contact, lowest), column), max((contact, lowest), column))
+                assert solver.check(model.edge[join], *drawn) == z3.sat
+                assert solver.check(var, *drawn) == z3.unsat
+                found += 1
+    assert found

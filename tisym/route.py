@@ -8,7 +8,7 @@ import z3
 
 from tisym import TisymError, digest
 from tisym.emit.shapes import diffusion
-from tisym.template import Grid, Tracks, closer, placements, stretched
+from tisym.template import Grid, Tracks, closer, gap, placements, stretched
 from tisym.netlist import SUPPLIES
 
 LI, M1 = "li1", "met1"
@@ -457,41 +457,89 @@ class Model:
             if closer(box(*a), box(*b), space):
                 add(t.Implies(t.And(self.node[(net, layer, a)], self.node[(net, layer, b)]), var),
                     group["spacing"])
-        # an mcon's met1 is wider and taller than a wire, so met1 of its own net beside it that
-        # comes within m1.2 without touching it leaves a gap or a notch: two such mcons may not
-        # both be there, even when a wire joins them, since the wire is narrower than both
-        vias_of = {}
-        for (net, v), var in self.via.items():
-            vias_of.setdefault(net, []).append((v, var))
-        for (net, v), var in self.via.items():
-            for w, other_var in vias_of[net]:
-                if w <= v or abs(tracks.xs[w[0]] - tracks.xs[v[0]]) > 800:
+        # a contact's li1 may end beyond the nodes that it covers (a p contact of three licons
+        # starts at 1.455 um, under its node's li1 at 1.495); li1 of its own net beside that end,
+        # closer than li.3, would face it across a notch
+        li3 = r["li.3"]
+        li_boxes = {}
+        for (net, layer, v), var in self.node.items():
+            if layer == LI:
+                li_boxes.setdefault(net, []).append((tracks.node(*v), var))
+        for (net, layer, a, b), var in self.edge.items():
+            if layer == LI:
+                li_boxes.setdefault(net, []).append((tracks.li_edge(a, b), var))
+        for key, net in sorted(p.contact_net.items()):
+            if net not in li_boxes:
+                continue
+            forms = [(p.full_strips[key], t.Not(self.short[key]) if key in self.short else None)]
+            if key in self.short:
+                forms.append((p.short_strips[key], self.short[key]))
+            for strip, drawn in forms:
+                covered = [tracks.node(c, j) for c in p.columns for j in p.rows if _covers(strip, tracks.node(c, j))]
+                if not covered:
                     continue
-                a, b = tracks.mcon_pad(*v), tracks.mcon_pad(*w)
-                if closer(a, b, r["m1.2"]) and not a.touches(b):
-                    add(t.Not(t.And(var, other_var)), group["spacing"])
-        # and a met1 node beside an mcon within m1.2 of its met1: the node is joined to the mcon
-        # by their edge and carries no wire up or down, whose side would face the mcon's met1
-        # across the notch, unless an mcon of its own there makes one shape of both
-        vertical = {}
+                ends = [db.Box(strip.left, strip.bottom, strip.right, min(b.bottom for b in covered)),
+                        db.Box(strip.left, max(b.top for b in covered), strip.right, strip.top)]
+                for end in ends:
+                    if end.height() <= 0:
+                        continue
+                    for box, var in li_boxes[net]:
+                        dx, dy = gap(end, box)
+                        if (dy < 0 and 0 < dx < li3) or (dx < 0 and 0 < dy < li3):
+                            add(t.Not(t.And(var, drawn)) if drawn is not None else t.Not(var), group["spacing"])
+
+        # an mcon's met1 is wider and taller than a wire: met1 of its own net in its row that comes
+        # within m1.2 of it is joined to it, and where that met1 turns up or down, or is another
+        # mcon's, emit fills the gap beside the join at the mcon's height (Tracks.mcon_fills);
+        # in another row it may not be there
+        m12 = r["m1.2"]
+        turns = {}
         for (net, layer, a, b), var in self.edge.items():
             if layer == M1 and a[1] != b[1]:
-                vertical.setdefault((net, a), []).append(var)
-                vertical.setdefault((net, b), []).append(var)
+                turns.setdefault((net, a), []).append(var)
+                turns.setdefault((net, b), []).append(var)
+        self.fills = []   # (net, mcon, node, fill, literal)
         for (net, v), var in self.via.items():
             pad = tracks.mcon_pad(*v)
-            for (c, j) in self._nodes(net):
-                w = (c, j)
-                if w == v or abs(tracks.xs[c] - tracks.xs[v[0]]) > 800:
+            for w in self._nodes(net):
+                if w == v or abs(tracks.xs[w[0]] - tracks.xs[v[0]]) > 800:
                     continue
-                node = tracks.m1_node(*w)
-                if not closer(pad, node, r["m1.2"]) or pad.touches(node):
+                node, other_pad = tracks.m1_node(*w), tracks.mcon_pad(*w)
+                near = []
+                if closer(pad, node, m12) and not pad.touches(node):
+                    near.append((node, self.node[(net, M1, w)], turns.get((net, w), [])))
+                if w > v and closer(pad, other_pad, m12) and not pad.touches(other_pad):
+                    near.append((other_pad, self.via[(net, w)], None))
+                if not near:
                     continue
-                merged = self.via[(net, w)] if pad.touches(tracks.mcon_pad(*w)) else self._false()
-                joined = self.edge.get((net, M1, min(v, w), max(v, w)), self._false())
-                add(t.Implies(t.And(var, self.node[(net, M1, w)]), t.Or(merged, joined)), group["spacing"])
-                for wire in vertical.get((net, w), []):
-                    add(t.Implies(t.And(var, wire), merged), group["spacing"])
+                lo, hi = sorted((v[0], w[0]))
+                path = [self.edge.get((net, M1, (c, v[1]), (c + 1, v[1]))) for c in range(lo, hi)]
+                for target, there, turning in near:
+                    if w[1] != v[1] or any(e is None for e in path):
+                        add(t.Not(t.And(var, there)), group["spacing"])
+                        continue
+                    add(t.Implies(t.And(var, there), t.And(*path)), group["spacing"])
+                    if turning is None:
+                        self.fills.append((net, v, w, tracks.mcon_fill(v, target), t.And(var, there)))
+                    elif turning:
+                        self.fills.append((net, v, w, tracks.mcon_fill(v, target), t.And(var, t.Or(*turning))))
+        # a fill keeps m1.2 from other nets' met1 and mcons, and from the rails and sides
+        for net, _, _, box, lit in self.fills:
+            for u in positions:
+                if abs(tracks.xs[u[0]] - box.center().x) > 800:
+                    continue
+                if closer(box, tracks.m1_node(*u), m12):
+                    for other, other_var in at.get((M1, u), {}).items():
+                        if other != net:
+                            add(t.Not(t.And(lit, other_var)), group["spacing"])
+                if closer(box, tracks.mcon_pad(*u), m12):
+                    for other, other_var in vias_at.get(u, {}).items():
+                        if other != net:
+                            add(t.Not(t.And(lit, other_var)), group["spacing"])
+            if any(closer(box, rail, m12) for rail in rails):
+                add(t.Not(lit), group["rows"])
+            if off_side(box):
+                add(t.Not(lit), group["sides"])
 
         # edges and vias need their nodes
         for (net, layer, a, b), var in self.edge.items():
@@ -581,6 +629,10 @@ class Model:
                 for w in met1:
                     for m1 in m1_vars.get(w, []):
                         add(t.Implies(var, t.Not(m1)), group["pins"])
+                site = tracks.mcon(*v)
+                for _, _, _, box, lit in self.fills:
+                    if closer(site, box, r["m1.5"] + r["m1.2"]):
+                        add(t.Implies(var, t.Not(lit)), group["pins"])
                 for w in mcons:
                     for via in via_vars.get(w, []):
                         add(t.Implies(var, t.Not(via)), group["pins"])

@@ -273,6 +273,33 @@ class Tracks:
         r = self.grid.r
         return self.mcon(c, j).enlarged(r["m1.5"], r["m1.4"])
 
+    def mcon_fill(self, v, target: db.Box) -> db.Box:
+        """met1 at the height of v's mcon met1 across the gap to target in its row."""
+        pad = self.mcon_pad(*v)
+        if target.left >= pad.right:
+            return db.Box(pad.right, pad.bottom, target.left, pad.top)
+        return db.Box(target.right, pad.bottom, pad.left, pad.top)
+
+    def mcon_fills(self, vias, met1_edges) -> list[db.Box]:
+        """The fills of one net's route: beside each mcon, where met1 of the net in its row
+        comes within m1.2 of the mcon's met1 without touching it and either turns up or
+        down there or is another mcon's, since the wire that joins them is narrower."""
+        space = self.grid.r["m1.2"]
+        vias = sorted({tuple(v) for v in vias})
+        turning = {tuple(p) for a, b in met1_edges if a[1] != b[1] for p in (a, b)}
+        out = []
+        for v in vias:
+            pad = self.mcon_pad(*v)
+            for w in sorted(turning | set(vias)):
+                if w == v or w[1] != v[1]:
+                    continue
+                target = self.mcon_pad(*w) if w in vias else self.m1_node(*w)
+                if w in vias and w < v:
+                    continue
+                if closer(pad, target, space) and not pad.touches(target):
+                    out.append(self.mcon_fill(v, target))
+        return out
+
 
 def gap(a: db.Box, b: db.Box) -> tuple[int, int]:
     """Space between two boxes along x and along y; negative where they overlap."""

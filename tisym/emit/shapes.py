@@ -296,6 +296,8 @@ def build(cell: Cell, place: dict, route: dict, rules) -> Layout:
             lay.add("mcon", tracks.mcon(c, j), net)
             lay.add("met1", tracks.mcon_pad(c, j), net)
             lay.add("li1", tracks.node(c, j), net)
+        for box in tracks.mcon_fills(r.get("mcon", []), r.get("met1", [])):
+            lay.add("met1", box, net)
 
     for net, box in upright_gaps(lay, grid, pads, upright, gate_net):
         lay.add("li1", box, net)
