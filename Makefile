@@ -69,12 +69,15 @@ models: char
 	cp $(foreach l,$(LIBS),$(BUILD)/lib/$(l).lib) lib/
 	cp $(foreach c,$(CELLS),$(BUILD)/verilog/$(c).v) verilog/
 
-# the kit cell is extracted and characterised as ours are, in a build folder of its own
+# the kit cell is extracted and characterised as ours are, in a build folder of its own; its
+# Liberty is committed in doc/kit, from which the document is written
 kit-compare:
 	$(call TIMED,$(SIGNOFF) extract signoff/tisym.toml sky130_fd_sc_hd__buf_1 --out $(BUILD)/kit/signoff \
 		--to $(BUILD)/kit/extracted \
 	&& $(PYTHON) tools/kit_compare.py char --build $(BUILD)/kit --corners $(CORNERS) sky130_fd_sc_hd__buf_1 \
-	&& $(PYTHON) tools/kit_compare.py write --out doc/kit_compare.rst --kit-build $(BUILD)/kit \
+	&& $(PYTHON) tools/kit_compare.py liberty --build $(BUILD)/kit --out doc/kit --corners $(CORNERS) \
+		sky130_fd_sc_hd__buf_1 \
+	&& $(PYTHON) tools/kit_compare.py write --out doc/kit_compare.rst --kit-liberty doc/kit \
 		--pair pufdly_buf_wn:sky130_fd_sc_hd__buf_1 \
 		--corner tt=lib/tisym__tt_025C_1v80.lib --corner ss=lib/tisym__ss_100C_1v60.lib,kit-compare)
 

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -253,6 +254,76 @@ def test_aborted_simulation_stops(tmp_path, monkeypatch):
         run_ngspice("* deck\n.end\n", tmp_path / "run", ["d1"], timeout=30)
 
 
+# what ngspice 45 printed for an op that found no operating point (1 A into a source that takes at
+# most 0.5 A, with noopiter, gminsteps=0 and srcsteps=0), where the deck went on to a second op
+# that converged
+FAILED_OP_STDOUT = """
+Note: Compatibility modes selected: hs a
+
+
+Circuit: * op that fails, then a second op that converges
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+DC solution failed -
+
+Last Node Voltages
+------------------
+
+Node                                   Last Voltage        Previous Iter
+----                                   ------------        -------------
+x                                       7.38295e+13                  0.5 *
+y                                                 1                    0 *
+v2#branch                                    -0.001                    1 *
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 1
+s1 = -1.00000e-03
+Note: Simulation executed from .control section 
+"""
+FAILED_OP_STDERR = """Note: Transient op started
+Warning: singular matrix:  check node x
+
+Warning: singular matrix:  check node x
+
+Warning: singular matrix:  check node x
+
+Warning: singular matrix:  check node x
+
+Warning: singular matrix:  check node x
+
+Warning: singular matrix:  check node x
+
+Error: Transient op failed, timestep too small
+
+
+Error: The operating point could not be simulated successfully.
+    Any of the following steps may fail.!
+
+doAnalyses: OP:  Timestep too small; trouble with node "x"
+
+
+op simulation(s) aborted
+Warning from checkvalid: vector v2#branch is not available or has zero length.
+Note: Transient op started
+Note: Transient op finished successfully
+"""
+
+
+def test_failed_operating_point_stops(tmp_path, monkeypatch):
+    (tmp_path / "stdout").write_text(FAILED_OP_STDOUT)
+    (tmp_path / "stderr").write_text(FAILED_OP_STDERR)
+    fake_ngspice(tmp_path, monkeypatch, f"cat '{tmp_path / 'stdout'}'\ncat '{tmp_path / 'stderr'}' >&2\nexit 0\n")
+    # every value that the deck asks for is printed, so only the failure text can stop it
+    with pytest.raises(CharError, match="ngspice aborted a simulation .*op simulation.s. aborted"):
+        run_ngspice("* deck\n.end\n", tmp_path / "run", ["s1"], timeout=30)
+
+
 def test_failing_ngspice_writes_no_liberty(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "exit 1\n")
     (tmp_path / "extracted").mkdir()
@@ -297,13 +368,14 @@ SLEW, LOAD = 0.1224745, 0.0080627
 def second_simulation(netlist, folder):
     """A plain deck of its own: one ramp up and one down, measured at 50 % and 20 to 80 %."""
     root = os.environ["PDK_ROOT"]
+    gmin = load_settings()["run"]["gmin"]
     ramp = SLEW / 0.6
     up, down = 0.5, 3.5
     deck = f"""* second simulation of pufdly_buf_wn
 .lib "{root}/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "{netlist}"
 .temp 25
-.option gmin=1e-15
+.option gmin={gmin}
 vpwr vpwr 0 1.8
 vpb vpb 0 1.8
 vgnd vgnd 0 0
@@ -390,6 +462,51 @@ def test_leakage_against_a_second_simulation_at_the_settings_gmin(characterised,
     # at ngspice's default gmin the cell seems to leak about three times as much
     default = second_leakage(netlist, tmp_path / "default", 1e-12)
     assert all(default[k] > 2 * second[k] for k in second)
+
+
+def options_gmin(options: str) -> float:
+    """The gmin of sign-off's [spice] options, which must name it once as gmin=VALUE."""
+    named = [word for word in options.split() if word.partition("=")[0].lower() == "gmin"]
+    if len(named) != 1 or not named[0].partition("=")[2]:
+        raise ValueError(f"{options!r} does not give gmin once as gmin=VALUE")
+    return float(named[0].partition("=")[2])
+
+
+def same_gmin(options: str, gmin: float) -> bool:
+    return options_gmin(options) == gmin
+
+
+def signoff_options(text: str) -> str:
+    return tomllib.loads(text)["spice"]["options"]
+
+
+def test_signoff_simulates_at_the_char_gmin():
+    options = signoff_options((ROOT / "signoff" / "tisym.toml").read_text())
+    assert same_gmin(options, load_settings()["run"]["gmin"]), options
+
+
+def test_signoff_copy_at_another_gmin_differs():
+    text = (ROOT / "signoff" / "tisym.toml").read_text()
+    copy = re.sub(r'(?m)^options = "gmin=1e-15"$', 'options = "gmin=1e-14"', text)
+    assert copy != text
+    assert not same_gmin(signoff_options(copy), load_settings()["run"]["gmin"])
+
+
+@pytest.mark.parametrize("options, gmin, same", [
+    ("gmin=1e-15", 1e-15, True),
+    ("klu gmin=1e-15 reltol=1e-3", 1e-15, True),
+    ("gmin=1e-14", 1e-15, False),
+    ("gmin=1e-15", 1e-14, False),
+])
+def test_signoff_gmin_comparison(options, gmin, same):
+    assert same_gmin(options, gmin) == same
+
+
+@pytest.mark.parametrize("options", ["", "reltol=1e-3", "gminsteps=0", "gmin", "gmin=", "gmin = 1e-15",
+                                     "gmin=small", "gmin=1e-15 gmin=1e-15"])
+def test_missing_or_garbled_signoff_gmin_fails(options):
+    with pytest.raises(ValueError):
+        same_gmin(options, 1e-15)
 
 
 def test_settings_need_gmin(tmp_path):

@@ -1,3 +1,4 @@
+import hashlib
 import json
 import os
 import subprocess
@@ -11,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import kit_compare  # noqa: E402
+from tisym.char import load_settings  # noqa: E402
 
 KIT_CELL = "sky130_fd_sc_hd__buf_1"
 # the middle slew of the kit's tt index and its fifth load, where rise and fall differ by 30 %
@@ -36,13 +38,14 @@ def second_simulation(netlist, folder):
     """A plain deck of its own: one ramp up and one down, measured at 50 %, and the supply current of
     two more copies held at A = 0 and A = 1."""
     root = os.environ["PDK_ROOT"]
+    gmin = load_settings()["run"]["gmin"]
     ramp = SLEW / 0.6
     up, down = 0.5, 3.5
     deck = f"""* second simulation of {KIT_CELL}
 .lib "{root}/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "{netlist}"
 .temp 25
-.option gmin=1e-15
+.option gmin={gmin}
 vpwr vpwr 0 1.8
 vpb vpb 0 1.8
 vgnd vgnd 0 0
@@ -96,3 +99,10 @@ def test_kit_cell_against_a_second_simulation(characterised, build, tmp_path):
     # leakage of each input state, at the same gmin
     by_state = {row["state"]["A"]: row["nw"] for row in characterised["leakage"]}
     assert [by_state[0], by_state[1]] == [pytest.approx(value, rel=0.02) for value in second["leakage"]]
+
+
+def test_committed_kit_liberty_is_of_the_netlist_that_extraction_gives(build):
+    digest = hashlib.sha256((build / "extracted" / f"{KIT_CELL}.spice").read_bytes()).hexdigest()
+    for corner in ("tt", "ss"):
+        record, _ = kit_compare.read_record(ROOT / "doc" / "kit" / f"{KIT_CELL}__{corner}.lib")
+        assert record["extracted_sha256"] == digest, corner

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import kit_sweep  # noqa: E402
-from tisym.char import KIT_LIB, characterise, kit_index, libread, load_settings, pdk_root  # noqa: E402
+from tisym.char import KIT_LIB, characterise, code_digest, kit_index, libread, load_settings, pdk_root  # noqa: E402
 from tisym.char.libread import LibertyError  # noqa: E402
 from tisym.char.liberty import library  # noqa: E402
 from tisym.char.sim import CharError  # noqa: E402
@@ -30,6 +30,8 @@ THRESHOLDS = ("input_threshold_pct_rise", "input_threshold_pct_fall",
               "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
               "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall", "slew_derate_from_library")
 GMIN = re.compile(r"^\.option\s+gmin\s*=\s*(\S+)\s*$", re.I | re.M)
+RECORD = re.compile(r"^/\* tisym char (\{.*\}) \*/$")
+RECORD_KEYS = ("extracted_sha256", "code_sha256", "run", "deck_gmin", "liberty_sha256")
 
 # The kit's tables of one arc differ in the sixth digit of their index, so a
 # lookup this close outside a table's range is taken at its edge.
@@ -77,8 +79,9 @@ class Shares:
 @dataclass
 class KitChar:
     cell: libread.Cell
+    header: dict
     gmin: float
-    result: Path
+    path: Path
 
 
 @dataclass
@@ -152,8 +155,28 @@ def deck_gmin(path: Path) -> float:
         raise CompareError(f"{path}: gmin {found[0]!r} is not a number") from None
 
 
-def read_kit_char(build: Path, name: str, corner: str, settings=None) -> KitChar:
-    """The char result of a kit cell as a Liberty cell, written by tisym liberty's own code."""
+def check_settings(found: dict, path: Path, settings: dict):
+    """The run settings and char code that a char result or a kit cell's Liberty records, against
+    those in use."""
+    for key in ("run", "code_sha256"):
+        if key not in found:
+            raise CompareError(f"{path} records no {key}, so the settings and code that made it are unknown; "
+                               f"make kit-compare makes it again")
+    run = found["run"]
+    if not isinstance(run, dict):
+        raise CompareError(f"{path}: run {run!r} is not a table of settings")
+    differ = sorted(key for key in run.keys() | settings["run"].keys() if run.get(key) != settings["run"].get(key))
+    if differ:
+        raise CompareError(f"{path} was taken with other run settings than the char settings "
+                           f"({', '.join(differ)})")
+    if found["code_sha256"] != code_digest():
+        raise CompareError(f"{path} was made by other tisym char code than tisym/char/*.py holds now; "
+                           f"make kit-compare makes it again")
+
+
+def read_kit_char(build: Path, name: str, corner: str, settings=None) -> tuple[dict, float]:
+    """The char result of a kit cell and the gmin of the deck that made it, checked against the
+    corner, the extracted netlist and the char settings and code in use."""
     settings = settings or SETTINGS
     build = Path(build)
     path = build / "char" / name / f"{corner}.json"
@@ -170,6 +193,7 @@ def read_kit_char(build: Path, name: str, corner: str, settings=None) -> KitChar
                       ("vdd", expected["vdd"]), ("temp", expected["temp"])):
         if result.get(key) != want:
             raise CompareError(f"{path}: {key} {result.get(key)!r} where {want!r} was expected")
+    check_settings(result, path, settings)
 
     netlist = build / "extracted" / f"{name}.spice"
     try:
@@ -183,17 +207,83 @@ def read_kit_char(build: Path, name: str, corner: str, settings=None) -> KitChar
     if not math.isclose(gmin, settings["run"]["gmin"], rel_tol=1e-9):
         raise CompareError(f"{path} was taken at gmin {gmin:g} S, where the char settings give "
                            f"{settings['run']['gmin']:g} S")
+    return result, gmin
 
+
+def sha256(text: str) -> str:
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+def stamp(head: str, record: dict, body: str) -> str:
+    return f"{head}\n/* tisym char {json.dumps(record, sort_keys=True)} */\n{body}"
+
+
+def read_record(path: Path) -> tuple[dict, str]:
+    """The tisym char record on the second line of a kit cell's Liberty, and the text below it."""
+    if not path.is_file():
+        raise CompareError(f"{path} is missing; make kit-compare writes it from the kit cell's char result")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as err:
+        raise CompareError(f"{path}: cannot read ({err})") from None
+    lines = text.split("\n", 2)
+    match = RECORD.match(lines[1]) if len(lines) == 3 else None
+    if not match:
+        raise CompareError(f"{path}: no tisym char record on its second line")
+    try:
+        record = json.loads(match.group(1))
+    except json.JSONDecodeError as err:
+        raise CompareError(f"{path}: garbled tisym char record ({err})") from None
+    missing = [key for key in RECORD_KEYS if key not in record] if isinstance(record, dict) else list(RECORD_KEYS)
+    if missing:
+        raise CompareError(f"{path}: the tisym char record lacks {', '.join(missing)}")
+    return record, lines[2]
+
+
+def kit_char_liberty(build: Path, name: str, corner: str, command: str, settings=None) -> str:
+    """The Liberty of a kit cell's char result, written by tisym liberty's own code, under a record
+    of the netlist, settings and code that made it."""
+    settings = settings or SETTINGS
+    result, gmin = read_kit_char(build, name, corner, settings)
+    path = Path(build) / "char" / name / f"{corner}.json"
     # area is not simulated; the comparison takes the kit's from its Liberty
     try:
-        text = library(corner, expected, [(result, 0.0)], "tools/kit_compare.py", settings["run"]["max_transition_ns"])
-        group = libread.parse(text, str(path))
-        cell = libread.Cell(group.find("cell", name), group)
-    except (CharError, LibertyError) as err:
+        text = library(corner, settings["corners"][corner], [(result, 0.0)], command,
+                       settings["run"]["max_transition_ns"])
+    except CharError as err:
         raise CompareError(f"{path}: {err}") from None
     except (KeyError, TypeError, IndexError, ValueError) as err:
         raise CompareError(f"{path}: not a char result ({type(err).__name__} {err})") from None
-    return KitChar(cell, gmin, path)
+    body = text.partition("\n")[2]
+    record = {"extracted_sha256": result["extracted_sha256"], "code_sha256": result["code_sha256"],
+              "run": result["run"], "deck_gmin": gmin, "liberty_sha256": sha256(body)}
+    head = f"/* generated by {command} from the char result of {name} at {corner}; do not edit */"
+    return stamp(head, record, body)
+
+
+def kit_char_path(folder: Path, name: str, corner: str) -> Path:
+    return Path(folder) / f"{name}__{corner}.lib"
+
+
+def read_kit_liberty(folder: Path, name: str, corner: str, settings=None) -> KitChar:
+    """A kit cell's Liberty as kit_compare.py liberty wrote it, whose record must name the char
+    settings and code in use and the text below it."""
+    settings = settings or SETTINGS
+    path = kit_char_path(folder, name, corner)
+    record, body = read_record(path)
+    if record["liberty_sha256"] != sha256(body):
+        raise CompareError(f"{path} was changed after kit_compare.py liberty wrote it")
+    check_settings(record, path, settings)
+    gmin = record["deck_gmin"]
+    if not isinstance(gmin, float) or not math.isclose(gmin, settings["run"]["gmin"], rel_tol=1e-9):
+        raise CompareError(f"{path} was taken at gmin {gmin!r} S, where the char settings give "
+                           f"{settings['run']['gmin']:g} S")
+    try:
+        cell = libread.read_cell(path, name)
+        header = libread.header(path)
+    except LibertyError as err:
+        raise CompareError(str(err)) from None
+    return KitChar(cell, header, gmin, path)
 
 
 # comparison
@@ -279,6 +369,8 @@ def compare(corner: str, path: Path, kit_path: Path, name: str, kit_name: str,
     ours_header = libread.header(path)
     kit_header = libread.header(kit_path)
     check_corner(ours_header, kit_header, path, kit_path)
+    if kit_char is not None:
+        check_corner(kit_char.header, kit_header, kit_char.path, kit_path)
     ours = libread.read_cell(path, name)
     kit = libread.read_cell(kit_path, kit_name)
     ours_in, ours_out = arc(ours)
@@ -286,13 +378,13 @@ def compare(corner: str, path: Path, kit_path: Path, name: str, kit_name: str,
     sources = {"ours": (ours, ours_in, ours_out, name), "liberty": (kit, kit_in, kit_out, kit_name)}
     if kit_char is not None:
         if arc(kit_char.cell) != (kit_in, kit_out):
-            raise CompareError(f"{kit_char.result} has the arc {' to '.join(arc(kit_char.cell))} where "
+            raise CompareError(f"{kit_char.path} has the arc {' to '.join(arc(kit_char.cell))} where "
                                f"{kit_path.name} has {kit_in} to {kit_out}")
         sources["kit"] = (kit_char.cell, kit_in, kit_out, f"{kit_name} by tisym char")
     timing = {key: cell.timing(output, related) for key, (cell, related, output, _) in sources.items()}
     power = {key: cell.power(output, related) for key, (cell, related, output, _) in sources.items()}
     if kit_char is not None:
-        check_index(timing["kit"].cell_rise, timing["liberty"].cell_rise, str(kit_char.result))
+        check_index(timing["kit"].cell_rise, timing["liberty"].cell_rise, str(kit_char.path))
 
     grid = timing["ours"].cell_rise
     middle = (len(grid.index_1) // 2, len(grid.index_2) // 2)
@@ -373,18 +465,24 @@ def render(comparisons: list[Comparison], command: str, version: str) -> str:
                      "cell's subcircuit out of the kit's CDL for its ports and pin directions, and runs "
                      "``python tools/kit_compare.py char``, which takes tisym char at each corner on the kit "
                      "cell's own index, with the same models, driver, thresholds and gmin as ours. Our "
-                     "figures are read from our committed Liberty in ``lib/``, which tisym char made. The kit "
-                     "cell's char result is written into Liberty by the code of tisym liberty and read as "
-                     "ours is. The figures of the kit's own Liberty, whose origin is unknown, stand in a "
+                     "figures are read from our committed Liberty in ``lib/``, which tisym char made. "
+                     "``python tools/kit_compare.py liberty`` writes the kit cell's char result into Liberty "
+                     "by the code of tisym liberty, one file a corner in ``doc/kit/``, which is committed, "
+                     "and its figures are read from there as ours are. The figures of the kit's own Liberty, "
+                     "whose origin is unknown, stand in a "
                      "column of their own. The ratio is ours over the kit cell by tisym char; area, which is "
                      "not simulated, is over the kit's Liberty."),
            "",
            paragraph("Delay and slew are looked up in the NLDM tables at three points of our cell's own "
                      "delay table index (the first, middle and last entry of input slew and output load) and "
                      "are interpolated in the kit's tables where the kit's index differs. The libraries of a "
-                     "corner must agree in nominal voltage, temperature and measurement thresholds, and the "
-                     "kit cell's char result must be of that corner, of the netlist in the extraction folder, "
-                     "on the kit's index and at the char settings' gmin, or no document is written."),
+                     "corner must agree in nominal voltage, temperature and measurement thresholds. The kit "
+                     "cell's char result must be of that corner, of the netlist in the extraction folder and "
+                     "of the char settings and code in use, at the settings' gmin, or its Liberty is not "
+                     "written. The header of that Liberty records the run settings and the digests of the "
+                     "netlist, the code and the tables, and no document is written unless the Liberty is on "
+                     "the kit's index, names the settings and code in use and holds the tables that its "
+                     "digest names."),
            "",
            paragraph("Energy is the sum of the rise and fall internal power of the output at the middle "
                      "point. tisym char takes from what the supplies deliver over each edge the leakage over "
@@ -463,6 +561,26 @@ def corner(text: str) -> tuple[str, Path]:
     return name, Path(path)
 
 
+def replace(path: Path, text: str):
+    partial = path.with_name(path.name + ".partial")
+    try:
+        partial.write_text(text)
+        partial.replace(path)
+    except OSError as err:
+        raise SystemExit(f"kit_compare: cannot write {path} ({err.strerror})") from None
+
+
+def command(argv) -> str:
+    return shlex.join(["python", "tools/kit_compare.py", *argv])
+
+
+def document(args, argv, version: str) -> str:
+    """The comparison from our Liberty, the kit cells' Liberty from tisym char and the kit's own."""
+    comparisons = [compare(name, path, kit_liberty(name), ours, kit, read_kit_liberty(args.kit_liberty, kit, name))
+                   for ours, kit in args.pair for name, path in args.corner]
+    return render(comparisons, command(argv), version)
+
+
 def write(args, argv) -> int:
     try:
         version = git(ROOT, "rev-parse", "--short", "HEAD").strip()
@@ -472,21 +590,14 @@ def write(args, argv) -> int:
                                f"{', '.join(WATCHED)} ({changed[0].strip()} first); commit them or give --allow-dirty")
         if changed:
             version += f" with uncommitted changes under {', '.join(WATCHED)}"
-        comparisons = [compare(name, path, kit_liberty(name), ours, kit, read_kit_char(args.kit_build, kit, name))
-                       for ours, kit in args.pair for name, path in args.corner]
-        text = render(comparisons, shlex.join(["python", "tools/kit_compare.py", *argv]), version)
+        text = document(args, argv, version)
     except (CompareError, LibertyError) as err:
         raise SystemExit(f"kit_compare: {err}") from None
 
     if args.out is None:
         sys.stdout.write(text)
-        return 0
-    partial = args.out.with_name(args.out.name + ".partial")
-    try:
-        partial.write_text(text)
-        partial.replace(args.out)
-    except OSError as err:
-        raise SystemExit(f"kit_compare: cannot write {args.out} ({err.strerror})") from None
+    else:
+        replace(args.out, text)
     return 0
 
 
@@ -503,8 +614,25 @@ def char(args) -> int:
     return 0
 
 
-def main(argv=None) -> int:
-    argv = sys.argv[1:] if argv is None else list(argv)
+def liberty(args, argv) -> int:
+    corners = [name for name in args.corners.split(",") if name]
+    unknown = [name for name in corners if name not in SETTINGS["corners"]]
+    if not corners or unknown:
+        raise SystemExit(f"kit_compare: corners {args.corners!r}: {', '.join(unknown) or 'none given'} "
+                         f"(known: {', '.join(SETTINGS['corners'])})")
+    try:
+        texts = {kit_char_path(args.out, name, corner): kit_char_liberty(args.build, name, corner, command(argv))
+                 for name in args.cells for corner in corners}
+    except CompareError as err:
+        raise SystemExit(f"kit_compare: {err}") from None
+    args.out.mkdir(parents=True, exist_ok=True)
+    for path, text in texts.items():
+        replace(path, text)
+        print(path)
+    return 0
+
+
+def arguments(argv):
     parser = argparse.ArgumentParser(prog="kit_compare", description="compare our cells with the kit's")
     sub = parser.add_subparsers(dest="command", required=True)
 
@@ -513,23 +641,39 @@ def main(argv=None) -> int:
     p.add_argument("--build", type=Path, required=True, help="build folder of the kit cells")
     p.add_argument("--corners", default=",".join(SETTINGS["corners"]))
 
+    p = sub.add_parser("liberty", help="write the kit cells' char results as Liberty, one file a cell and corner")
+    p.add_argument("cells", nargs="+", help="kit cells characterised by kit_compare.py char")
+    p.add_argument("--build", type=Path, required=True,
+                   help="build folder of the kit cells (kit_compare.py char --build)")
+    p.add_argument("--out", type=Path, required=True, help="folder of the Liberty files, doc/kit for the document")
+    p.add_argument("--corners", default=",".join(SETTINGS["corners"]))
+
     p = sub.add_parser("write", help="write the comparison")
     p.add_argument("--out", type=Path, help="reStructuredText file to write (default standard output)")
     p.add_argument("--pair", type=pair, action="append", required=True, metavar="OURS:KIT",
                    help="our cell and the kit cell to set it against")
     p.add_argument("--corner", type=corner, action="append", required=True, metavar="CORNER=LIBERTY",
                    help=f"our Liberty file of a corner ({', '.join(KIT_CORNERS)})")
-    p.add_argument("--kit-build", type=Path, required=True,
-                   help="build folder of the kit cells' char results (kit_compare.py char --build)")
+    p.add_argument("--kit-liberty", type=Path, required=True,
+                   help="folder of the kit cells' Liberty from tisym char (kit_compare.py liberty --out)")
     p.add_argument("--allow-dirty", action="store_true",
                    help=f"write even with uncommitted changes under {', '.join(WATCHED)}")
     args = parser.parse_args(argv)
+    if args.command == "write":
+        unknown = [name for name, _ in args.corner if name not in SETTINGS["corners"]]
+        if unknown:
+            raise SystemExit(f"kit_compare: no corner {', '.join(unknown)} in the char settings "
+                             f"({', '.join(SETTINGS['corners'])})")
+    return args
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    args = arguments(argv)
     if args.command == "char":
         return char(args)
-    unknown = [name for name, _ in args.corner if name not in SETTINGS["corners"]]
-    if unknown:
-        raise SystemExit(f"kit_compare: no corner {', '.join(unknown)} in the char settings "
-                         f"({', '.join(SETTINGS['corners'])})")
+    if args.command == "liberty":
+        return liberty(args, argv)
     return write(args, argv)
 
 

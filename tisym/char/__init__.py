@@ -9,6 +9,7 @@ from tisym.char.sim import (CharError, arcs, deck, figures, function, load_setti
 from tisym.netlist import read_cdl
 
 KIT_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
+CODE = Path(__file__).resolve().parent
 
 
 def pdk_root() -> str:
@@ -16,6 +17,14 @@ def pdk_root() -> str:
     if not root.strip():
         raise CharError("PDK_ROOT is not set; char needs the kit's models and Liberty")
     return root
+
+
+def code_digest() -> str:
+    """The sha256 of tisym/char/*.py, read one after another in sorted order."""
+    digest = hashlib.sha256()
+    for path in sorted(CODE.glob("*.py")):
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
 
 
 def kit_index(root: str, corner: dict, kit_cell: str) -> tuple[list[float], list[float]]:
@@ -74,6 +83,7 @@ def characterise(cdl, corner_name: str, build, settings=None, index=None) -> Pat
                   nearest=settings["nearest"].get(cell.name),
                   extracted=str(netlist.path),
                   extracted_sha256=hashlib.sha256(netlist.path.read_bytes()).hexdigest(),
+                  run=settings["run"], code_sha256=code_digest(),
                   points=len(points), seconds=round(time.monotonic() - started, 1))
     output.write_text(json.dumps(result, indent=1) + "\n")
     return output
