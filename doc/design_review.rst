@@ -12,7 +12,8 @@ building: C1 to C11 of the first build, C12 to C22 of the command line's
 repair, K1 to K6 of the kit-pitch template, M1 to M11 of mirrored place and
 route, G1 to G8 of the grid capacity and alternative placements, B1 to B8 of
 the route budget and CH1 to CH9 of characterisation. A1 to A4 come from a
-review of the whole project at 4f65c0e. Where the part is not
+review of the whole project at 4f65c0e, and D1 to D11 from a review of the
+changes made for A1, A3 and A4. Where the part is not
 built yet, the row names the pending row of ``signoff/pending`` that stands for
 it. The reasons of the design are given where each step is described in the
 README.
@@ -1005,14 +1006,15 @@ README.
        so emit refused the routes of the kit's a21bo_1, nand4bb_1 and
        nor4bb_1 netlists.
      - medium
-     - Two mcons of one net whose met1 comes within m1.2 without touching may
-       not both be there. A met1 node of the mcon's net within m1.2 of its
-       met1 is joined to the mcon by their edge and carries no wire up or
-       down, unless an mcon of its own there touches it. nor4bb_1 now routes
-       at 9 sites, where the notched route took 8.
+     - met1 of the mcon's net in its row within m1.2 of the mcon's met1 is
+       joined to it, and where it turns up or down, or is another mcon's,
+       emit fills the gap at the mcon's height, a fill that the router keeps
+       from other nets, the rails, the sides and the pins (row D2). In
+       another row such met1 may not be there.
      - ``tests/test_kit_emit.py``
        (``test_mcon_beside_its_own_wire_routes_and_emits``, the three
-       netlists).
+       netlists) and ``tests/test_route.py``
+       (``test_met1_beside_an_mcon_of_its_own_net_is_joined``).
    * - A2
      - The design review held the log of the changes made while building,
        later reviews and measurements beside its findings, so whether a
@@ -1048,3 +1050,104 @@ README.
        of its own.
      - ``tests/test_kit_char.py`` (one point of buf_1 against a second
        simulation) and ``tests/test_kit_compare.py``.
+   * - D1
+     - A p contact of three licons starts its li1 at y = 1.455 um, 0.04 um
+       under the li1 of the node that it covers. A wire of its own net that
+       leaves it sideways and turns down on the next column faces that end
+       0.04 um away. Forced in buf_2's model, the route was sat and emit
+       refused it. No route found without forcing had it.
+     - medium
+     - No li1 of the contact's net may face an end of its strip beyond the
+       nodes that it covers closer than li.3, in the form (full or short)
+       in which the strip is drawn.
+     - ``tests/test_route.py``
+       (``test_li1_beside_a_contact_end_of_its_own_net_is_refused``).
+   * - D2
+     - The first rule of A1 refused a wire that turns beside an mcon and two
+       joined mcons 0.36 to 0.42 um apart, which a fill at the mcon's height
+       makes legal, and so cost nor4bb_1 a site (9 against the kit's 8).
+     - medium
+     - emit draws the fill (``Tracks.mcon_fills``), and the router requires
+       the join and keeps the fill from other nets' met1 and mcons, the
+       rails, the sides and the block router's mcon on a pin.
+     - ``tests/test_route.py``
+       (``test_a_wire_turning_beside_an_mcon_takes_a_fill``,
+       ``test_two_mcons_joined_in_their_row_take_a_fill``) and
+       ``tests/test_kit_emit.py``.
+   * - D3
+     - Spacing is taken as a square reach, so two shapes offset on both axes
+       are kept apart even where their corners are further apart than the
+       rule (two mcons of one net 0.42 by 0.34 um apart have met1 corners
+       0.17 um apart).
+     - low
+     - None. The square reach stands for every spacing of the router, of one
+       net and between nets, and no cell is known to lose width by it.
+     - Nothing. The kit sweep's widths would show a cost.
+   * - D4
+     - A1's exception for a node with an mcon of its own that touches the
+       first mcon's met1 could never hold, since ct.2 keeps two mcons of one
+       row 0.36 um apart, where their met1 no longer touches.
+     - low
+     - Gone with D2's fill.
+     - ``tests/test_route.py``
+       (``test_two_mcons_joined_in_their_row_take_a_fill``).
+   * - D5
+     - The rule of A1 was covered only by three whole routes, which pass as
+       long as z3 happens to avoid a notched route.
+     - low
+     - Tests on the route model and on the fill's geometry.
+     - ``tests/test_route.py`` (D1 and D2's tests).
+   * - D6
+     - Tracks 0.18 um apart put a node two tracks from a pad 0.36 or 0.39 um
+       from it, 0.11 or 0.14 um from the pad's li1 across, which no rule of
+       one net covers. Forced on xnor2_1's four placements, the model was
+       unsat each time, so the case was not reproduced.
+     - low
+     - None yet. emit's spacing guard refuses such a cell before anything is
+       written.
+     - ``tests/test_emit.py`` (``test_spacing_guard_is_blind_to_nets``).
+   * - D7
+     - gmin stood in four places (the char settings, sign-off's ``[spice]``
+       options and two test decks) with nothing to hold them equal, so
+       sign-off's transients could run at another gmin than char's.
+     - low
+     - A test holds sign-off's option equal to ``[run] gmin``, and the test
+       decks take it from the char settings.
+     - ``tests/test_char.py`` (the gmin tests).
+   * - D8
+     - No test covered an operating point that fails, which a lower gmin
+       makes more likely.
+     - low
+     - ngspice 45 ends a failed operating point with "op simulation(s)
+       aborted", which char's failure pattern already stops on. With
+       ngspice's default options a circuit with no DC solution can still
+       print "Transient op finished successfully" and values, which no
+       pattern can tell from a good run.
+     - ``tests/test_char.py`` (``test_failed_operating_point_stops``).
+   * - D9
+     - The test of the kit comparison checked each ratio against the
+       document's own columns only, so an edited kit column with its ratio
+       to match passed.
+     - medium
+     - The kit cell's Liberty by tisym char is committed in ``doc/kit/``
+       with the digests of its netlist, settings and code, and the test
+       rebuilds the whole document from committed files and compares it line
+       for line. The document's first line may not name uncommitted changes.
+     - ``tests/test_kit_compare.py``
+       (``test_committed_comparison_is_current``,
+       ``test_an_edited_kit_column_is_stale``).
+   * - D10
+     - A char result recorded neither its run settings nor the code that made
+       it, so a kit result made with another driver, step or char code passed.
+     - low
+     - Each char result records ``[run]`` and a digest of tisym's char code,
+       and the kit comparison refuses a result or a kit Liberty that differs
+       from the settings and code in use.
+     - ``tests/test_kit_compare.py``.
+   * - D11
+     - The kit comparison compared thresholds only between our Liberty and
+       the kit's, not with the kit cell's Liberty by tisym char.
+     - low
+     - The same check runs on all three.
+     - ``tests/test_kit_compare.py``.
+

@@ -36,7 +36,7 @@ A placement can be optimal and still have no route, so place also writes up to t
 
 Each signal net is a tree of li1 and met1 edges and mcons on the track grid, rooted at one of its contacts. Tracks 0.21 um apart are closer than li1 allows, so a node keeps out every other net's node, contact and pad whose li1 would come within li.3, and the same holds for met1 (m1.2) and for mcons (ct.2, diagonals included). The model gives every used node a parent nearer the root, so no net has islands or rings (a met1 ring breaks m1.7), and a wire ends only on a contact, a pad or the pin. The router picks each pad's column, by any gate of the run that the pad's bar joins, and its li1 (across or upright) among those that keep poly.2 from other nets' gates, li.3 from their contacts and poly.2 and li.3 from every other pad, and an upright pad makes the contacts of other nets beside it short. No other contact is short except a supply contact in the p row, which may be short to leave the row beside the pad row to other nets. A short VGND contact would free no row and lose a licon. Every port gets a li1 pin 0.17 um or more from the sides. No met1 of the cell comes within m1.5 and m1.2 of the mcon that the block router would put there, and no mcon within ct.2, but the rest of the pin's column stays open to the cell's met1. Pins of two ports keep room for two such mcons and their met1 (0.37 um along one axis). Each net's variables cover its terminals' columns widened by two tracks. When the check in those boxes finds no route, because z3 proves that none exists or the check reaches its cap, the whole cell is tried before the next width. The grid has five track rows. A sixth was measured and left out, because it makes no cell narrower and costs more of the count (Kit netlist sweep, Row set).
 
-met1 and mcons keep m1.2 from the rails' met1, so there is no mcon on the lowest row, and half of m1.2 from the sides. Two nodes of one net closer than li.3 or m1.2 on one row use their edge, so that no notch is left between them. An mcon's met1 (0.29 by 0.23 um, m1.5 across the columns and m1.4 along them) is wider and taller than a wire, so the same holds around it in its own net: two mcons whose met1 comes within m1.2 without touching may not both be there, even joined by a wire, and a met1 node within m1.2 of an mcon's met1 is joined to the mcon by their edge and carries no wire up or down, whose side would face the mcon's met1 across a notch, unless an mcon of its own there touches it (row A1).
+met1 and mcons keep m1.2 from the rails' met1, so there is no mcon on the lowest row, and half of m1.2 from the sides. Two nodes of one net closer than li.3 or m1.2 on one row use their edge, so that no notch is left between them. An mcon's met1 (0.29 by 0.23 um, m1.5 across the columns and m1.4 along them) is wider and taller than a wire. met1 of its own net in its row that comes within m1.2 of it is joined to it, and where that met1 turns up or down, or is another mcon's, emit fills the gap beside the join at the mcon's height, which would otherwise leave a notch above and below the wire. The router holds each fill that it allows m1.2 from other nets' met1 and mcons, the rails, the sides and the block router's mcon on a pin. met1 of the mcon's net in another row within m1.2 of it may not be there (row A1). In the same way a contact's li1 may end beyond the nodes that it covers, as a p contact of three licons starts at y = 1.455 um, 0.04 um under its node's li1, and no li1 of its own net may face that end closer than li.3 (row D1).
 
 One rlimit count of 60 million covers a cell's whole route: every width tried, the feasibility checks and the optimisation. A feasibility check may use up to 25 million of it, and the optimisation of the route found up to 30 million of what is left. A route whose checks reach their caps spends the whole count, so the count is sized to CI's budget lines, above what the project's cases need (Design review, rows B1 and B3). At each width the placements are tried in turn. The next placement is tried only after z3 has proven the one before it unsat over the whole cell, and it is checked over the whole cell at once, with no search boxes, since it is tried for a proof and a check in the boxes proves nothing over the cell. The feasibility checks of the alternatives draw on a count of their own (`alternatives_rlimit`, 25 million), so that the spare sites and the optimisation keep theirs. A check that stops at its count ends the alternatives at that width. A placement whose pads or contacts can't be drawn at a width, or whose port has no pin node in its search box, counts as proven to have no route there, and the next is tried. A cell with only one placement stops with that error. When no placement routes at a width, the cell is tried again with one more site, up to three, while the count lasts; the error says how far it got. The extra width goes between pads and the contacts that they block, 0.21 um at a time from the left, and what is left stays on the right, because width at the sides only adds tracks where no net needs them. `route.json` records every attempt with the count it used, the spare sites and the x of every gate and column that the route was made on, and emit draws the cell from those. The route found is then improved, first in met1 edges and mcons, because in-cell met1 blocks the block router's tracks, then in the number of short contacts, which may lose licons, then in wire length, and a route found when the count or the share runs out is recorded as not proven minimal. A watchdog bound only turns a hung solve into an error. The model's terms are made through z3's C interface and asserted one by one, because the coercions and checks of z3's Python functions and operators make the same model take several times as long to build (`tests/test_route.py` compares each kind of term with z3's own). The constraints are grouped (spacing, pads, pins, sides, rows and mirror), each group under a guard of its own, so that z3's unsat core names the groups in conflict as well as the nets. When no width gives a route, the command stops with the budget and, for each attempt, its placement and the groups and nets of the unsat core or the count reached. `route.json` records which placement routed, the upright pads and the short contacts. With mirror pairs, every node, edge, mcon, pad and pin of a net outside the crossing window (the two tracks either side of the axis, or the track on the axis and its two neighbours) is the image of its partner's, the two nets of a pair have equal wire length on each layer and equal mcon counts, written as pseudo-Boolean equalities, which z3 takes more cheaply than sums of integers, and short contacts come in mirrored places. The window holds the track on the axis where there is one, such as over a shared contact on the axis, because both nets of a crossing pair must pass it. A mirrored cell takes its spare width in the stretched gaps of its left half and their images, and what is left on both sides, so that the axis stays on the cell's centre. `route.json` records the pairs and the window.
 
@@ -69,7 +69,7 @@ The function of each output comes from a switch-level evaluation of the extracte
 
 `tisym liberty --corners tt,ss CELL...` writes one library per corner into `build/lib/` in the kit's header conventions (units, thresholds, operating conditions, voltage maps), with the area from the cell's LEF. Inputs and outputs take the kit's transition limit of 1.5 ns at both corners, and an output's max_capacitance is the load at which its slowest edge, from an input within that limit, reaches it, as the kit derives it. The largest output slew of the tables would let the block flow accept edges of about 10 ns. A related pin with two senses has one internal_power group, with the larger energy of the two. `tools/specify.py` copies each Verilog model from `cells/` into `build/verilog/` with `specify` delays taken from the middle of the tt tables (the larger of a select's two senses, on a path with no polarity), and `make models` copies both over the committed `lib/` and `verilog/`. The specify delays follow the Liberty, which follows the layout, so they are generated and never edited, and `cells/X.v` stays the model written as a source. For pufdly_buf_wn, char simulates 49 points at each corner. `tests/test_char.py` compares one table point (delays, slews, the energy of both edges and the input charge) with a second simulation of its own.
 
-`doc/kit_compare.rst` (`make kit-compare`, `tools/kit_compare.py`) sets the buffer beside sky130_fd_sc_hd__buf_1 characterised by tisym char like for like. The target has `signoff extract` write buf_1's netlist from the kit's layout into `build/kit/`, cuts buf_1's subcircuit out of the kit's CDL for its ports and pin directions, and characterises it at tt and ss on its own Liberty index, with the models, driver, thresholds and gmin of our cells, before it writes the document. The buffer's figures are read from the committed Liberty. The kit's own Liberty, whose origin is unknown, stands in a column of its own, since its figures do not come back on buf_1's extracted netlist. Energy is compared as the sum of an arc's rise and fall energy, because the kit's Liberty takes half of the load's CV2 from each edge where tisym char takes all of it from the rising edge, and a sum that changes with the load by more than a tenth of V2 per unit load stops the comparison. tisym char takes every simulation of both cells, leakage included, at gmin = 1e-15 S (`[run] gmin` in `tech/char/sky130.toml`), which the tool reads back from the kit cell's deck; at which gmin the kit's Liberty was taken is unknown. In the document made at 404abaf, the buffer's rise delay at tt's middle point is 233 ps against 161 ps for buf_1 characterised here (144 ps in the kit's Liberty), because its pfets keep Wp = 0.42 um while its nfets are 1.26 um wide; its fall delay is 190 ps against 157 ps, its energy per cycle 1.27 times buf_1's, and its leakage 4.4 pW against 2.8 pW (the kit's Liberty gives 1.2 pW at tt and 4,394 pW at ss, where buf_1 leaks 6.8 pW here). `tests/test_kit_char.py` compares one table point of buf_1 by tisym char (both delays, the energy of both edges and the leakage of both states) with a second simulation of its own. The target is not part of `make check`.
+`doc/kit_compare.rst` (`make kit-compare`, `tools/kit_compare.py`) sets the buffer beside sky130_fd_sc_hd__buf_1 characterised by tisym char like for like. The target has `signoff extract` write buf_1's netlist from the kit's layout into `build/kit/`, cuts buf_1's subcircuit out of the kit's CDL for its ports and pin directions, and characterises it at tt and ss on its own Liberty index, with the models, driver, thresholds and gmin of our cells, before it writes the document. The buffer's figures are read from the committed Liberty. The kit's own Liberty, whose origin is unknown, stands in a column of its own, since its figures do not come back on buf_1's extracted netlist. Energy is compared as the sum of an arc's rise and fall energy, because the kit's Liberty takes half of the load's CV2 from each edge where tisym char takes all of it from the rising edge, and a sum that changes with the load by more than a tenth of V2 per unit load stops the comparison. tisym char takes every simulation of both cells, leakage included, at gmin = 1e-15 S (`[run] gmin` in `tech/char/sky130.toml`), which the tool reads back from the kit cell's deck; at which gmin the kit's Liberty was taken is unknown. In the document made at 404abaf, the buffer's rise delay at tt's middle point is 233 ps against 161 ps for buf_1 characterised here (144 ps in the kit's Liberty), because its pfets keep Wp = 0.42 um while its nfets are 1.26 um wide; its fall delay is 190 ps against 157 ps, its energy per cycle 1.27 times buf_1's, and its leakage 4.4 pW against 2.8 pW (the kit's Liberty gives 1.2 pW at tt and 4,394 pW at ss, where buf_1 leaks 6.8 pW here). `tests/test_kit_char.py` compares one table point of buf_1 by tisym char (both delays, the energy of both edges and the leakage of both states) with a second simulation of its own. The target is not part of `make check`. The target also writes buf_1's Liberty from tisym char into `doc/kit/`, one file a corner, which is committed; its header records the run settings and the digests of the extracted netlist, of `tisym/char/*.py` and of the tables, and the document takes the kit cell's column from it. `tests/test_kit_compare.py` rebuilds the whole document from committed files (ours from `lib/`, buf_1's from `doc/kit/`, the kit's Liberty from `PDK_ROOT`) and compares it line for line, all but the commit in its first line.
 
 ## Cells
 
@@ -172,7 +172,7 @@ A reason that starts with `tool:` says that sign-off itself can't judge the item
 | `library` | place, route and emit of every cell, with the views in `build/`, then `char` |
 | `char` | extraction by `signoff extract`, char of every cell at tt and ss, the Liberty files and the Verilog models with `specify` delays, in `build/` |
 | `models` | copies `build/lib` and `build/verilog` over the committed `lib/` and `verilog/` |
-| `kit-compare` | extracts and characterises the kit's nearest cells into `build/kit/`, then writes `doc/kit_compare.rst` beside the committed Liberty files |
+| `kit-compare` | extracts and characterises the kit's nearest cells into `build/kit/`, writes their Liberty into `doc/kit/`, then writes `doc/kit_compare.rst` |
 | `views` | copies `build/mag` and `build/lef` over the committed `mag/` and `lef/` once they are signed off |
 | `pictures` | renders `doc/cells/X.png` from each cell's GDS |
 | `test` | pytest on `JOBS` workers (pytest-xdist), a test file to a worker, each worker in a temporary folder of its own |
@@ -192,4 +192,4 @@ A reason that starts with `tool:` says that sign-off itself can't judge the item
 | `signoff/` | `tisym.toml`, the locked `tisym.limits.toml`, `pending`, and `cell.toml` for one cell on its own |
 | `tests/` | pytest, `cases/` (inputs written here), `fixtures/`, `faults/` |
 | `tools/` | the benchmark, the kit sweep, the cell pictures, `specify.py` and `kit_compare.py` |
-| `doc/` | `design_review.rst`, `benchmark.rst`, `kit_sweep.rst`, `kit_compare.rst`, `cells/` (pictures) |
+| `doc/` | `design_review.rst`, `benchmark.rst`, `kit_sweep.rst`, `kit_compare.rst`, `kit/` (the kit cells' Liberty by tisym char), `cells/` (pictures) |
