@@ -150,7 +150,7 @@ rect 0 496 460 592
 << labels >>
 flabel locali s 371 215 405 249 0 FreeSans 340 0 0 0 A
 port 1 nsew signal input
-flabel locali s 119 299 153 333 0 FreeSans 340 0 0 0 X
+flabel locali s 119 367 153 401 0 FreeSans 340 0 0 0 X
 port 2 nsew signal output
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 3 nsew ground bidirectional abutment
