@@ -1069,7 +1069,8 @@ README.
      - medium
      - emit draws the fill (``Tracks.mcon_fills``), and the router requires
        the join and keeps the fill from other nets' met1 and mcons, the
-       rails, the sides and the block router's mcon on a pin.
+       rails, the sides and the block router's mcon on a pin. nor4bb_1
+       routes at the kit's 8 sites (kit sweep at 9464ecd).
      - ``tests/test_route.py``
        (``test_a_wire_turning_beside_an_mcon_takes_a_fill``,
        ``test_two_mcons_joined_in_their_row_take_a_fill``) and

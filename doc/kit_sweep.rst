@@ -52,7 +52,7 @@ Sixteen small combinational cells are taken on through route and emit with
 ``tools/kit_sweep.py --route``: thirteen that route at or near the kit's width,
 and a21bo_1, nand4bb_1 and nor4bb_1, whose routes emit refused at 4f65c0e for a
 notch between an mcon's met1 and a wire of its own net (design review, row
-A1). The run below was made at commit 404abaf, with no uncommitted changes and
+A1). The run below was made at commit 9464ecd, with no uncommitted changes and
 the packages that ``pyproject.toml`` pins, by this command from the
 repository's root::
 
@@ -83,49 +83,49 @@ placement tried.
 ========= ==== ====== ====== ===== ========= ========= ============ =========== ========= ========================================
 Cell      Kit  Placed Routed Ratio Placement rlimit    Alternatives Met1, mcons Route (s) Outcome
 ========= ==== ====== ====== ===== ========= ========= ============ =========== ========= ========================================
-inv_1     3    3      3      1.00  1 of 4    236502    0            0, 0        1.3       routed, li1 only
-inv_2     3    3      3      1.00  1 of 4    409433    0            0, 0        1.4       routed, li1 only
-nand2_1   3    3      3      1.00  1 of 2    688268    0            0, 0        2.3       routed, li1 only
-nor2_1    3    3      3      1.00  1 of 2    492019    0            0, 0        1.7       routed, li1 only
-nand3_1   4    4      4      1.00  1 of 2    1356752   0            2, 2        3.3       routed
-or2_1     5    5      5      1.00  1 of 4    1488242   0            0, 0        3.0       routed, li1 only
-o21ai_1   4    5      5      1.25  1 of 4    2123235   0            4, 2        3.6       routed
-buf_2     4    5      5      1.25  1 of 4    856360    0            0, 0        1.7       routed, li1 only
-nor3_1    4    4      4      1.00  1 of 2    3368800   0            6, 3        4.4       routed
-and2_1    5    5      5      1.00  1 of 4    1250813   0            0, 0        2.8       routed, li1 only
-a21oi_1   4    4      5      1.25  1 of 2    4528226   1183525      0, 0        8.9       routed with 1 spare site, li1 only
-xor2_1    7    7      7      1.00  1 of 4    17909607  0            35, 9       21.6      routed
-mux2i_1   8    9      none   miss  none of 1 60150851  0            none        68.0      no route, limit
-a21bo_1   8    9      9      1.12  1 of 4    34937193  0            10, 3       40.2      routed, not proven minimal
-nand4bb_1 9    8      8      0.89  1 of 4    41286413  0            17, 7       51.8      routed, not proven minimal
-nor4bb_1  8    8      9      1.12  1 of 4    75706110  25270857     18, 9       103.9     routed with 1 spare site, not proven minimal
+inv_1     3    3      3      1.00  1 of 4    200756    0            0, 0        1.1       routed, li1 only
+inv_2     3    3      3      1.00  1 of 4    337787    0            0, 0        1.3       routed, li1 only
+nand2_1   3    3      3      1.00  1 of 2    638917    0            0, 0        1.3       routed, li1 only
+nor2_1    3    3      3      1.00  1 of 2    556143    0            0, 0        1.5       routed, li1 only
+nand3_1   4    4      4      1.00  1 of 2    1706234   0            2, 2        4.0       routed
+or2_1     5    5      5      1.00  1 of 4    1343392   0            0, 0        2.4       routed, li1 only
+o21ai_1   4    5      5      1.25  1 of 4    2287676   0            4, 2        5.1       routed
+buf_2     4    5      5      1.25  1 of 4    1135853   0            0, 0        2.4       routed, li1 only
+nor3_1    4    4      4      1.00  1 of 2    3676207   0            6, 3        4.7       routed
+and2_1    5    5      5      1.00  1 of 4    1192589   0            0, 0        2.6       routed, li1 only
+a21oi_1   4    4      5      1.25  1 of 2    5705419   1441912      0, 0        10.4      routed with 1 spare site, li1 only
+xor2_1    7    7      7      1.00  1 of 4    22038117  0            35, 9       29.0      routed
+mux2i_1   8    9      none   miss  none of 1 60237099  0            none        86.0      no route, limit
+a21bo_1   8    9      9      1.12  1 of 4    35580169  0            10, 3       45.5      routed, not proven minimal
+nand4bb_1 9    8      8      0.89  1 of 4    40020043  0            16, 7       44.3      routed, not proven minimal
+nor4bb_1  8    8      8      1.00  2 of 4    65609081  24454700     22, 9       133.5     routed on its second placement, not proven minimal
 ========= ==== ====== ====== ===== ========= ========= ============ =========== ========= ========================================
 
-Every routed cell routed on its first placement. The placements after the
-first go straight to the check over the whole cell. a21oi_1 tried its second
-placement there at its placed 4 sites before the spare site, and nor4bb_1 its
-second at its placed 8 sites, where that check reached the alternatives' count
-of 25 million. The other thirteen routed in the search boxes of their first
-placement at their placed width. The routes of the first twelve are proven
-minimal (``solver.proven_minimal``), and those of a21bo_1, nand4bb_1 and
-nor4bb_1 are not, since their optimisation reached its share of the count.
-Nine cells use upright pads: nand2_1 and nand3_1 on A, o21ai_1 on B1, nor3_1
-on C, or2_1 and and2_1 on A and B, a21bo_1 on A1 and B1_N, nand4bb_1 on five
-gates and nor4bb_1 on four. The VPWR contacts in the p row that are short with
-no upright pad beside them (one in nand3_1, or2_1 and a21oi_1, two in and2_1
-and xor2_1) leave the row beside the pad row to other nets. mux2i_1 used the
-whole route budget, in its two checks at its placed 9 sites and the first at
-10, and nothing of the alternatives' share, since the placer gave it one
-placement. Its rlimit count is the sum of the three checks in its message,
-since a route that fails writes no ``route.json``.
+Every routed cell but nor4bb_1 routed on its first placement. The placements
+after the first go straight to the check over the whole cell. a21oi_1 tried its
+second placement there at its placed 4 sites before the spare site, and
+nor4bb_1, whose first placement is unsat at its placed 8 sites in the search
+boxes and over the whole cell, routed on its second there. The other thirteen
+routed in the search boxes of their first placement at their placed width. The
+routes of the first twelve are proven minimal (``solver.proven_minimal``), and
+those of a21bo_1, nand4bb_1 and nor4bb_1 are not, since their optimisation
+reached its share of the count. Six cells use upright pads: o21ai_1 on A1, or2_1
+and and2_1 on A and B, a21bo_1 on A1 and B1_N, nand4bb_1 on A and nor4bb_1 on
+C_N and D_N. The VPWR contacts in the p row that are short with no upright pad
+beside them (one in nand3_1, or2_1 and a21oi_1, two in and2_1 and xor2_1) leave
+the row beside the pad row to other nets. mux2i_1 used the whole route budget,
+in its two checks at its placed 9 sites and the first at 10, and nothing of the
+alternatives' share, since the placer gave it one placement. Its rlimit count
+is the sum of the three checks in its message, since a route that fails writes
+no ``route.json``.
 
-The median width ratio of the fifteen routed cells is 1.00. Five of them
-(o21ai_1, buf_2, a21oi_1, a21bo_1 and nor4bb_1) are wider than the kit's, and
-nand4bb_1 is one site narrower. Counting mux2i_1, which has no route, as a miss
-that sorts above every ratio, the median of all sixteen is 1.00 as well. The
-first thirteen route at the same widths as in the run at 7435cb9, before the
-mcon rule of row A1. Their rlimit counts differ, and o21ai_1 takes its upright
-pad on B1 where it took it on A1, and nor3_1 one on C where it took none.
+The median width ratio of the fifteen routed cells is 1.00. Four of them
+(o21ai_1, buf_2, a21oi_1 and a21bo_1) are wider than the kit's, and nand4bb_1
+is one site narrower. Counting mux2i_1, which has no route, as a miss that
+sorts above every ratio, the median of all sixteen is 1.00 as well. The first
+thirteen route at the same widths as in the run at 7435cb9, before the rules of
+rows A1, D1 and D2, with other rlimit counts and, in nand2_1, nand3_1, nor3_1
+and o21ai_1, other upright pads.
 
 Sign-off
 ~~~~~~~~
@@ -134,7 +134,7 @@ The fifteen routed cells, under their ``ks_`` names, passed sign-off's drc,
 abutment, lvs, lef and original checks, run with signoff 1.6c and ``--only
 drc,abutment,lvs,lef,original`` on one configuration of the fifteen outside the
 repository, with the kit cells of ``signoff/tisym.toml``'s ``abuts`` list, on
-the views of the run at 404abaf. It ended with SIGNOFF PARTIAL and "5 passed",
+the views of the run at 9464ecd. It ended with SIGNOFF PARTIAL and "5 passed",
 since the other checks were left out, and no item failed. The abutment check
 laid 500 of the 885 side-by-side junctions. The drc check noted that density
 rules run only on cells with ``density = true`` and that antenna rules are not
@@ -182,12 +182,9 @@ row in ``signoff/pending`` (``kit:route:X`` and ``kit:width:X``).
 
 a21bo_1 places with three diffusion breaks at 9 sites, one more than the
 kit's, because its input inverter's 0.42 um fingers may not share a column
-with the 0.65 and 1.0 um fingers beside them, as in buf_2. nor4bb_1 places at
-the kit's 8 sites. Its first placement is unsat there in the search boxes and
-over the whole cell, with the groups spacing, pads, pins and rows and all
-seven nets, and the check of its second reached the alternatives' count. It
-routes with one spare site. Its route at 8 sites at 4f65c0e was the one that
-emit refused for the notch of row A1.
+with the 0.65 and 1.0 um fingers beside them, as in buf_2. nor4bb_1 routes at
+the kit's 8 sites on its second placement. Its first is unsat there with the
+groups spacing, pads, pins and rows and all seven nets.
 
 Row set
 -------

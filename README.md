@@ -69,7 +69,7 @@ The function of each output comes from a switch-level evaluation of the extracte
 
 `tisym liberty --corners tt,ss CELL...` writes one library per corner into `build/lib/` in the kit's header conventions (units, thresholds, operating conditions, voltage maps), with the area from the cell's LEF. Inputs and outputs take the kit's transition limit of 1.5 ns at both corners, and an output's max_capacitance is the load at which its slowest edge, from an input within that limit, reaches it, as the kit derives it. The largest output slew of the tables would let the block flow accept edges of about 10 ns. A related pin with two senses has one internal_power group, with the larger energy of the two. `tools/specify.py` copies each Verilog model from `cells/` into `build/verilog/` with `specify` delays taken from the middle of the tt tables (the larger of a select's two senses, on a path with no polarity), and `make models` copies both over the committed `lib/` and `verilog/`. The specify delays follow the Liberty, which follows the layout, so they are generated and never edited, and `cells/X.v` stays the model written as a source. For pufdly_buf_wn, char simulates 49 points at each corner. `tests/test_char.py` compares one table point (delays, slews, the energy of both edges and the input charge) with a second simulation of its own.
 
-`doc/kit_compare.rst` (`make kit-compare`, `tools/kit_compare.py`) sets the buffer beside sky130_fd_sc_hd__buf_1 characterised by tisym char like for like. The target has `signoff extract` write buf_1's netlist from the kit's layout into `build/kit/`, cuts buf_1's subcircuit out of the kit's CDL for its ports and pin directions, and characterises it at tt and ss on its own Liberty index, with the models, driver, thresholds and gmin of our cells, before it writes the document. The buffer's figures are read from the committed Liberty. The kit's own Liberty, whose origin is unknown, stands in a column of its own, since its figures do not come back on buf_1's extracted netlist. Energy is compared as the sum of an arc's rise and fall energy, because the kit's Liberty takes half of the load's CV2 from each edge where tisym char takes all of it from the rising edge, and a sum that changes with the load by more than a tenth of V2 per unit load stops the comparison. tisym char takes every simulation of both cells, leakage included, at gmin = 1e-15 S (`[run] gmin` in `tech/char/sky130.toml`), which the tool reads back from the kit cell's deck; at which gmin the kit's Liberty was taken is unknown. In the document made at 404abaf, the buffer's rise delay at tt's middle point is 233 ps against 161 ps for buf_1 characterised here (144 ps in the kit's Liberty), because its pfets keep Wp = 0.42 um while its nfets are 1.26 um wide; its fall delay is 190 ps against 157 ps, its energy per cycle 1.27 times buf_1's, and its leakage 4.4 pW against 2.8 pW (the kit's Liberty gives 1.2 pW at tt and 4,394 pW at ss, where buf_1 leaks 6.8 pW here). `tests/test_kit_char.py` compares one table point of buf_1 by tisym char (both delays, the energy of both edges and the leakage of both states) with a second simulation of its own. The target is not part of `make check`. The target also writes buf_1's Liberty from tisym char into `doc/kit/`, one file a corner, which is committed; its header records the run settings and the digests of the extracted netlist, of `tisym/char/*.py` and of the tables, and the document takes the kit cell's column from it. `tests/test_kit_compare.py` rebuilds the whole document from committed files (ours from `lib/`, buf_1's from `doc/kit/`, the kit's Liberty from `PDK_ROOT`) and compares it line for line, all but the commit in its first line.
+`doc/kit_compare.rst` (`make kit-compare`, `tools/kit_compare.py`) sets the buffer beside sky130_fd_sc_hd__buf_1 characterised by tisym char like for like. The target has `signoff extract` write buf_1's netlist from the kit's layout into `build/kit/`, cuts buf_1's subcircuit out of the kit's CDL for its ports and pin directions, and characterises it at tt and ss on its own Liberty index, with the models, driver, thresholds and gmin of our cells, before it writes the document. The buffer's figures are read from the committed Liberty. The kit's own Liberty, whose origin is unknown, stands in a column of its own, since its figures do not come back on buf_1's extracted netlist. Energy is compared as the sum of an arc's rise and fall energy, because the kit's Liberty takes half of the load's CV2 from each edge where tisym char takes all of it from the rising edge, and a sum that changes with the load by more than a tenth of V2 per unit load stops the comparison. tisym char takes every simulation of both cells, leakage included, at gmin = 1e-15 S (`[run] gmin` in `tech/char/sky130.toml`), which the tool reads back from the kit cell's deck; at which gmin the kit's Liberty was taken is unknown. In the document made at 9464ecd, the buffer's rise delay at tt's middle point is 233 ps against 161 ps for buf_1 characterised here (144 ps in the kit's Liberty), because its pfets keep Wp = 0.42 um while its nfets are 1.26 um wide; its fall delay is 190 ps against 157 ps, its energy per cycle 1.27 times buf_1's, and its leakage 4.4 pW against 2.8 pW (the kit's Liberty gives 1.2 pW at tt and 4,394 pW at ss, where buf_1 leaks 6.8 pW here). `tests/test_kit_char.py` compares one table point of buf_1 by tisym char (both delays, the energy of both edges and the leakage of both states) with a second simulation of its own. The target is not part of `make check`. The target also writes buf_1's Liberty from tisym char into `doc/kit/`, one file a corner, which is committed; its header records the run settings and the digests of the extracted netlist, of `tisym/char/*.py` and of the tables, and the document takes the kit cell's column from it. `tests/test_kit_compare.py` rebuilds the whole document from committed files (ours from `lib/`, buf_1's from `doc/kit/`, the kit's Liberty from `PDK_ROOT`) and compares it line for line, all but the commit in its first line.
 
 ## Cells
 
@@ -91,7 +91,7 @@ The pictures are generated by `make pictures` (`tools/pictures.py`), which rende
 
 ### What routes today
 
-Most small cells route at the kit's width. In the kit sweep's route set (`doc/kit_sweep.rst`, run at commit 404abaf), inv_1, inv_2, nand2_1 and nor2_1 route at the kit's 3 sites on li1 alone, nand3_1 and nor3_1 at the kit's 4, or2_1 and and2_1 at the kit's 5 and xor2_1 at the kit's 7, nand4bb_1 at 8 sites against the kit's 9, and o21ai_1, a21oi_1, buf_2, a21bo_1 and nor4bb_1 one site wider than the kit's; all fifteen pass sign-off's drawn checks. The median width ratio of the sixteen, with mux2i_1 counted as a miss, is 1.00. mux2i_1 places at 9 sites with seven pads and finds no route within the route budget (pending row `kit:route:mux2i_1`), and transmission-gate cells, such as a mux or the crossbar, are not built (pending row `review:route_encoding`). Of the mirrored test cells (`tests/cases/mirror/`), two inverters route at 5 sites, one fewer than two kit inv_1 cells, two NAND2 gates with a shared enable at 9, and the crossbar's C inverter on the axis between two mirrored inverters at 7; the cross-coupled latch and the arbiter find no mirrored route (pending rows `review:mirror_crossing` and `brief:cell:pufarb_sr_wn`).
+Most small cells route at the kit's width. In the kit sweep's route set (`doc/kit_sweep.rst`, run at commit 9464ecd), inv_1, inv_2, nand2_1 and nor2_1 route at the kit's 3 sites on li1 alone, nand3_1 and nor3_1 at the kit's 4, or2_1 and and2_1 at the kit's 5, xor2_1 at the kit's 7 and nor4bb_1 at the kit's 8, nand4bb_1 at 8 sites against the kit's 9, and o21ai_1, a21oi_1, buf_2 and a21bo_1 one site wider than the kit's; all fifteen pass sign-off's drawn checks. The median width ratio of the sixteen, with mux2i_1 counted as a miss, is 1.00. mux2i_1 places at 9 sites with seven pads and finds no route within the route budget (pending row `kit:route:mux2i_1`), and transmission-gate cells, such as a mux or the crossbar, are not built (pending row `review:route_encoding`). Of the mirrored test cells (`tests/cases/mirror/`), two inverters route at 5 sites, one fewer than two kit inv_1 cells, two NAND2 gates with a shared enable at 9, and the crossbar's C inverter on the axis between two mirrored inverters at 7; the cross-coupled latch and the arbiter find no mirrored route (pending rows `review:mirror_crossing` and `brief:cell:pufarb_sr_wn`).
 
 ## Set-up
 
