@@ -26,3 +26,11 @@ def run_deck(folder: Path, deck: str, names: set[str]) -> dict[str, float]:
     found = {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.M)}
     assert run.returncode == 0 and names <= set(found), run.stdout[-2000:] + run.stderr[-2000:]
     return found
+
+
+def tt_deck(title: str, netlist: Path, gmin: float) -> str:
+    """The head of a plain deck at tt, 1.8 V and 25 C: models, netlist, gmin and supplies."""
+    root = os.environ["PDK_ROOT"]
+    return (f"* {title}\n.lib \"{root}/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
+            f".include \"{netlist}\"\n.temp 25\n.option gmin={gmin}\n"
+            "vpwr vpwr 0 1.8\nvpb vpb 0 1.8\nvgnd vgnd 0 0\n")

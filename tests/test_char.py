@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
-from conftest import run_deck
+from conftest import run_deck, tt_deck
 
 from tisym.char import characterise
 from tisym.char.liberty import library, max_capacitance
@@ -367,19 +367,10 @@ SLEW, LOAD = 0.1224745, 0.0080627
 
 def second_simulation(netlist, folder):
     """A plain deck of its own: one ramp up and one down, measured at 50 % and 20 to 80 %."""
-    root = os.environ["PDK_ROOT"]
     gmin = load_settings()["run"]["gmin"]
     ramp = SLEW / 0.6
     up, down = 0.5, 3.5
-    deck = f"""* second simulation of pufdly_buf_wn
-.lib "{root}/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include "{netlist}"
-.temp 25
-.option gmin={gmin}
-vpwr vpwr 0 1.8
-vpb vpb 0 1.8
-vgnd vgnd 0 0
-va a 0 pwl(0 0 {up}n 0 {up + ramp}n 1.8 {down}n 1.8 {down + ramp}n 0)
+    deck = tt_deck("second simulation of pufdly_buf_wn", netlist, gmin) + f"""va a 0 pwl(0 0 {up}n 0 {up + ramp}n 1.8 {down}n 1.8 {down + ramp}n 0)
 xdut a x vgnd vgnd vpb vpwr pufdly_buf_wn
 cload x 0 {LOAD}p
 .tran 0.2p 6.5n
@@ -427,16 +418,7 @@ def test_one_point_against_a_second_simulation(characterised, extracted, tmp_pat
 
 def second_leakage(netlist, folder, gmin):
     """Supply power of the buffer with A low and with A high, from operating points of a deck of its own."""
-    root = os.environ["PDK_ROOT"]
-    deck = f"""* second leakage of pufdly_buf_wn
-.lib "{root}/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include "{netlist}"
-.temp 25
-.option gmin={gmin}
-vpwr vpwr 0 1.8
-vpb vpb 0 1.8
-vgnd vgnd 0 0
-va a 0 dc 0
+    deck = tt_deck("second leakage of pufdly_buf_wn", netlist, gmin) + """va a 0 dc 0
 xdut a x vgnd vgnd vpb vpwr pufdly_buf_wn
 .control
 op

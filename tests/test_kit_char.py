@@ -1,12 +1,11 @@
 import hashlib
 import json
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
-from conftest import run_deck
+from conftest import run_deck, tt_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
@@ -37,19 +36,10 @@ def characterised(build):
 def second_simulation(netlist, folder):
     """A plain deck of its own: one ramp up and one down, measured at 50 %, and the supply current of
     two more copies held at A = 0 and A = 1."""
-    root = os.environ["PDK_ROOT"]
     gmin = load_settings()["run"]["gmin"]
     ramp = SLEW / 0.6
     up, down = 0.5, 3.5
-    deck = f"""* second simulation of {KIT_CELL}
-.lib "{root}/sky130A/libs.tech/combined/sky130.lib.spice" tt
-.include "{netlist}"
-.temp 25
-.option gmin={gmin}
-vpwr vpwr 0 1.8
-vpb vpb 0 1.8
-vgnd vgnd 0 0
-va a 0 pwl(0 0 {up}n 0 {up + ramp}n 1.8 {down}n 1.8 {down + ramp}n 0)
+    deck = tt_deck(f"second simulation of {KIT_CELL}", netlist, gmin) + f"""va a 0 pwl(0 0 {up}n 0 {up + ramp}n 1.8 {down}n 1.8 {down + ramp}n 0)
 xdut a vgnd vgnd vpb vpwr x {KIT_CELL}
 cload x 0 {LOAD}p
 vpwrlow pwrlow 0 1.8
