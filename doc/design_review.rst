@@ -1011,9 +1011,8 @@ README.
        emit fills the gap at the mcon's height, a fill that the router keeps
        from other nets, the rails, the sides and the pins (row D2). In
        another row such met1 may not be there.
-     - ``tests/test_kit_emit.py``
-       (``test_mcon_beside_its_own_wire_routes_and_emits``, the three
-       netlists) and ``tests/test_route.py``
+     - ``tests/test_kit_emit.py`` and ``tests/test_kit_emit_bb.py`` (the
+       three netlists) and ``tests/test_route.py``
        (``test_met1_beside_an_mcon_of_its_own_net_is_joined``).
    * - A2
      - The design review held the log of the changes made while building,
@@ -1074,7 +1073,7 @@ README.
      - ``tests/test_route.py``
        (``test_a_wire_turning_beside_an_mcon_takes_a_fill``,
        ``test_two_mcons_joined_in_their_row_take_a_fill``) and
-       ``tests/test_kit_emit.py``.
+       ``tests/test_kit_emit_bb.py``.
    * - D3
      - Spacing is taken as a square reach, so two shapes offset on both axes
        are kept apart even where their corners are further apart than the

@@ -34,3 +34,22 @@ def tt_deck(title: str, netlist: Path, gmin: float) -> str:
     return (f"* {title}\n.lib \"{root}/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
             f".include \"{netlist}\"\n.temp 25\n.option gmin={gmin}\n"
             "vpwr vpwr 0 1.8\nvpb vpb 0 1.8\nvgnd vgnd 0 0\n")
+
+
+def route_and_emit(name: str, kit_sites: int):
+    """A kit netlist of tests/fixtures/kit through place, route and emit's build, whose met1 keeps
+    m1.2 and whose width is at most one site past the kit's."""
+    from tisym import rules as rule_table
+    from tisym.emit import routed_place
+    from tisym.emit.shapes import build
+    from tisym.netlist import read_cdl
+    from tisym.place import place
+    from tisym.route import route
+
+    rules = rule_table.load("hd272")
+    cell = read_cdl(Path(__file__).parent / "fixtures" / "kit" / f"{name}.cdl")
+    placed = place(cell, rules)
+    result = route(cell, placed, rules)
+    lay = build(cell, routed_place(placed, result), result, rules)
+    assert lay.region("met1").space_check(rules.nm(rules.rule("m1.2"))).is_empty()
+    assert result["width_sites"] <= kit_sites + 1
