@@ -120,10 +120,7 @@ def characterise_kit(name: str, corners: list[str], build: Path, settings=None, 
     """tisym char of a kit cell's netlist in BUILD/extracted, which signoff extract writes, on the kit
     cell's own index unless one is given; its ports and pin directions come from the kit's CDL."""
     settings = settings or SETTINGS
-    unknown = [corner for corner in corners if corner not in settings["corners"]]
-    if not corners or unknown:
-        raise CompareError(f"corners {','.join(corners)!r}: {', '.join(unknown) or 'none given'} "
-                           f"(known: {', '.join(settings['corners'])})")
+    check_corners(corners, settings)
     path = kit_cdl()
     try:
         blocks = kit_sweep.subcircuits(path)
@@ -139,6 +136,13 @@ def characterise_kit(name: str, corners: list[str], build: Path, settings=None, 
         points = index or kit_index(pdk_root(), settings["corners"][corner], name)
         results.append(characterise(cdl, corner, build, settings, points))
     return results
+
+
+def check_corners(corners: list[str], settings: dict):
+    unknown = [corner for corner in corners if corner not in settings["corners"]]
+    if not corners or unknown:
+        raise CompareError(f"corners {','.join(corners)!r}: {', '.join(unknown) or 'none given'} "
+                           f"(known: {', '.join(settings['corners'])})")
 
 
 def deck_gmin(path: Path) -> float:
@@ -616,11 +620,8 @@ def char(args) -> int:
 
 def liberty(args, argv) -> int:
     corners = [name for name in args.corners.split(",") if name]
-    unknown = [name for name in corners if name not in SETTINGS["corners"]]
-    if not corners or unknown:
-        raise SystemExit(f"kit_compare: corners {args.corners!r}: {', '.join(unknown) or 'none given'} "
-                         f"(known: {', '.join(SETTINGS['corners'])})")
     try:
+        check_corners(corners, SETTINGS)
         texts = {kit_char_path(args.out, name, corner): kit_char_liberty(args.build, name, corner, command(argv))
                  for name in args.cells for corner in corners}
     except CompareError as err:
